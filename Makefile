@@ -1,0 +1,22 @@
+# itslope top-level Makefile.
+#   make test        all tcltest files and sign-off checks; ends "N passed, N failed"
+#   make tech        regenerate the committed process-constant table tech/ (ngspice on $PDK_ROOT)
+#   make demo        create the two release variants in build/demo and print their sizing
+TCLSH ?= tclsh
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: test tech demo clean
+test:
+	$(TCLSH) tests/all.tcl
+
+tech:
+	$(MAKE) -C tech
+
+demo:
+	rm -rf build/demo && mkdir -p build/demo
+	cd build/demo && ../../bin/itslope new meter10 -arch dual -bits 10 -cint 4p -rint 200k -mirror cascode \
+	 && ../../bin/itslope new housekeep8 -arch single -bits 8 -mirror lvcascode \
+	 && ../../bin/itslope sizing meter10 && ../../bin/itslope sizing housekeep8
+
+clean:
+	rm -rf build

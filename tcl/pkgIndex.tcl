@@ -1,0 +1,1 @@
+package ifneeded itslope 0.1 [list source [file join $dir itslope.tcl]]

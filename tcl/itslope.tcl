@@ -10,9 +10,9 @@ namespace eval ::itslope {
 }
 
 # define_cmd_args NAME USAGE DESCRIPTION -- usage text that doubles as help
-proc ::itslope::define_cmd_args {name usage desc} {
+proc ::itslope::define_cmd_args {name text desc} {
     variable usage
-    dict set usage $name [list $usage $desc]
+    dict set usage $name [list $text $desc]
 }
 
 # Numbered, one-line errors: ITSLOPE-<MODULE>-<N>: message

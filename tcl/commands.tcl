@@ -1,0 +1,75 @@
+# commands.tcl -- the `itslope` namespace ensemble and each subcommand's usage text.
+# Owns: argument parsing at the command level, help, dispatch to the rooms.
+namespace eval ::itslope {
+    namespace export new sizing schematic layout bench report help
+    namespace ensemble create -command ::itslope -subcommands {new sizing schematic layout bench report help} \
+        -unknown ::itslope::_unknown
+}
+
+proc ::itslope::_unknown {ens sub args} {
+    ::itslope::err CMD 1 "unknown subcommand '$sub' (allowed: new sizing schematic layout bench report help)"
+}
+
+::itslope::define_cmd_args new {itslope new NAME -arch single|dual ?-bits N? ?-mirror STYLE? ?-cint C? ?-rint R? ?...? ?-force?} \
+    "Create variants/NAME.tcl in the current directory, every option written out. Options:\n[::itslope::variant::option_help]\n  -force   replace an existing variant"
+::itslope::define_cmd_args sizing {itslope sizing NAME ?-spec? ?-quiet?} \
+    "Print the hand analysis of variant NAME block by block (equations, sources, typical and worst corner, device sizes)\nand return the sizing dict. -spec prints the spec table with the brief's figure, the limit in force and the prediction.\n-quiet returns the dict without printing."
+::itslope::define_cmd_args schematic {itslope schematic NAME} "Write one xschem .sch/.sym per cell under build/NAME/xschem and netlist each. (not yet)"
+::itslope::define_cmd_args layout {itslope layout NAME} "Run magic -dnull -noconsole to lay out every cell of NAME under build/NAME/layout. (not yet)"
+::itslope::define_cmd_args bench {itslope bench NAME ?-bench B? ?-corners tt,ss,ff?} "Run ngspice benches for NAME. (not yet)"
+::itslope::define_cmd_args report {itslope report NAME} "Fill the datasheet of NAME from the bench results. (not yet)"
+::itslope::define_cmd_args help {itslope help ?CMD?} "Print the usage of CMD, or list the commands."
+
+proc ::itslope::help {{cmd ""}} {
+    variable usage
+    if {$cmd eq ""} {
+        set out "itslope $::itslope::version -- integrating ADC generator for SKY130\n"
+        dict for {c u} $usage { append out [format "  %-40s\n" [lindex $u 0]] }
+        append out "itslope help CMD prints one command's usage."
+        return $out
+    }
+    if {![dict exists $usage $cmd]} {
+        ::itslope::err CMD 2 "no command '$cmd' (allowed: [join [dict keys $usage] { }])"
+    }
+    lassign [dict get $usage $cmd] u d
+    return "usage: $u\n$d"
+}
+
+proc ::itslope::new {args} {
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
+        ::itslope::err CMD 3 "new needs a variant NAME first ([lindex [dict get $::itslope::usage new] 0])"
+    }
+    set f [::itslope::variant::create [lindex $args 0] [lrange $args 1 end] [pwd]]
+    return $f
+}
+
+proc ::itslope::sizing {args} {
+    if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
+        ::itslope::err CMD 3 "sizing needs a variant NAME first ([lindex [dict get $::itslope::usage sizing] 0])"
+    }
+    set name [lindex $args 0]
+    set spec 0; set quiet 0
+    foreach a [lrange $args 1 end] {
+        switch -- $a {
+            -spec  { set spec 1 }
+            -quiet { set quiet 1 }
+            default { ::itslope::err CMD 4 "sizing: unknown option '$a' (allowed: -spec -quiet)" }
+        }
+    }
+    set v [::itslope::variant::load $name [pwd]]
+    set s [::itslope::sizing::run $v]
+    if {!$quiet} {
+        if {$spec} {
+            puts [::itslope::spec::format_table $v $s]
+        } else {
+            puts [::itslope::sizing::report $s]
+        }
+    }
+    return $s
+}
+
+foreach c {schematic layout bench report} {
+    proc ::itslope::$c {args} [format {
+        ::itslope::err CMD 9 "%s: not yet implemented in this release (see the open issues)"
+    } $c]
+}

@@ -1,0 +1,292 @@
+# layout/mos.tcl -- itslope layout room: matched MOS groups.
+# Owns: mos_group (common-centroid rows of nfet/pfet units with dummies,
+# strapped gates/sources, met2 track routing and a tap guard ring), its cell
+# name, its reference SPICE netlist and the placement record used for centroids.
+
+namespace eval ::itslope::layout {
+    variable placed [dict create]   ;# cell -> list of {device unit x1 y1 x2 y2} gate boxes
+}
+
+proc ::itslope::layout::mos_group_defaults {} {
+    return [dict create type nfet w 1 l 0.5 nf 1 devices {A 2 B 2} pattern {} rows {} \
+                dummies 1 guard 1 names {} nets {} bulk B name {}]
+}
+
+# Normalised params: rows filled from pattern, nets completed, names completed.
+proc ::itslope::layout::mos_group_check {params} {
+    set p [merge_params mos_group [mos_group_defaults] $params]
+    set what mos_group
+    if {[dict get $p type] ni {nfet pfet}} { ::itslope::err LAYOUT 20 "$what: type=[dict get $p type], must be nfet or pfet" }
+    check_num $what w [dict get $p w] 0.42 100
+    check_num $what l [dict get $p l] 0.15 20
+    check_num $what nf [dict get $p nf] 1 32
+    check_num $what dummies [dict get $p dummies] 0 4
+    foreach k {w l} { if {abs([snapum [dict get $p $k]] - [dict get $p $k]) > 1e-9} {
+        ::itslope::err LAYOUT 21 "$what: $k=[dict get $p $k] not on the 0.005 um grid" } }
+    set rows [dict get $p rows]
+    if {$rows eq {}} {
+        set pat [dict get $p pattern]
+        if {$pat eq {}} { ::itslope::err LAYOUT 22 "$what: give pattern (e.g. ABBA) or rows" }
+        set rows [list [split $pat {}]]
+    }
+    dict set p rows $rows
+    # unit counts must equal the declared devices
+    set cnt [dict create]
+    foreach r $rows { foreach u $r { dict incr cnt $u } }
+    dict for {d n} [dict get $p devices] {
+        set have [expr {[dict exists $cnt $d] ? [dict get $cnt $d] : 0}]
+        if {$have != $n} { ::itslope::err LAYOUT 23 "$what: device $d placed $have times, declared $n" }
+    }
+    dict for {d n} $cnt { if {![dict exists [dict get $p devices] $d]} {
+        ::itslope::err LAYOUT 24 "$what: unit '$d' in the rows is not a declared device" } }
+    set nets [dict get $p nets]
+    foreach d [dict keys [dict get $p devices]] {
+        set def [dict create d D$d g G$d s S]
+        if {[dict exists $nets $d]} { set def [dict merge $def [dict get $nets $d]] }
+        dict set nets $d $def
+        if {![dict exists [dict get $p names] $d]} { dict set p names $d M$d }
+    }
+    dict set p nets $nets
+    if {[dict get $p name] eq {}} { dict set p name [mos_group_name $p] }
+    return $p
+}
+
+proc ::itslope::layout::mos_group_name {p} {
+    set t [expr {[dict get $p type] eq "nfet" ? "nmos" : "pmos"}]
+    set dev {}
+    dict for {d n} [dict get $p devices] { append dev $d$n }
+    set pat [join [lmap r [dict get $p rows] {join $r {}}] _]
+    return "itslope_${t}_cc_w[nametok [dict get $p w]]_l[nametok [dict get $p l]]_nf[dict get $p nf]_${dev}_${pat}_d[dict get $p dummies]_g[dict get $p guard]"
+}
+
+# Pure geometry plan (no Magic): returns dict with units, tracks, lanes, ring.
+# All lengths in um.
+proc ::itslope::layout::mos_group_plan {p} {
+    set W [dict get $p w]; set L [dict get $p l]; set nf [dict get $p nf]
+    set cw 0.29                              ;# contact column diffusion width
+    set uw [snapum [expr {($nf+1)*$cw + $nf*$L}]]
+    set gap 0.5
+    set pitch [expr {$uw + $gap}]
+    set bulk [dict get $p bulk]
+    set nd [dict get $p dummies]
+    set units {}; set tracks {}; set y 0.0
+    set rowsfull {}
+    foreach r [dict get $p rows] {
+        set full [concat [lrepeat $nd _] $r [lrepeat $nd _]]
+        lappend rowsfull $full
+    }
+    set ncols [llength [lindex $rowsfull 0]]
+    foreach full $rowsfull { if {[llength $full] != $ncols} {
+        ::itslope::err LAYOUT 25 "mos_group: rows differ in length ([llength $full] vs $ncols)" } }
+    set ri 0
+    foreach full $rowsfull {
+        # nets used in this row
+        set below {}; set above {}
+        foreach u $full {
+            if {$u eq "_"} { lappend below $bulk; lappend above $bulk; continue }
+            set n [dict get $p nets $u]
+            lappend below [dict get $n s] [dict get $n d]; lappend above [dict get $n g]
+        }
+        set below [lsort -unique $below]; set above [lsort -unique $above]
+        set nb [llength $below]; set na [llength $above]
+        set yd [expr {$y + $nb*0.6 + 0.4}]
+        set k 0
+        foreach n $below { lappend tracks [list $n [expr {$y + 0.3 + $k*0.6}] $ri below]; incr k }
+        set ycont [expr {$yd + $W + 0.375}]
+        set ya0 [expr {$yd + $W + 1.25}]
+        set k 0
+        foreach n $above { lappend tracks [list $n [expr {$ya0 + $k*0.6}] $ri above]; incr k }
+        set i 0
+        foreach u $full {
+            set x0 [expr {$i * $pitch}]
+            if {$u eq "_"} { set nn [dict create d $bulk g $bulk s $bulk] } else { set nn [dict get $p nets $u] }
+            lappend units [dict create dev $u row $ri col $i x0 $x0 yd $yd ycont $ycont nets $nn]
+            incr i
+        }
+        set y [expr {$ya0 + ($na-1)*0.6 + 0.45}]
+        incr ri
+    }
+    set X [expr {$ncols*$pitch - $gap}]
+    # nets needing lanes: more than one track, not the bulk
+    set tc [dict create]
+    foreach t $tracks { dict incr tc [lindex $t 0] }
+    set lanes {}
+    dict for {n c} $tc { if {$c > 1 && $n ne $bulk} { lappend lanes $n } }
+    set K [llength $lanes]
+    set xl [expr {$K ? -0.6 - ($K-1)*0.6 - 0.2 : -0.2}]
+    set xr [expr {$X - $xl}]
+    # ring just outside the content
+    set m 0.6; set rw 0.34
+    set ring [list [expr {$xl - $m - $rw}] [expr {-$m - $rw}] [expr {$xr + $m + $rw}] [expr {$y + $m + $rw}]]
+    return [dict create units $units tracks $tracks lanes $lanes X $X xl $xl xr $xr H $y \
+                uw $uw pitch $pitch ring $ring rw $rw W $W L $L nf $nf]
+}
+
+# Draw a MOS unit with nf fingers at x0 (diffusion bottom yd). Returns gate boxes.
+proc ::itslope::layout::_draw_unit {type u W L nf} {
+    set x0 [dict get $u x0]; set yd [dict get $u yd]; set yc [dict get $u ycont]
+    set cw 0.29
+    set diff [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$type eq "nfet" ? "ndiffc" : "pdiffc"}]
+    set uw [expr {($nf+1)*$cw + $nf*$L}]
+    paint_rect $diff $x0 $yd [expr {$x0+$uw}] [expr {$yd+$W}]
+    set cols {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        set cx [expr {$x0 + $j*($cw+$L) + $cw/2.0}]
+        lappend cols $cx
+        paint_rect $dc [expr {$cx-0.085}] [expr {$yd+0.06}] [expr {$cx+0.085}] [expr {$yd+$W-0.06}]
+        paint_rect locali [expr {$cx-0.085}] [expr {$yd-0.02}] [expr {$cx+0.085}] [expr {$yd+$W+0.02}]
+        paint_rect viali [expr {$cx-0.085}] [expr {$yd+0.06}] [expr {$cx+0.085}] [expr {$yd+$W-0.06}]
+        paint_rect metal1 [expr {$cx-0.115}] $yd [expr {$cx+0.115}] [expr {$yd+$W}]
+    }
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} {
+        set gx [expr {$x0 + $cw + $j*($cw+$L)}]
+        paint_rect poly $gx [expr {$yd-0.13}] [expr {$gx+$L}] [expr {$yd+$W+0.3}]
+        lappend gates [list $gx $yd [expr {$gx+$L}] [expr {$yd+$W}]]
+    }
+    # gate strap and contact at the unit centre
+    set cx [expr {$x0 + $uw/2.0}]
+    set sx1 [expr {min($x0+$cw, $cx-0.2)}]; set sx2 [expr {max($x0+$uw-$cw, $cx+0.2)}]
+    paint_rect poly $sx1 [expr {$yd+$W+0.2}] $sx2 [expr {$yd+$W+0.55}]
+    paint_rect polycont [expr {$cx-0.085}] [expr {$yc-0.085}] [expr {$cx+0.085}] [expr {$yc+0.085}]
+    paint_rect locali [expr {$cx-0.165}] [expr {$yc-0.085}] [expr {$cx+0.165}] [expr {$yc+0.085}]
+    paint_rect viali [expr {$cx-0.085}] [expr {$yc-0.085}] [expr {$cx+0.085}] [expr {$yc+0.085}]
+    paint_rect metal1 [expr {$cx-0.145}] [expr {$yc-0.145}] [expr {$cx+0.145}] [expr {$yc+0.145}]
+    return [list $cols $cx $gates]
+}
+
+proc ::itslope::layout::_via1 {x y} {
+    paint_rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# Vertical met1 stub (0.26 wide) from y1 to y2 at x.
+proc ::itslope::layout::_vstub {x y1 y2} {
+    paint_rect metal1 [expr {$x-0.13}] [expr {min($y1,$y2)-0.16}] [expr {$x+0.13}] [expr {max($y1,$y2)+0.16}]
+}
+
+# Draw the group into a new flat cell; returns the cell name. Magic only.
+proc ::itslope::layout::mos_group {params} {
+    variable placed
+    set p [mos_group_check $params]
+    set cell [dict get $p name]
+    set plan [mos_group_plan $p]
+    new_cell $cell
+    set W [dict get $p w]; set L [dict get $p l]; set nf [dict get $p nf]
+    set type [dict get $p type]; set bulk [dict get $p bulk]
+    set tracks [dict get $plan tracks]
+    set xl [dict get $plan xl]; set xr [dict get $plan xr]
+    set rec {}
+    foreach u [dict get $plan units] {
+        lassign [_draw_unit $type $u $W $L $nf] cols cx gates
+        set nets [dict get $u nets]; set ri [dict get $u row]
+        foreach g $gates { lappend rec [concat [list [dict get $u dev] [dict get $u col] $ri] $g] }
+        # source/drain columns down to their below tracks
+        set j 0
+        foreach c $cols {
+            set n [dict get $nets [expr {$j % 2 ? "d" : "s"}]]
+            set ty [_track_y $tracks $n $ri below]
+            _vstub $c $ty [expr {[dict get $u yd] + $W/2.0}]
+            _via1 $c $ty
+            incr j
+        }
+        set ty [_track_y $tracks [dict get $nets g] $ri above]
+        _vstub $cx [dict get $u ycont] $ty
+        _via1 $cx $ty
+    }
+    # tracks: full width, bulk tracks reach the ring
+    set ring [dict get $plan ring]; set rw [dict get $plan rw]
+    set rxl [expr {[lindex $ring 0] + $rw/2.0}]; set rxr [expr {[lindex $ring 2] - $rw/2.0}]
+    foreach t $tracks {
+        lassign $t n ty
+        if {$n eq $bulk && [dict get $p guard]} {
+            paint_rect metal2 [expr {$rxl-0.2}] [expr {$ty-0.15}] [expr {$rxr+0.2}] [expr {$ty+0.15}]
+            _via1 $rxl $ty; _via1 $rxr $ty
+        } else {
+            paint_rect metal2 $xl [expr {$ty-0.15}] $xr [expr {$ty+0.15}]
+        }
+    }
+    # lanes on both sides join the tracks of one net
+    set k 0
+    foreach n [dict get $plan lanes] {
+        set ys [lmap t $tracks {if {[lindex $t 0] ne $n} continue; lindex $t 1}]
+        set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+        foreach x [list [expr {-0.6 - $k*0.6}] [expr {[dict get $plan X] + 0.6 + $k*0.6}]] {
+            _vstub $x $y1 $y2
+            foreach y $ys { _via1 $x $y }
+        }
+        incr k
+    }
+    # ports: one label per net on its first track, at the left end
+    set done {}
+    foreach t $tracks {
+        lassign $t n ty
+        if {$n in $done || ($n eq $bulk && [dict get $p guard])} continue
+        lappend done $n
+        port_label $n metal2 $xl [expr {$ty-0.15}] [expr {$xl+0.3}] [expr {$ty+0.15}]
+    }
+    if {[dict get $p guard]} {
+        guard_ring $type $ring $rw $bulk
+    } elseif {$type eq "pfet"} {
+        paint_rect nwell [expr {$xl-0.5}] -0.5 [expr {$xr+0.5}] [expr {[dict get $plan H]+0.5}]
+    }
+    dict set placed $cell $rec
+    magic::select clear
+    magic::save $cell
+    return $cell
+}
+
+proc ::itslope::layout::_track_y {tracks n ri side} {
+    foreach t $tracks {
+        if {[lindex $t 0] eq $n && [lindex $t 2] == $ri && [lindex $t 3] eq $side} { return [lindex $t 1] }
+    }
+    ::itslope::err LAYOUT 26 "mos_group: no $side track for net $n in row $ri"
+}
+
+# Centroid (x y) of each device from the gate boxes recorded at drawing time.
+proc ::itslope::layout::centroids {gateboxes} {
+    set acc [dict create]
+    foreach g $gateboxes {
+        lassign $g dev col row x1 y1 x2 y2
+        set a [expr {($x2-$x1)*($y2-$y1)}]
+        dict set acc $dev [list \
+            {*}[lmap v [expr {[dict exists $acc $dev] ? [dict get $acc $dev] : {0 0 0}}] {set v}]]
+        lassign [dict get $acc $dev] sa sx sy
+        dict set acc $dev [list [expr {$sa+$a}] [expr {$sx+$a*($x1+$x2)/2.0}] [expr {$sy+$a*($y1+$y2)/2.0}]]
+    }
+    set res [dict create]
+    dict for {d v} $acc { lassign $v sa sx sy; dict set res $d [list [expr {$sx/$sa}] [expr {$sy/$sa}]] }
+    return $res
+}
+
+# Reference SPICE netlist of the group (same pins as the layout).
+proc ::itslope::layout::mos_group_spice {params} {
+    set p [mos_group_check $params]
+    set cell [dict get $p name]
+    set model [expr {[dict get $p type] eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+    set bulk [dict get $p bulk]
+    set pins [list $bulk]
+    dict for {d n} [dict get $p nets] { lappend pins {*}[dict values $n] }
+    set pins [lsort -unique $pins]
+    set W [dict get $p w]; set L [dict get $p l]; set nf [dict get $p nf]
+    set out "* reference netlist of $cell (itslope layout mos_group)\n.subckt $cell [join $pins]\n"
+    set k 0
+    set nd [dict get $p dummies]
+    foreach r [dict get $p rows] {
+        foreach u [concat [lrepeat $nd _] $r [lrepeat $nd _]] {
+            if {$u eq "_"} {
+                set nm XDUM$k; set nn [dict create d $bulk g $bulk s $bulk]
+            } else {
+                set nm X[dict get $p names $u]_$k; set nn [dict get $p nets $u]
+            }
+            # one line per finger: fingers alternate source/drain sides
+            for {set j 0} {$j < $nf} {incr j} {
+                set a [dict get $nn [expr {$j % 2 ? "d" : "s"}]]
+                set b [dict get $nn [expr {$j % 2 ? "s" : "d"}]]
+                append out "${nm}_$j $b [dict get $nn g] $a $bulk $model W=$W L=$L nf=1 mult=1\n"
+            }
+            incr k
+        }
+    }
+    append out ".ends $cell\n"
+    return $out
+}

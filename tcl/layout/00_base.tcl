@@ -61,7 +61,6 @@ proc ::itslope::layout::port_label {name layer x1 y1 x2 y2 {dir inout}} {
     magic::box [iu [snapum $x1]]i [iu [snapum $y1]]i [iu [snapum $x2]]i [iu [snapum $y2]]i
     magic::label $name c $layer
     magic::port make
-    catch {magic::port direction $dir}
 }
 
 # Start a fresh flat cell NAME in Magic (internal-unit box coordinates).
@@ -86,8 +85,7 @@ proc ::itslope::layout::read_mag {file} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
             dict lappend res $layer [list [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
-        } elseif {[regexp {^(?:r)?label (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (.*)$} $line -> ly a b c d rest]} {
-            set text [lindex $rest end]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (.*)$} $line -> ly a b c d text]} {
             dict lappend res _labels [list $text $ly [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
         } elseif {[regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> ly a b c d text]} {
             dict lappend res _labels [list $text $ly [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]

@@ -9,7 +9,7 @@ namespace eval ::itslope::layout {
 
 proc ::itslope::layout::mos_group_defaults {} {
     return [dict create type nfet w 1 l 0.5 nf 1 devices {A 2 B 2} pattern {} rows {} \
-                dummies 1 guard 1 names {} nets {} bulk B name {}]
+                dummies 1 guard 1 names {} nets {} bulk B name {} gap 0.5]
 }
 
 # Normalised params: rows filled from pattern, nets completed, names completed.
@@ -21,6 +21,7 @@ proc ::itslope::layout::mos_group_check {params} {
     check_num $what l [dict get $p l] 0.15 20
     check_num $what nf [dict get $p nf] 1 32
     check_num $what dummies [dict get $p dummies] 0 4
+    check_num $what gap [dict get $p gap] 0.1 10
     foreach k {w l} { if {abs([snapum [dict get $p $k]] - [dict get $p $k]) > 1e-9} {
         ::itslope::err LAYOUT 21 "$what: $k=[dict get $p $k] not on the 0.005 um grid" } }
     set rows [dict get $p rows]
@@ -56,7 +57,8 @@ proc ::itslope::layout::mos_group_name {p} {
     set dev {}
     dict for {d n} [dict get $p devices] { append dev $d$n }
     set pat [join [lmap r [dict get $p rows] {join $r {}}] _]
-    return "itslope_${t}_cc_w[nametok [dict get $p w]]_l[nametok [dict get $p l]]_nf[dict get $p nf]_${dev}_${pat}_d[dict get $p dummies]_g[dict get $p guard]"
+    set gtag [expr {[dict get $p gap] == 0.5 ? "" : "_gap[nametok [dict get $p gap]]"}]
+    return "itslope_${t}_cc_w[nametok [dict get $p w]]_l[nametok [dict get $p l]]_nf[dict get $p nf]_${dev}_${pat}_d[dict get $p dummies]_g[dict get $p guard]$gtag"
 }
 
 # Pure geometry plan (no Magic): returns dict with units, tracks, lanes, ring.
@@ -65,7 +67,7 @@ proc ::itslope::layout::mos_group_plan {p} {
     set W [dict get $p w]; set L [dict get $p l]; set nf [dict get $p nf]
     set cw 0.29                              ;# contact column diffusion width
     set uw [snapum [expr {($nf+1)*$cw + $nf*$L}]]
-    set gap 0.5
+    set gap [dict get $p gap]
     set pitch [expr {$uw + $gap}]
     set bulk [dict get $p bulk]
     set nd [dict get $p dummies]
@@ -289,4 +291,31 @@ proc ::itslope::layout::mos_group_spice {params} {
     }
     append out ".ends $cell\n"
     return $out
+}
+
+# Centroids measured on a saved flat .mag: every transistor channel rectangle
+# (nmos/pmos tiles) is assigned to the unit whose column/row holds it.
+# Returns dict device -> {x y} (um); dummies under the key "_".
+proc ::itslope::layout::mos_group_centroids {magfile params} {
+    set p [mos_group_check $params]
+    set plan [mos_group_plan $p]
+    set g [read_mag $magfile]
+    set rects {}
+    dict for {ly rs} $g { if {[regexp {^[np]mos} $ly]} { lappend rects {*}$rs } }
+    set units [dict get $plan units]; set pitch [dict get $plan pitch]
+    set boxes {}
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set cx [expr {($x1+$x2)/2.0}]; set cy [expr {($y1+$y2)/2.0}]
+        set col [expr {int(floor($cx / $pitch))}]
+        set hit {}
+        foreach u $units {
+            if {[dict get $u col] != $col} continue
+            set yd [dict get $u yd]
+            if {$cy >= $yd && $cy <= $yd + [dict get $plan W]} { set hit $u; break }
+        }
+        if {$hit eq {}} { ::itslope::err LAYOUT 27 "mos_group_centroids: channel at ($cx,$cy) belongs to no unit" }
+        lappend boxes [list [dict get $hit dev] $col [dict get $hit row] $x1 $y1 $x2 $y2]
+    }
+    return [centroids $boxes]
 }

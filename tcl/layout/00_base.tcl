@@ -157,9 +157,12 @@ proc ::itslope::layout::extract {cell dir} {
 }
 
 # netgen LVS; returns dict {match 0/1 property_errors N pins_ok 0/1 report FILE}.
-proc ::itslope::layout::lvs {laynet schnet cell report} {
+# SCHCELL defaults to CELL (the layout's subckt name).
+proc ::itslope::layout::lvs {laynet schnet cell report {schcell {}}} {
     set setup [file join [pdk_root] sky130A libs.tech netgen sky130A_setup.tcl]
-    catch {exec netgen -batch lvs [list $laynet $cell] [list $schnet $cell] $setup $report < /dev/null >& $report.log}
+    if {$schcell eq {}} { set schcell $cell }
+    file delete $report
+    catch {exec netgen -batch lvs [list $laynet $cell] [list $schnet $schcell] $setup $report < /dev/null >& $report.log}
     return [parse_lvs $report]
 }
 proc ::itslope::layout::parse_lvs {report} {
@@ -176,7 +179,8 @@ proc ::itslope::layout::parse_lvs {report} {
     set n [regexp -all -line {^\s*\S+\s+circuit1:.*circuit2:|^\s*[^\n]*\s+\S+\s+vs\.\s+\S+\s*\(delta} $txt]
     if {$perr && $n > $perr} { set perr $n }
     set pins_ok [expr {![regexp {Cells have no pins|pin mismatch|Top level cell failed pin matching|not matched} $txt]}]
-    return [dict create match $match property_errors $perr pins_ok $pins_ok report $report]
+    set compared [regexp {Final result:} $txt]
+    return [dict create match $match property_errors $perr pins_ok $pins_ok compared $compared report $report]
 }
 
 # Count devices per model in a SPICE file (flattening X calls of subckts

@@ -1,0 +1,12 @@
+# tests/cases/layout/groups.tcl -- the groups layout.test builds, as
+# key -> mos_group params. Sourced by the Magic script and by the test.
+set ::groups [dict create \
+  nm_s {type nfet w 1 l 0.5 nf 1 devices {A 2 B 2} pattern ABBA nets {A {d G g G s S} B {d DB g G s S}}} \
+  nm_m {type nfet w 2 l 1 nf 1 devices {A 2 B 2} pattern ABBA nets {A {d G g G s S} B {d DB g G s S}}} \
+  nm_l {type nfet w 4 l 2 nf 1 devices {A 2 B 2} pattern ABBA nets {A {d G g G s S} B {d DB g G s S}}} \
+  pm   {type pfet w 2 l 0.5 nf 2 devices {A 2 B 2} pattern ABBA nets {A {d DA g INP s S} B {d DB g INN s S}} bulk VP} \
+  row2 {type nfet w 1 l 0.5 nf 1 devices {A 4 B 4} rows {{A B A B} {B A B A}} nets {A {d DA g GA s S} B {d DB g GB s S}}} \
+  bad_cc {type nfet w 1 l 0.5 nf 1 devices {A 2 B 2} pattern AABB nets {A {d G g G s S} B {d DB g G s S}}} \
+  bad_gap {type nfet w 1 l 0.5 nf 1 devices {A 2 B 2} pattern ABBA gap 0.2 nets {A {d G g G s S} B {d DB g G s S}}} \
+]
+set ::caps [dict create cap {w 10 l 8}]

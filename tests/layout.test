@@ -100,6 +100,16 @@ test layout-2.6 {mim cap: drc(full) 0} -constraints layouttools -body {
     list [::layouttest::r cap,drc] [::layouttest::r cap,why]
 } -result {0 {}}
 test layout-3.6 {mim cap: LVS match} -constraints layouttools -body { ::layouttest::lvs cap } -result {1 0 1}
+foreach {n key} {8 rser 9 rpar} {
+    test layout-2.$n "$key res array: drc(full) 0" -constraints layouttools -body {
+        list [::layouttest::r $key,drc] [::layouttest::r $key,why]
+    } -result {0 {}}
+    test layout-3.$n "$key res array: LVS match" -constraints layouttools -body { ::layouttest::lvs $key } -result {1 0 1}
+    test layout-5.$n "$key res array: device counts, extracted == reference" -constraints layouttools -body {
+        lassign [::layouttest::counts $key] a b
+        list [expr {$a eq $b}] [lindex $a 0] [expr {[lindex $a 1] > 0}]
+    } -result {1 sky130_fd_pr__res_xhigh_po_0p35 1}
+}
 test layout-2.7 {dnwell-wrapped group: drc(full) 0} -constraints layouttools -body {
     list [::layouttest::r dnw,drc] [::layouttest::r dnw,why]
 } -result {0 {}}

@@ -125,6 +125,8 @@ proc ::itslope::layout::run_magic {script_file {logfile {}}} {
 }
 
 # Inside Magic: full DRC count of CELL (the current edit cell if empty).
+# Caution (measured): after drc(full) has run in a session, extraction no
+# longer finds res_xhigh_po devices; extract resistor cells before any DRC.
 proc ::itslope::layout::drc_count {{cell {}}} {
     if {$cell ne {}} { magic::load $cell }
     magic::select top cell

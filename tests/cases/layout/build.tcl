@@ -12,6 +12,20 @@ proc writef {f s} { set h [open $f w]; puts $h $s; close $h }
 proc cellbox {} { magic::select top cell; return [magic::box values] }
 if {[catch {
     file mkdir ext
+    # resistor arrays first: once drc(full) has run in this Magic session the
+    # extraction loses res_xhigh_po devices (measured), so extract them before
+    # any DRC and check them afterwards
+    dict for {k p} $::resistors {
+        set c [::itslope::layout::res_array $p [pwd]]
+        R $k,cell $c
+        ::itslope::layout::extract $c [file join [pwd] ext]
+        writef $c.ref.spice [::itslope::layout::res_array_spice $p]
+    }
+    dict for {k p} $::resistors {
+        set c [dict get [::itslope::layout::res_array_check $p] name]
+        R $k,drc [::itslope::layout::drc_count $c]
+        R $k,why [::itslope::layout::drc_why $c]
+    }
     dict for {k p} $::groups {
         set t0 [exec date +%s%3N]
         set c [::itslope::layout::mos_group $p]

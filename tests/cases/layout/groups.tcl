@@ -10,3 +10,4 @@ set ::groups [dict create \
   bad_gap {type nfet w 1 l 0.5 nf 1 devices {A 2 B 2} pattern ABBA gap 0.2 nets {A {d G g G s S} B {d DB g G s S}}} \
 ]
 set ::caps [dict create cap {w 10 l 8}]
+set ::resistors [dict create rser {l 5 n 4 conn series} rpar {l 5 n 3 conn parallel}]

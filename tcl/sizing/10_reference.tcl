@@ -53,22 +53,15 @@ proc ::itslope::sizing::reference {v} {
     set arch [dict get $v arch]
     set tmin [getval tmin]; set tmax [getval tmax]
     set n 8                     ;# emitter ratio: 1:8, laid out 3x3 with the unit in the centre
-    set iq0 0.5e-6              ;# design choice: PTAT current per pnp at tt/27
-    set dv27 [Tt pnp_05v5 dvbe8 tt 27]
+        set dv27 [Tt pnp_05v5 dvbe8 tt 27]
     # Unit resistor: every resistor of the converter is built of the same res_xhigh_po_0p35
     # segment, so ratios (R1:R2:Rint:Rx) track over process and temperature.
     set rpu [T res_xhigh_po_0p35 r_per_um tt 27]
     set rend [T res_xhigh_po_0p35 r_end tt 27]
-    if {$arch eq "dual"} {
-        set ru [expr {[::itslope::variant::num $v rint]/8.0}]
-    } else {
-        set ru 25e3
-    }
-    set lu [grid [expr {($ru - $rend)/$rpu}] 0.5]
-    set ru [expr {$rend + $lu*$rpu}]
-    set n1 [expr {max(1, round($dv27/$iq0/$ru))}]
-    set r1 [expr {$n1*$ru}]
-    set iq [expr {$dv27/$r1}]
+    # Resistor TC from the model card (ngspice drops tc1/tc2; TOOLCHAIN.md).
+    set tc1 [T res_xhigh_po_0p35 tc1]; set tc2 [T res_xhigh_po_0p35 tc2]
+    set rho {{t} { upvar 1 tc1 tc1 tc2 tc2; set dt [expr {$t-27.0}]; expr {1.0 + $tc1*$dt + $tc2*$dt*$dt} }}
+    set r1t [apply $rho $tmin]; set r2t [apply $rho $tmax]
     # V(T) = k dVBE(T) + VBE(T, I_Q(T)),  k = R2/R1.  VBE at the PTAT current:
     # VBE(I) = VBE(1uA) + U_T ln(I / 1uA)  (diode law).
     set Vb {{c t} {
@@ -76,20 +69,39 @@ proc ::itslope::sizing::reference {v} {
         set dv [::itslope::sizing::Tt pnp_05v5 dvbe8 $c $t]
         list $dv [expr {[::itslope::sizing::Tt pnp_05v5 vbe $c $t] + [::itslope::eq::ut $t]*log(($dv/$r1)/1e-6)}]
     }}
-    lassign [apply $Vb tt $tmin] d1 b1
-    lassign [apply $Vb tt $tmax] d2 b2
-    # Resistor temperature factor from the model card (ngspice drops tc1/tc2; TOOLCHAIN.md).
-    set tc1 [T res_xhigh_po_0p35 tc1]; set tc2 [T res_xhigh_po_0p35 tc2]
-    set rho {{t} { upvar 1 tc1 tc1 tc2 tc2; set dt [expr {$t-27.0}]; expr {1.0 + $tc1*$dt + $tc2*$dt*$dt} }}
-    set r1t [apply $rho $tmin]; set r2t [apply $rho $tmax]
+    set solve {{} {
+        upvar 1 Vb Vb tmin tmin tmax tmax arch arch r1t r1t r2t r2t r1 r1
+        lassign [apply $Vb tt $tmin] d1 b1
+        lassign [apply $Vb tt $tmax] d2 b2
+        if {$arch eq "dual"} {
+            # meter10's gain is referred to I*R of the same material: make V = I R2 flat.
+            expr {($b1-$b2)/($d2-$d1)}
+        } else {
+            # housekeep8's ramp is I/C: make I = V/(R2 rho(T)) flat: V1/rho1 = V2/rho2.
+            expr {($b1*$r2t - $b2*$r1t)/($d2*$r1t - $d1*$r2t)}
+        }
+    }}
+    # Branch current target 1 uA: I = (dVBE/R1)(1 + VBE/(k dVBE))  ->  R1.
+    set itarget 1.0e-6
+    set r1 100e3
+    set k [apply $solve]
+    set b27 [lindex [apply $Vb tt 27] 1]
+    set r1want [expr {$dv27*(1.0 + $b27/($k*$dv27))/$itarget}]
     if {$arch eq "dual"} {
-        # meter10's gain is referred to I*R of the same resistor material (see integrator):
-        # make V = I R2 flat: k d1 + b1 = k d2 + b2.
-        set k [expr {($b1-$b2)/($d2-$d1)}]
+        # R_int is 8 units, so every resistor shares R_int's unit.
+        set ru [expr {[::itslope::variant::num $v rint]/8.0}]
+    } else {
+        set ru [expr {$r1want/4.0}]
+    }
+    set lu [grid [expr {($ru - $rend)/$rpu}] 0.5]
+    set ru [expr {$rend + $lu*$rpu}]
+    set n1 [expr {max(1, round($r1want/$ru))}]
+    set r1 [expr {$n1*$ru}]
+    set iq [expr {$dv27/$r1}]
+    set k [apply $solve]
+    if {$arch eq "dual"} {
         set target "I*R flat (dual-slope gain is referred to I_ref*R_int, resistor TC cancels in the ratio)"
     } else {
-        # housekeep8's ramp is I/C: make I = V/(R2 rho(T)) flat: V1/rho1 = V2/rho2.
-        set k [expr {($b1*$r2t - $b2*$r1t)/($d2*$r1t - $d1*$r2t)}]
         set target "I flat including the resistor's model-card TC (single-slope ramp slope is I/C)"
     }
     set n2 [expr {round($k*$n1)}]
@@ -117,6 +129,7 @@ proc ::itslope::sizing::reference {v} {
             } else {
                 set e [expr {$V/($rc*[apply $rho $t])/$vref - 1.0}]  ;# I relative error
             }
+            val ref_err,$c,[expr {int($t)}] $e
             lappend rows "$c/$t:[format %+.2f [expr {100*$e}]]%"
             if {abs($e) > abs($worst)} { set worst $e; set wc "$c/$t degC" }
         }

@@ -36,8 +36,9 @@ proc ::itslope::sizing::mirror {v} {
         set why "L=4 um main devices: the output is held at V_x, so matching (gain) matters more than speed"
     }
     set ut_hot [::itslope::eq::ut $tmax]
-    # Weak/moderate inversion at these currents: V_DSsat ~ 4 U_T at the hot corner (+50 mV margin).
-    set vds_m [expr {4.0*$ut_hot + 0.05}]
+    # Weak inversion at these currents: saturated for V_DS >= 4 U_T (exp(-4) = 2 % of the
+    # current left in the V_DS term) at the hot corner, +10 mV.
+    set vds_m [expr {4.0*$ut_hot + 0.01}]
     set vth_w [T $dev vth ss -40 $Lc]
     switch -- $style {
         cascode   { set need [::itslope::eq::vmin_cascode $vth_w $vds_m]; set eqn "U_T + 2 U_DSsat (5.5.2)" }
@@ -45,7 +46,7 @@ proc ::itslope::sizing::mirror {v} {
         regulated { set need [::itslope::eq::vmin_regulated [expr {$vth_w+0.1}] $vds_m]; set eqn "U_GS,a + U_DSsat (regulated cascode)" }
     }
     val mirror_need $need; val mirror_avail $avail
-    say $b "Minimum output voltage, $eqn, at ss/-40 (V_TH [fmt $vth_w]) and U_DSsat = 4U_T+50 mV at [expr {int($tmax)}] degC: [fmt $need] V; available [fmt $avail] V"
+    say $b "Minimum output voltage, $eqn, at ss/-40 (V_TH [fmt $vth_w]) and U_DSsat = 4U_T+10 mV at [expr {int($tmax)}] degC: [fmt $need] V; available [fmt $avail] V"
     if {$need > $avail} {
         set alt [expr {$style eq "lvcascode" ? "widen the supply or narrow the input range" : "-mirror lvcascode (needs [fmt [::itslope::eq::vmin_lvcascode $vds_m]] V)"}]
         ::itslope::err SIZING 1 "-mirror $style needs [fmt $need] V of headroom at the ramp top, only [fmt $avail] V is left at VDD_min [fmt [getval vddmin]] V; nearest: $alt"

@@ -192,18 +192,20 @@ proc ::itslope::sizing::totals {v} {
     if {$arch eq "single"} {
         set inl [expr {[getval inl_mirror] + 0.1}]
         predict inl $inl LSB "mirror r_o at its worst corner" "+0.1 LSB comparator delay variation"
-        # Gain error: ramp slope I/C -> RC product of the passive sections plus the reference's I spread.
+        # Gain error: codes per volt = C / (I T_clk): the MIM section moves C, the reference's
+        # corner/temperature table moves I (resistor section and model-card TC included).
         set worst 0; set wc ""
         foreach c {tt ll hh hl lh} {
-            set rr [expr {[T res_xhigh_po_0p35 r_per_um $c 27]/[T res_xhigh_po_0p35 r_per_um tt 27]}]
             set cr [expr {[T cap_mim_m3_1 c_area $c 27]/[T cap_mim_m3_1 c_area tt 27]}]
-            set g [expr {$rr*$cr - 1.0}]
-            if {abs($g) > abs($worst)} { set worst $g; set wc $c }
+            foreach t [list [getval tmin] 27 [getval tmax]] {
+                set g [expr {$cr/(1.0 + [getval ref_err,$c,[expr {int($t)}]]) - 1.0}]
+                if {abs($g) > abs($worst)} { set worst $g; set wc "$c/[expr {int($t)}] degC" }
+            }
         }
-        set ge [expr {abs($worst) + abs([getval ref_err_worst])}]
+        set ge [expr {abs($worst)}]
         val gain_rc_worst $worst
-        say $b "Gain (codes per volt) = C R2/(V) x ...: RC product worst at $wc = [format %+.1f [expr {100*$worst}]] %, plus the current's temperature residue [format %.1f [expr {100*abs([getval ref_err_worst])}]] % -> [format %.1f [expr {100*$ge}]] %"
-        predict gain [expr {100*$ge}] % "$wc section, [getval ref_err_corner]" "untrimmed"
+        say $b "Gain (codes per volt) = C/(I T_clk): C from the MIM section, I from the reference table -> worst [format %+.1f [expr {100*$worst}]] % at $wc (untrimmed; R and C move together in the kit's ll/hh sections)"
+        predict gain [expr {100*$ge}] % $wc "untrimmed"
         # Ripple: the ramp current moves by the reference line sensitivity plus the mirror's output
         # conductance seen from VDDA (the ramp node is referred to VSSA, the mirror to VDDA).
         set dv 0.025

@@ -23,7 +23,7 @@ foreach {id args pat} {
     2.1 {bad -arch dual -foo 1}            {*unknown option '-foo'*}
     2.2 {bad -arch dual -cint}             {*option '-cint' needs a value*}
     2.3 {bad -arch dual -cint 4x}          {*-cint '4x' has unknown suffix 'x'*}
-    2.15 {bad -arch dual -cint 4.p}        {*-cint*4.p*}
+    2.15 {bad -arch dual -cint 4pp}        {*-cint '4pp' has unknown suffix*}
     2.16 {bad -arch dual -rint abc}        {*-rint 'abc' is not a number*}
     2.4 {bad -arch triple}                 {*-arch 'triple' is not one of single, dual*}
     2.5 {bad -arch dual -mirror wilson}    {*-mirror 'wilson' is not one of cascode, lvcascode, regulated*}

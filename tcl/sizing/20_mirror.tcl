@@ -24,6 +24,11 @@ proc ::itslope::sizing::mirror {v} {
         say $b "Ramp slope 1 LSB per clock: I = C_int LSB f_clk = [eng [getval cint] F] x [eng [getval lsb_v] V] x [eng [getval fclk] Hz] = [eng $iout A] (\[H\] I >= C dU/dt)"
         say $b "Ramp from V_r0 = [fmt $vbot] V to [fmt $vtop] V; headroom above the ramp top at VDD_min: [fmt $avail] V"
         set Lm 0.5; set Lc 0.5
+        # The ramp capacitor: a square cap_mim_m3_1 plate, C = c_area W^2 + c_perim 4 W.
+        set ca [T cap_mim_m3_1 c_area tt 27]; set cp [T cap_mim_m3_1 c_perim tt 27]
+        set wr [expr {round((-4*$cp + sqrt(16*$cp*$cp + 4*$ca*[getval cint]))/(2*$ca)*100)/100.0}]
+        dev ramp CINT cap_mim_m3_1 w $wr l $wr mf 1 role "ramp capacitor, bottom plate on VSSA side"
+        say $b "Ramp capacitor on cap_mim_m3_1: W = L = [fmt $wr] um for [eng [getval cint] F]"
         set why "L=0.5 um main devices: small and fast; the cascode, not channel length, provides r_o"
     } else {
         set dev nfet_01v8

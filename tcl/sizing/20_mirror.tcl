@@ -51,6 +51,19 @@ proc ::itslope::sizing::mirror {v} {
         regulated { set need [::itslope::eq::vmin_regulated [expr {$vth_w+0.1}] $vds_m]; set eqn "U_GS,a + U_DSsat (regulated cascode)" }
     }
     val mirror_need $need; val mirror_avail $avail
+    # All three styles side by side at tt/27 (same devices), so the choice is visible.
+    set Lm_ [expr {$arch eq "single" ? 0.5 : 4.0}]; set Lc_ [expr {$arch eq "single" ? 0.5 : 1.0}]
+    set io_ [expr {$arch eq "single" ? [getval cint]*[getval lsb_v]/[getval tclk] : [getval iref]}]
+    set r2_ [rds $dev $io_ $Lm_]; set r3_ [rds $dev $io_ $Lc_]; set g3_ [expr {[T $dev gmid_wi tt 27 $Lc_]*$io_}]
+    set aa_ [expr {[T $dev gmid_wi tt 27 $Lc_]*[T $dev va tt 27 $Lc_]}]
+    foreach {st ro_ nd_ src_} [list \
+        cascode   [::itslope::eq::ro_cascode $r2_ $g3_ $r3_] [::itslope::eq::vmin_cascode $vth_w $vds_m] "eq. 5.26, U_T + 2 U_DSsat" \
+        lvcascode [::itslope::eq::ro_cascode $r2_ $g3_ $r3_] [::itslope::eq::vmin_lvcascode $vds_m] "eq. 5.26 (fig. 5.14), 2 U_DSsat" \
+        regulated [::itslope::eq::ro_regulated $r2_ $g3_ $r3_ $aa_] [::itslope::eq::vmin_regulated [expr {$vth_w+0.1}] $vds_m] "gain-boosted 5.26 x (1 + A_a), U_GS,a + U_DSsat"] {
+        set fits [expr {$nd_ <= $avail ? "fits" : "does not fit"}]
+        set inl_ [expr {$arch eq "single" ? "INL [fmt [::itslope::eq::inl_ro $bits $swing $io_ $ro_]] LSB" : "INL not set by r_o (output held at V_x)"}]
+        say $b "  style $st: r_o = [eng $ro_ Ohm] ($src_), needs [fmt $nd_] V of [fmt $avail] V: $fits; $inl_[expr {$st eq $style ? "  <- chosen" : ""}]"
+    }
     say $b "Minimum output voltage, $eqn, at ss/-40 (V_TH [fmt $vth_w]) and U_DSsat = 4U_T+10 mV at [expr {int($tmax)}] degC: [fmt $need] V; available [fmt $avail] V"
     if {$need > $avail} {
         set alt [expr {$style eq "lvcascode" ? "widen the supply or narrow the input range" : "-mirror lvcascode (needs [fmt [::itslope::eq::vmin_lvcascode $vds_m]] V)"}]

@@ -1,0 +1,265 @@
+source [file join [file dirname [info script]] common.tcl]
+# schematic.test -- the xschem writer (tcl/schematic/10_xschem.tcl): every cell of both release
+# variants written, netlisted by xschem in batch and cross-checked against the cell data;
+# committed views/NAME not stale; a -cint change reaches the .sch and the netlist; a subcell
+# (a cell instantiating another cell); planted faults: a changed W, a moved label, a missing
+# symbol, a missing xschem, an edited committed view, a changed subcell connection.
+
+testConstraint xs [expr {[testConstraint xschem] && [testConstraint pdk]}]
+
+namespace eval ::schtest {
+    variable runs [dict create]
+}
+# Run the writer once per variant (dict or release name) into a scratch dir; cache the result.
+proc ::schtest::run {key v} {
+    variable runs
+    if {![dict exists $runs $key]} {
+        set d [scratch schematic_$key]
+        set t0 [clock milliseconds]
+        set r [::itslope::schematic::run $v $d]
+        dict set runs $key [list $d $r [expr {[clock milliseconds]-$t0}]]
+    }
+    return [dict get $runs $key]
+}
+proc ::schtest::cells {name {dir ""}} {
+    if {$dir eq ""} { set dir $::repo }
+    ::itslope::schematic::cells [::itslope::sizing::run [::itslope::variant::load $name $dir]]
+}
+proc ::schtest::slurp {f} { set h [open $f]; set t [read $h]; close $h; return $t }
+proc ::schtest::spit {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+# error code of a script: {} when it succeeds, else "MODULE NUM"
+proc ::schtest::code {script} {
+    if {[catch {uplevel 1 $script} msg opts]} {
+        return [lrange [dict get $opts -errorcode] 1 2]
+    }
+    return {}
+}
+
+# --- 1: release variants: every cell written, netlisted, cross-checked ---
+foreach {id name} {1.1 housekeep8 1.2 meter10} {
+    test schematic-$id "$name: every cell written and netlisted, xschem's instance count equals the data's" -constraints xs -body {
+        lassign [::schtest::run $name $name] d r ms
+        set c [::schtest::cells $name]
+        set bad {}
+        dict for {cell info} $r {
+            set want [llength [dict get $c $cell insts]]
+            if {[dict get $info insts] != $want} { lappend bad "$cell [dict get $info insts]!=$want" }
+            foreach k {sch sym spice} {
+                if {![file size [dict get $info $k]]} { lappend bad "$cell $k empty" }
+            }
+        }
+        list [lsort [dict keys $r]] $bad
+    } -result [list [lsort [dict keys [::schtest::cells $name]]] {}]
+}
+
+test schematic-1.3 "each cell's .sym has one pin per port, in port order" -constraints xs -body {
+    lassign [::schtest::run meter10 meter10] d
+    set c [::schtest::cells meter10]
+    set bad {}
+    dict for {cell x} $c {
+        set pins [dict keys [dict get [::itslope::schematic::_symread [file join $d $cell.sym]] pins]]
+        if {$pins ne [dict get $x ports]} { lappend bad "$cell: $pins" }
+    }
+    set bad
+} -result {}
+
+test schematic-1.4 "the .sch places one lab_pin per instance terminal and one port pin per port" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set c [::schtest::cells housekeep8]
+    set bad {}
+    dict for {cell x} $c {
+        set t [::schtest::slurp [file join $d $cell.sch]]
+        set nl [regexp -all -line {^C \{lab_pin\.sym\}} $t]
+        set np [regexp -all -line {^C \{(i|o|io)pin\.sym\}} $t]
+        set want 0
+        foreach i [dict get $x insts] { incr want [llength [lindex $i 3]] }
+        if {$nl != $want || $np != [llength [dict get $x ports]]} { lappend bad "$cell labels $nl/$want ports $np" }
+    }
+    set bad
+} -result {}
+
+# --- 2: committed views are not stale ---
+foreach {id name} {2.1 housekeep8 2.2 meter10} {
+    test schematic-$id "views/$name equals a fresh write (run ::itslope::schematic::update_views after a sizing change)" -constraints xs -body {
+        lassign [::schtest::run $name $name] d
+        ::itslope::schematic::views_diff $name $d
+    } -result {}
+}
+
+test schematic-2.3 "planted: an edited committed view (one W) is reported stale" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set vd [scratch schematic_view_edit]
+    foreach f [glob -directory [::itslope::schematic::views_dir housekeep8] *] { file copy $f $vd }
+    set f [file join $vd itslope_mirror.sch]
+    set t [::schtest::slurp $f]
+    set n [regsub {(name=MP1 W=)[0-9.]+} $t {\10.99} t]
+    ::schtest::spit $f $t
+    list $n [::itslope::schematic::views_diff housekeep8 $d $vd]
+} -result {1 {{itslope_mirror.sch differs from views/housekeep8}}}
+
+test schematic-2.4 "planted: a view file no longer generated, and a missing one, are reported" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set vd [scratch schematic_view_extra]
+    foreach f [glob -directory [::itslope::schematic::views_dir housekeep8] *] { file copy $f $vd }
+    file copy [file join $vd itslope_cmp.sym] [file join $vd itslope_old.sym]
+    file delete [file join $vd itslope_ref.sch]
+    lsort [::itslope::schematic::views_diff housekeep8 $d $vd]
+} -result {{itslope_old.sym in views/housekeep8 but no longer generated} {itslope_ref.sch missing in views/housekeep8}}
+
+# --- 3: planted faults in the schematic/netlist are caught by the cross-check ---
+test schematic-3.1 "planted: W changed in xschem's netlist -> cross-check SCH-27 names it" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set c [::schtest::cells housekeep8]
+    set f [file join $d itslope_cmp.spice]
+    set g [file join [scratch schematic_w] itslope_cmp.spice]
+    set t [::schtest::slurp $f]
+    regexp -line {^XMN1 .* W=(\S+)} $t -> w0
+    set w1 [expr {$w0 + 0.05}]
+    set n [regsub -line {^(XMN1 .* W=)\S+} $t "\\1$w1" t]
+    ::schtest::spit $g $t
+    set code [::schtest::code {::itslope::schematic::crosscheck $c itslope_cmp $g $d}]
+    catch {::itslope::schematic::crosscheck $c itslope_cmp $g $d} msg
+    list $n $code [string match "*XMN1: W=$w1 in xschem, W=$w0 in the data" $msg]
+} -result {1 {SCH 27} 1}
+
+test schematic-3.2 "planted: a gate label moved to another net in the .sch -> xschem netlist fails the cross-check" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set c [::schtest::cells housekeep8]
+    set e [scratch schematic_net]
+    foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
+    set f [file join $e itslope_mirror.sch]
+    set t [::schtest::slurp $f]
+    # MP1's gate label (the second lab_pin after MP1) IN -> VB
+    set n [regsub {(name=MP1 [^\n]*\n[^\n]*\nC \{lab_pin.sym\} \S+ \S+ 0 0 \{name=l\d+ lab=)IN(?=\})} $t {\1VB} t]
+    ::schtest::spit $f $t
+    set nl [::itslope::schematic::netlist itslope_mirror $e]
+    catch {::itslope::schematic::crosscheck $c itslope_mirror $nl $e} msg
+    list $n $msg
+} -result {1 {itslope SCH-27: cell itslope_mirror instance XMP1 pin G: net VB in xschem, IN in the data}}
+
+test schematic-3.3 "planted: an unknown symbol in the .sch -> SCH-22 (IS MISSING)" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set e [scratch schematic_missing]
+    foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
+    set f [file join $e itslope_cmp.sch]
+    ::schtest::spit $f [string map {sky130_fd_pr/nfet_01v8.sym sky130_fd_pr/nfet_01v9.sym} [::schtest::slurp $f]]
+    ::schtest::code {::itslope::schematic::netlist itslope_cmp $e}
+} -result {SCH 22}
+
+test schematic-3.4 "no xschem on PATH -> SCH-19, one line" -constraints pdk -body {
+    set old $::env(PATH)
+    set ::env(PATH) /nonexistent
+    unset -nocomplain ::auto_execs
+    set code [::schtest::code {::itslope::schematic::netlist itslope_cmp [scratch schematic_noxs]}]
+    set ::env(PATH) $old
+    unset -nocomplain ::auto_execs
+    set code
+} -result {SCH 19}
+
+test schematic-3.5 "planted: a port missing from the xschem netlist's .subckt line -> SCH-27" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set c [::schtest::cells housekeep8]
+    set g [file join [scratch schematic_port] itslope_ref.spice]
+    ::schtest::spit $g [regsub -line {^(\.subckt itslope_ref .*) IO3$} [::schtest::slurp [file join $d itslope_ref.spice]] {\1}]
+    ::schtest::code {::itslope::schematic::crosscheck $c itslope_ref $g $d}
+} -result {SCH 27}
+
+# --- 4: a cell that instantiates other cells (the later top/integrator cells) ---
+proc ::schtest::hier {} {
+    set c [::schtest::cells housekeep8]
+    dict set c itslope_top [dict create ports {VDDA VSSA I O Q} insts {
+        {UM itslope_mirror {} {VDDA VSSA I O VB} any}
+        {UC itslope_cmp {} {VDDA VSSA O I AZ CLK IB Q QM} any}
+        {MX sky130_fd_pr__nfet_01v8 {W 1 L 0.15 nf 1 mult 1} {Q AZ VSSA VSSA} any}}]
+    return $c
+}
+test schematic-4.1 "subcells: netlist of a cell of cells cross-checks, and a changed subcell connection in the data fails" -constraints xs -body {
+    set c [::schtest::hier]
+    set d [scratch schematic_hier]
+    set order [::itslope::schematic::write $c $d]
+    set n [::itslope::schematic::crosscheck $c itslope_top [::itslope::schematic::netlist itslope_top $d] $d]
+    set t [::schtest::slurp [file join $d itslope_top.sch]]
+    # the data now says UM's OUT goes to Q: the (unchanged) schematic no longer agrees
+    set c2 $c
+    dict set c2 itslope_top insts [lreplace [dict get $c itslope_top insts] 0 0 {UM itslope_mirror {} {VDDA VSSA I Q VB} any}]
+    catch {::itslope::schematic::crosscheck $c2 itslope_top [file join $d itslope_top.spice] $d} msg
+    list [lindex $order end] $n [regexp {C \{itslope_mirror.sym\}} $t] $msg
+} -result {itslope_top 3 1 {itslope SCH-27: cell itslope_top instance XUM pin OUT: net O in xschem, Q in the data}}
+
+# --- 5: parameter propagation: a -cint change reaches the .sch and xschem's netlist ---
+proc ::schtest::changed {name args} {
+    set sd [scratch schematic_var_$name]
+    ::itslope::variant::create $name [concat $args -force] $sd
+    set v [::itslope::variant::load $name $sd]
+    set c0 [::schtest::cells $name]
+    set c1 [::itslope::schematic::cells [::itslope::sizing::run $v]]
+    # instances (matched by name) whose parameters changed: cell inst model key old new
+    set ch {}
+    dict for {cell x} $c1 {
+        set old [dict create]
+        foreach j [dict get $c0 $cell insts] { dict set old [lindex $j 0] [lindex $j 2] }
+        foreach i [dict get $x insts] {
+            if {![dict exists $old [lindex $i 0]]} continue
+            foreach {k val} [lindex $i 2] {
+                set o [dict get $old [lindex $i 0] $k]
+                if {$o != $val} { lappend ch [list $cell [lindex $i 0] [lindex $i 1] $k $o $val] }
+            }
+        }
+    }
+    # cells whose data changed at all
+    set cc [lmap cell [dict keys $c1] { expr {[dict get $c1 $cell] eq [dict get $c0 $cell] ? [continue] : "$cell.sch"} }]
+    return [list $v $ch $cc]
+}
+proc ::schtest::propagated {key v ch} {
+    lassign [::schtest::run $key $v] d r
+    set bad {}; set n 0
+    foreach x $ch {
+        lassign $x cell inst model k old new
+        set sch [::schtest::slurp [file join $d $cell.sch]]
+        set net [::schtest::slurp [file join $d $cell.spice]]
+        set view [::schtest::slurp [file join [::itslope::schematic::views_dir [dict get $v name]] $cell.sch]]
+        set pk [expr {$k in {mult MF} ? "m" : $k}]
+        if {![regexp "name=$inst \[^\n\]*\\m$k=$new\\M" $sch]} { lappend bad "$inst $k=$new not in .sch" }
+        if {![regexp -line "^X$inst .*\\m$pk=$new\\M" $net]} { lappend bad "$inst $pk=$new not in netlist" }
+        if {![regexp "name=$inst \[^\n\]*\\m$k=$old\\M" $view]} { lappend bad "$inst $k=$old not in the view" }
+        incr n
+    }
+    list $n $bad [expr {[llength [::itslope::schematic::views_diff [dict get $v name] $d]] > 0}]
+}
+test schematic-5.1 "meter10 -cint 3p: the auto-zero cap W/L changes, and reaches .sch and netlist, unlike the view" -constraints xs -body {
+    lassign [::schtest::changed meter10 -arch dual -bits 10 -cint 3p -rint 200k -mirror cascode] v ch
+    set caps [lsearch -all -inline -index 2 $ch sky130_fd_pr__cap_mim_m3_1]
+    lassign [::schtest::propagated meter10_cint3p $v $caps] n bad stale
+    list [expr {$n >= 2}] $bad $stale [lsort -unique [lmap x $caps {lindex $x 1}]]
+} -result {1 {} 1 {CAZ1 CAZ2 CL1 CL2}}
+
+# Views that differ from a fresh write of the changed variant must be exactly the cells whose data
+# changed (the run itself has cross-checked every netlist against the new data).
+proc ::schtest::samecells {name key v ch cc} {
+    lassign [::schtest::run $key $v] d
+    set diff {}
+    foreach x [::itslope::schematic::views_diff $name $d] {
+        if {[regexp {^(\S+\.sch) differs} $x -> f]} { lappend diff $f }
+    }
+    puts "schematic.test: $key changes [llength $ch] parameters, cells {$cc}"
+    list [expr {[lsort $diff] eq [lsort $cc] ? "same" : "views differ in {$diff}, data in {$cc}"}] \
+        [lindex [::schtest::propagated $key $v $ch] 1]
+}
+test schematic-5.2 "housekeep8 -cint 3p: exactly the cells whose data changed differ from the views (none today: the ramp cap is not yet in a cell)" -constraints xs -body {
+    lassign [::schtest::changed housekeep8 -arch single -bits 8 -mirror lvcascode -cint 3p] v ch cc
+    ::schtest::samecells housekeep8 housekeep8_cint3p $v $ch $cc
+} -result {same {}}
+
+test schematic-5.3 "housekeep8 -fclk 5meg: the comparator changes, and only it differs from the views" -constraints xs -body {
+    lassign [::schtest::changed housekeep8 -arch single -bits 8 -mirror lvcascode -fclk 5meg] v ch cc
+    list [llength $cc] {*}[::schtest::samecells housekeep8 housekeep8_fclk5 $v $ch $cc]
+} -result {1 same {}}
+
+test schematic-6.1 "time: both release variants written, netlisted and cross-checked in under 20 s" -constraints xs -body {
+    set ms 0
+    foreach name {housekeep8 meter10} { incr ms [lindex [::schtest::run $name $name] 2] }
+    puts "schematic.test: housekeep8 + meter10 run $ms ms"
+    expr {$ms < 20000}
+} -result 1
+
+cleanupTests

@@ -11,7 +11,9 @@
 #   amplifier's common mode by I Rs, because sky130's nfet V_GS (table) does not fit under a
 #   bare V_BE at 125 degC, and a MOS-pair bootstrap (V_BE + V_GS + V_SG) does not fit in 1.62 V.
 #   Start-up: MPS (long, always on) charges node X; MNS1 pulls PG low while X is high;
-#   MNS2 (fed by a copy of the reference current) pulls X low once the loop runs.
+#   MNS2, gated by A' (the amplifier's input), pulls X low once the core
+#   carries enough current for the amplifier to work (a bootstrap has a second, near-zero state
+#   with the amplifier off; sensing A' rather than the bias copy catches it).
 # The excerpt lists 9.2.3 (U_T bootstrap) and 9.3 (bandgap) but has no body; the forms
 # used are the textbook ones (Gray/Meyer 4.4.3; Razavi 11.1-11.3), derived in comments.
 
@@ -144,18 +146,30 @@ proc ::itslope::sizing::reference {v} {
     set La 2.0
     set wa [grid [expr {[wl_for nfet_01v8 [expr {$ia/2}] 0.1 $La]*$La}]]
     set wal [grid [expr {[wl_for pfet_01v8 [expr {$ia/2}] 0.15 $La]*$La}]]
-    # Level shift Rs: the amplifier's input common mode V_BE(hot) + I Rs must leave V_GS + 0.15 V for the tail.
-    set vbe_h 9; set vbe_c 0
-    foreach c {tt ll hh hl lh} {
-        set vbe_h [expr {min($vbe_h, [Tt pnp_05v5 vbe $c $tmax])}]
-        set vbe_c [expr {max($vbe_c, [Tt pnp_05v5 vbe $c $tmin])}]
+    # Level shift Rs. The amplifier's input common mode V_BE(T, I_Q) + I Rs must leave the nfet
+    # pair's V_GS (weak inversion: V_TH - 0.05 + body) plus 0.15 V for the tail, at every
+    # temperature: lower bound. The pfet sources need U_DSsat + 0.1 V under VDD_min at the cold,
+    # high-V_BE end: upper bound. I Rs is put in the middle of the window.
+    set lo -1; set hi 9
+    foreach t [list $tmin 27 $tmax] {
+        foreach c {tt ll hh} {
+            set vbe_t [expr {[Tt pnp_05v5 vbe $c $t] + [::itslope::eq::ut $t]*log($iq/1e-6)}]
+            set need [expr {[Tt nfet_01v8 vth ss $t $La] + 0.25 - $vbe_t}]
+            set room [expr {[getval vddmin] - 4*[::itslope::eq::ut $t] - 0.1 - $vbe_t}]
+            set lo [expr {max($lo, $need)}]; set hi [expr {min($hi, $room)}]
+        }
     }
-    set vgs_h [expr {[T nfet_01v8 vth ss $tmax $La] + 0.0}]
-    set ns [expr {int(ceil(($vgs_h + 0.15 - $vbe_h)/($ibr*$ru)))}]
-    if {$ns < 0} { set ns 0 }
+    if {$lo > $hi} {
+        ::itslope::err SIZING 3 "reference: the amplifier needs I Rs >= [fmt $lo] V, the pfet sources allow <= [fmt $hi] V at VDD_min [fmt [getval vddmin]] V; raise -vdd"
+    }
+    set ns [expr {max(1, int(round(($lo+$hi)/2.0/($ibr*$ru))))}]
     set rs [expr {$ns*$ru}]
-    set vtop [expr {$vbe_c + $ibr*$rs + 4*[::itslope::eq::ut $tmax] + 0.05}]
+    set vbe_h [expr {[Tt pnp_05v5 vbe tt $tmax] + [::itslope::eq::ut $tmax]*log($iq/1e-6)}]
+    set vgs_h [T nfet_01v8 vth ss $tmax $La]
+    set vbe_c [expr {[Tt pnp_05v5 vbe tt $tmin] + [::itslope::eq::ut $tmin]*log($iq/1e-6)}]
+    set vtop [expr {$vbe_c + $ibr*$rs + 4*[::itslope::eq::ut $tmin] + 0.1}]
     val ref_headroom [expr {[getval vddmin] - $vtop}]
+    val ref_irs [expr {$ibr*$rs}]
     dev ref MP1 pfet_01v8 w $wp l $Lp nf 1 mult 2 role "current source, branch A (CC with MP2)"
     dev ref MP2 pfet_01v8 w $wp l $Lp nf 1 mult 2 role "current source, branch B"
     dev ref MPC pfet_01v8 w $wp l $Lp nf 1 mult 2 role "copy: amplifier tail bias and outputs (per copy)"
@@ -175,10 +189,10 @@ proc ::itslope::sizing::reference {v} {
     }
     dev ref MPS pfet_01v8 w 0.42 l 20 nf 1 mult 1 role "start-up pull-up (always on, tens of nA)"
     dev ref MNS1 nfet_01v8 w 1 l 1 nf 1 mult 1 role "start-up: pulls PG low while X is high"
-    dev ref MNS2 nfet_01v8 w 1 l 1 nf 1 mult 1 role "start-up disable (fed by a reference copy)"
+    dev ref MNS2 nfet_01v8 w 4 l 1 nf 1 mult 1 role "start-up disable: on once the amplifier input A' is above V_TH (core running)"
     say $b "Current sources pfet W/L = [fmt $wp]/[fmt $Lp] (V_ov [fmt $vovp] V, K' from table); amplifier nfet [fmt $wa]/[fmt $La], loads [fmt $wal]/[fmt $La]"
-    say $b "Common-mode lift Rs = $ns units = [eng $rs Ohm]: V_BE(min,[expr {int($tmax)}]) + I Rs = [fmt [expr {$vbe_h + $ibr*$rs}]] V >= V_TH,n + 0.15 = [fmt [expr {$vgs_h+0.15}]] V"
-    say $b "Headroom: V_BE(max,[expr {int($tmin)}]) + I Rs + U_DSsat,p = [fmt $vtop] V against VDD_min [fmt [getval vddmin]] V: margin [fmt [getval ref_headroom]] V"
+    say $b "Common-mode lift: I Rs must lie in [fmt $lo] .. [fmt $hi] V (amplifier V_GS + tail below, pfet U_DSsat + 0.1 V above, over temperature and pnp sections); Rs = $ns units = [eng $rs Ohm], I Rs = [fmt [expr {$ibr*$rs}]] V"
+    say $b "Headroom at [expr {int($tmin)}] degC: V_BE + I Rs + 4U_T + 0.1 = [fmt $vtop] V against VDD_min [fmt [getval vddmin]] V: margin [fmt [getval ref_headroom]] V"
     if {[getval ref_headroom] < 0} {
         ::itslope::err SIZING 3 "reference needs [fmt $vtop] V at hh/[expr {int($tmin)}] degC, VDD_min is [fmt [getval vddmin]] V; raise -vdd or narrow -vddtol"
     }

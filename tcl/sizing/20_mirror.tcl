@@ -79,7 +79,7 @@ proc ::itslope::sizing::mirror {v} {
         set wm [grid [expr {max($wm, $need_wl/$Lm)}]]
     }
     set wlc [wl_for $dev $iout $vov $Lc]
-    set wc [grid [expr {4.0*$wlc*$Lc}]]   ;# cascode 4x wider: lower V_GS, more headroom
+    set wc [grid [expr {max(4.0*$wlc*$Lc, 2.1)}]]   ;# cascode wide: lower V_GS, more headroom
     val iout $iout
     say $b "Sizes: main W/L = [fmt $wm]/[fmt $Lm] ($why); cascode W/L = [fmt $wc]/[fmt $Lc]; 1:1, common-centroid ABBA with dummies"
     set cell mirror
@@ -91,7 +91,9 @@ proc ::itslope::sizing::mirror {v} {
         dev $cell ${p}4 $dev w $wc l $Lc nf 1 mult 2 role "cascode, output side"
     }
     if {$style eq "lvcascode"} {
-        dev $cell ${p}B $dev w [grid [expr {$wlc*$Lc/4.0}]] l $Lc nf 1 mult 1 role "cascode bias diode (W/4): V_b = V_GS + U_DSsat"
+        # Bias diode 50x weaker than the cascode pair: in weak inversion its
+        # V_GS exceeds the cascode's by n U_T ln 50 (~5.5 U_T), the V_DS the main devices get.
+        dev $cell ${p}B $dev w 0.42 l [expr {round(50.0*$Lc*0.42/(2.0*$wc)*100)/100.0}] nf 1 mult 1 role "cascode bias diode, 50x weaker than the cascode pair: V_b = V_GS,3 + n U_T ln 50"
     }
     if {$style eq "regulated"} {
         dev $cell ${p}A $dev w $wc l $Lc nf 1 mult 1 role "regulating amplifier (common source)"

@@ -21,49 +21,58 @@ proc ::itslope::sizing::comparator {v} {
     set caz [expr {ceil($caz*1e14)/1e14}]
     set vktc [expr {sqrt(2.0)*[::itslope::eq::ktc $caz $t]}]
     say $b "C_az from kT/C at [expr {int($t)}] degC: sqrt(2kT/C) <= 0.15 LSB/sqrt(2) -> C_az = [eng $caz F] each, [eng $vktc V] rms"
-    # Preamp: gain A = g_m1/g_m3 = 3, pole f_0 = g_m3/(2 pi C_L) = f_clk/3 (the watched node moves
-    # < 1 LSB per clock, so a constant delay of ~1 clock is only an offset). With diode loads the
-    # integrated noise is ~ 2 kT gamma (1 + 1/A)/(A C_L): C_L sets it, so C_L is chosen from the budget.
-    set A 3.0
-    set cl [expr {max(50e-15, 2.0*1.380649e-23*($t+273.15)*0.667*(1+1/$A)/($A*$vn_budget*$vn_budget)*(acos(-1)/2)/(acos(-1)/2))}]
+    # Preamp: nfet pair with res_xhigh_po loads R_L (diode pfet loads would put the outputs at
+    # VDD - V_SG,p ~ 0.6 V at 1.62 V with sky130's |V_TH,p| ~ 1.0 V (table), leaving the tail no
+    # room under the auto-zero short). I R_L = 0.4 V; gain A = g_m1 R_L = 6 (g_m/I = 15, moderate
+    # to weak inversion); pole f_0 = 1/(2 pi R_L C_L) = f_clk/3 (the watched node moves < 1 LSB per
+    # clock, so a delay of about a clock is a constant offset). Output noise of one side, integrated
+    # over f_x = 1/(4 R_L C_L) ([S] 8.11): (4kT gamma g_m1 R_L^2 + 4kT R_L)/(4 R_L C_L); both sides,
+    # referred to the input by A^2: v^2 = 2 kT (gamma A + 1)/(A^2 C_L) -> C_L from the budget.
+    set A 6.0; set vrl 0.4; set gam 0.667
+    set kt [expr {1.380649e-23*($t+273.15)}]
+    set cl [expr {max(20e-15, 2.0*$kt*($gam*$A + 1.0)/($A*$A*$vn_budget*$vn_budget))}]
     set f0t [expr {[getval fclk]/3.0}]
-    set gm3 [expr {2*acos(-1)*$f0t*$cl}]
-    set gm1 [expr {$A*$gm3}]
-    set i1 [expr {max(0.25e-6, $gm1/[T nfet_01v8 gmid_wi tt 27 1.0]*1.3)}]
+    set rl [expr {1.0/(2*acos(-1)*$f0t*$cl)}]
+    set i1 [expr {$vrl/$rl}]
+    set gm1 [expr {$A/$rl}]
+    if {$gm1/$i1 > 0.9*[T nfet_01v8 gmid_wi ss $t 1.0]} {
+        ::itslope::err SIZING 4 "comparator preamp needs g_m/I = [fmt [expr {$gm1/$i1}]] /V, above the weak-inversion limit [fmt [T nfet_01v8 gmid_wi ss $t 1.0]] /V"
+    }
     set it [expr {2*$i1}]
-    set vov3 [expr {2*$i1/$gm3}]
-    set w1 [grid [expr {[wl_for nfet_01v8 $i1 0.1 1.0]*1.0}]]
-    set w3 [grid [expr {[wl_for pfet_01v8 $i1 [expr {min(0.4,$vov3)}] 1.0]*1.0}]]
+    set w1 [grid [expr {[wl_for nfet_01v8 $i1 0.08 1.0]*1.0}]]
     set apre $A
-    set f0 [expr {$gm3/(2*acos(-1)*$cl)}]
+    set f0 [expr {1.0/(2*acos(-1)*$rl*$cl)}]
     set fx [::itslope::eq::fx $f0]
-    # Input-referred white density: two devices of the pair plus the loads referred by (g_m3/g_m1)^2.
-    set sv [expr {2.0*[::itslope::eq::vn2_mos $gm1 $t]*(1.0 + $gm3/$gm1)}]
+    # Input-referred white density: pair (4kT gamma/g_m1 each) and loads (4kT/(R_L g_m1^2) each).
+    set sv [expr {2.0*(4.0*$kt*$gam/$gm1 + 4.0*$kt/($rl*$gm1*$gm1))}]
     set vpre [expr {sqrt($sv*$fx)}]
-    val cmp_sv $sv; val cmp_f0 $f0; val cmp_fx $fx; val cmp_vpre $vpre; val cmp_caz $caz; val cmp_cl $cl
+    val cmp_sv $sv; val cmp_f0 $f0; val cmp_fx $fx; val cmp_vpre $vpre; val cmp_caz $caz; val cmp_cl $cl; val cmp_rl $rl; val cmp_a $A
+    set gm3 [expr {1.0/$rl}]
     set nt [expr {1.0/(2.0*$fx)}]
     val trnoise_na $vpre; val trnoise_nt $nt
-    say $b "Preamp: A = g_m1/g_m3 = [fmt $A], f_0 = f_clk/3 = [eng $f0 Hz] on C_L = [eng $cl F] -> g_m3 = [eng $gm3 S], g_m1 = [eng $gm1 S], I_1 = [eng $i1 A]"
-    say $b "Noise: S_v = 2 (4kT gamma/g_m1)(1 + g_m3/g_m1) = [eng [expr {sqrt($sv)}] V]/rtHz; f_x = pi/2 f_0 = [eng $fx Hz] (\[S\] 8.10) -> [eng $vpre V] rms"
+    say $b "Preamp (res_xhigh_po loads): A = g_m1 R_L = [fmt $A], I_1 R_L = [fmt $vrl] V, f_0 = 1/(2 pi R_L C_L) = f_clk/3 = [eng $f0 Hz]: C_L = [eng $cl F] (noise), R_L = [eng $rl Ohm], I_1 = [eng $i1 A], g_m1 = [eng $gm1 S]"
+    say $b "Noise: S_v = 2 (4kT gamma/g_m1 + 4kT/(R_L g_m1^2)) = [eng [expr {sqrt($sv)}] V]/rtHz; f_x = pi/2 f_0 = [eng $fx Hz] (\[S\] 8.10) -> [eng $vpre V] rms"
     say $b "Bench noise source: trnoise([eng $vpre V] [eng $nt s]) -- NA = sqrt(S_v f_x), NT = 1/(2 f_x), so its white band ends at f_x"
     set vtot [expr {sqrt($vpre*$vpre + $vktc*$vktc)}]
     val cmp_vn $vtot
     say $b "Total input-referred noise [eng $vtot V] rms = [fmt [expr {$vtot/$lsbc}]] LSB (static .noise bench checks the preamp part)"
     # Offset before auto-zero (Pelgrom, pair + loads referred by g_m3/g_m1) and after it.
     set avn [T nfet_01v8 avt tt 27 1]; set avp [T pfet_01v8 avt tt 27 1]
-    set s1 [::itslope::eq::pelgrom $avn $w1 1.0]; set s3 [::itslope::eq::pelgrom $avp $w3 1.0]
-    set vos [expr {sqrt($s1*$s1 + pow($s3*$gm3/$gm1,2))}]
+    set s1 [::itslope::eq::pelgrom $avn $w1 1.0]
+    # load resistor mismatch: 1 % per unit pair (res_xhigh_po, no table coefficient) -> 0.01 I R_L / A
+    set vos [expr {sqrt($s1*$s1 + pow(0.01*$vrl/$A,2))}]
     # Residual: offset / (1 + A) from finite preamp gain in unity feedback, plus charge-injection
     # mismatch of the AZ switches (10 % of one switch's channel charge over C_az).
     set qsw [expr {0.42*0.15*[T nfet_01v8 cgg_area tt 27 0.15]*0.5}]
     set vinj [expr {0.1*$qsw/$caz}]
     set vres [expr {$vos/(1.0+$apre) + $vinj}]
     val cmp_vos $vos; val cmp_vres $vres
-    say $b "Offset before auto-zero sigma = sqrt(sigma1^2 + (g_m3/g_m1 sigma3)^2) = [eng $vos V] (A_VT from table); after: V_os/(1+A) + injection mismatch = [eng $vres V] ([fmt [expr {$vres/$lsbc}]] LSB; constant, an offset)"
+    say $b "Offset before auto-zero sigma = sqrt(sigma_pair^2 + (1 % I R_L / A)^2) = [eng $vos V] (A_VT from table); after: V_os/(1+A) + injection mismatch = [eng $vres V] ([fmt [expr {$vres/$lsbc}]] LSB; constant, an offset)"
     dev comparator MN1 nfet_01v8 w $w1 l 1.0 nf 1 mult 2 role "preamp pair (CC with MN2), in dnwell + guard ring"
     dev comparator MN2 nfet_01v8 w $w1 l 1.0 nf 1 mult 2 role "preamp pair"
-    dev comparator MP3 pfet_01v8 w $w3 l 1.0 nf 1 mult 1 role "preamp load"
-    dev comparator MP4 pfet_01v8 w $w3 l 1.0 nf 1 mult 1 role "preamp load"
+    set nrl [expr {max(1, round($rl/[getval ru]))}]
+    dev comparator RL1 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L (nearest whole units of the unit resistor)"
+    dev comparator RL2 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L"
     dev comparator MN5 nfet_01v8 w [grid [expr {[wl_for nfet_01v8 $it 0.2 2.0]*2.0}]] l 2.0 nf 1 mult 1 role "preamp tail"
     set wc [expr {round(sqrt($caz/[T cap_mim_m3_1 c_area tt 27])*100)/100.0}]
     dev comparator CAZ1 cap_mim_m3_1 w $wc l $wc mf 1 role "auto-zero capacitor +"

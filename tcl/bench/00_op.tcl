@@ -1,0 +1,110 @@
+# 00_op.tcl -- operating-point benches of single cells: each device's region against the one
+# the topology expects (sat / lin / off / any). Ideal sources appear here only, in benches.
+# Owns ::itslope::bench::op_cell, ::itslope::bench::cell_stimulus, ::itslope::bench::corners_op.
+namespace eval ::itslope::bench {}
+
+proc ::itslope::bench::pdk {} { expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"} }
+
+# The three operating corners of the issue: typical and the two extremes.
+proc ::itslope::bench::corners_op {s} {
+    set v [dict get $s val]
+    list [list tt 27 [dict get $v vdd]] [list ss [expr {int([dict get $v tmax])}] [dict get $v vddmin]] \
+         [list ff [expr {int([dict get $v tmin])}] [dict get $v vddmax]]
+}
+
+# Bench stimulus per cell: lines that bias the cell instance X1 (nodes named as its ports).
+proc ::itslope::bench::cell_stimulus {s cell} {
+    set v [dict get $s val]
+    set arch [dict get $s variant arch]
+    switch -- $cell {
+        itslope_ref {
+            set l {}
+            foreach p [lrange [dict get [::itslope::schematic::cells $s] $cell ports] 2 end] {
+                lappend l "V$p $p 0 0.9"
+            }
+            return $l
+        }
+        itslope_mirror {
+            set i [dict get $v iout]
+            if {$arch eq "single"} {
+                set l [list "IIN IN 0 $i" "VOUT OUT 0 [expr {[dict get $v vinmax] + ([dict get $v margin_codes]+2)*[dict get $v lsb_v]}]"]
+                if {[dict get $s variant mirror] eq "lvcascode"} { lappend l "IVB VB 0 $i" }
+                if {[dict get $s variant mirror] eq "regulated"} { lappend l "VVBA VBA 0 0.6" }
+            } else {
+                set l [list "IIN VDDA IN $i" "VOUT OUT 0 [dict get $v vx]"]
+                if {[dict get $s variant mirror] eq "lvcascode"} { lappend l "IVB VDDA VB $i" }
+                if {[dict get $s variant mirror] eq "regulated"} { lappend l "VVBA VBA 0 1.0" }
+            }
+            return $l
+        }
+        itslope_cmp {
+            set vin [expr {$arch eq "dual" ? [dict get $v vx] : 0.8}]
+            return [list "VINP INP 0 $vin" "VINM INM 0 $vin" "VAZ AZ 0 \$vdd" "VCLK CLK 0 0" \
+                         "IIB VDDA IB [dict get $v cmp_istatic]"]
+        }
+        itslope_ota {
+            return [list "VINP INP 0 [dict get $v vx]" "RFB OUT INM 1" "IIB VDDA IB [expr {[dict get $v ota_itotal]/(1+2*2)}]"]
+        }
+    }
+    ::itslope::err BENCH 1 "no operating-point stimulus for cell $cell"
+}
+
+# op_cell SIZING CELL DIR CORNER TEMP VDD -> list of {inst expected got id vds vdsat}
+proc ::itslope::bench::op_cell {s cell dir corner temp vdd {extra {}}} {
+    set cells [::itslope::schematic::cells $s]
+    set c [dict get $cells $cell]
+    file mkdir $dir
+    file copy -force [file join [pdk] sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    set deck "* op of $cell at $corner $temp degC $vdd V\n"
+    append deck ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner\n"
+    append deck ".temp $temp\n.param vdd=$vdd\n"
+    append deck [::itslope::schematic::spice $cells $cell]
+    append deck "X1 [join [dict get $c ports] { }] $cell\n"
+    append deck "VDDA VDDA 0 $vdd\nVSSA VSSA 0 0\n"
+    foreach l [cell_stimulus $s $cell] { append deck "[string map [list \$vdd $vdd] $l]\n" }
+    foreach l $extra { append deck "$l\n" }
+    append deck ".option klu\n.control\nop\n"
+    set fets {}
+    foreach i [dict get $c insts] {
+        lassign $i n m p conns region
+        if {![string match *fet* $m]} continue
+        set path "m.x1.x[string tolower $n].m$m"
+        foreach q {id vds vdsat vgs} { append deck "let ${q}_[string tolower $n] = @${path}\[$q\]\n" }
+        lappend fets [list $n $region]
+    }
+    set pr {}
+    foreach f $fets { set n [string tolower [lindex $f 0]]; append deck "echo \"OP $n \$&id_$n \$&vds_$n \$&vdsat_$n \$&vgs_$n\"\n" }
+    append deck ".endc\n.end\n"
+    set fh [open [file join $dir op.sp] w]; puts $fh $deck; close $fh
+    set old [pwd]; cd $dir
+    catch {exec ngspice -b op.sp 2>@1} out
+    cd $old
+    set fh [open [file join $dir op.log] w]; puts $fh $out; close $fh
+    set res {}
+    foreach f $fets {
+        lassign $f n region
+        set ln [string tolower $n]
+        if {![regexp -line "^OP $ln (\\S+) (\\S+) (\\S+) (\\S+)" $out -> id vds vdsat vgs]} {
+            ::itslope::err BENCH 2 "op of $cell at $corner/$temp: no result for $n (see [file join $dir op.log])"
+        }
+        set id [expr {abs($id)}]; set vds [expr {abs($vds)}]; set vdsat [expr {abs($vdsat)}]
+        # Saturated when V_DS >= V_DSsat, or >= 4 U_T in weak inversion, where BSIM's vdsat is not
+        # the point the current stops depending on V_DS (exp(-4) = 2 %).
+        set ut4 [expr {4.0*[::itslope::eq::ut $temp]}]
+        if {$id < 1e-9} { set got off } elseif {$vds >= min($vdsat, $ut4)} { set got sat } else { set got lin }
+        lappend res [list $n $region $got $id $vds $vdsat]
+    }
+    return $res
+}
+
+# Devices whose region differs from the expectation.
+proc ::itslope::bench::op_misfits {res} {
+    set bad {}
+    foreach r $res {
+        lassign $r n want got id vds vdsat
+        if {$want ne "any" && $want ne $got} {
+            lappend bad [format "%s want %s got %s (id %.3g A, vds %.3f V, vdsat %.3f V)" $n $want $got $id $vds $vdsat]
+        }
+    }
+    return $bad
+}

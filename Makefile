@@ -1,11 +1,12 @@
 # itslope top-level Makefile.
 #   make test        all tcltest files and sign-off checks; ends "N passed, N failed"
 #   make tech        regenerate the committed process-constant table tech/ (ngspice on $PDK_ROOT)
-#   make demo        create the two release variants in build/demo and print their sizing
+#   make demo        create the two release variants in build/demo, print their sizing, write their schematics
+#   make views       refresh the committed schematic views (views/) after a deliberate sizing change
 TCLSH ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test tech demo clean
+.PHONY: test tech demo views clean
 test:
 	$(TCLSH) tests/all.tcl
 
@@ -16,7 +17,11 @@ demo:
 	rm -rf build/demo && mkdir -p build/demo
 	cd build/demo && ../../bin/itslope new meter10 -arch dual -bits 10 -cint 4p -rint 200k -mirror cascode \
 	 && ../../bin/itslope new housekeep8 -arch single -bits 8 -mirror lvcascode \
-	 && ../../bin/itslope sizing meter10 && ../../bin/itslope sizing housekeep8
+	 && ../../bin/itslope sizing meter10 && ../../bin/itslope sizing housekeep8 \
+	 && ../../bin/itslope schematic meter10 && ../../bin/itslope schematic housekeep8
+
+views:
+	echo 'lappend auto_path tcl; package require itslope; ::itslope::schematic::update_views' | $(TCLSH)
 
 clean:
 	rm -rf build

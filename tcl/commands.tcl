@@ -14,7 +14,7 @@ proc ::itslope::_unknown {ens sub args} {
     "Create variants/NAME.tcl in the current directory, every option written out. Options:\n[::itslope::variant::option_help]\n  -force   replace an existing variant"
 ::itslope::define_cmd_args sizing {itslope sizing NAME ?-spec? ?-quiet?} \
     "Print the hand analysis of variant NAME block by block (equations, sources, typical and worst corner, device sizes)\nand return the sizing dict. -spec prints the spec table with the brief's figure, the limit in force and the prediction.\n-quiet returns the dict without printing."
-::itslope::define_cmd_args schematic {itslope schematic NAME} "Write one xschem .sch/.sym per cell under build/NAME/xschem and netlist each. (not yet)"
+::itslope::define_cmd_args schematic {itslope schematic NAME} "Write one xschem .sch/.sym per cell under build/NAME/xschem, netlist each with xschem (kit xschemrc, .subckt top)\nand cross-check every netlist against the cell data read from the sizing dict."
 ::itslope::define_cmd_args layout {itslope layout NAME} "Run magic -dnull -noconsole to lay out every cell of NAME under build/NAME/layout. (not yet)"
 ::itslope::define_cmd_args bench {itslope bench NAME ?-bench B? ?-corners tt,ss,ff?} "Run ngspice benches for NAME. (not yet)"
 ::itslope::define_cmd_args report {itslope report NAME} "Fill the datasheet of NAME from the bench results. (not yet)"
@@ -68,7 +68,19 @@ proc ::itslope::sizing {args} {
     return $s
 }
 
-foreach c {schematic layout bench report} {
+proc ::itslope::schematic {args} {
+    if {[llength $args] != 1 || [string match -* [lindex $args 0]]} {
+        ::itslope::err CMD 3 "schematic needs exactly a variant NAME ([lindex [dict get $::itslope::usage schematic] 0])"
+    }
+    set name [lindex $args 0]
+    set v [::itslope::variant::load $name [pwd]]
+    set r [::itslope::schematic::run $v [file join [pwd] build $name xschem]]
+    puts "itslope schematic $name: [dict size $r] cells in [file join [pwd] build $name xschem]"
+    dict for {c d} $r { puts [format "  %-20s %3d instances  %s" $c [dict get $d insts] [dict get $d spice]] }
+    return $r
+}
+
+foreach c {layout bench report} {
     proc ::itslope::$c {args} [format {
         ::itslope::err CMD 9 "%s: not yet implemented in this release (see the open issues)"
     } $c]

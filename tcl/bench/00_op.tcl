@@ -42,6 +42,18 @@ proc ::itslope::bench::cell_stimulus {s cell} {
             return [list "VINP INP 0 $vin" "VINM INM 0 $vin" "VAZ AZ 0 \$vdd" "VCLK CLK 0 0" \
                          "IIB VDDA IB [dict get $v cmp_istatic]"]
         }
+        itslope_ramp {
+            set i [dict get $v iout]
+            set l [list "IIN IN 0 $i" "VRST RST 0 \$vdd" "VVR0 VR0 0 [expr {[dict get $v vinmin] - [dict get $v margin_codes]*[dict get $v lsb_v]}]"]
+            if {[dict get $s variant mirror] eq "lvcascode"} { lappend l "IVB VB 0 $i" }
+            if {[dict get $s variant mirror] eq "regulated"} { lappend l "VVBA VBA 0 0.6" }
+            return $l
+        }
+        itslope_integrator {
+            return [list "VVIN VIN 0 0.8" "VVX VX 0 [dict get $v vx]" "IIB VDDA IB [expr {[dict get $v ota_itotal]/(1+2*2)}]" \
+                         "VIOFF IOFF 0 [dict get $v vx]" "VIREF IREF 0 [dict get $v vx]" "VPHI1 PHI1 0 0" "VPHI1B PHI1B 0 \$vdd" \
+                         "VPHI2 PHI2 0 0" "VRST RST 0 \$vdd"]
+        }
         itslope_ota {
             return [list "VINP INP 0 [dict get $v vx]" "RFB OUT INM 1" "IIB VDDA IB [expr {[dict get $v ota_itotal]/(1+2*2)}]"]
         }
@@ -58,7 +70,7 @@ proc ::itslope::bench::op_cell {s cell dir corner temp vdd {extra {}}} {
     set deck "* op of $cell at $corner $temp degC $vdd V\n"
     append deck ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner\n"
     append deck ".temp $temp\n.param vdd=$vdd\n"
-    append deck [::itslope::schematic::spice $cells $cell]
+    foreach other [dict keys $cells] { append deck [::itslope::schematic::spice $cells $other] }
     append deck "X1 [join [dict get $c ports] { }] $cell\n"
     append deck "VDDA VDDA 0 $vdd\nVSSA VSSA 0 0\n"
     foreach l [cell_stimulus $s $cell] { append deck "[string map [list \$vdd $vdd] $l]\n" }

@@ -146,7 +146,31 @@ proc ::itslope::schematic::cells {s} {
     lappend I {*}[_dev $s comparator ML8 {QP CLK VDDA VDDA} any]
     dict set C itslope_cmp [dict create ports {VDDA VSSA INP INM AZ CLK IB QP QM} insts $I]
 
+    if {$arch eq "single"} {
+        # --- Ramp: the mirror charging C_int, reset to V_r0 by SRST ---
+        set mports [dict get $C itslope_mirror ports]
+        set mconn [lmap p $mports { expr {$p eq "OUT" ? "RAMP" : $p} }]
+        set I [list [list XM itslope_mirror {} $mconn any]]
+        lappend I {*}[_dev $s ramp CINT {RAMP VSSA} any]
+        lappend I {*}[_dev $s switches SRST {RAMP RST VR0 VSSA} any]
+        set rports [list VDDA VSSA {*}[lrange $mports 2 end] RST VR0]
+        set rports [lmap p $rports { expr {$p eq "OUT" ? "RAMP" : $p} }]
+        dict set C itslope_ramp [dict create ports $rports insts $I]
+    }
     if {$arch eq "dual"} {
+        # --- Integrator: OTA, R_int (input TG / park TG), C_int, I_ref and I_off steering, reset ---
+        set I [list [list XA itslope_ota {} {VDDA VSSA VX SUM OUT IB} any]]
+        lappend I {*}[_dev $s integrator RINT {RIN SUM VSSA} any]
+        lappend I {*}[_dev $s integrator CINT {SUM OUT} any]
+        lappend I {*}[_dev $s switches SIN_N {VIN PHI1 RIN VSSA} any]
+        lappend I {*}[_dev $s switches SIN_P {VIN PHI1B RIN VDDA} any]
+        lappend I {*}[_dev $s switches SPK_N {VX PHI1B RIN VSSA} any]
+        lappend I {*}[_dev $s switches SPK_P {VX PHI1 RIN VDDA} any]
+        lappend I {*}[_dev $s switches SOFF {SUM PHI1 IOFF VSSA} any]
+        lappend I {*}[_dev $s switches SREF {SUM PHI2 IREF VSSA} any]
+        lappend I {*}[_dev $s switches SRST {SUM RST OUT VSSA} any]
+        set ip {VDDA VSSA VIN VX IB IOFF IREF PHI1 PHI1B PHI2 RST OUT}
+        set integ [dict create ports $ip insts $I]
         # --- Symmetrical OTA ([S] fig. 7.9) ---
         set I {}
         lappend I {*}[_dev $s ota MN1 {N1 INM T VSSA} sat]
@@ -160,6 +184,7 @@ proc ::itslope::schematic::cells {s} {
         lappend I {*}[_dev $s ota MN9 {T IB VSSA VSSA} sat]
         lappend I {*}[_dev $s ota MN9 {IB IB VSSA VSSA} sat MN10]
         dict set C itslope_ota [dict create ports {VDDA VSSA INP INM OUT IB} insts $I]
+        dict set C itslope_integrator $integ
     }
     return $C
 }

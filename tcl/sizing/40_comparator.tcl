@@ -125,6 +125,7 @@ proc ::itslope::sizing::switches {v} {
         dev switches SPK_N nfet_01v8 w $wn l 0.15 nf 1 mult 1 role "park R_int at V_x, nfet"
         dev switches SPK_P pfet_01v8 w $wp l 0.15 nf 1 mult 1 role "park R_int at V_x, pfet"
         dev switches SREF nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "steer I_ref into the integrator node"
+        dev switches SOFF nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "steer I_off into the integrator node while integrating"
         dev switches SRST nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "integrator reset across C_int"
         # Injection of the small virtual-ground switches, in LSB of charge (I_ref T_clk).
         set q [expr {0.42*0.15*[T nfet_01v8 cgg_area tt 27 0.15]*($vdd-[getval vx]-$vtn)/2.0}]

@@ -1,0 +1,544 @@
+# layout/20_cells.tcl -- itslope layout room: whole analog cells from the cell data.
+# Owns: cell_insts / ref_spice (the schematic cell flattened to kit devices, the
+# LVS reference), cell_plan (blocks: common-centroid MOS pairs, single MOS
+# groups, resistor strings, MIM caps, pnp array; the cell's ports; deep n-well
+# or not), build_cell (Magic: draw blocks, stack them, route on met2/met3
+# lanes, label ports, wrap in deep n-well), run (batch Magic per cell, netgen
+# LVS, drc(full), device counts -> dict per cell).
+# Loading defines procs only; nothing runs on load.
+
+namespace eval ::itslope::layout {
+    # sizing dict key of each cell (for the role texts that mark CC pairs)
+    variable sizing_key {itslope_ref ref itslope_mirror mirror itslope_cmp comparator itslope_ota ota
+        itslope_integrator integrator itslope_ramp ramp}
+    # cells laid out inside a deep n-well with n-well ring and tap guard rings
+    variable dnw_cells {itslope_cmp itslope_integrator}
+    variable finger_max 12.0   ;# widest finger (um) before a device is split into fingers
+}
+
+# ------------------------------------------------------------------ pure Tcl
+# The instances of CELL expanded down to kit devices. Subcell instances
+# (model = another cell) are expanded with names PREFIX_name and internal nets
+# PREFIX_net. Returns a list of {name model params conns origcell orig}.
+proc ::itslope::layout::cell_insts {cells name {prefix {}} {map {}}} {
+    set c [dict get $cells $name]
+    set out {}
+    foreach i [dict get $c insts] {
+        lassign $i n m p conns
+        set nn [expr {$prefix eq {} ? $n : "${prefix}_$n"}]
+        set cc {}
+        foreach x $conns {
+            if {[dict exists $map $x]} { lappend cc [dict get $map $x] } elseif {$prefix eq {}} {
+                lappend cc $x } else { lappend cc ${prefix}_$x }
+        }
+        if {[dict exists $cells $m]} {
+            set sub [dict create]
+            foreach port [dict get $cells $m ports] x $cc { dict set sub $port $x }
+            lappend out {*}[cell_insts $cells $m $nn $sub]
+        } else {
+            lappend out [list $nn $m $p $cc $name $n]
+        }
+    }
+    return $out
+}
+
+# The LVS reference: CELL flattened to kit devices, same ports as the schematic.
+# With PLAN, the dummy devices of its matched groups follow (the schematic has
+# none): one line per dummy finger, all terminals on the group's bulk.
+proc ::itslope::layout::ref_spice {cells name {plan {}}} {
+    set out "* LVS reference of $name (itslope ref_spice: schematic cell flattened)\n"
+    append out ".subckt $name [join [dict get $cells $name ports]]\n"
+    foreach i [cell_insts $cells $name] {
+        lassign $i n m p conns
+        # netgen's sky130 setup drops the mult property: a MOS with mult=N
+        # is written as N parallel lines (what mult means to ngspice)
+        set k 1
+        if {[string match *fet_01v8 $m] && [dict exists $p mult]} { set k [dict get $p mult]; dict set p mult 1 }
+        set ps {}
+        dict for {kk x} $p { lappend ps "$kk=$x" }
+        for {set j 1} {$j <= $k} {incr j} {
+            append out "X$n[expr {$k > 1 ? "__$j" : ""}] [join $conns] $m [join $ps]\n"
+        }
+    }
+    if {$plan ne {}} {
+        append out "* layout dummies of the matched groups (not in the schematic)\n"
+        set k 0
+        foreach b [dict get $plan blocks] {
+            if {[dict get $b kind] ne "mos"} continue
+            set p [mos_group_check [dict get $b params]]
+            set nd [dict get $p dummies]
+            set model [expr {[dict get $p type] eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+            set B [dict get $p bulk]
+            for {set j 0} {$j < 2*$nd*[llength [dict get $p rows]]*[dict get $p nf]} {incr j} {
+                append out "XDUM[incr k] $B $B $B $B $model W=[dict get $p w] L=[dict get $p l] nf=1 mult=1\n"
+            }
+        }
+    }
+    append out ".ends $name\n"
+    return $out
+}
+
+# Matched pairs of a cell: {inst1 inst2} per pair, from the sizing role texts
+# ("CC with X"); in the mirror the cascode pair (3/4) is matched as well.
+proc ::itslope::layout::cc_pairs {s cell} {
+    variable sizing_key
+    set pairs {}
+    if {![dict exists $sizing_key $cell]} { return {} }
+    set key [dict get $sizing_key $cell]
+    if {![dict exists $s dev $key]} { return {} }
+    dict for {inst d} [dict get $s dev $key] {
+        if {[dict exists $d role] && [regexp {CC with (\w+)} [dict get $d role] -> other]} {
+            lappend pairs [list $inst $other]
+        }
+    }
+    if {$cell eq "itslope_mirror"} {
+        foreach p {MN MP} { if {[dict exists $s dev mirror ${p}3]} { lappend pairs [list ${p}3 ${p}4] } }
+    }
+    return $pairs
+}
+
+# Devices the layout of CELL must contain, per model: the schematic's
+# instances with MOS split into their fingers (mult x fingers(W)), each
+# resistor unit, each MIM cap (MF), each pnp (m), plus the groups' dummies.
+proc ::itslope::layout::expected_counts {cells cell plan} {
+    set c [dict create]
+    foreach i [cell_insts $cells $cell] {
+        lassign $i n m p
+        switch -glob -- $m {
+            *fet_01v8 { dict incr c $m [expr {[dict get $p mult] * [fingers [dict get $p W]]}] }
+            *cap_mim* { dict incr c $m [dict get $p MF] }
+            *pnp* { dict incr c $m [dict get $p m] }
+            default { dict incr c $m [expr {[dict exists $p mult] ? [dict get $p mult] : 1}] }
+        }
+    }
+    foreach b [dict get $plan blocks] {
+        if {[dict get $b kind] ne "mos"} continue
+        set p [mos_group_check [dict get $b params]]
+        set model [expr {[dict get $p type] eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
+        dict incr c $model [expr {2*[dict get $p dummies]*[llength [dict get $p rows]]*[dict get $p nf]}]
+    }
+    return $c
+}
+
+# Fingers for a device of total width W: the fewest nf with W/nf <= finger_max
+# and W/nf on the 0.005 um grid.
+proc ::itslope::layout::fingers {W} {
+    variable finger_max
+    set n200 [expr {round($W * 200.0)}]
+    for {set nf 1} {$nf <= 64} {incr nf} {
+        if {$n200 % $nf == 0 && $W / $nf <= $finger_max + 1e-9 && $n200 / $nf >= 84} { return $nf }
+    }
+    return 1
+}
+
+proc ::itslope::layout::_safe {s} { return [regsub -all {[^A-Za-z0-9_]} $s _] }
+
+# Plan of CELL: dict cell, ports, dnw, blocks. A block is
+#   {kind mos params MOS_GROUP_PARAMS insts {...}}
+#   {kind res params RES_ARRAY_PARAMS nets {RA net RB net B net} insts {...}}
+#   {kind cap params MIM_CAP_PARAMS insts {...}}
+#   {kind pnp unit {..} insts ...}
+proc ::itslope::layout::cell_plan {s cells cell} {
+    variable dnw_cells
+    set insts [cell_insts $cells $cell]
+    set byname [dict create]
+    foreach i $insts { dict set byname [lindex $i 0] $i }
+    # matched pairs, with the prefixes the expansion gave their names
+    set pairs {}
+    foreach i $insts {
+        lassign $i n m p conns oc on
+        foreach pr [cc_pairs $s $oc] {
+            lassign $pr a b
+            if {$on eq $a} {
+                set pre [string range $n 0 end-[string length $on]]
+                if {[dict exists $byname $pre$b]} { lappend pairs [list $n $pre$b] }
+            }
+        }
+    }
+    set used {}
+    set blocks {}
+    set tag [_safe $cell]
+    # matched pairs first
+    foreach pr $pairs {
+        lassign $pr a b
+        lassign [dict get $byname $a] na ma pa ca
+        lassign [dict get $byname $b] nb mb pb cb
+        if {$ma ne $mb || [dict get $pa W] != [dict get $pb W] || [dict get $pa L] != [dict get $pb L]
+            || [dict get $pa mult] != [dict get $pb mult] || [lindex $ca 3] ne [lindex $cb 3]} {
+            ::itslope::err LAYOUT 60 "$cell: matched pair $a/$b differs in model, W, L, mult or bulk"
+        }
+        set m [dict get $pa mult]
+        set pat [expr {$m % 2 ? [string repeat AB $m] : [string repeat ABBA [expr {$m/2}]]}]
+        lappend blocks [_mos_block $tag $ma $pa [list A $ca B $cb] [list A $na B $nb] $pat 1]
+        lappend used $a $b
+    }
+    foreach i $insts {
+        lassign $i n m p conns
+        if {$n in $used} continue
+        switch -glob -- $m {
+            *fet_01v8 {
+                set mult [dict get $p mult]
+                lappend blocks [_mos_block $tag $m $p [list A $conns] [list A $n] [string repeat A $mult] 0]
+            }
+            *res_xhigh_po* {
+                # series units NAME_1..NAME_n form one string
+                if {![regexp {^(.*)_(\d+)$} $n -> base k]} { set base $n; set k 1 }
+                if {$base in $used} continue
+                set units [lsort -dictionary [lmap j $insts {
+                    if {![regexp "^[string map {. \\.} $base]_\\d+\$" [lindex $j 0]] || ![string match *res_xhigh* [lindex $j 1]]} continue
+                    lindex $j 0 }]]
+                if {![llength $units]} { set units [list $n] }
+                set first [dict get $byname [lindex $units 0]]
+                set last [dict get $byname [lindex $units end]]
+                set L [dict get $p L]
+                foreach u $units { if {[dict get [lindex [dict get $byname $u] 2] L] != $L} {
+                    ::itslope::err LAYOUT 61 "$cell: resistor string $base has units of different L" } }
+                set ra [lindex $first 3 0]; set rb [lindex $last 3 1]; set sub [lindex $first 3 2]
+                set name ${tag}__[_safe $base]
+                lappend blocks [dict create kind res insts $units nets [dict create RA $ra RB $rb B $sub] \
+                    params [dict create l $L n [llength $units] dummies 0 conn series pins {RA RB} bulk B name $name]]
+                lappend used $base {*}$units
+            }
+            *cap_mim_m3_1 {
+                lassign $conns top bot
+                if {[dict get $p MF] != 1} { ::itslope::err LAYOUT 62 "$cell: $n has MF=[dict get $p MF], only 1 is drawn" }
+                lappend blocks [dict create kind cap insts [list $n] nets [dict create C1 $top C0 $bot] \
+                    params [dict create w [dict get $p W] l [dict get $p L] top C1 bot C0 name ${tag}__[_safe $n]]]
+            }
+            *pnp_05v5* {
+                lappend blocks [dict create kind pnp insts [list $n] model $m m [dict get $p m] conns $conns]
+            }
+            default { ::itslope::err LAYOUT 63 "$cell: instance $n of model $m has no layout generator" }
+        }
+    }
+    # pnp: one array block for all pnps of the cell (unit first, then the x8 around it)
+    set pn [lsearch -all -inline -index 0 $blocks pnp]
+    set pnps {}
+    set rest {}
+    foreach b $blocks { if {[dict get $b kind] eq "pnp"} { lappend pnps $b } else { lappend rest $b } }
+    if {[llength $pnps]} {
+        lappend rest [dict create kind pnp insts [concat {*}[lmap b $pnps {dict get $b insts}]] \
+            devs [lmap b $pnps {list [dict get $b model] [dict get $b m] [dict get $b conns]}] name ${tag}__pnp]
+    }
+    return [dict create cell $cell ports [dict get $cells $cell ports] dnw [expr {$cell in $dnw_cells}] blocks $rest]
+}
+
+proc ::itslope::layout::_mos_block {tag model p nets names pat cc} {
+    set type [expr {[string match *nfet* $model] ? "nfet" : "pfet"}]
+    set W [dict get $p W]; set L [dict get $p L]
+    set nf [fingers $W]
+    set w [expr {round($W*200.0/$nf)/200.0}]
+    set bulk {}
+    set nd [dict create]
+    dict for {k c} $nets {
+        lassign $c d g s b
+        if {$bulk ne {} && $b ne $bulk} { ::itslope::err LAYOUT 64 "$tag: group $names has two bulk nets" }
+        set bulk $b
+        dict set nd $k [dict create d $d g $g s $s]
+    }
+    set devs [dict create]
+    foreach u [split $pat {}] { dict incr devs $u }
+    set name ${tag}__[join [lmap {k v} $names {_safe $v}] _]
+    return [dict create kind mos insts [dict values $names] \
+        params [dict create type $type w $w l $L nf $nf devices $devs pattern $pat dummies $cc guard 1 \
+                    names $names nets $nd bulk $bulk name $name]]
+}
+
+# Pins of a mos block from its plan: list of {net x y} (um, cell coordinates)
+# where met2 already lies; a met2 run from the left ends there.
+proc ::itslope::layout::_mos_pins {p} {
+    set p [mos_group_check $p]
+    set plan [mos_group_plan $p]
+    set bulk [dict get $p bulk]
+    set ring [dict get $plan ring]; set rw [dict get $plan rw]
+    set pins {}; set done {}
+    foreach t [lsort -real -index 1 [dict get $plan tracks]] {
+        lassign $t n y
+        if {$n in $done} continue
+        lappend done $n
+        if {$n eq $bulk} { set x [expr {[lindex $ring 0] + $rw/2.0}] } else { set x [expr {[dict get $plan xl] + 0.15}] }
+        lappend pins [list $n $x $y]
+    }
+    return $pins
+}
+
+# --------------------------------------------------------------- Magic only
+proc ::itslope::layout::_bbox_um {cell} {
+    magic::load $cell
+    magic::select top cell
+    lassign [magic::box values] a b c d
+    magic::select clear
+    return [list [expr {$a/200.0}] [expr {$b/200.0}] [expr {$c/200.0}] [expr {$d/200.0}]]
+}
+# Magic draws a via as the cut plus its minimum enclosure.
+proc ::itslope::layout::_via2 {x y} {
+    paint_rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+proc ::itslope::layout::_via3 {x y} {
+    paint_rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# Draw one block as its own flat cell; returns {cell pins} with pins {net x y}
+# in the block cell's coordinates (met2 under each pin point).
+proc ::itslope::layout::_draw_block {b dir} {
+    switch -- [dict get $b kind] {
+        mos {
+            set p [dict get $b params]
+            set c [mos_group $p]
+            magic::save [file join $dir $c]
+            return [list $c [_mos_pins $p]]
+        }
+        res {
+            set p [dict get $b params]
+            set c [res_array $p $dir]
+            set g [read_mag [file join $dir $c.mag]]
+            set nets [dict get $b nets]
+            magic::load $c
+            set pins {}
+            set pads {}
+            foreach lb [dict get $g _labels] {
+                lassign $lb text ly a bb cc d
+                dict set pads $text [list $a $bb $cc $d]
+            }
+            # the unit pads (xpolycontact) the labels sit on
+            set xp [dict get $g xpolycontact]
+            foreach k {RA RB} {
+                lassign [dict get $pads $k] a bb cc d
+                set x [expr {($a+$cc)/2.0}]
+                set pad {}
+                foreach r $xp { lassign $r p1 p2 p3 p4; if {$p1 <= $x && $p3 >= $x && $p2 <= $bb+0.01 && $p4 >= $d-0.01} { set pad $r } }
+                lassign $pad p1 p2 p3 p4
+                # RA low on its pad, RB high on its pad (both may be bottom pads)
+                set y [expr {$k eq "RA" ? $p2 + 0.4 : $p4 - 0.4}]
+                set x [snapum $x]; set y [snapum $y]
+                _via1 $x $y
+                paint_rect metal1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
+                paint_rect metal2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+                lappend pins [list [dict get $nets $k] $x $y]
+            }
+            # substrate ring: left side, middle
+            set ring [lindex [lsort -real -index 0 [dict get $g psubdiffcont]] 0]
+            lassign $ring a bb cc d
+            set x [snapum [expr {($a+$cc)/2.0}]]; set y [snapum [expr {($bb+$d)/2.0}]]
+            _via1 $x $y
+            paint_rect metal2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+            lappend pins [list [dict get $nets B] $x $y]
+            magic::select clear
+            magic::save [file join $dir $c]
+            return [list $c $pins]
+        }
+        cap {
+            set p [dict get $b params]
+            set c [mim_cap $p $dir]
+            set g [read_mag [file join $dir $c.mag]]
+            set nets [dict get $b nets]
+            magic::load $c
+            set top {}; set ba 0
+            foreach r [dict get $g mimcapcontact] { lassign $r a bb cc d; if {($cc-$a)*($d-$bb) > $ba} { set ba [expr {($cc-$a)*($d-$bb)}]; set top $r } }
+            lassign [_bbox [dict get $g metal3]] A B C D
+            lassign $top a bb cc d
+            # top plate: met4 strap up past the bottom plate, via3/via2 to a met2 pad
+            set x [snapum [expr {$a + 1.0}]]
+            set yp [snapum [expr {$D + 0.9}]]
+            paint_rect metal4 [expr {$x-0.5}] [expr {$d-1.0}] [expr {$x+0.5}] [expr {$yp+0.4}]
+            paint_rect metal3 [expr {$x-0.4}] [expr {$yp-0.4}] [expr {$x+0.4}] [expr {$yp+0.4}]
+            _via3 $x $yp; _via2 $x $yp
+            paint_rect metal2 [expr {$x-0.2}] [expr {$yp-0.2}] [expr {$x+0.2}] [expr {$yp+0.2}]
+            set pins [list [list [dict get $nets C1] $x $yp]]
+            # bottom plate: via2 inside its left edge
+            set x [snapum [expr {$A + 0.5}]]; set y [snapum [expr {($B+$D)/2.0}]]
+            _via2 $x $y
+            paint_rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+            lappend pins [list [dict get $nets C0] $x $y]
+            magic::select clear
+            magic::save [file join $dir $c]
+            return [list $c $pins]
+        }
+        pnp { return [_draw_pnp $b $dir] }
+    }
+}
+
+# Build the whole cell described by PLAN in DIR; returns the flat cell name.
+# Blocks are stacked bottom to top, left edges aligned at x=0; every block pin
+# runs on met2 to the left into the vertical met3 lane of its net; ports are
+# labelled on their lanes. dnw cells are wrapped in deep n-well (n-well ring
+# and taps on VDDA, joined to the VDDA lane). Magic only.
+proc ::itslope::layout::build_cell {plan dir} {
+    set cell [dict get $plan cell]
+    set placed {}
+    foreach b [dict get $plan blocks] {
+        lassign [_draw_block $b $dir] c pins
+        lappend placed [list $c $pins [_bbox_um $c]]
+    }
+    set hier ${cell}__hier
+    new_cell $hier
+    set y 0.0; set gap 1.6
+    set allpins {}
+    foreach pl $placed {
+        lassign $pl c pins bb
+        lassign $bb a b cc d
+        set ox [expr {-$a}]; set oy [expr {$y - $b}]
+        magic::box [iu [snapum $ox]]i [iu [snapum $oy]]i [iu [snapum $ox]]i [iu [snapum $oy]]i
+        magic::getcell $c child 0 0
+        foreach pn $pins {
+            lassign $pn n px py
+            lappend allpins [list $n [expr {$px+$ox}] [expr {$py+$oy}]]
+        }
+        set y [expr {$y + ($d - $b) + $gap}]
+    }
+    set ytop [expr {$y - $gap}]
+    # lanes: ports first, then every net with pins in two or more places
+    set ports [dict get $plan ports]
+    set cnt [dict create]
+    foreach pn $allpins { dict incr cnt [lindex $pn 0] }
+    set lanes $ports
+    dict for {n k} $cnt { if {$n ni $lanes && $k > 1} { lappend lanes $n } }
+    set lx [dict create]; set k 0
+    foreach n $lanes { dict set lx $n [expr {-1.6 - $k*0.9}]; incr k }
+    set ystrap -1.2
+    set yl [dict create]
+    foreach n $lanes { dict set yl $n [list $ytop 0.0] }
+    foreach pn $allpins {
+        lassign $pn n px py
+        if {![dict exists $lx $n]} continue
+        set x [dict get $lx $n]
+        paint_rect metal2 [expr {$x-0.2}] [expr {$py-0.15}] [expr {$px+0.15}] [expr {$py+0.15}]
+        _via2 $x $py
+        lassign [dict get $yl $n] lo hi
+        dict set yl $n [list [expr {min($lo,$py)}] [expr {max($hi,$py)}]]
+    }
+    if {[dict get $plan dnw]} {
+        lassign [dict get $yl VDDA] lo hi
+        dict set yl VDDA [list [expr {min($lo,$ystrap)}] $hi]
+    }
+    foreach n $lanes {
+        set x [dict get $lx $n]
+        lassign [dict get $yl $n] lo hi
+        if {$hi < $lo} { set lo 0.0; set hi 1.0 }
+        paint_rect metal3 [expr {$x-0.2}] [expr {$lo-0.3}] [expr {$x+0.2}] [expr {$hi+0.3}]
+    }
+    magic::select clear
+    magic::save [file join $dir $hier]
+    # flatten without the blocks' labels, then label the ports on the lanes
+    set core [expr {[dict get $plan dnw] ? "${cell}__core" : $cell}]
+    catch {magic::cellname delete $core}
+    magic::flatten -nolabels $core
+    magic::load $core
+    catch {magic::snap internal}
+    foreach n $ports {
+        set x [dict get $lx $n]
+        lassign [dict get $yl $n] lo hi
+        port_label $n metal3 [expr {$x-0.2}] [expr {$lo-0.3}] [expr {$x+0.2}] [expr {$lo+0.1}]
+    }
+    magic::select clear
+    magic::save [file join $dir $core]
+    if {[dict get $plan dnw]} {
+        lassign [_bbox_um $core] bx1 by1 bx2 by2
+        dnwell_wrap $core [dict create net VDDA name $cell]
+        magic::load $cell
+        catch {magic::snap internal}
+        # ring centre line on the left (dnwell_wrap: gap 1.0, band 2.0, ring 0.34 in its middle)
+        set rx [expr {$bx1 - 1.0 - 1.0}]
+        set x [dict get $lx VDDA]
+        paint_rect metal2 [expr {$rx-0.15}] [expr {$ystrap-0.15}] [expr {$x+0.2}] [expr {$ystrap+0.15}]
+        _via2 $x $ystrap
+        _via1 $rx $ystrap
+        magic::select clear
+        magic::save [file join $dir $cell]
+    }
+    # reload from the file (extraction of an in-memory flattened copy loses
+    # the resistors)
+    magic::load __itslope_scratch -silent
+    foreach c [list $cell $core $hier] { catch {magic::cellname delete $c} }
+    magic::load [file join $dir $cell]
+    return $cell
+}
+
+# Draw the pnp array: placeholder until the 3x3 arrangement is written.
+proc ::itslope::layout::_draw_pnp {b dir} {
+    ::itslope::err LAYOUT 65 "pnp array not yet drawn"
+}
+
+# Inside Magic: build the cell of PLAN in DIR, extract it flat (before any
+# DRC), run drc(full), the isolation check for dnw cells; returns a dict
+# {cell spice drc why iso area_um2}.
+proc ::itslope::layout::cell_in_magic {plan dir} {
+    set cell [build_cell $plan $dir]
+    set ext [file join $dir ext]
+    set sp [extract $cell $ext]
+    lassign [_bbox_um $cell] a b c d
+    set res [dict create cell $cell spice $sp area_um2 [format %.1f [expr {($c-$a)*($d-$b)}]]]
+    dict set res drc [drc_count $cell]
+    dict set res why [drc_why $cell]
+    if {[dict get $plan dnw]} {
+        dict set res iso [check_isolation $cell [file join $dir iso]]
+    }
+    return $res
+}
+
+# Write and run one batch Magic session for PLAN; returns the cell_in_magic dict.
+proc ::itslope::layout::run_cell_magic {plan dir} {
+    variable tcldir
+    file mkdir $dir
+    set cell [dict get $plan cell]
+    set f [open [file join $dir $cell.plan] w]; puts $f $plan; close $f
+    set s [file join $dir $cell.magic.tcl]
+    set f [open $s w]
+    puts $f [magic_preamble]
+    puts $f "set _f \[open [list [file join $dir $cell.plan]]\]; set _p \[read \$_f\]; close \$_f"
+    puts $f "if {\[catch {set _r \[::itslope::layout::cell_in_magic \$_p [list $dir]\]} _e\]} { puts \"ITSLOPE-FAIL \$_e\"; puts \$::errorInfo } else {"
+    puts $f "  set _f \[open [list [file join $dir $cell.result]] w\]; puts \$_f \$_r; close \$_f }"
+    puts $f "quit -noprompt"
+    close $f
+    file delete [file join $dir $cell.result]
+    run_magic $s
+    set f [open [file join $dir $cell.result]]; set r [read $f]; close $f
+    return $r
+}
+
+# LVS and device counts of one built cell. Returns the per-cell result dict.
+proc ::itslope::layout::check_cell {cells cell plan mres dir} {
+    set ref [file join $dir $cell.ref.spice]
+    set f [open $ref w]; puts $f [ref_spice $cells $cell $plan]; close $f
+    set lay [dict get $mres spice]
+    set l [lvs $lay $ref $cell [file join $dir $cell.lvs.txt]]
+    set a [device_counts $lay $cell]
+    set b [expected_counts $cells $cell $plan]
+    set na 0; set nb 0
+    dict for {k v} $a { incr na $v }
+    dict for {k v} $b { incr nb $v }
+    set r [dict create drc [dict get $mres drc] lvs_match [dict get $l match] \
+               property_errors [dict get $l property_errors] pins_ok [dict get $l pins_ok] \
+               devices_lay $na devices_sch $nb area_um2 [dict get $mres area_um2]]
+    dict set r counts_lay [lsort -stride 2 $a]
+    dict set r counts_sch [lsort -stride 2 $b]
+    if {[dict exists $mres iso]} { dict set r iso [dict get $mres iso] }
+    dict set r why [dict get $mres why]
+    dict set r report [dict get $l report]
+    return $r
+}
+
+# Lay out every analog cell of the variant VD (a variant dict) in OUTDIR
+# (default [pwd]/build/NAME/layout). Optional CELLS restricts the cell list.
+# Returns dict cell -> {drc N lvs_match 0/1 property_errors N pins_ok 0/1
+# devices_lay N devices_sch N area_um2 A secs S ...}.
+proc ::itslope::layout::run {vd {outdir {}} {only {}}} {
+    set name [dict get $vd name]
+    if {$outdir eq {}} { set outdir [file join [pwd] build $name layout] }
+    file mkdir $outdir
+    set s [::itslope::sizing::run $vd]
+    set cells [::itslope::schematic::cells $s]
+    set res [dict create]
+    foreach cell [dict keys $cells] {
+        if {$only ne {} && $cell ni $only} continue
+        set t0 [clock milliseconds]
+        set plan [cell_plan $s $cells $cell]
+        set dir [file join $outdir $cell]
+        file delete -force $dir
+        set m [run_cell_magic $plan $dir]
+        set r [check_cell $cells $cell $plan $m $dir]
+        dict set r secs [expr {([clock milliseconds]-$t0)/1000.0}]
+        dict set res $cell $r
+    }
+    return $res
+}

@@ -54,6 +54,12 @@ proc ::itslope::layout::ref_spice {cells name {plan {}}} {
         # is written as N parallel lines (what mult means to ngspice)
         set k 1
         if {[string match *fet_01v8 $m] && [dict exists $p mult]} { set k [dict get $p mult]; dict set p mult 1 }
+        # a MIM cap beyond the kit's 30 um side is drawn (and compared) as
+        # k x k parallel pieces of W/k x L/k
+        if {[string match *cap_mim_m3_1 $m]} {
+            lassign [cap_split [dict get $p W] [dict get $p L]] kk w l
+            if {$kk > 1} { set k [expr {$kk*$kk}]; dict set p W $w; dict set p L $l }
+        }
         set ps {}
         dict for {kk x} $p { lappend ps "$kk=$x" }
         for {set j 1} {$j <= $k} {incr j} {
@@ -106,7 +112,7 @@ proc ::itslope::layout::expected_counts {cells cell plan} {
         lassign $i n m p
         switch -glob -- $m {
             *fet_01v8 { dict incr c $m [expr {[dict get $p mult] * [fingers [dict get $p W]]}] }
-            *cap_mim* { dict incr c $m [dict get $p MF] }
+            *cap_mim* { dict incr c $m [expr {[dict get $p MF] * [lindex [cap_split [dict get $p W] [dict get $p L]] 0]**2}] }
             *pnp* { dict incr c $m [dict get $p m] }
             default { dict incr c $m [expr {[dict exists $p mult] ? [dict get $p mult] : 1}] }
         }
@@ -118,6 +124,14 @@ proc ::itslope::layout::expected_counts {cells cell plan} {
         dict incr c $model [expr {2*[dict get $p dummies]*[llength [dict get $p rows]]*[dict get $p nf]}]
     }
     return $c
+}
+
+# A MIM cap W x L split into k x k pieces no side above the kit's 30 um:
+# returns {k w l} (w, l on the 0.005 um grid).
+proc ::itslope::layout::cap_split {W L} {
+    set k [expr {int(ceil(max($W,$L)/30.0 - 1e-9))}]
+    if {$k < 1} { set k 1 }
+    return [list $k [snapum [expr {double($W)/$k}]] [snapum [expr {double($L)/$k}]]]
 }
 
 # Fingers for a device of total width W: the fewest nf with W/nf <= finger_max
@@ -202,8 +216,12 @@ proc ::itslope::layout::cell_plan {s cells cell} {
             *cap_mim_m3_1 {
                 lassign $conns top bot
                 if {[dict get $p MF] != 1} { ::itslope::err LAYOUT 62 "$cell: $n has MF=[dict get $p MF], only 1 is drawn" }
-                lappend blocks [dict create kind cap insts [list $n] nets [dict create C1 $top C0 $bot] \
-                    params [dict create w [dict get $p W] l [dict get $p L] top C1 bot C0 name ${tag}__[_safe $n]]]
+                lassign [cap_split [dict get $p W] [dict get $p L]] k w l
+                for {set j 1} {$j <= $k*$k} {incr j} {
+                    set nm ${tag}__[_safe $n][expr {$k > 1 ? "_$j" : ""}]
+                    lappend blocks [dict create kind cap insts [list $n] nets [dict create C1 $top C0 $bot] \
+                        params [dict create w $w l $l top C1 bot C0 name $nm]]
+                }
             }
             *pnp_05v5* {
                 lappend blocks [dict create kind pnp insts [list $n] model $m m [dict get $p m] conns $conns]
@@ -313,7 +331,7 @@ proc ::itslope::layout::_draw_block {b dir} {
                 set x [snapum $x]; set y [snapum $y]
                 _via1 $x $y
                 paint_rect metal1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
-                paint_rect metal2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+                paint_rect metal2 [expr {$x-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
                 lappend pins [list [dict get $nets $k] $x $y]
             }
             # substrate ring: left side, middle
@@ -321,7 +339,8 @@ proc ::itslope::layout::_draw_block {b dir} {
             lassign $ring a bb cc d
             set x [snapum [expr {($a+$cc)/2.0}]]; set y [snapum [expr {($bb+$d)/2.0}]]
             _via1 $x $y
-            paint_rect metal2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+            paint_rect metal1 [expr {$x-0.13}] [expr {$y-0.2}] [expr {$x+0.13}] [expr {$y+0.2}]
+            paint_rect metal2 [expr {$x-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
             lappend pins [list [dict get $nets B] $x $y]
             magic::select clear
             magic::save [file join $dir $c]
@@ -339,14 +358,16 @@ proc ::itslope::layout::_draw_block {b dir} {
             lassign $top a bb cc d
             # top plate: met4 strap up past the bottom plate, via3/via2 to a met2 pad
             set x [snapum [expr {$a + 1.0}]]
-            set yp [snapum [expr {$D + 0.9}]]
+            set yp [snapum [expr {$D + 1.8}]]
             paint_rect metal4 [expr {$x-0.5}] [expr {$d-1.0}] [expr {$x+0.5}] [expr {$yp+0.4}]
             paint_rect metal3 [expr {$x-0.4}] [expr {$yp-0.4}] [expr {$x+0.4}] [expr {$yp+0.4}]
             _via3 $x $yp; _via2 $x $yp
             paint_rect metal2 [expr {$x-0.2}] [expr {$yp-0.2}] [expr {$x+0.2}] [expr {$yp+0.2}]
             set pins [list [list [dict get $nets C1] $x $yp]]
-            # bottom plate: via2 inside its left edge
-            set x [snapum [expr {$A + 0.5}]]; set y [snapum [expr {($B+$D)/2.0}]]
+            # bottom plate: met3 tab out of its left edge, via2 on the tab
+            set y [snapum [expr {($B+$D)/2.0}]]
+            paint_rect metal3 [expr {$A-1.4}] [expr {$y-0.4}] [expr {$A+0.1}] [expr {$y+0.4}]
+            set x [snapum [expr {$A - 1.0}]]
             _via2 $x $y
             paint_rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
             lappend pins [list [dict get $nets C0] $x $y]
@@ -434,13 +455,13 @@ proc ::itslope::layout::build_cell {plan dir} {
     magic::save [file join $dir $core]
     if {[dict get $plan dnw]} {
         lassign [_bbox_um $core] bx1 by1 bx2 by2
-        dnwell_wrap $core [dict create net VDDA name $cell]
+        dnwell_wrap $core [dict create net VDDA name $cell gap 1.5]
         magic::load $cell
         catch {magic::snap internal}
-        # ring centre line on the left (dnwell_wrap: gap 1.0, band 2.0, ring 0.34 in its middle)
-        set rx [expr {$bx1 - 1.0 - 1.0}]
+        # ring centre line on the left (dnwell_wrap: gap 1.5, band 2.0, ring 0.34 in its middle)
+        set rx [expr {$bx1 - 1.5 - 1.0}]
         set x [dict get $lx VDDA]
-        paint_rect metal2 [expr {$rx-0.15}] [expr {$ystrap-0.15}] [expr {$x+0.2}] [expr {$ystrap+0.15}]
+        paint_rect metal2 [expr {$rx-0.2}] [expr {$ystrap-0.15}] [expr {$x+0.2}] [expr {$ystrap+0.15}]
         _via2 $x $ystrap
         _via1 $rx $ystrap
         magic::select clear
@@ -470,6 +491,9 @@ proc ::itslope::layout::cell_in_magic {plan dir} {
     set res [dict create cell $cell spice $sp area_um2 [format %.1f [expr {($c-$a)*($d-$b)}]]]
     dict set res drc [drc_count $cell]
     dict set res why [drc_why $cell]
+    set boxes {}
+    foreach {w bx} [magic::drc listall why] { lappend boxes [list $w [lmap v [lindex $bx 0] {expr {$v/200.0}}]] }
+    dict set res whybox $boxes
     if {[dict get $plan dnw]} {
         dict set res iso [check_isolation $cell [file join $dir iso]]
     }
@@ -535,8 +559,13 @@ proc ::itslope::layout::run {vd {outdir {}} {only {}}} {
         set plan [cell_plan $s $cells $cell]
         set dir [file join $outdir $cell]
         file delete -force $dir
-        set m [run_cell_magic $plan $dir]
-        set r [check_cell $cells $cell $plan $m $dir]
+        if {[catch {
+            set m [run_cell_magic $plan $dir]
+            set r [check_cell $cells $cell $plan $m $dir]
+        } e]} {
+            set r [dict create drc -1 lvs_match 0 property_errors -1 pins_ok 0 devices_lay 0 \
+                       devices_sch 0 area_um2 0 error $e]
+        }
         dict set r secs [expr {([clock milliseconds]-$t0)/1000.0}]
         dict set res $cell $r
     }

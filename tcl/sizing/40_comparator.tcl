@@ -39,7 +39,9 @@ proc ::itslope::sizing::comparator {v} {
         ::itslope::err SIZING 4 "comparator preamp needs g_m/I = [fmt [expr {$gm1/$i1}]] /V, above the weak-inversion limit [fmt [T nfet_01v8 gmid_wi ss $t 1.0]] /V"
     }
     set it [expr {2*$i1}]
-    set w1 [grid [expr {[wl_for nfet_01v8 $i1 0.08 1.0]*1.0}]]
+    # L = 4 um: the pair's area keeps its 1/f noise under the white floor near f_0 (static .noise bench).
+    set L1c 4.0
+    set w1 [grid [expr {[wl_for nfet_01v8 $i1 0.08 $L1c]*$L1c}]]
     set apre $A
     set f0 [expr {1.0/(2*acos(-1)*$rl*$cl)}]
     set fx [::itslope::eq::fx $f0]
@@ -58,7 +60,7 @@ proc ::itslope::sizing::comparator {v} {
     say $b "Total input-referred noise [eng $vtot V] rms = [fmt [expr {$vtot/$lsbc}]] LSB (static .noise bench checks the preamp part)"
     # Offset before auto-zero (Pelgrom, pair + loads referred by g_m3/g_m1) and after it.
     set avn [T nfet_01v8 avt tt 27 1]; set avp [T pfet_01v8 avt tt 27 1]
-    set s1 [::itslope::eq::pelgrom $avn $w1 1.0]
+    set s1 [::itslope::eq::pelgrom $avn $w1 $L1c]
     # load resistor mismatch: 1 % per unit pair (res_xhigh_po, no table coefficient) -> 0.01 I R_L / A
     set vos [expr {sqrt($s1*$s1 + pow(0.01*$vrl/$A,2))}]
     # Residual: offset / (1 + A) from finite preamp gain in unity feedback, plus charge-injection
@@ -68,8 +70,8 @@ proc ::itslope::sizing::comparator {v} {
     set vres [expr {$vos/(1.0+$apre) + $vinj}]
     val cmp_vos $vos; val cmp_vres $vres
     say $b "Offset before auto-zero sigma = sqrt(sigma_pair^2 + (1 % I R_L / A)^2) = [eng $vos V] (A_VT from table); after: V_os/(1+A) + injection mismatch = [eng $vres V] ([fmt [expr {$vres/$lsbc}]] LSB; constant, an offset)"
-    dev comparator MN1 nfet_01v8 w $w1 l 1.0 nf 1 mult 2 role "preamp pair (CC with MN2), in dnwell + guard ring"
-    dev comparator MN2 nfet_01v8 w $w1 l 1.0 nf 1 mult 2 role "preamp pair"
+    dev comparator MN1 nfet_01v8 w $w1 l $L1c nf 1 mult 2 role "preamp pair (CC with MN2), in dnwell + guard ring"
+    dev comparator MN2 nfet_01v8 w $w1 l $L1c nf 1 mult 2 role "preamp pair"
     set nrl [expr {max(1, round($rl/[getval ru]))}]
     dev comparator RL1 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L (nearest whole units of the unit resistor)"
     dev comparator RL2 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L"

@@ -21,12 +21,12 @@ C {lab_pin.sym} 0 30 0 0 {name=l2 lab=GP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=CAZ2 W=10.0 L=10.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l3 lab=INM}
 C {lab_pin.sym} 240 30 0 0 {name=l4 lab=GM}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MN1 W=0.42 L=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MN1 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=OM}
 C {lab_pin.sym} 460 0 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} 500 30 0 1 {name=l7 lab=TP}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN2 W=0.42 L=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=OP}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=GM}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=TP}

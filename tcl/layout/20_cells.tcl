@@ -277,6 +277,10 @@ proc ::itslope::layout::_mos_pins {p} {
         if {$n eq $bulk} { set x [expr {[lindex $ring 0] + $rw/2.0}] } else { set x [expr {[dict get $plan xl] + 0.15}] }
         lappend pins [list $n $x $y]
     }
+    if {$bulk ni $done} {
+        # no bulk track: a via on the ring's lower left corner (drawn by _draw_block)
+        lappend pins [list $bulk [expr {[lindex $ring 0] + $rw/2.0}] [expr {[lindex $ring 1] + $rw/2.0}] corner]
+    }
     return $pins
 }
 
@@ -303,8 +307,19 @@ proc ::itslope::layout::_draw_block {b dir} {
         mos {
             set p [dict get $b params]
             set c [mos_group $p]
+            set pins {}
+            foreach pn [_mos_pins $p] {
+                lassign $pn n x y how
+                if {$how eq "corner"} {
+                    set x [snapum $x]; set y [snapum $y]
+                    _via1 $x $y
+                    paint_rect metal2 [expr {$x-0.2}] [expr {$y-0.15}] [expr {$x+0.2}] [expr {$y+0.15}]
+                }
+                lappend pins [list $n $x $y]
+            }
+            magic::select clear
             magic::save [file join $dir $c]
-            return [list $c [_mos_pins $p]]
+            return [list $c $pins]
         }
         res {
             set p [dict get $b params]

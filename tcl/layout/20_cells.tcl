@@ -110,6 +110,7 @@ proc ::itslope::layout::expected_counts {cells cell plan} {
     set c [dict create]
     foreach i [cell_insts $cells $cell] {
         lassign $i n m p
+        set m [string tolower $m]
         switch -glob -- $m {
             *fet_01v8 { dict incr c $m [expr {[dict get $p mult] * [fingers [dict get $p W]]}] }
             *cap_mim* { dict incr c $m [expr {[dict get $p MF] * [lindex [cap_split [dict get $p W] [dict get $p L]] 0]**2}] }
@@ -490,9 +491,88 @@ proc ::itslope::layout::build_cell {plan dir} {
     return $cell
 }
 
-# Draw the pnp array: placeholder until the 3x3 arrangement is written.
+# Draw the pnp array from the kit's fixed pnp_05v5_W3p40L3p40 (gencell array,
+# pitch 6.44 um, flattened). A unit device with an x8 one becomes a 3x3 array
+# with the unit in the centre (common centroid); other sets fill one row.
+# Per row: emitters on met2 lines (one per emitter net, via1 on each emitter
+# met1), bases on a met1 strap over mcons on the base li ring with a met2
+# line, and a collector tap (mcon/met1/via1) on the left substrate ring.
 proc ::itslope::layout::_draw_pnp {b dir} {
-    ::itslope::err LAYOUT 65 "pnp array not yet drawn"
+    set devs [dict get $b devs]
+    set cell [dict get $b name]
+    # one entry per physical device: {C B E}
+    set ms [lmap d $devs {lindex $d 1}]
+    if {[llength $devs] == 2 && [lsort -integer $ms] eq {1 8}} {
+        set unit [lindex $devs [lsearch -exact $ms 1]]; set big [lindex $devs [lsearch -exact $ms 8]]
+        set nx 3; set ny 3
+        set grid {}
+        for {set k 0} {$k < 9} {incr k} { lappend grid [expr {$k == 4 ? [lindex $unit 2] : [lindex $big 2]}] }
+    } else {
+        set grid {}
+        foreach d $devs { for {set j 0} {$j < [lindex $d 1]} {incr j} { lappend grid [lindex $d 2] } }
+        set nx [llength $grid]; set ny 1
+    }
+    set model [lindex $devs 0 0]
+    if {$model ne "sky130_fd_pr__pnp_05v5_W3p40L3p40"} { ::itslope::err LAYOUT 66 "pnp model $model has no array generator" }
+    set tmp ${cell}__h
+    new_cell $tmp
+    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 q0 nx $nx ny $ny
+    magic::select top cell
+    catch {magic::cellname delete $cell}
+    magic::flatten -nolabels $cell
+    magic::load $cell
+    catch {magic::snap internal}
+    catch {magic::cellname delete $tmp}
+    set P 6.44
+    set pins {}
+    set xr [expr {($nx-1)*$P + 6.2}]
+    for {set j 0} {$j < $ny} {incr j} {
+        set y0 [expr {$j*$P}]
+        set row [lrange $grid [expr {$j*$nx}] [expr {$j*$nx+$nx-1}]]
+        set enets [lsort -unique [lmap c $row {lindex $c 2}]]
+        set bnets [lsort -unique [lmap c $row {lindex $c 1}]]
+        set cnets [lsort -unique [lmap c $row {lindex $c 0}]]
+        if {[llength $bnets] > 1 || [llength $cnets] > 1 || [llength $enets] > 4} {
+            ::itslope::err LAYOUT 67 "pnp array: row $j mixes base or collector nets, or has more than 4 emitter nets"
+        }
+        # emitter lines
+        set k 0
+        foreach en $enets {
+            set y [expr {$y0 + 2.3 + $k*0.75}]
+            paint_rect metal2 0.2 [expr {$y-0.15}] $xr [expr {$y+0.15}]
+            set i 0
+            foreach c $row {
+                if {[lindex $c 2] eq $en} { _via1 [expr {$i*$P + 3.35}] $y }
+                incr i
+            }
+            lappend pins [list $en 0.35 $y]
+            incr k
+        }
+        # base strap per device, one met2 line
+        set yb [expr {$y0 + 5.575}]
+        for {set i 0} {$i < $nx} {incr i} {
+            set x0 [expr {$i*$P}]
+            paint_rect metal1 [expr {$x0+1.5}] [expr {$yb-0.145}] [expr {$x0+5.46}] [expr {$yb+0.145}]
+            for {set q 0} {$q < 9} {incr q} {
+                set cx [expr {$x0 + 1.685 + $q*0.45}]
+                paint_rect viali [expr {$cx-0.085}] [expr {$yb-0.085}] [expr {$cx+0.085}] [expr {$yb+0.085}]
+            }
+            _via1 [expr {$x0 + 3.35}] $yb
+        }
+        paint_rect metal2 0.2 [expr {$yb-0.15}] $xr [expr {$yb+0.15}]
+        lappend pins [list [lindex $bnets 0] 0.35 $yb]
+        # collector (substrate ring) tap on the left band
+        set yc [expr {$y0 + 1.2}]
+        set cx 0.375
+        paint_rect viali [expr {$cx-0.085}] [expr {$yc-0.085}] [expr {$cx+0.085}] [expr {$yc+0.085}]
+        paint_rect metal1 [expr {$cx-0.15}] [expr {$yc-0.25}] [expr {$cx+0.15}] [expr {$yc+0.25}]
+        _via1 $cx $yc
+        paint_rect metal2 [expr {$cx-0.2}] [expr {$yc-0.15}] [expr {$cx+0.2}] [expr {$yc+0.15}]
+        lappend pins [list [lindex $cnets 0] $cx $yc]
+    }
+    magic::select clear
+    magic::save [file join $dir $cell]
+    return [list $cell $pins]
 }
 
 # Inside Magic: build the cell of PLAN in DIR, extract it flat (before any

@@ -135,13 +135,30 @@ proc ::itslope::layout::cap_split {W L} {
     return [list $k [snapum [expr {double($W)/$k}]] [snapum [expr {double($L)/$k}]]]
 }
 
+# One-row common-centroid pattern of NA units A and NB units B: a palindrome
+# of the halves, interleaved; odd leftovers sit in the middle (for two odd
+# counts the centroids then differ by half a unit pitch).
+proc ::itslope::layout::cc_pattern {na nb} {
+    set ha [expr {$na/2}]; set hb [expr {$nb/2}]
+    set half {}
+    # spread the B units evenly among the A units of one half, starting outside
+    set n [expr {$ha+$hb}]
+    set ia 0; set ib 0
+    for {set k 0} {$k < $n} {incr k} {
+        # place A while A is ahead of its share, else B
+        if {$ib >= $hb || ($ia < $ha && $ia*($hb+0.5) <= $ib*($ha+0.5))} { append half A; incr ia } else { append half B; incr ib }
+    }
+    set mid [string repeat A [expr {$na%2}]][string repeat B [expr {$nb%2}]]
+    return $half$mid[string reverse $half]
+}
+
 # Fingers for a device of total width W: the fewest nf with W/nf <= finger_max
 # and W/nf on the 0.005 um grid.
 proc ::itslope::layout::fingers {W} {
     variable finger_max
     set n200 [expr {round($W * 200.0)}]
     for {set nf 1} {$nf <= 64} {incr nf} {
-        if {$n200 % $nf == 0 && $W / $nf <= $finger_max + 1e-9 && $n200 / $nf >= 84} { return $nf }
+        if {$n200 % $nf == 0 && double($W) / $nf <= $finger_max + 1e-9 && $n200 / $nf >= 84} { return $nf }
     }
     return 1
 }
@@ -179,11 +196,10 @@ proc ::itslope::layout::cell_plan {s cells cell} {
         lassign [dict get $byname $a] na ma pa ca
         lassign [dict get $byname $b] nb mb pb cb
         if {$ma ne $mb || [dict get $pa W] != [dict get $pb W] || [dict get $pa L] != [dict get $pb L]
-            || [dict get $pa mult] != [dict get $pb mult] || [lindex $ca 3] ne [lindex $cb 3]} {
-            ::itslope::err LAYOUT 60 "$cell: matched pair $a/$b differs in model, W, L, mult or bulk"
+            || [lindex $ca 3] ne [lindex $cb 3]} {
+            ::itslope::err LAYOUT 60 "$cell: matched pair $a/$b differs in model, W, L or bulk"
         }
-        set m [dict get $pa mult]
-        set pat [expr {$m % 2 ? [string repeat AB $m] : [string repeat ABBA [expr {$m/2}]]}]
+        set pat [cc_pattern [dict get $pa mult] [dict get $pb mult]]
         lappend blocks [_mos_block $tag $ma $pa [list A $ca B $cb] [list A $na B $nb] $pat 1]
         lappend used $a $b
     }
@@ -451,7 +467,7 @@ proc ::itslope::layout::build_cell {plan dir} {
     foreach n $lanes {
         set x [dict get $lx $n]
         lassign [dict get $yl $n] lo hi
-        if {$hi < $lo} { set lo 0.0; set hi 1.0 }
+        if {$hi < $lo} { set lo 0.0; set hi 1.0; dict set yl $n [list $lo $hi] }
         paint_rect metal3 [expr {$x-0.2}] [expr {$lo-0.3}] [expr {$x+0.2}] [expr {$hi+0.3}]
     }
     magic::select clear
@@ -637,8 +653,19 @@ proc ::itslope::layout::check_cell {cells cell plan mres dir} {
     return $r
 }
 
+# True for a cell this room lays out by default: made of sky130_fd_pr devices
+# only (after flattening its subcells), and not the top assembly.
+proc ::itslope::layout::analog_cell {cells cell} {
+    if {$cell eq "itslope_top"} { return 0 }
+    set insts [cell_insts $cells $cell]
+    if {![llength $insts]} { return 0 }
+    foreach i $insts { if {![string match sky130_fd_pr__* [lindex $i 1]]} { return 0 } }
+    return 1
+}
+
 # Lay out every analog cell of the variant VD (a variant dict) in OUTDIR
-# (default [pwd]/build/NAME/layout). Optional CELLS restricts the cell list.
+# (default [pwd]/build/NAME/layout). ONLY, if given, is the list of cells to
+# lay out (any cell, the top assembly included); by default every analog_cell.
 # Returns dict cell -> {drc N lvs_match 0/1 property_errors N pins_ok 0/1
 # devices_lay N devices_sch N area_um2 A secs S ...}.
 proc ::itslope::layout::run {vd {outdir {}} {only {}}} {
@@ -650,6 +677,7 @@ proc ::itslope::layout::run {vd {outdir {}} {only {}}} {
     set res [dict create]
     foreach cell [dict keys $cells] {
         if {$only ne {} && $cell ni $only} continue
+        if {$only eq {} && ![analog_cell $cells $cell]} continue
         set t0 [clock milliseconds]
         set plan [cell_plan $s $cells $cell]
         set dir [file join $outdir $cell]

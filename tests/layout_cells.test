@@ -1,0 +1,211 @@
+source [file join [file dirname [info script]] common.tcl]
+# layout_cells.test -- itslope layout room: every analog cell of both release
+# variants laid out from the cell data (::itslope::layout::run): drc(full) 0,
+# LVS unique match with no property errors and pins matched, device counts
+# extracted == expected, deep n-well isolation of comparator and integrator
+# (and its failure with the guard ring or the deep n-well removed), planted
+# faults (reference W changed, a short, a spacing cut) and the propagation of
+# a changed -cint to the integrator layout.
+
+namespace eval ::lct {
+    variable res [dict create]
+    variable dirs [dict create]
+    variable secs [dict create]
+    variable F
+    variable fran 0
+    variable fdir {}
+}
+testConstraint layouttools [expr {[testConstraint magic] && [testConstraint netgen] && [testConstraint pdk]}]
+
+# Lay out variant V (cached): result dict of ::itslope::layout::run.
+proc ::lct::run {v {dir {}}} {
+    variable res; variable dirs; variable secs
+    if {[dict exists $res $v]} { return [dict get $res $v] }
+    if {$dir eq {}} { set vd [::itslope::variant::load $v $::repo] } else { set vd [::itslope::variant::load $v $dir] }
+    set out [scratch layout_cells_$v]
+    set t0 [clock milliseconds]
+    set r [::itslope::layout::run $vd $out]
+    dict set secs $v [expr {([clock milliseconds]-$t0)/1000.0}]
+    dict set res $v $r
+    dict set dirs $v $out
+    puts "layout_cells.test: $v laid out in [dict get $secs $v] s"
+    dict for {c d} $r {
+        puts [format "  %-20s drc %s lvs %s perr %s pins %s dev %s/%s area %s um2 %s s %s" $c \
+            [dict get $d drc] [dict get $d lvs_match] [dict get $d property_errors] [dict get $d pins_ok] \
+            [dict get $d devices_lay] [dict get $d devices_sch] [dict get $d area_um2] \
+            [expr {[dict exists $d secs] ? [dict get $d secs] : "-"}] \
+            [expr {[dict exists $d error] ? [dict get $d error] : ""}]]
+    }
+    return $r
+}
+proc ::lct::get {v cell key} {
+    set r [run $v]
+    if {![dict exists $r $cell]} { return "no cell $cell" }
+    if {![dict exists $r $cell $key]} {
+        return "no $key[expr {[dict exists $r $cell error] ? ": [dict get $r $cell error]" : ""}]"
+    }
+    return [dict get $r $cell $key]
+}
+# The faults session on meter10's built cells (cached).
+proc ::lct::faults {} {
+    variable fran; variable F; variable fdir
+    if {$fran} return
+    set fran 1
+    run meter10
+    set fdir [scratch layout_cells_faults]
+    set s [file join $fdir run.tcl]
+    set f [open $s w]
+    puts $f "set ::itslope_repo [list $::repo]"
+    puts $f "set ::lc_built [list [dict get $::lct::dirs meter10]]"
+    puts $f "set ::lc_out [list $fdir]"
+    puts $f "set ::lc_iso_cells {itslope_cmp itslope_integrator}"
+    puts $f "source [list [file join $::repo tests cases layout_cells faults.tcl]]"
+    close $f
+    catch {::itslope::layout::run_magic $s [file join $fdir magic.log]} msg
+    if {[file exists [file join $fdir results.tcl]]} {
+        set f [open [file join $fdir results.tcl]]; set txt [read $f]; close $f
+        foreach line [split $txt \n] { if {[llength $line] == 3} { set F([string range [lindex $line 1] 2 end-1]) [lindex $line 2] } }
+    }
+}
+proc ::lct::f {k} {
+    variable F; faults
+    if {![info exists F($k)]} { return "missing $k" }
+    return $F($k)
+}
+
+# --- pure Tcl ---------------------------------------------------------------------
+set ::lct::s10 [::itslope::sizing::run [::itslope::variant::load meter10 $::repo]]
+set ::lct::c10 [::itslope::schematic::cells $::lct::s10]
+test layout_cells-1.1 {reference of the integrator: the OTA flattened into kit devices} -body {
+    set t [::itslope::layout::ref_spice $::lct::c10 itslope_integrator]
+    set ota [llength [dict get $::lct::c10 itslope_ota insts]]
+    list [expr {[regexp -all -line {^XXA_MN1(__\d+)? } $t] > 0}] [regexp {itslope_ota} $t] [expr {[regexp -all -line {^XXA_} $t] >= $ota}]
+} -result {1 0 1}
+test layout_cells-1.2 {matched pairs from the role texts, plus the mirror's cascodes} -body {
+    list [::itslope::layout::cc_pairs $::lct::s10 itslope_mirror] [::itslope::layout::cc_pairs $::lct::s10 itslope_ota] \
+         [llength [::itslope::layout::cc_pairs $::lct::s10 itslope_ref]]
+} -result {{{MN1 MN2} {MN3 MN4}} {{MN1 MN2}} 2}
+test layout_cells-1.3 {MIM caps above the kit's 30 um are split k x k; fingers on grid} -body {
+    list [::itslope::layout::cap_split 44.57 44.57] [::itslope::layout::cap_split 20 10] \
+         [::itslope::layout::fingers 82.11] [::itslope::layout::fingers 128] [::itslope::layout::fingers 3.9]
+} -result {{2 22.285 22.285} {1 20.0 10.0} 7 16 1}
+test layout_cells-1.4 {plan of the reference: every resistor unit in a string block, one pnp array of 9} -body {
+    set p [::itslope::layout::cell_plan $::lct::s10 $::lct::c10 itslope_ref]
+    set nres 0; set npnp 0; set cc 0
+    foreach b [dict get $p blocks] {
+        switch [dict get $b kind] {
+            res { incr nres [dict get $b params n] }
+            pnp { incr npnp [llength [dict get $b insts]] }
+            mos { if {[dict get $b params dummies]} { incr cc } }
+        }
+    }
+    set want [llength [lsearch -all -index 1 [::itslope::layout::cell_insts $::lct::c10 itslope_ref] *res_xhigh*]]
+    list [expr {$nres == $want}] $npnp $cc
+} -result {1 2 2}
+
+# --- Magic + netgen: both release variants, every cell ------------------------------
+# the cells the brief names; any further analog cell of the data is laid out too
+set ::lct::brief(meter10) {itslope_ref itslope_mirror itslope_cmp itslope_ota itslope_integrator}
+set ::lct::brief(housekeep8) {itslope_ref itslope_mirror itslope_cmp itslope_ramp}
+foreach v {meter10 housekeep8} {
+    set c [::itslope::schematic::cells [::itslope::sizing::run [::itslope::variant::load $v $::repo]]]
+    set ::lct::cells($v) [lmap x [dict keys $c] { if {![::itslope::layout::analog_cell $c $x]} continue; set x }]
+}
+set vi 0
+foreach v {meter10 housekeep8} {
+    incr vi
+    set ci 0
+    foreach cell $::lct::cells($v) {
+        incr ci
+        test layout_cells-2.$vi.$ci "$v $cell: drc(full) count 0" -constraints layouttools -body {
+            list [::lct::get $v $cell drc] [::lct::get $v $cell why]
+        } -result {0 {}}
+        test layout_cells-3.$vi.$ci "$v $cell: LVS unique match, 0 property errors, pins matched" -constraints layouttools -body {
+            list [::lct::get $v $cell lvs_match] [::lct::get $v $cell property_errors] [::lct::get $v $cell pins_ok]
+        } -result {1 0 1}
+        test layout_cells-4.$vi.$ci "$v $cell: device counts per model, extracted == expected" -constraints layouttools -body {
+            set a [::lct::get $v $cell counts_lay]; set b [::lct::get $v $cell counts_sch]
+            list [expr {$a eq $b}] [expr {[::lct::get $v $cell devices_lay] > 0}] $a
+        } -match glob -result {1 1 *}
+    }
+    test layout_cells-5.$vi "$v: every cell the brief names is laid out" -constraints layouttools -body {
+        set k [dict keys [::lct::run $v]]
+        lmap c $::lct::brief($v) { expr {$c in $k} }
+    } -result [lrepeat [llength $::lct::brief($v)] 1]
+}
+
+# --- isolation: deep n-well, n-well ring, guard rings ---------------------------------
+foreach {n v cell} {1 meter10 itslope_cmp 2 meter10 itslope_integrator 3 housekeep8 itslope_cmp} {
+    test layout_cells-6.$n "$v $cell: check_isolation passes as built" -constraints layouttools -body {
+        ::lct::get $v $cell iso
+    } -result {}
+}
+foreach {n cell} {1 itslope_cmp 2 itslope_integrator} {
+    test layout_cells-7.$n "$cell: check_isolation fails with the p+ guard rings erased" -constraints layouttools -body {
+        ::lct::f iso,$cell,noring
+    } -match glob -result {*guard ring*}
+    test layout_cells-8.$n "$cell: check_isolation fails with the deep n-well erased" -constraints layouttools -body {
+        ::lct::f iso,$cell,nodnw
+    } -match glob -result {*deep n-well: none*}
+    test layout_cells-8.[expr {$n+2}] "$cell: the faults session saw the unmodified cell isolated" -constraints layouttools -body {
+        ::lct::f iso,$cell,ok
+    } -result {}
+}
+
+# --- planted faults --------------------------------------------------------------
+proc ::lct::missize {s} {
+    # the mirror's input device MN1: W 10 % wider on every parallel line
+    set out {}
+    foreach line [split $s \n] {
+        if {[regexp {^XMN1(__\d+)? .* W=(\S+) } $line -> - w]} {
+            regsub { W=\S+ } $line " W=[format %.3f [expr {$w*1.1}]] " line
+        }
+        lappend out $line
+    }
+    return [join $out \n]
+}
+test layout_cells-9.1 {fault: MN1 W +10 % in the reference -> property error, still a unique match} -constraints layouttools -body {
+    ::lct::run meter10
+    set d [file join [dict get $::lct::dirs meter10] itslope_mirror]
+    set f [open [file join $d itslope_mirror.ref.spice]]; set s [read $f]; close $f
+    set s2 [::lct::missize $s]
+    set f [open [file join $d mis.ref.spice] w]; puts $f $s2; close $f
+    set r [::itslope::layout::lvs [file join $d ext itslope_mirror.spice] [file join $d mis.ref.spice] itslope_mirror [file join $d mis.lvs.txt]]
+    list [expr {$s ne $s2}] [dict get $r match] [expr {[dict get $r property_errors] > 0}]
+} -result {1 1 1}
+test layout_cells-9.2 {fault: IN and OUT lanes shorted in the layout -> LVS mismatch} -constraints layouttools -body {
+    set sp [::lct::f short,spice]
+    set d [dict get $::lct::dirs meter10]
+    set r [::itslope::layout::lvs $sp [file join $d itslope_mirror itslope_mirror.ref.spice] \
+        [::lct::f short,cell] [file join $::lct::fdir short.lvs.txt] itslope_mirror]
+    list [dict get $r compared] [dict get $r match] [::lct::f short,drc]
+} -result {1 0 0}
+test layout_cells-9.3 {fault: met3 0.15 um beside a lane (spacing cut) -> drc(full) > 0} -constraints layouttools -body {
+    list [expr {[::lct::f space,drc] > 0}] [::lct::f space,why]
+} -match glob -result {1 *Metal3 spacing*}
+
+# --- parameter propagation: -cint reaches the integrator layout ------------------
+test layout_cells-10.1 {a variant with -cint 8p: the integrator is regenerated, LVS still matches, the cap grows} -constraints layouttools -body {
+    ::lct::run meter10
+    set dir [scratch layout_cells_cint]
+    ::itslope::variant::create m10c8 {-arch dual -bits 10 -cint 8p -rint 200k -mirror cascode} $dir
+    set vd [::itslope::variant::load m10c8 $dir]
+    set r [::itslope::layout::run $vd [file join $dir out] itslope_integrator]
+    set d [dict get $r itslope_integrator]
+    # total MIM area in the extracted netlists: m10c8 vs meter10, and vs the new sizing
+    set areas {}
+    foreach sp [list [file join $dir out itslope_integrator ext itslope_integrator.spice] \
+                     [file join [dict get $::lct::dirs meter10] itslope_integrator ext itslope_integrator.spice]] {
+        set f [open $sp]; set t [read $f]; close $f
+        set a 0
+        foreach {- l w} [regexp -all -inline {cap_mim_m3_1 l=(\S+) w=(\S+)} $t] { set a [expr {$a + $l*$w}] }
+        lappend areas $a
+    }
+    set s8 [::itslope::sizing::run $vd]
+    set W8 [dict get $s8 dev integrator CINT w]; set L8 [dict get $s8 dev integrator CINT l]
+    list [dict get $d drc] [dict get $d lvs_match] [dict get $d property_errors] [dict get $d pins_ok] \
+        [expr {[lindex $areas 0] > 1.5*[lindex $areas 1]}] [expr {abs([lindex $areas 0] / ($W8*$L8) - 1) < 0.01}]
+} -result {0 1 0 1 1 1}
+
+puts "layout_cells.test: layout seconds per variant: $::lct::secs"
+cleanupTests

@@ -116,9 +116,9 @@ test digital-2.3 {planted fault: mapper with CLK and D of dfrtp_1 swapped must f
     expr {[dict get $r corners tt fails] > 0}
 } 1
 test digital-2.4 {planted fault: an expected code off by one fails the code check} {ngspice yosys pdk} {
-    # the cmp PWL is timed for 21 but the check expects 22
-    set r [::itslope::digital::bench_counter single 6 [file join $dir tl_off1] \
-        -syn [dict get $::syn single6] -corners tt -codes {21} -offby 1]
+    # the cmp PWL is timed for 21 but the check expects 22 (reuses the tt run of 2.1)
+    set r [::itslope::digital::bench_counter single 6 [file join $dir tl_single6] \
+        -syn [dict get $::syn single6] -corners tt -codes {21 sat} -offby 1 -reuse 1]
     summary $r
     expr {[dict get $r corners tt fails] > 0}
 } 1

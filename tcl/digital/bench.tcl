@@ -184,6 +184,7 @@ proc ::itslope::digital::read_meas {log} {
 #   -cornercodes {CORNER CODES ...}  per-corner override of -codes
 #   -swap {CELL P1 P2}    plant a fault: swap two pins of CELL in the mapper
 #   -offby N              plant a fault in the check: expect code+N
+#   -reuse 1              keep an existing finished log if the deck is unchanged
 #   -models fast|full     model loading (see model_lines); default fast
 #   -syn DICT             reuse a result of synth instead of synthesising
 #   Writes OUTDIR/<arch><bits>_<corner>.cir, runs the corners in parallel and
@@ -193,7 +194,7 @@ proc ::itslope::digital::read_meas {log} {
 #   (dual) within Tclk/2 of 2^BITS clocks; code exact; done=1 when read.
 proc ::itslope::digital::bench_counter {arch bits outdir args} {
     variable corners; variable tclk
-    set opt [dict create -corners {tt ss ff} -codes {21 sat} -cornercodes {} -offby 0 -swap {} -models fast -syn {}]
+    set opt [dict create -corners {tt ss ff} -codes {21 sat} -cornercodes {} -offby 0 -reuse 0 -swap {} -models fast -syn {}]
     foreach {k v} $args {
         if {![dict exists $opt $k]} { ::itslope::err DIGITAL 21 "bench_counter: unknown option $k (allowed [dict keys $opt])" }
         dict set opt $k $v
@@ -222,7 +223,14 @@ proc ::itslope::digital::bench_counter {arch bits outdir args} {
             set codes [dict get $opt -codes]
             if {[dict exists [dict get $opt -cornercodes] $c]} { set codes [dict get $opt -cornercodes $c] }
             set plan [plan $arch $bits $codes]
+            set old {}
+            if {[file exists $deck]} { set fh [open $deck]; set old [read $fh]; close $fh }
             dict set meta $c [write_deck $deck $c $syn $arch $bits $plan [dict get $opt -models]]
+            set fh [open $deck]; set new [read $fh]; close $fh
+            if {[dict get $opt -reuse] && $old eq $new && [dict exists [read_meas $arch${bits}_$c.log] __elapsed]} {
+                dict set pipes $c [list {} [clock milliseconds]]
+                continue
+            }
             file delete $arch${bits}_$c.log
             dict set pipes $c [list [open "|ngspice -b -o $arch${bits}_$c.log $deck 2>@1" r] [clock milliseconds]]
         }
@@ -230,7 +238,7 @@ proc ::itslope::digital::bench_counter {arch bits outdir args} {
     set res {}
     foreach c [dict keys $pipes] {
         lassign [dict get $pipes $c] fh ts
-        read $fh; catch {close $fh}
+        if {$fh ne {}} { read $fh; catch {close $fh} }
         set secs [expr {([clock milliseconds]-$ts)/1000.0}]
         set log [file join $outdir $arch${bits}_$c.log]
         set meas [read_meas $log]

@@ -28,7 +28,7 @@
 //  => saturation (cmp never falls): code = 2^BITS-1, done at E(T+2^BITS).
 //   done and code stay until the next start (the next E0).  start is
 //   ignored while a conversion runs.
-module itslope_ctrl_dual #(parameter BITS = 10, parameter AZ_CLKS = 4) (
+module itslope_ctrl_dual #(parameter BITS = 10, parameter AZ_CLKS = 4, parameter INT_CLKS = 0) (
     input  wire clk,
     input  wire rst_n,
     input  wire start,
@@ -42,6 +42,9 @@ module itslope_ctrl_dual #(parameter BITS = 10, parameter AZ_CLKS = 4) (
 );
     localparam [BITS-1:0] MAX  = {BITS{1'b1}};
     localparam [BITS-1:0] AZND = AZ_CLKS - 1;
+    // INT_CLKS = 0: integrate for 2^BITS clocks (the counter wraps); else for INT_CLKS clocks
+    // (the sizing's N1 when -rint/-cint cannot hold 2^BITS clocks of integration).
+    localparam [BITS-1:0] INTND = (INT_CLKS == 0) ? {BITS{1'b1}} : INT_CLKS - 1;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -54,10 +57,11 @@ module itslope_ctrl_dual #(parameter BITS = 10, parameter AZ_CLKS = 4) (
             end else
                 code <= code + 1'b1;
         end else if (int_in) begin
-            code <= code + 1'b1;              // wraps MAX -> 0
-            if (code == MAX) begin
+            if (code == INTND) begin
                 int_in <= 1'b0; int_ref <= 1'b1;
-            end
+                code <= {BITS{1'b0}};         // = the MAX -> 0 wrap when INT_CLKS = 0
+            end else
+                code <= code + 1'b1;
         end else if (int_ref) begin
             if (cmp && code != MAX)
                 code <= code + 1'b1;

@@ -15,7 +15,7 @@ proc ::itslope::_unknown {ens sub args} {
 ::itslope::define_cmd_args sizing {itslope sizing NAME ?-spec? ?-quiet?} \
     "Print the hand analysis of variant NAME block by block (equations, sources, typical and worst corner, device sizes)\nand return the sizing dict. -spec prints the spec table with the brief's figure, the limit in force and the prediction.\n-quiet returns the dict without printing."
 ::itslope::define_cmd_args schematic {itslope schematic NAME} "Write one xschem .sch/.sym per cell under build/NAME/xschem, netlist each with xschem (kit xschemrc, .subckt top)\nand cross-check every netlist against the cell data read from the sizing dict."
-::itslope::define_cmd_args layout {itslope layout NAME} "Run magic -dnull -noconsole to lay out every cell of NAME under build/NAME/layout. (not yet)"
+::itslope::define_cmd_args layout {itslope layout NAME} "Run magic -dnull -noconsole to lay out every analog cell of NAME under build/NAME/layout, with drc(full),\nextraction and netgen LVS against the cell's netlist; fails (exit 1) if any cell has a DRC error or an LVS mismatch."
 ::itslope::define_cmd_args bench {itslope bench NAME ?-bench B? ?-corners tt,ss,ff?} "Run ngspice benches for NAME. (not yet)"
 ::itslope::define_cmd_args report {itslope report NAME} "Fill the datasheet of NAME from the bench results. (not yet)"
 ::itslope::define_cmd_args help {itslope help ?CMD?} "Print the usage of CMD, or list the commands."
@@ -80,7 +80,29 @@ proc ::itslope::schematic {args} {
     return $r
 }
 
-foreach c {layout bench report} {
+proc ::itslope::layout {args} {
+    if {[llength $args] != 1 || [string match -* [lindex $args 0]]} {
+        ::itslope::err CMD 3 "layout needs exactly a variant NAME ([lindex [dict get $::itslope::usage layout] 0])"
+    }
+    set name [lindex $args 0]
+    set v [::itslope::variant::load $name [pwd]]
+    set dir [file join [pwd] build $name layout]
+    set r [::itslope::layout::run $v $dir]
+    set bad {}
+    puts [format "%-20s %5s %4s %5s %5s %9s %10s" cell drc lvs prop pins devices area_um2]
+    dict for {c d} $r {
+        set drc [dict get $d drc]; set m [dict get $d lvs_match]
+        set pe [dict get $d property_errors]; set po [dict get $d pins_ok]
+        puts [format "%-20s %5s %4s %5s %5s %4s/%-4s %10.0f" $c $drc $m $pe $po [dict get $d devices_lay] [dict get $d devices_sch] [dict get $d area_um2]]
+        if {$drc != 0 || !$m || $pe != 0 || !$po || [dict get $d devices_lay] != [dict get $d devices_sch]} { lappend bad $c }
+    }
+    if {[llength $bad]} {
+        ::itslope::err CMD 5 "layout $name: [join $bad {, }] not clean (DRC, LVS, properties, pins or device count); reports in $dir"
+    }
+    return $r
+}
+
+foreach c {bench report} {
     proc ::itslope::$c {args} [format {
         ::itslope::err CMD 9 "%s: not yet implemented in this release (see the open issues)"
     } $c]

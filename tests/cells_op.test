@@ -5,6 +5,7 @@ foreach n {housekeep8 meter10} {
     set s [::itslope::sizing::run [::itslope::variant::load $n $::repo]]
     set ::S($n) $s
     foreach cell [dict keys [::itslope::schematic::cells $s]] {
+        if {[string match itslope_ctrl* $cell] || $cell eq "itslope_top"} continue
         foreach c [::itslope::bench::corners_op $s] {
             lassign $c co t vdd
             test op-$n-$cell-$co "$n $cell at $co/$t degC/$vdd V: every device in its expected region" -constraints {ngspice pdk} -body {

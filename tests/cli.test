@@ -78,8 +78,8 @@ test cli-3.4 {the committed release variants are the brief's commands, byte for 
     set same
 } -result {1 1}
 test cli-4.1 {not-yet commands exit 2 with one line} -body {
-    run $d layout meter10
-} -result {2 {itslope CMD-9: layout: not yet implemented in this release (see the open issues)}}
+    run $d bench meter10
+} -result {2 {itslope CMD-9: bench: not yet implemented in this release (see the open issues)}}
 test cli-4.2 {help CMD prints usage} -body {
     lassign [run $d help sizing] code line
     list $code $line

@@ -42,6 +42,7 @@ foreach {id name} {1.1 housekeep8 1.2 meter10} {
         set c [::schtest::cells $name]
         set bad {}
         dict for {cell info} $r {
+            if {[dict exists $info external]} continue
             set want [llength [dict get $c $cell insts]]
             if {[dict get $info insts] != $want} { lappend bad "$cell [dict get $info insts]!=$want" }
             foreach k {sch sym spice} {
@@ -68,6 +69,7 @@ test schematic-1.4 "the .sch places one lab_pin per instance terminal and one po
     set c [::schtest::cells housekeep8]
     set bad {}
     dict for {cell x} $c {
+        if {[dict exists $x external]} continue
         set t [::schtest::slurp [file join $d $cell.sch]]
         set nl [regexp -all -line {^C \{lab_pin\.sym\}} $t]
         set np [regexp -all -line {^C \{(i|o|io)pin\.sym\}} $t]
@@ -169,7 +171,7 @@ proc ::schtest::hier {} {
     set c [::schtest::cells housekeep8]
     dict set c itslope_top [dict create ports {VDDA VSSA I O Q} insts {
         {UM itslope_mirror {} {VDDA VSSA I O VB} any}
-        {UC itslope_cmp {} {VDDA VSSA O I AZ CLK IB Q QM} any}
+        {UC itslope_cmp {} {VDDA VSSA O I O I AZ CLK IB Q} any}
         {MX sky130_fd_pr__nfet_01v8 {W 1 L 0.15 nf 1 mult 1} {Q AZ VSSA VSSA} any}}]
     return $c
 }
@@ -196,6 +198,8 @@ proc ::schtest::changed {name args} {
     # instances (matched by name) whose parameters changed: cell inst model key old new
     set ch {}
     dict for {cell x} $c1 {
+        # a cell that is new (e.g. the control block renamed for a new integrate length) has no old values
+        if {![dict exists $c0 $cell]} continue
         set old [dict create]
         foreach j [dict get $c0 $cell insts] { dict set old [lindex $j 0] [lindex $j 2] }
         foreach i [dict get $x insts] {
@@ -207,7 +211,7 @@ proc ::schtest::changed {name args} {
         }
     }
     # cells whose data changed at all
-    set cc [lmap cell [dict keys $c1] { expr {[dict get $c1 $cell] eq [dict get $c0 $cell] ? [continue] : "$cell.sch"} }]
+    set cc [lmap cell [dict keys $c1] { expr {[dict exists $c0 $cell] && [dict get $c1 $cell] eq [dict get $c0 $cell] ? [continue] : "$cell.sch"} }]
     return [list $v $ch $cc]
 }
 proc ::schtest::propagated {key v ch} {
@@ -250,10 +254,10 @@ test schematic-5.2 "housekeep8 -cint 3p: exactly the cells whose data changed di
     ::schtest::samecells housekeep8 housekeep8_cint3p $v $ch $cc
 } -result {same {}}
 
-test schematic-5.3 "housekeep8 -fclk 5meg: the comparator changes, and only it differs from the views" -constraints xs -body {
+test schematic-5.3 "housekeep8 -fclk 5meg: the comparator and the bias divider change, and only they differ from the views" -constraints xs -body {
     lassign [::schtest::changed housekeep8 -arch single -bits 8 -mirror lvcascode -fclk 5meg] v ch cc
     list [llength $cc] {*}[::schtest::samecells housekeep8 housekeep8_fclk5 $v $ch $cc]
-} -result {1 same {}}
+} -result {2 same {}}
 
 test schematic-6.1 "time: both release variants written, netlisted and cross-checked in under 20 s" -constraints xs -body {
     set ms 0

@@ -32,7 +32,7 @@ test sizing-1.3 {meter10: -rint 200k -cint 4p cannot hold a 2^10 integrate phase
 } -result {1 6 1}
 test sizing-1.4 {housekeep8 with a classic cascode does not fit under the ramp top: one-line error with numbers} -body {
     ::itslope::sizing::run [mk hkc -arch single -bits 8 -mirror cascode]
-} -returnCodes error -match glob -result {itslope SIZING-1: -mirror cascode needs * V of headroom at the ramp top, only 0.296 V is left at VDD_min 1.62 V; nearest: -mirror lvcascode*}
+} -returnCodes error -match glob -result {itslope SIZING-1: -mirror cascode needs * V of headroom at the ramp top, only 0.596 V is left at VDD_min 1.62 V; nearest: -mirror lvcascode*}
 test sizing-1.5 {housekeep8: cascode meets the INL row, bypassed (r_o = r_DS2) it fails} -body {
     list [expr {[sv $::h8 inl_mirror] < 2}] [expr {[sv $::h8 inl_mirror_bypassed] > 2}]
 } -result {1 1}

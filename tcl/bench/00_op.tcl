@@ -19,7 +19,7 @@ proc ::itslope::bench::cell_stimulus {s cell} {
     switch -- $cell {
         itslope_ref {
             set l {}
-            foreach p [lrange [dict get [::itslope::schematic::cells $s] $cell ports] 2 end] {
+            foreach p [lrange [dict get [::itslope::schematic::cells $s] $cell ports] 3 end] {
                 lappend l "V$p $p 0 0.9"
             }
             return $l
@@ -39,23 +39,30 @@ proc ::itslope::bench::cell_stimulus {s cell} {
         }
         itslope_cmp {
             set vin [expr {$arch eq "dual" ? [dict get $v vx] : 0.8}]
-            return [list "VINP INP 0 $vin" "VINM INM 0 $vin" "VAZ AZ 0 \$vdd" "VCLK CLK 0 0" \
-                         "IIB VDDA IB [dict get $v cmp_istatic]"]
+            return [list "VPA PA 0 $vin" "VPB PB 0 $vin" "VMA MA 0 $vin" "VMB MB 0 $vin" "VAZ AZ 0 \$vdd" "VCLK CLK 0 0" \
+                         "IIB VDDA IB [dict get $v ref_ibranch]"]
+        }
+        itslope_bias {
+            set i [dict get $v ref_ibranch]
+            if {$arch eq "single"} {
+                return [list "IIO1 VDDA IO1 $i" "IIO2 VDDA IO2 $i" "VRIN RIN 0 1.0" "VRVB RVB 0 1.0"]
+            }
+            return [list "VPG PG 0 {vdd-1.0}" "IIO1 VDDA IO1 $i" "IIO2 VDDA IO2 $i" "VMIN MIN 0 0.6" "VIOFF IOFF 0 [dict get $v vx]"]
         }
         itslope_ramp {
             set i [dict get $v iout]
-            set l [list "IIN IN 0 $i" "VRST RST 0 \$vdd" "VVR0 VR0 0 [expr {[dict get $v vinmin] - [dict get $v margin_codes]*[dict get $v lsb_v]}]"]
+            set l [list "IIN IN 0 $i" "VRST RST 0 \$vdd"]
             if {[dict get $s variant mirror] eq "lvcascode"} { lappend l "IVB VB 0 $i" }
             if {[dict get $s variant mirror] eq "regulated"} { lappend l "VVBA VBA 0 0.6" }
             return $l
         }
         itslope_integrator {
-            return [list "VVIN VIN 0 0.8" "VVX VX 0 [dict get $v vx]" "IIB VDDA IB [expr {[dict get $v ota_itotal]/(1+2*2)}]" \
-                         "VIOFF IOFF 0 [dict get $v vx]" "VIREF IREF 0 [dict get $v vx]" "VPHI1 PHI1 0 0" "VPHI1B PHI1B 0 \$vdd" \
+            return [list "VVIN VIN 0 0.8" "VVX VX 0 [dict get $v vx]" "IIB VDDA IB [dict get $v ref_ibranch]" \
+                         "VIOFF IOFF 0 [dict get $v vx]" "VIREF IREF 0 [dict get $v vx]" "VPHI1 PHI1 0 0" \
                          "VPHI2 PHI2 0 0" "VRST RST 0 \$vdd"]
         }
         itslope_ota {
-            return [list "VINP INP 0 [dict get $v vx]" "RFB OUT INM 1" "IIB VDDA IB [expr {[dict get $v ota_itotal]/(1+2*2)}]"]
+            return [list "VINP INP 0 [dict get $v vx]" "RFB OUT INM 1" "IIB VDDA IB [dict get $v ref_ibranch]"]
         }
     }
     ::itslope::err BENCH 1 "no operating-point stimulus for cell $cell"
@@ -70,7 +77,7 @@ proc ::itslope::bench::op_cell {s cell dir corner temp vdd {extra {}}} {
     set deck "* op of $cell at $corner $temp degC $vdd V\n"
     append deck ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner\n"
     append deck ".temp $temp\n.param vdd=$vdd\n"
-    foreach other [dict keys $cells] { append deck [::itslope::schematic::spice $cells $other] }
+    foreach other [dict keys $cells] { if {$other ne "itslope_top"} { append deck [::itslope::schematic::spice $cells $other] } }
     append deck "X1 [join [dict get $c ports] { }] $cell\n"
     append deck "VDDA VDDA 0 $vdd\nVSSA VSSA 0 0\n"
     foreach l [cell_stimulus $s $cell] { append deck "[string map [list \$vdd $vdd] $l]\n" }

@@ -208,6 +208,15 @@ proc ::itslope::digital::map_spice {vfile spfile subckt args} {
 #   {spice PATH subckt NAME ports {...} cells N celltypes {..} verilog PATH
 #    cells_spice PATH}.
 proc ::itslope::digital::synth {arch bits outdir args} {
+    # -int N: dual-slope integrate length in clocks (0 or absent: 2^bits); names the subckt ..nN
+    set intc 0
+    if {[set ix [lsearch -exact $args -int]] >= 0} {
+        set intc [lindex $args [expr {$ix+1}]]
+        set args [lreplace $args $ix [expr {$ix+1}]]
+        if {![string is integer -strict $intc] || $intc < 0 || $intc >= (1 << $bits)} {
+            ::itslope::err DIGITAL 15 "-int $intc outside 0..[expr {(1 << $bits) - 1}] clocks"
+        }
+    }
     if {$arch ni {single dual}} { ::itslope::err DIGITAL 1 "arch \"$arch\" is not single or dual" }
     if {![string is integer -strict $bits] || $bits < 6 || $bits > 12} {
         ::itslope::err DIGITAL 12 "bits $bits outside 6..12"
@@ -218,7 +227,7 @@ proc ::itslope::digital::synth {arch bits outdir args} {
     if {![file readable $lib]} { ::itslope::err DIGITAL 2 "liberty $lib not readable (PDK_ROOT=[pdk_root])" }
     set rtl [file join $::itslope::root rtl itslope_ctrl_$arch.v]
     set top itslope_ctrl_$arch
-    set name ctrl_$arch$bits
+    set name ctrl_$arch$bits[expr {$intc ? "n$intc" : ""}]
     file mkdir $outdir
     set outdir [file normalize $outdir]
     set vout [file join $outdir $name.v]
@@ -226,7 +235,7 @@ proc ::itslope::digital::synth {arch bits outdir args} {
     set fh [open $ys w]
     puts $fh [join [list \
         "read_verilog -sv $rtl" \
-        "chparam -set BITS $bits $top" \
+        "chparam -set BITS $bits [expr {$arch eq "dual" ? "-set INT_CLKS $intc " : ""}]$top" \
         "hierarchy -check -top $top" \
         "synth -flatten -top $top" \
         "dfflibmap -liberty $lib" \

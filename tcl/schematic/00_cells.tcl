@@ -72,7 +72,7 @@ proc ::itslope::schematic::cells {s} {
     lappend I {*}[_dev $s ref MNS1 {PG X VSSA VSSA} off]
     # Output copies of the reference current (current-mode bias distribution).
     set nout [expr {$arch eq "dual" ? 4 : 3}]
-    set ports {VDDA VSSA}
+    set ports {VDDA VSSA PG}
     for {set k 1} {$k <= $nout} {incr k} {
         lappend I {*}[_dev $s ref MPC [list IO$k PG VDDA VDDA] sat MPC$k]
         lappend ports IO$k
@@ -119,8 +119,21 @@ proc ::itslope::schematic::cells {s} {
     }
     dict set C itslope_mirror [dict create ports $ports insts $I]
 
-    # --- Comparator: preamp with input offset storage, StrongARM latch ---
+    # --- Comparator: plate switches, preamp with input offset storage, StrongARM latch, SR latch ---
+    # Auto-zero (AZ high): plate P <- PA, plate M <- MA, each preamp input shorted to its output.
+    # Compare: P <- PB, M <- MB; the preamp amplifies (P - M) relative to what was sampled.
+    # OUT = 1 while (P - M) is below its sampled value (ramp not yet across / integrator below start).
     set I {}
+    foreach {sw from gn gp} {SPA PA AZ AZB SPB PB AZB AZ} {
+        lappend I {*}[_dev $s switches ${sw}_N [list $from $gn INP VSSA] any]
+        lappend I {*}[_dev $s switches ${sw}_P [list $from $gp INP VDDA] any]
+    }
+    foreach {sw from gn gp} {SMA MA AZ AZB SMB MB AZB AZ} {
+        lappend I {*}[_dev $s switches ${sw}_N [list $from $gn INM VSSA] any]
+        lappend I {*}[_dev $s switches ${sw}_P [list $from $gp INM VDDA] any]
+    }
+    lappend I {*}[_dev $s comparator MI1 {AZB AZ VSSA VSSA} any]
+    lappend I {*}[_dev $s comparator MI2 {AZB AZ VDDA VDDA} any]
     lappend I {*}[_dev $s comparator CAZ1 {INP GP} any]
     lappend I {*}[_dev $s comparator CAZ2 {INM GM} any]
     lappend I {*}[_dev $s comparator MN1 {OM GP TP VSSA} sat]
@@ -128,13 +141,12 @@ proc ::itslope::schematic::cells {s} {
     lappend I {*}[_dev $s comparator RL1 {VDDA OM VSSA} any]
     lappend I {*}[_dev $s comparator RL2 {VDDA OP VSSA} any]
     lappend I {*}[_dev $s comparator MN5 {TP IB VSSA VSSA} sat]
-    lappend I {*}[_dev $s comparator MN5 {IB IB VSSA VSSA} sat MN6]
+    lappend I {*}[_dev $s comparator MN6 {IB IB VSSA VSSA} sat]
     lappend I {*}[_dev $s comparator CL1 {OM VSSA} any]
     lappend I {*}[_dev $s comparator CL2 {OP VSSA} any]
-    # auto-zero: each preamp input shorted to its own output (unity feedback) while AZ is high
     lappend I {*}[_dev $s switches SAZ {GP AZ OM VSSA} any SAZ1]
     lappend I {*}[_dev $s switches SAZ {GM AZ OP VSSA} any SAZ2]
-    # StrongARM latch clocked by CLK (high = evaluate)
+    # StrongARM latch clocked by CLK (high = evaluate, low = both outputs precharged high)
     lappend I {*}[_dev $s comparator ML9 {TL CLK VSSA VSSA} any]
     lappend I {*}[_dev $s comparator ML1 {XM OM TL VSSA} any]
     lappend I {*}[_dev $s comparator ML2 {XP OP TL VSSA} any]
@@ -144,7 +156,16 @@ proc ::itslope::schematic::cells {s} {
     lappend I {*}[_dev $s comparator ML6 {QP QM VDDA VDDA} any]
     lappend I {*}[_dev $s comparator ML7 {QM CLK VDDA VDDA} any]
     lappend I {*}[_dev $s comparator ML8 {QP CLK VDDA VDDA} any]
-    dict set C itslope_cmp [dict create ports {VDDA VSSA INP INM AZ CLK IB QP QM} insts $I]
+    # SR latch: OUT = NAND(QM, QB), QB = NAND(QP, OUT)
+    lappend I {*}[_dev $s comparator MS1 {OUT QM NS1 VSSA} any]
+    lappend I {*}[_dev $s comparator MS2 {NS1 QB VSSA VSSA} any]
+    lappend I {*}[_dev $s comparator MS3 {OUT QM VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator MS4 {OUT QB VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator MS5 {QB QP NS2 VSSA} any]
+    lappend I {*}[_dev $s comparator MS6 {NS2 OUT VSSA VSSA} any]
+    lappend I {*}[_dev $s comparator MS7 {QB QP VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator MS8 {QB OUT VDDA VDDA} any]
+    dict set C itslope_cmp [dict create ports {VDDA VSSA PA PB MA MB AZ CLK IB OUT} insts $I]
 
     if {$arch eq "single"} {
         # --- Ramp: the mirror charging C_int, reset to V_r0 by SRST ---
@@ -152,8 +173,8 @@ proc ::itslope::schematic::cells {s} {
         set mconn [lmap p $mports { expr {$p eq "OUT" ? "RAMP" : $p} }]
         set I [list [list XM itslope_mirror {} $mconn any]]
         lappend I {*}[_dev $s ramp CINT {RAMP VSSA} any]
-        lappend I {*}[_dev $s switches SRST {RAMP RST VR0 VSSA} any]
-        set rports [list VDDA VSSA {*}[lrange $mports 2 end] RST VR0]
+        lappend I {*}[_dev $s switches SRST {RAMP RST VSSA VSSA} any]
+        set rports [list VDDA VSSA {*}[lrange $mports 2 end] RST]
         set rports [lmap p $rports { expr {$p eq "OUT" ? "RAMP" : $p} }]
         dict set C itslope_ramp [dict create ports $rports insts $I]
     }
@@ -169,7 +190,9 @@ proc ::itslope::schematic::cells {s} {
         lappend I {*}[_dev $s switches SOFF {SUM PHI1 IOFF VSSA} any]
         lappend I {*}[_dev $s switches SREF {SUM PHI2 IREF VSSA} any]
         lappend I {*}[_dev $s switches SRST {SUM RST OUT VSSA} any]
-        set ip {VDDA VSSA VIN VX IB IOFF IREF PHI1 PHI1B PHI2 RST OUT}
+        lappend I {*}[_dev $s switches SINV_N {PHI1B PHI1 VSSA VSSA} any]
+        lappend I {*}[_dev $s switches SINV_P {PHI1B PHI1 VDDA VDDA} any]
+        set ip {VDDA VSSA VIN VX IB IOFF IREF PHI1 PHI2 RST OUT}
         set integ [dict create ports $ip insts $I]
         # --- Symmetrical OTA ([S] fig. 7.9) ---
         set I {}
@@ -182,16 +205,63 @@ proc ::itslope::schematic::cells {s} {
         lappend I {*}[_dev $s ota MN7 {N3 N3 VSSA VSSA} sat]
         lappend I {*}[_dev $s ota MN8 {OUT N3 VSSA VSSA} sat]
         lappend I {*}[_dev $s ota MN9 {T IB VSSA VSSA} sat]
-        lappend I {*}[_dev $s ota MN9 {IB IB VSSA VSSA} sat MN10]
+        lappend I {*}[_dev $s ota MN10 {IB IB VSSA VSSA} sat]
         dict set C itslope_ota [dict create ports {VDDA VSSA INP INM OUT IB} insts $I]
         dict set C itslope_integrator $integ
     }
+    # --- Bias distribution ---
+    set I {}
+    if {$arch eq "single"} {
+        lappend I {*}[_dev $s bias MB1 {IO1 IO1 VSSA VSSA} sat]
+        lappend I {*}[_dev $s bias MB2 {RIN IO1 VSSA VSSA} sat]
+        lappend I {*}[_dev $s bias MB3 {RVB IO1 VSSA VSSA} sat]
+        lappend I {*}[_dev $s bias RX {IO2 VSSA VSSA} any]
+        dict set C itslope_bias [dict create ports {VDDA VSSA IO1 IO2 RIN RVB} insts $I]
+    } else {
+        lappend I {*}[_dev $s bias MB1 {IO1 IO1 VSSA VSSA} sat]
+        lappend I {*}[_dev $s bias MB2 {T1 IO1 VSSA VSSA} sat]
+        lappend I {*}[_dev $s bias MB4 {T1 T1 VDDA VDDA} sat]
+        lappend I {*}[_dev $s bias MB5 {MIN T1 VDDA VDDA} sat]
+        lappend I {*}[_dev $s bias RX {IO2 VSSA VSSA} any]
+        lappend I {*}[_dev $s bias MPOFF {IOFF PG VDDA VDDA} any]
+        dict set C itslope_bias [dict create ports {VDDA VSSA PG IO1 IO2 MIN IOFF} insts $I]
+    }
+    # --- Converter top: analog cells and the control block (transistor level from Yosys) ---
+    set bits [dict get $v bits]
+    set n1 [expr {$arch eq "dual" && [dict get $s val n1] < (1 << $bits) ? "n[dict get $s val n1]" : ""}]
+    set ctrl itslope_ctrl_$arch$bits$n1
+    set dports [::itslope::digital::ports $arch $bits]
+    dict set C $ctrl [dict create ports [list {*}$dports VDDD VSSD] insts {} external digital]
+    set codes [lmap p $dports { if {[string match code_* $p]} { set p } else continue }]
+    set I {}
+    if {$arch eq "single"} {
+        lappend I [list XREF itslope_ref {} {VDDA VSSA PG IO1 IO2 IO3} any]
+        lappend I [list XBIAS itslope_bias {} {VDDA VSSA IO1 IO2 RIN RVB} any]
+        set rp [dict get $C itslope_ramp ports]
+        lappend I [list XRAMP itslope_ramp {} [lmap p $rp { switch -- $p { IN {set _ RIN} VB {set _ RVB} RST {set _ ramp_rst} VBA {set _ RVB} default {set p} } }] any]
+        lappend I [list XCMP itslope_cmp {} {VDDA VSSA VIN RAMP IO2 VSSA az CLK IO3 cmp} any]
+        set conn {}
+        foreach p $dports { lappend conn [expr {$p eq "clk" ? "CLK" : $p}] }
+        lappend I [list XCTRL $ctrl {} [list {*}$conn VDDD VSSD] any]
+    } else {
+        lappend I [list XREF itslope_ref {} {VDDA VSSA PG IO1 IO2 IO3 IO4} any]
+        lappend I [list XBIAS itslope_bias {} {VDDA VSSA PG IO1 IO2 MIN IOFF} any]
+        set mp [dict get $C itslope_mirror ports]
+        lappend I [list XMIR itslope_mirror {} [lmap p $mp { switch -- $p { IN {set _ MIN} OUT {set _ IREF} VB {set _ MVB} VBA {set _ MVB} default {set p} } }] any]
+        lappend I [list XINT itslope_integrator {} {VDDA VSSA VIN IO2 IO3 IOFF IREF int_in int_ref int_rst VOUT} any]
+        lappend I [list XCMP itslope_cmp {} {VDDA VSSA VOUT VOUT IO2 IO2 az CLK IO4 cmp} any]
+        set conn {}
+        foreach p $dports { lappend conn [expr {$p eq "clk" ? "CLK" : $p}] }
+        lappend I [list XCTRL $ctrl {} [list {*}$conn VDDD VSSD] any]
+    }
+    dict set C itslope_top [dict create ports [list VDDA VSSA VDDD VSSD VIN CLK rst_n start done {*}$codes] insts $I]
     return $C
 }
 
 # SPICE text of one cell (a .subckt), for benches and LVS.
 proc ::itslope::schematic::spice {cells name} {
     set c [dict get $cells $name]
+    if {[dict exists $c external]} { return "* $name: transistor-level netlist from tcl/digital (Yosys + sky130_fd_sc_hd)\n" }
     set out ".subckt $name [join [dict get $c ports] { }]\n"
     foreach i [dict get $c insts] {
         lassign $i n m p conns

@@ -227,6 +227,9 @@ proc ::itslope::schematic::write {cells outdir} {
     set order [_order $cells]
     foreach cell $order {
         _writefile [file join $outdir $cell.sym] [sym_text $cells $cell]
+        # An external cell (the control block) is a symbol only: its netlist is the
+        # transistor-level one that tcl/digital maps from Yosys, included by the benches.
+        if {[dict exists $cells $cell external]} continue
         _writefile [file join $outdir $cell.sch] [sch_text $cells $cell $outdir]
     }
     return $order
@@ -404,6 +407,10 @@ proc ::itslope::schematic::run {v {outdir ""}} {
     set cells [cells [::itslope::sizing::run $v]]
     set res [dict create]
     foreach cell [write $cells $outdir] {
+        if {[dict exists $cells $cell external]} {
+            dict set res $cell [dict create sym [file join $outdir $cell.sym] external [dict get $cells $cell external]]
+            continue
+        }
         set nl [netlist $cell $outdir]
         set n [crosscheck $cells $cell $nl $outdir]
         dict set res $cell [dict create sch [file join $outdir $cell.sch] sym [file join $outdir $cell.sym] spice $nl insts $n]

@@ -79,6 +79,7 @@ proc ::itslope::sizing::run {v} {
     mirror $v
     comparator $v
     if {[dict get $v arch] eq "dual"} { ota $v }
+    bias $v
     switches $v
     counter $v
     totals $v

@@ -1,9 +1,8 @@
 # 20_mirror.tcl -- the ramp (single-slope) / de-integration (dual-slope) current mirror,
 # in the variant's style: cascode (fig. 5.13), low-voltage cascode (fig. 5.14) or regulated
 # cascode (gain-boosted; textbook form in 00_eq.tcl). Owns ::itslope::sizing::mirror.
-# single: pfet mirror on VDDA sources I_ramp into C_int; the ramp runs from V_r0 (reset level,
-#         a reference-derived voltage) up through the input range, so the output swings and
-#         r_o sets the INL (eq. 5.26 against the INL row).
+# single: pfet mirror on VDDA sources I_ramp into C_int; the ramp runs from 0 V over the
+#         input span, so the output swings and r_o sets the INL (eq. 5.26 against the INL row).
 # dual:   nfet mirror sinks I_ref from the integrator's virtual ground V_x during
 #         de-integration; its output voltage is held at V_x, so r_o does not set INL there;
 #         matching and the V_DS equality set the gain.
@@ -17,12 +16,17 @@ proc ::itslope::sizing::mirror {v} {
         set dev pfet_01v8
         # Ramp: one LSB per clock -> I = C dU/dt ([H] slew-rate current plan I >= C dU/dt).
         set iout [expr {[getval cint]*[getval lsb_v]/[getval tclk]}]
-        set vtop [expr {[getval vinmax] + ([getval margin_codes]+2)*[getval lsb_v]}]
-        set vbot [expr {[getval vinmin] - [getval margin_codes]*[getval lsb_v]}]
+        # The ramp starts from VSSA (reset switch to ground, a low-impedance reset) and the
+        # comparator samples V_in against V_r0 = V_in,min - m LSB during auto-zero, so it trips
+        # when the ramp reaches V_in - V_r0 (see comparator): the ramp spans 0 .. V_span + 2m LSB.
+        set vr0 [expr {[getval vinmin] - [getval margin_codes]*[getval lsb_v]}]
+        val vr0 $vr0
+        set vtop [expr {[getval vinmax] - $vr0 + 2*[getval lsb_v]}]
+        set vbot 0.0
         set avail [expr {[getval vddmin] - $vtop}]
         set swing [expr {$vtop - $vbot}]
         say $b "Ramp slope 1 LSB per clock: I = C_int LSB f_clk = [eng [getval cint] F] x [eng [getval lsb_v] V] x [eng [getval fclk] Hz] = [eng $iout A] (\[H\] I >= C dU/dt)"
-        say $b "Ramp from V_r0 = [fmt $vbot] V to [fmt $vtop] V; headroom above the ramp top at VDD_min: [fmt $avail] V"
+        say $b "Ramp from 0 V (reset to VSSA) to V_in,max - V_r0 + 2 LSB = [fmt $vtop] V (V_r0 = [fmt $vr0] V sampled by the comparator); headroom above the ramp top at VDD_min: [fmt $avail] V"
         set Lm 0.5; set Lc 0.5
         # The ramp capacitor: a square cap_mim_m3_1 plate, C = c_area W^2 + c_perim 4 W.
         set ca [T cap_mim_m3_1 c_area tt 27]; set cp [T cap_mim_m3_1 c_perim tt 27]

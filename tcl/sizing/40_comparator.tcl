@@ -75,7 +75,7 @@ proc ::itslope::sizing::comparator {v} {
     set nrl [expr {max(1, round($rl/[getval ru]))}]
     dev comparator RL1 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L (nearest whole units of the unit resistor)"
     dev comparator RL2 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L"
-    dev comparator MN5 nfet_01v8 w [grid [expr {[wl_for nfet_01v8 $it 0.2 2.0]*2.0}]] l 2.0 nf 1 mult 1 role "preamp tail"
+    dev comparator MN5 nfet_01v8 w [grid [expr {[wl_for nfet_01v8 [getval ref_ibranch] 0.2 2.0]*2.0}]] l 2.0 nf 1 mult 1 role "preamp tail (units of the bias diode MN6)"
     set wc [expr {round(sqrt($caz/[T cap_mim_m3_1 c_area tt 27])*100)/100.0}]
     dev comparator CAZ1 cap_mim_m3_1 w $wc l $wc mf 1 role "auto-zero capacitor +"
     dev comparator CAZ2 cap_mim_m3_1 w $wc l $wc mf 1 role "auto-zero capacitor -"
@@ -87,6 +87,15 @@ proc ::itslope::sizing::comparator {v} {
         dev comparator $n $m w $w l $l nf 1 mult 1 role "StrongARM: $r"
     }
     val cmp_istatic $it
+    # Output: an SR latch of two NAND2 (own transistors) holds the StrongARM decision through its
+    # reset phase, so the control block samples a stable level at the rising clock edge.
+    foreach {n m w r} {MS1 nfet_01v8 0.84 "SR NAND A, series nfet (QM)" MS2 nfet_01v8 0.84 "SR NAND A, series nfet (Q)"
+                       MS3 pfet_01v8 0.84 "SR NAND A, pfet (QM)" MS4 pfet_01v8 0.84 "SR NAND A, pfet (Q)"
+                       MS5 nfet_01v8 0.84 "SR NAND B, series nfet (QP)" MS6 nfet_01v8 0.84 "SR NAND B, series nfet (QB)"
+                       MS7 pfet_01v8 0.84 "SR NAND B, pfet (QP)" MS8 pfet_01v8 0.84 "SR NAND B, pfet (QB)"
+                       MI1 nfet_01v8 0.42 "AZ inverter nfet" MI2 pfet_01v8 0.84 "AZ inverter pfet"} {
+        dev comparator $n $m w $w l 0.15 nf 1 mult 1 role $r
+    }
     # Kickback estimate: latch input charge C_gd * VDD onto the preamp output, divided by the preamp gain.
     set ck [expr {1.0*0.15*[T nfet_01v8 cgg_area tt 27 0.15]*0.3}]
     dev comparator CL1 cap_mim_m3_1 w [expr {max(2.0, round(sqrt($cl/[T cap_mim_m3_1 c_area tt 27])*100)/100.0)}] l [expr {max(2.0, round(sqrt($cl/[T cap_mim_m3_1 c_area tt 27])*100)/100.0)}] mf 1 role "preamp load capacitor (noise bandwidth)"
@@ -129,23 +138,31 @@ proc ::itslope::sizing::switches {v} {
         dev switches SREF nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "steer I_ref into the integrator node"
         dev switches SOFF nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "steer I_off into the integrator node while integrating"
         dev switches SRST nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "integrator reset across C_int"
+        dev switches SINV_N nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "PHI1 inverter nfet (PHI1B for the TGs)"
+        dev switches SINV_P pfet_01v8 w 0.84 l 0.15 nf 1 mult 1 role "PHI1 inverter pfet"
         # Injection of the small virtual-ground switches, in LSB of charge (I_ref T_clk).
         set q [expr {0.42*0.15*[T nfet_01v8 cgg_area tt 27 0.15]*($vdd-[getval vx]-$vtn)/2.0}]
         set qlsb [expr {[getval iref]*[getval tclk]}]
         val sw_inj_lsb [expr {$q/$qlsb}]
         say $b "Virtual-ground switches W/L 0.42/0.15: channel charge/2 = [eng $q C] = [fmt [expr {$q/$qlsb}]] LSB of charge (I_ref T_clk = [eng $qlsb C]); constant, so an offset"
     } else {
-        set vr0 [expr {[getval vinmin] - [getval margin_codes]*[getval lsb_v]}]
+        set vr0 0.0
         set w 1.0
         set ron [expr {1.0/($kn*$w/0.15*($vdd - $vr0 - $vtn))}]
         val sw_ron_max $ron; val inl_switch 0.0
-        say $b "Ramp reset nfet W/L 1/0.15 to V_r0: R_on = [eng $ron Ohm]; reset time constant [eng [expr {$ron*[getval cint]}] s] << 4 clocks"
-        dev switches SRST nfet_01v8 w $w l 0.15 nf 1 mult 1 role "ramp reset to V_r0"
+        say $b "Ramp reset nfet W/L 1/0.15 to VSSA: R_on = [eng $ron Ohm]; reset time constant [eng [expr {$ron*[getval cint]}] s] << 4 clocks"
+        dev switches SRST nfet_01v8 w $w l 0.15 nf 1 mult 1 role "ramp reset to VSSA"
         set q [expr {$w*0.15*[T nfet_01v8 cgg_area tt 27 0.15]*($vdd-$vr0-$vtn)/2.0}]
         val sw_inj_lsb [expr {$q/[getval cint]/[getval lsb_v]}]
         say $b "Reset injection q/2 onto C_int: [eng [expr {$q/[getval cint]}] V] = [fmt [getval sw_inj_lsb]] LSB (constant: an offset)"
     }
     dev switches SAZ nfet_01v8 w 0.42 l 0.15 nf 1 mult 2 role "comparator auto-zero switches"
+    # Comparator plate switches: P plate takes PA during auto-zero and PB while comparing; M plate
+    # MA / MB likewise. Transmission gates: the plates see 0 .. 1.3 V.
+    foreach {n r} {SPA "P plate <- PA (auto-zero)" SPB "P plate <- PB (compare)" SMA "M plate <- MA (auto-zero)" SMB "M plate <- MB (compare)"} {
+        dev switches ${n}_N nfet_01v8 w 1 l 0.15 nf 1 mult 1 role "$r, nfet"
+        dev switches ${n}_P pfet_01v8 w 2 l 0.15 nf 1 mult 1 role "$r, pfet"
+    }
 }
 
 proc ::itslope::sizing::counter {v} {
@@ -210,7 +227,7 @@ proc ::itslope::sizing::totals {v} {
         foreach c {tt ll hh hl lh} {
             set cr [expr {[T cap_mim_m3_1 c_area $c 27]/[T cap_mim_m3_1 c_area tt 27]}]
             foreach t [list [getval tmin] 27 [getval tmax]] {
-                set g [expr {$cr/(1.0 + [getval ref_err,$c,[expr {int($t)}]]) - 1.0}]
+                set g [expr {$cr/(1.0 + [getval ref_err,$c,[expr {int($t)}]])/(1.0 + [getval bias_ramp_err]) - 1.0}]
                 if {abs($g) > abs($worst)} { set worst $g; set wc "$c/[expr {int($t)}] degC" }
             }
         }
@@ -231,7 +248,7 @@ proc ::itslope::sizing::totals {v} {
     } else {
         set inl [expr {[getval inl_switch] + 0.2}]
         predict inl $inl LSB "input range" "switch R_on term + 0.2 LSB for R_int/C_int voltage coefficients (bench measures)"
-        set ge [expr {abs([getval ref_err_worst]) + [getval mirror_ratio_err] + 1.0/(2.0*[getval ota_a0])*[getval n1]*[getval tclk]/([::itslope::variant::num $v rint]*[getval cint])}]
+        set ge [expr {abs([getval ref_err_worst]) + [getval mirror_ratio_err] + abs([getval bias_iref_err]) + 1.0/(2.0*[getval ota_a0])*[getval n1]*[getval tclk]/([::itslope::variant::num $v rint]*[getval cint])}]
         say $b "Gain error = reference V error [format %.2f [expr {100*abs([getval ref_err_worst])}]] % ([getval ref_err_corner]) + mirror ratio [format %.2f [expr {100*[getval mirror_ratio_err]}]] % + finite OTA gain N1 T/(2 A_v0 R C) -> [format %.2f [expr {100*$ge}]] % (systematic; mirror mismatch sigma [format %.2f [expr {100*[getval mirror_sigma]}]] % in Monte Carlo)"
         predict gain [expr {100*$ge}] % [getval ref_err_corner] "systematic, corners"
         set dv 0.025

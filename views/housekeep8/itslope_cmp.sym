@@ -9,33 +9,36 @@ template="name=X1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 140 {}
+B 4 -60 -20 60 160 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDA dir=inout}
 L 4 60 0 80 0 {}
 T {VDDA} 55 -5 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=VSSA dir=inout}
 L 4 60 20 80 20 {}
 T {VSSA} 55 15 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=INP dir=inout}
+B 5 77.5 37.5 82.5 42.5 {name=PA dir=out}
 L 4 60 40 80 40 {}
-T {INP} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=INM dir=inout}
+T {PA} 55 35 0 1 0.15 0.15 {}
+B 5 77.5 57.5 82.5 62.5 {name=PB dir=out}
 L 4 60 60 80 60 {}
-T {INM} 55 55 0 1 0.15 0.15 {}
+T {PB} 55 55 0 1 0.15 0.15 {}
+B 5 77.5 77.5 82.5 82.5 {name=MA dir=out}
+L 4 60 80 80 80 {}
+T {MA} 55 75 0 1 0.15 0.15 {}
+B 5 77.5 97.5 82.5 102.5 {name=MB dir=out}
+L 4 60 100 80 100 {}
+T {MB} 55 95 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=AZ dir=in}
 L 4 -80 0 -60 0 {}
 T {AZ} -55 -5 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=CLK dir=in}
 L 4 -80 20 -60 20 {}
 T {CLK} -55 15 0 0 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=IB dir=inout}
-L 4 60 80 80 80 {}
-T {IB} 55 75 0 1 0.15 0.15 {}
-B 5 77.5 97.5 82.5 102.5 {name=QP dir=inout}
-L 4 60 100 80 100 {}
-T {QP} 55 95 0 1 0.15 0.15 {}
-B 5 77.5 117.5 82.5 122.5 {name=QM dir=inout}
+B 5 77.5 117.5 82.5 122.5 {name=IB dir=inout}
 L 4 60 120 80 120 {}
-T {QM} 55 115 0 1 0.15 0.15 {}
+T {IB} 55 115 0 1 0.15 0.15 {}
+B 5 77.5 137.5 82.5 142.5 {name=OUT dir=inout}
+L 4 60 140 80 140 {}
+T {OUT} 55 135 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}

@@ -12,7 +12,6 @@ C {iopin.sym} -200 80 0 0 {name=p3 lab=IN}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=RAMP}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=VB}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=RST}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=VR0}
 C {itslope_mirror.sym} 0 0 0 0 {name=XM spiceprefix=X}
 C {lab_pin.sym} 80 0 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 80 20 0 1 {name=l2 lab=VSSA}
@@ -25,5 +24,5 @@ C {lab_pin.sym} 240 30 0 0 {name=l7 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=SRST W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l8 lab=RAMP}
 C {lab_pin.sym} 460 0 0 0 {name=l9 lab=RST}
-C {lab_pin.sym} 500 30 0 1 {name=l10 lab=VR0}
+C {lab_pin.sym} 500 30 0 1 {name=l10 lab=VSSA}
 C {lab_pin.sym} 500 0 0 1 {name=l11 lab=VSSA}

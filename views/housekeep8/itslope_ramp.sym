@@ -9,7 +9,7 @@ template="name=X1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 120 {}
+B 4 -60 -20 60 100 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDA dir=inout}
 L 4 60 0 80 0 {}
 T {VDDA} 55 -5 0 1 0.15 0.15 {}
@@ -28,8 +28,5 @@ T {VB} 55 75 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=RST dir=in}
 L 4 -80 0 -60 0 {}
 T {RST} -55 -5 0 0 0.15 0.15 {}
-B 5 77.5 97.5 82.5 102.5 {name=VR0 dir=inout}
-L 4 60 100 80 100 {}
-T {VR0} 55 95 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}

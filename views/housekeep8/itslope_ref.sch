@@ -8,9 +8,10 @@ S {}
 E {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
-C {opin.sym} -200 80 0 0 {name=p3 lab=IO1}
-C {opin.sym} -200 120 0 0 {name=p4 lab=IO2}
-C {opin.sym} -200 160 0 0 {name=p5 lab=IO3}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=PG}
+C {opin.sym} -200 120 0 0 {name=p4 lab=IO1}
+C {opin.sym} -200 160 0 0 {name=p5 lab=IO2}
+C {opin.sym} -200 200 0 0 {name=p6 lab=IO3}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=A1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PG}

@@ -14,10 +14,9 @@ C {iopin.sym} -200 160 0 0 {name=p5 lab=IB}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=IOFF}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=IREF}
 C {ipin.sym} -200 280 0 0 {name=p8 lab=PHI1}
-C {ipin.sym} -200 320 0 0 {name=p9 lab=PHI1B}
-C {ipin.sym} -200 360 0 0 {name=p10 lab=PHI2}
-C {ipin.sym} -200 400 0 0 {name=p11 lab=RST}
-C {iopin.sym} -200 440 0 0 {name=p12 lab=OUT}
+C {ipin.sym} -200 320 0 0 {name=p9 lab=PHI2}
+C {ipin.sym} -200 360 0 0 {name=p10 lab=RST}
+C {iopin.sym} -200 400 0 0 {name=p11 lab=OUT}
 C {itslope_ota.sym} 0 0 0 0 {name=XA spiceprefix=X}
 C {lab_pin.sym} 80 0 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 80 20 0 1 {name=l2 lab=VSSA}
@@ -95,3 +94,13 @@ C {lab_pin.sym} 20 290 0 1 {name=l57 lab=SUM}
 C {lab_pin.sym} -20 320 0 0 {name=l58 lab=RST}
 C {lab_pin.sym} 20 350 0 1 {name=l59 lab=OUT}
 C {lab_pin.sym} 20 320 0 1 {name=l60 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 240 320 0 0 {name=SINV_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 290 0 1 {name=l61 lab=PHI1B}
+C {lab_pin.sym} 220 320 0 0 {name=l62 lab=PHI1}
+C {lab_pin.sym} 260 350 0 1 {name=l63 lab=VSSA}
+C {lab_pin.sym} 260 320 0 1 {name=l64 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 480 320 0 0 {name=SINV_P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 350 0 1 {name=l65 lab=PHI1B}
+C {lab_pin.sym} 460 320 0 0 {name=l66 lab=PHI1}
+C {lab_pin.sym} 500 290 0 1 {name=l67 lab=VDDA}
+C {lab_pin.sym} 500 320 0 1 {name=l68 lab=VDDA}

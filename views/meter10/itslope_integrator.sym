@@ -34,15 +34,12 @@ T {IREF} 55 115 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=PHI1 dir=in}
 L 4 -80 0 -60 0 {}
 T {PHI1} -55 -5 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=PHI1B dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=PHI2 dir=in}
 L 4 -80 20 -60 20 {}
-T {PHI1B} -55 15 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=PHI2 dir=in}
+T {PHI2} -55 15 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=RST dir=in}
 L 4 -80 40 -60 40 {}
-T {PHI2} -55 35 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=RST dir=in}
-L 4 -80 60 -60 60 {}
-T {RST} -55 55 0 0 0.15 0.15 {}
+T {RST} -55 35 0 0 0.15 0.15 {}
 B 5 77.5 137.5 82.5 142.5 {name=OUT dir=inout}
 L 4 60 140 80 140 {}
 T {OUT} 55 135 0 1 0.15 0.15 {}

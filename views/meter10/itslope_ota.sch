@@ -52,12 +52,12 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l29 lab=OUT}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=N3}
 C {lab_pin.sym} 1700 30 0 1 {name=l31 lab=VSSA}
 C {lab_pin.sym} 1700 0 0 1 {name=l32 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN9 W=1.61 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN9 W=1.61 L=2.0 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l33 lab=T}
 C {lab_pin.sym} -20 160 0 0 {name=l34 lab=IB}
 C {lab_pin.sym} 20 190 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 160 0 1 {name=l36 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 240 160 0 0 {name=MN10 W=1.61 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 160 0 0 {name=MN10 W=1.61 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 130 0 1 {name=l37 lab=IB}
 C {lab_pin.sym} 220 160 0 0 {name=l38 lab=IB}
 C {lab_pin.sym} 260 190 0 1 {name=l39 lab=VSSA}

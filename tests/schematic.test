@@ -245,6 +245,8 @@ proc ::schtest::samecells {name key v ch cc} {
     foreach x [::itslope::schematic::views_diff $name $d] {
         if {[regexp {^(\S+\.sch) differs} $x -> f]} { lappend diff $f }
     }
+    # an external cell (the control block) has a symbol but no .sch to compare
+    set cc [lmap f $cc { expr {[string match itslope_ctrl_* $f] ? [continue] : $f} }]
     puts "schematic.test: $key changes [llength $ch] parameters, cells {$cc}"
     list [expr {[lsort $diff] eq [lsort $cc] ? "same" : "views differ in {$diff}, data in {$cc}"}] \
         [lindex [::schtest::propagated $key $v $ch] 1]
@@ -254,10 +256,10 @@ test schematic-5.2 "housekeep8 -cint 3p: exactly the cells whose data changed di
     ::schtest::samecells housekeep8 housekeep8_cint3p $v $ch $cc
 } -result {same {}}
 
-test schematic-5.3 "housekeep8 -fclk 5meg: the comparator and the bias divider change, and only they differ from the views" -constraints xs -body {
+test schematic-5.3 "housekeep8 -fclk 5meg: the comparator, the bias divider and the top (a longer auto-zero renames the control block) change, and only they differ from the views" -constraints xs -body {
     lassign [::schtest::changed housekeep8 -arch single -bits 8 -mirror lvcascode -fclk 5meg] v ch cc
     list [llength $cc] {*}[::schtest::samecells housekeep8 housekeep8_fclk5 $v $ch $cc]
-} -result {2 same {}}
+} -result {4 same {}}
 
 test schematic-6.1 "time: both release variants written, netlisted and cross-checked in under 20 s" -constraints xs -body {
     set ms 0

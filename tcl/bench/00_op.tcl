@@ -82,15 +82,30 @@ proc ::itslope::bench::op_cell {s cell dir corner temp vdd {extra {}}} {
     append deck "VDDA VDDA 0 $vdd\nVSSA VSSA 0 0\n"
     foreach l [cell_stimulus $s $cell] { append deck "[string map [list \$vdd $vdd] $l]\n" }
     foreach l $extra { append deck "$l\n" }
-    append deck ".option klu\n.control\nop\n"
+    # The bootstrapped reference also has a high-current state with its current sources in the
+    # triode region (the loop loses its sense when A' and B' reach VDDA); ngspice's DC solver
+    # lands there. Its operating point is therefore taken where the design meets it: at the end
+    # of a power-up transient (VDDA ramped in 2 us, 20 us run), through its start-up circuit.
+    set tranop [expr {$cell eq "itslope_ref"}]
+    if {$tranop} { regsub -line {^VDDA VDDA 0 .*$} $deck "VDDA VDDA 0 PWL(0 0 2u $vdd)" deck }
     set fets {}
+    set saves {}; set lets {}
     foreach i [dict get $c insts] {
         lassign $i n m p conns region
         if {![string match *fet* $m]} continue
         set path "m.x1.x[string tolower $n].m$m"
-        foreach q {id vds vdsat vgs} { append deck "let ${q}_[string tolower $n] = @${path}\[$q\]\n" }
+        foreach q {id vds vdsat vgs} {
+            lappend saves "@${path}\[$q\]"
+            lappend lets [expr {$tranop ? "meas tran ${q}_[string tolower $n] find @${path}\[$q\] at=19.9u" : "let ${q}_[string tolower $n] = @${path}\[$q\]"}]
+        }
         lappend fets [list $n $region]
     }
+    if {$tranop} {
+        append deck ".save all [join $saves { }]\n.option klu\n.control\ntran 10n 20u\n"
+    } else {
+        append deck ".option klu\n.control\nop\n"
+    }
+    foreach l $lets { append deck "$l\n" }
     set pr {}
     foreach f $fets { set n [string tolower [lindex $f 0]]; append deck "echo \"OP $n \$&id_$n \$&vds_$n \$&vdsat_$n \$&vgs_$n\"\n" }
     append deck ".endc\n.end\n"

@@ -11,9 +11,7 @@ proc ::itslope::bench::subcell {cells cell keep ports name} {
         lassign $i n m p conns
         set base [regsub {_[0-9]+$} $n {}]
         if {$n ni $keep && $base ni $keep} continue
-        set ps {}
-        dict for {k x} $p { lappend ps "$k=$x" }
-        append out "X$n [join $conns { }] $m [join $ps { }]\n"
+        append out "X$n [join $conns { }] $m [::itslope::schematic::spice_params $p]\n"
     }
     append out ".ends $name\n"
 }
@@ -31,7 +29,7 @@ proc ::itslope::bench::preamp_noise {s dir {corner tt} {temp 27} {vdd 1.8} {flo 
     append deck ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner\n.temp $temp\n"
     append deck [subcell $cells itslope_cmp {MN1 MN2 RL1 RL2 MN5 MN6 CL1 CL2} {VDDA VSSA GP GM OM OP IB} preamp]
     append deck "X1 VDDA VSSA GP GM OM OP IB preamp\nVDDA VDDA 0 $vdd\nVSSA VSSA 0 0\n"
-    append deck "IIB VDDA IB [dict get $v cmp_istatic]\n"
+    append deck "IIB VDDA IB [dict get $v ref_ibranch]\n"
     # Differential drive around the self-biased common mode: find it with a DC servo first.
     append deck "VCM CM 0 [format %.4f [expr {$vdd - 0.4}]]\nVIN GP CM DC 0 AC 0.5\nEIN GM CM GP CM -1\n"
     append deck ".control\nop\nlet a0 = 0\nac dec 20 1e3 1e9\nlet h = mag(v(OM)-v(OP))\nlet a0 = h\[0\]\nset a0val = \"\$&a0\"\n"

@@ -10,6 +10,7 @@ proc ::itslope::bench::top_netlist {s dir} {
     set arch [dict get $v arch]; set bits [dict get $v bits]
     set extra {}
     if {$arch eq "dual" && [dict get $s val n1] < (1 << $bits)} { set extra [list -int [dict get $s val n1]] }
+    lappend extra -az [dict get $s val az_clocks]
     set syn [::itslope::digital::synth $arch $bits [file join $dir digital] {*}$extra]
     set f [file join $dir top.spice]
     set fh [open $f w]
@@ -47,8 +48,8 @@ proc ::itslope::bench::convert {s dir vin {corner tt} {temp 27} {vdd 1.8} args} 
     set ck [list 0 $vdd]
     for {set k 0} {$k < $nclk} {incr k} {
         set t [expr {$k*$tclk}]
-        if {$k > 0} { lappend ck [format %.4gn [expr {$t*1e9}]] $vdd }
-        lappend ck [format %.4gn [expr {($t+0.1e-9)*1e9}]] 0 [format %.4gn [expr {($t+$tclk/2)*1e9}]] 0 [format %.4gn [expr {($t+$tclk/2+0.1e-9)*1e9}]] $vdd
+        if {$k > 0} { lappend ck [format %.4fn [expr {$t*1e9}]] $vdd }
+        lappend ck [format %.4fn [expr {($t+0.1e-9)*1e9}]] 0 [format %.4fn [expr {($t+$tclk/2)*1e9}]] 0 [format %.4fn [expr {($t+$tclk/2+0.1e-9)*1e9}]] $vdd
     }
     lappend d "VCLK CLK 0 PWL([join $ck])"
     # reset released at 2.5 clocks, start high from 3.2 to 4.2 clocks (seen at one rising edge)

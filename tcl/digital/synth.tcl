@@ -209,7 +209,14 @@ proc ::itslope::digital::map_spice {vfile spfile subckt args} {
 #    cells_spice PATH}.
 proc ::itslope::digital::synth {arch bits outdir args} {
     # -int N: dual-slope integrate length in clocks (0 or absent: 2^bits); names the subckt ..nN
-    set intc 0
+    set intc 0; set azc 4
+    if {[set ix [lsearch -exact $args -az]] >= 0} {
+        set azc [lindex $args [expr {$ix+1}]]
+        set args [lreplace $args $ix [expr {$ix+1}]]
+        if {![string is integer -strict $azc] || $azc < 2 || $azc > 64} {
+            ::itslope::err DIGITAL 16 "-az $azc outside 2..64 clocks"
+        }
+    }
     if {[set ix [lsearch -exact $args -int]] >= 0} {
         set intc [lindex $args [expr {$ix+1}]]
         set args [lreplace $args $ix [expr {$ix+1}]]
@@ -227,7 +234,7 @@ proc ::itslope::digital::synth {arch bits outdir args} {
     if {![file readable $lib]} { ::itslope::err DIGITAL 2 "liberty $lib not readable (PDK_ROOT=[pdk_root])" }
     set rtl [file join $::itslope::root rtl itslope_ctrl_$arch.v]
     set top itslope_ctrl_$arch
-    set name ctrl_$arch$bits[expr {$intc ? "n$intc" : ""}]
+    set name ctrl_$arch$bits[expr {$intc ? "n$intc" : ""}][expr {$azc != 4 ? "a$azc" : ""}]
     file mkdir $outdir
     set outdir [file normalize $outdir]
     set vout [file join $outdir $name.v]
@@ -235,7 +242,7 @@ proc ::itslope::digital::synth {arch bits outdir args} {
     set fh [open $ys w]
     puts $fh [join [list \
         "read_verilog -sv $rtl" \
-        "chparam -set BITS $bits [expr {$arch eq "dual" ? "-set INT_CLKS $intc " : ""}]$top" \
+        "chparam -set BITS $bits -set AZ_CLKS $azc [expr {$arch eq "dual" ? "-set INT_CLKS $intc " : ""}]$top" \
         "hierarchy -check -top $top" \
         "synth -flatten -top $top" \
         "dfflibmap -liberty $lib" \

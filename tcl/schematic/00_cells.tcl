@@ -229,7 +229,8 @@ proc ::itslope::schematic::cells {s} {
     # --- Converter top: analog cells and the control block (transistor level from Yosys) ---
     set bits [dict get $v bits]
     set n1 [expr {$arch eq "dual" && [dict get $s val n1] < (1 << $bits) ? "n[dict get $s val n1]" : ""}]
-    set ctrl itslope_ctrl_$arch$bits$n1
+    set az [dict get $s val az_clocks]
+    set ctrl itslope_ctrl_$arch$bits$n1[expr {$az != 4 ? "a$az" : ""}]
     set dports [::itslope::digital::ports $arch $bits]
     dict set C $ctrl [dict create ports [list {*}$dports VDDD VSSD] insts {} external digital]
     set codes [lmap p $dports { if {[string match code_* $p]} { set p } else continue }]
@@ -258,6 +259,18 @@ proc ::itslope::schematic::cells {s} {
     return $C
 }
 
+# Instance parameters as SPICE text. ngspice ignores `mult=` and `MF=` on the kit's subckts
+# (measured: a mult=7 nfet carries the current of one); only `m=` multiplies, so the multiplier
+# is written as m= (xschem's kit symbols do the same: m=@mult, m=@MF).
+proc ::itslope::schematic::spice_params {p} {
+    set ps {}
+    dict for {k x} $p {
+        if {$k in {mult MF}} { set k m }
+        lappend ps "$k=$x"
+    }
+    join $ps { }
+}
+
 # SPICE text of one cell (a .subckt), for benches and LVS.
 proc ::itslope::schematic::spice {cells name} {
     set c [dict get $cells $name]
@@ -265,9 +278,7 @@ proc ::itslope::schematic::spice {cells name} {
     set out ".subckt $name [join [dict get $c ports] { }]\n"
     foreach i [dict get $c insts] {
         lassign $i n m p conns
-        set ps {}
-        dict for {k x} $p { lappend ps "$k=$x" }
-        append out "X$n [join $conns { }] $m [join $ps { }]\n"
+        append out "X$n [join $conns { }] $m [spice_params $p]\n"
     }
     append out ".ends $name\n"
 }

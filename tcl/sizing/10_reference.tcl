@@ -188,7 +188,7 @@ proc ::itslope::sizing::reference {v} {
         dev ref RSB res_xhigh_po_0p35 l $lu mult 1 series $ns role "common-mode lift, branch B"
     }
     dev ref MPS pfet_01v8 w 0.42 l 20 nf 1 mult 1 role "start-up pull-up (always on, tens of nA)"
-    dev ref MNS1 nfet_01v8 w 1 l 1 nf 1 mult 1 role "start-up: pulls PG low while X is high"
+    dev ref MNS1 nfet_01v8 w 0.42 l 8 nf 1 mult 1 role "start-up: pulls PG low while X is high (weak: a strong kick overshoots into the bootstrap's high-current state)"
     dev ref MNS2 nfet_01v8 w 4 l 1 nf 1 mult 1 role "start-up disable: on once the amplifier input A' is above V_TH (core running)"
     say $b "Current sources pfet W/L = [fmt $wp]/[fmt $Lp] (V_ov [fmt $vovp] V, K' from table); amplifier nfet [fmt $wa]/[fmt $La], loads [fmt $wal]/[fmt $La]"
     say $b "Common-mode lift: I Rs must lie in [fmt $lo] .. [fmt $hi] V (amplifier V_GS + tail below, pfet U_DSsat + 0.1 V above, over temperature and pnp sections); Rs = $ns units = [eng $rs Ohm], I Rs = [fmt [expr {$ibr*$rs}]] V"

@@ -168,7 +168,17 @@ proc ::itslope::sizing::switches {v} {
 proc ::itslope::sizing::counter {v} {
     set b "Counter and control (sky130_fd_sc_hd via Yosys)"
     set bits [dict get $v bits]
-    set az 4
+    # Auto-zero length: the preamp in unity feedback settles with tau = C_az/g_m1, the plate
+    # sampling V_r0 (single) through R_X with tau = R_X C_az; 8 tau of the slower, at least 4 clocks.
+    set gm1 [expr {[getval cmp_a]/[getval cmp_rl]}]
+    set tau [expr {[getval cmp_caz]/$gm1}]
+    if {[dict get $v arch] eq "single"} {
+        set rx [expr {[dict get $::itslope::sizing::S dev bias RX series]*[getval ru]}]
+        set tau [expr {max($tau, $rx*[getval cmp_caz])}]
+    }
+    set az [expr {max(4, int(ceil(8.0*$tau/[getval tclk])))}]
+    val az_clocks $az
+    say $b "Auto-zero: tau = max(C_az/g_m1, R_X C_az) = [eng $tau s]; 8 tau -> $az clocks"
     if {[dict get $v arch] eq "dual"} {
         set n [expr {$az + [getval n1] + (1 << $bits)}]
         say $b "Phases: reset + auto-zero $az clocks, integrate N1 = [getval n1], de-integrate up to 2^$bits = [expr {1<<$bits}]"

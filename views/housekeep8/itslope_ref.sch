@@ -203,7 +203,7 @@ C {lab_pin.sym} 980 770 0 1 {name=l143 lab=X}
 C {lab_pin.sym} 940 800 0 0 {name=l144 lab=A1}
 C {lab_pin.sym} 980 830 0 1 {name=l145 lab=VSSA}
 C {lab_pin.sym} 980 800 0 1 {name=l146 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNS1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNS1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l147 lab=PG}
 C {lab_pin.sym} 1180 800 0 0 {name=l148 lab=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l149 lab=VSSA}

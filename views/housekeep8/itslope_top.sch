@@ -55,7 +55,7 @@ C {lab_pin.sym} 640 0 0 0 {name=l25 lab=az}
 C {lab_pin.sym} 640 20 0 0 {name=l26 lab=CLK}
 C {lab_pin.sym} 800 120 0 1 {name=l27 lab=IO3}
 C {lab_pin.sym} 800 140 0 1 {name=l28 lab=cmp}
-C {itslope_ctrl_single8.sym} 960 0 0 0 {name=XCTRL spiceprefix=X}
+C {itslope_ctrl_single8a8.sym} 960 0 0 0 {name=XCTRL spiceprefix=X}
 C {lab_pin.sym} 1040 0 0 1 {name=l29 lab=CLK}
 C {lab_pin.sym} 1040 20 0 1 {name=l30 lab=rst_n}
 C {lab_pin.sym} 1040 40 0 1 {name=l31 lab=start}

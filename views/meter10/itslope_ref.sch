@@ -680,7 +680,7 @@ C {lab_pin.sym} 740 3170 0 1 {name=l500 lab=X}
 C {lab_pin.sym} 700 3200 0 0 {name=l501 lab=A1}
 C {lab_pin.sym} 740 3230 0 1 {name=l502 lab=VSSA}
 C {lab_pin.sym} 740 3200 0 1 {name=l503 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 3200 0 0 {name=MNS1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 3200 0 0 {name=MNS1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 3170 0 1 {name=l504 lab=PG}
 C {lab_pin.sym} 940 3200 0 0 {name=l505 lab=X}
 C {lab_pin.sym} 980 3230 0 1 {name=l506 lab=VSSA}

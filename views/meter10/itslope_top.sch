@@ -69,7 +69,7 @@ C {lab_pin.sym} 880 0 0 0 {name=l36 lab=az}
 C {lab_pin.sym} 880 20 0 0 {name=l37 lab=CLK}
 C {lab_pin.sym} 1040 120 0 1 {name=l38 lab=IO4}
 C {lab_pin.sym} 1040 140 0 1 {name=l39 lab=cmp}
-C {itslope_ctrl_dual10n6.sym} 1200 0 0 0 {name=XCTRL spiceprefix=X}
+C {itslope_ctrl_dual10n6a5.sym} 1200 0 0 0 {name=XCTRL spiceprefix=X}
 C {lab_pin.sym} 1280 0 0 1 {name=l40 lab=CLK}
 C {lab_pin.sym} 1280 20 0 1 {name=l41 lab=rst_n}
 C {lab_pin.sym} 1280 40 0 1 {name=l42 lab=start}

@@ -207,5 +207,75 @@ test layout_cells-10.1 {a variant with -cint 8p: the integrator is regenerated, 
         [expr {[lindex $areas 0] > 1.5*[lindex $areas 1]}] [expr {abs([lindex $areas 0] / ($W8*$L8) - 1) < 0.01}]
 } -result {0 1 0 1 1 1}
 
+# --- floorplan (pure Tcl) -----------------------------------------------------------
+proc ::lct::overlaps {fp blocks} {
+    set n 0
+    set rs [lmap {i p} [dict get $fp pos] { lassign $p x y; list $x $y [expr {$x+[lindex $blocks $i 0]}] [expr {$y+[lindex $blocks $i 1]}] }]
+    for {set i 0} {$i < [llength $rs]} {incr i} {
+        for {set j [expr {$i+1}]} {$j < [llength $rs]} {incr j} {
+            lassign [lindex $rs $i] a b c d; lassign [lindex $rs $j] e f g h
+            if {$a < $g && $e < $c && $b < $h && $f < $d} { incr n }
+        }
+    }
+    return $n
+}
+test layout_cells-11.1 {floorplan: a 60x10 block and 12 of 10x10 in columns, smaller than one stack, no overlap, lanes joined} -body {
+    set bl [list [list 60.0 10.0 {{X 0.2 1.0}}]]
+    for {set i 0} {$i < 12} {incr i} { lappend bl [list 10.0 10.0 [list [list N[expr {$i%3}] 0.2 1.0] [list X 0.2 2.0]]] }
+    set stack [::itslope::layout::floorplan $bl {X} [lsearch -all $bl *] 1e9]
+    set best [::itslope::layout::floorplan_best $bl {X}]
+    list [expr {[dict get $best area] < 0.6*[dict get $stack area]}] [::lct::overlaps $best $bl] \
+        [expr {[llength [dict get $best cols]] > 1}] [lsort [dict keys [dict get $best tracks]]]
+} -result {1 0 1 {N0 N1 N2 X}}
+test layout_cells-11.2 {floorplan: no met4 track over a block flagged m4 (MIM cap)} -body {
+    set bl [list [list 10.0 30.0 {{A 0.2 1.0}} m4] [list 10.0 30.0 {{A 0.2 1.0}} m4]]
+    set fp [::itslope::layout::floorplan $bl {A} {0 1} 30.0]
+    dict get $fp tracks A
+} -match glob -result {metal2 *}
+
+# --- area per converter: the cells of a variant add up to at most 0.05 mm^2 -----------
+# (planted fault, by hand: the one-column stacking before the floorplan gave
+# 80 504 um^2 for meter10, which this check rejects)
+foreach {n v} {1 meter10 2 housekeep8} {
+    test layout_cells-12.$n "$v: analog cells add up to <= 0.05 mm^2" -constraints layouttools -body {
+        set sum 0.0
+        dict for {c d} [::lct::run $v] { set sum [expr {$sum + [dict get $d area_um2]}] }
+        puts "layout_cells.test: $v analog area [format %.0f $sum] um^2"
+        list [expr {$sum > 0 && $sum <= 50000.0}] [format %.0f $sum]
+    } -match glob -result {1 *}
+}
+
+# --- PNG of a cell (KLayout from Magic's GDS) -------------------------------------------
+testConstraint pngtools [expr {[testConstraint layouttools] && [testConstraint klayout]}]
+# {is-png width height bytes} of a file
+proc ::lct::pnginfo {f} {
+    set fh [open $f rb]; set h [read $fh 24]; close $fh
+    set sig [expr {[string range $h 0 7] eq "\x89PNG\r\n\x1a\n"}]
+    set w 0; set ht 0
+    if {$sig} { binary scan [string range $h 16 23] II w ht }
+    return [list $sig $w $ht [file size $f]]
+}
+test layout_cells-13.1 {png: meter10 itslope_ota regenerated, a PNG about 800 px wide, 1 kB .. 150 kB} -constraints pngtools -body {
+    ::lct::run meter10
+    set d [scratch layout_cells_png]
+    set r [::itslope::layout::png_dir [dict get $::lct::dirs meter10] $d itslope_ota]
+    lassign [::lct::pnginfo [dict get $r itslope_ota]] sig w h b
+    list $sig [expr {$w >= 200 && $w <= 900}] [expr {$h >= 100 && $h <= 1000}] [expr {$b > 1000 && $b < 150000}]
+} -result {1 1 1 1}
+test layout_cells-13.2 {png check: a file that is not a PNG is rejected (planted fault)} -body {
+    set f [file join [scratch layout_cells_png_fault] x.png]
+    set fh [open $f w]; puts $fh "not a picture"; close $fh
+    lindex [::lct::pnginfo $f] 0
+} -result 0
+test layout_cells-13.3 {png: the committed pictures of the release variants are PNGs under 150 kB} -body {
+    set bad {}
+    foreach v {meter10 housekeep8} {
+        set fs [glob -nocomplain -directory [file join $::repo views $v layout] *.png]
+        if {![llength $fs]} { lappend bad "$v: none" }
+        foreach f $fs { lassign [::lct::pnginfo $f] sig w h b; if {!$sig || $b >= 150000} { lappend bad [file tail $f] } }
+    }
+    set bad
+} -result {}
+
 puts "layout_cells.test: layout seconds per variant: $::lct::secs"
 cleanupTests

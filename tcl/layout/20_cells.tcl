@@ -255,7 +255,8 @@ proc ::itslope::layout::cell_plan {s cells cell} {
         lappend rest [dict create kind pnp insts [concat {*}[lmap b $pnps {dict get $b insts}]] \
             devs [lmap b $pnps {list [dict get $b model] [dict get $b m] [dict get $b conns]}] name ${tag}__pnp]
     }
-    return [dict create cell $cell ports [dict get $cells $cell ports] dnw [expr {$cell in $dnw_cells}] blocks $rest]
+    set plan [dict create cell $cell ports [dict get $cells $cell ports] dnw [expr {$cell in $dnw_cells}] blocks $rest]
+    return [fold_plan $plan $insts]
 }
 
 proc ::itslope::layout::_mos_block {tag model p nets names pat cc} {
@@ -423,52 +424,67 @@ proc ::itslope::layout::build_cell {plan dir} {
         lassign [_draw_block $b $dir] c pins
         lappend placed [list $c $pins [_bbox_um $c]]
     }
+    # floorplan: blocks in columns, the column height giving the smallest box
+    set fb {}
+    foreach pl $placed blk [dict get $plan blocks] {
+        lassign $pl c pins bb
+        lassign $bb a b cc d
+        lappend fb [list [expr {$cc-$a}] [expr {$d-$b}] [lmap pn $pins {
+            lassign $pn n px py; list $n [expr {$px-$a}] [expr {$py-$b}] }] \
+            [expr {[dict get $blk kind] eq "cap" ? "m4" : ""}]]
+    }
+    set ports [dict get $plan ports]
+    set fp [floorplan_best $fb $ports [expr {[dict get $plan dnw] ? 4.0 : 0.0}]]
     set hier ${cell}__hier
     new_cell $hier
-    set y 0.0; set gap 1.6
-    set allpins {}
+    set k 0
     foreach pl $placed {
         lassign $pl c pins bb
         lassign $bb a b cc d
-        set ox [expr {-$a}]; set oy [expr {$y - $b}]
-        magic::box [iu [snapum $ox]]i [iu [snapum $oy]]i [iu [snapum $ox]]i [iu [snapum $oy]]i
+        lassign [dict get $fp pos $k] bx by
+        set ox [snapum [expr {$bx - $a}]]; set oy [snapum [expr {$by - $b}]]
+        magic::box [iu $ox]i [iu $oy]i [iu $ox]i [iu $oy]i
         magic::getcell $c child 0 0
+        set ci 0
+        foreach col [dict get $fp cols] { if {$k in $col} break; incr ci }
+        # pins run on met2 to the left into their lane of this column
         foreach pn $pins {
             lassign $pn n px py
-            lappend allpins [list $n [expr {$px+$ox}] [expr {$py+$oy}]]
+            if {![dict exists $fp lanes $ci $n]} continue
+            set x [dict get $fp lanes $ci $n]
+            set px [expr {$px+$ox}]; set py [expr {$py+$oy}]
+            paint_rect metal2 [expr {$x-0.2}] [expr {$py-0.15}] [expr {$px+0.15}] [expr {$py+0.15}]
+            _via2 $x $py
         }
-        set y [expr {$y + ($d - $b) + $gap}]
+        incr k
     }
-    set ytop [expr {$y - $gap}]
-    # lanes: ports first, then every net with pins in two or more places
-    set ports [dict get $plan ports]
-    set cnt [dict create]
-    foreach pn $allpins { dict incr cnt [lindex $pn 0] }
-    set lanes $ports
-    dict for {n k} $cnt { if {$n ni $lanes && $k > 1} { lappend lanes $n } }
-    set lx [dict create]; set k 0
-    foreach n $lanes { dict set lx $n [expr {-1.6 - $k*0.9}]; incr k }
     set ystrap -1.2
-    set yl [dict create]
-    foreach n $lanes { dict set yl $n [list $ytop 0.0] }
-    foreach pn $allpins {
-        lassign $pn n px py
-        if {![dict exists $lx $n]} continue
-        set x [dict get $lx $n]
-        paint_rect metal2 [expr {$x-0.2}] [expr {$py-0.15}] [expr {$px+0.15}] [expr {$py+0.15}]
-        _via2 $x $py
-        lassign [dict get $yl $n] lo hi
-        dict set yl $n [list [expr {min($lo,$py)}] [expr {max($hi,$py)}]]
-    }
+    set laney [dict get $fp laney]
     if {[dict get $plan dnw]} {
-        lassign [dict get $yl VDDA] lo hi
-        dict set yl VDDA [list [expr {min($lo,$ystrap)}] $hi]
+        # the VDDA strap to the n-well ring joins the first VDDA lane
+        set l0 [lindex [dict get $laney VDDA] 0]
+        lassign $l0 c0 x0 lo hi
+        dict set laney VDDA [lreplace [dict get $laney VDDA] 0 0 [list $c0 $x0 [expr {min($lo,$ystrap)}] $hi]]
     }
-    foreach n $lanes {
-        set x [dict get $lx $n]
-        lassign [dict get $yl $n] lo hi
-        if {$hi < $lo} { set lo 0.0; set hi 1.0; dict set yl $n [list $lo $hi] }
-        paint_rect metal3 [expr {$x-0.2}] [expr {$lo-0.3}] [expr {$x+0.2}] [expr {$hi+0.3}]
+    dict for {n ls} $laney {
+        foreach l $ls {
+            lassign $l c x lo hi
+            paint_rect metal3 [expr {$x-0.2}] [expr {$lo-0.3}] [expr {$x+0.2}] [expr {$hi+0.3}]
+        }
+    }
+    # tracks join the lanes of one net in several columns: met4 over the
+    # blocks (via3 on the lanes) or met2 under the cell (via2)
+    dict for {n tr} [dict get $fp tracks] {
+        lassign $tr layer ty
+        set xs [lmap l [dict get $laney $n] {lindex $l 1}]
+        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
+        if {$layer eq "metal4"} {
+            paint_rect metal4 [expr {$x1-0.25}] [expr {$ty-0.2}] [expr {$x2+0.25}] [expr {$ty+0.2}]
+            foreach x $xs { _via3 $x $ty }
+        } else {
+            paint_rect metal2 [expr {$x1-0.2}] [expr {$ty-0.15}] [expr {$x2+0.2}] [expr {$ty+0.15}]
+            foreach x $xs { _via2 $x $ty }
+        }
     }
     magic::select clear
     magic::save [file join $dir $hier]
@@ -479,8 +495,8 @@ proc ::itslope::layout::build_cell {plan dir} {
     magic::load $core
     catch {magic::snap internal}
     foreach n $ports {
-        set x [dict get $lx $n]
-        lassign [dict get $yl $n] lo hi
+        # on its lane in the first column that has one
+        lassign [lindex [lsort -integer -index 0 [dict get $laney $n]] 0] c x lo hi
         port_label $n metal3 [expr {$x-0.2}] [expr {$lo-0.3}] [expr {$x+0.2}] [expr {$lo+0.1}]
     }
     magic::select clear
@@ -492,7 +508,7 @@ proc ::itslope::layout::build_cell {plan dir} {
         catch {magic::snap internal}
         # ring centre line on the left (dnwell_wrap: gap 1.5, band 2.0, ring 0.34 in its middle)
         set rx [expr {$bx1 - 1.5 - 1.0}]
-        set x [dict get $lx VDDA]
+        set x [lindex [dict get $laney VDDA] 0 1]
         paint_rect metal2 [expr {$rx-0.2}] [expr {$ystrap-0.15}] [expr {$x+0.2}] [expr {$ystrap+0.15}]
         _via2 $x $ystrap
         _via1 $rx $ystrap

@@ -29,32 +29,38 @@ proc ::itslope::bench::convert {s dir vin {corner tt} {temp 27} {vdd 1.8} args} 
     file copy -force [file join [pdk] sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
     set inc [top_netlist $s $dir]
     set nclk [expr {[dict get $s val conv_clocks] + 12}]
-    set tend [expr {$nclk*$tclk}]
+    # Supplies ramp up in 2 us; the reference starts through its start-up circuit (a DC
+    # solution at full supply can sit in the bootstrap's high-current state) and settles,
+    # with V_x / V_r0, before the clock starts at t0.
+    set t0 10e-6
+    set tend [expr {$t0 + $nclk*$tclk}]
     set d {}
     lappend d "* itslope [dict get $v name]: one conversion at $corner/$temp degC/$vdd V, vin=$vin"
     lappend d ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner"
     foreach i $inc { lappend d ".include $i" }
     lappend d ".temp $temp" ".option klu method=gear"
+    lappend d "VDDA VDDA0 0 PWL(0 0 2u $vdd)" "VDDD VDDD0 0 PWL(0 0 2u $vdd)"
     if {$ripple eq ""} {
-        lappend d "VDDA VDDA 0 $vdd" "VDDD VDDD 0 $vdd"
+        lappend d "VRA VDDA VDDA0 0" "VRD VDDD VDDD0 0"
     } else {
+        # square ripple in series with both supplies, from t0 on
         lassign $ripple vpp fr
         set per [expr {1.0/$fr}]
-        lappend d "VDDA VDDA 0 PULSE([expr {$vdd-$vpp/2}] [expr {$vdd+$vpp/2}] 0 2n 2n [expr {$per/2-2e-9}] $per)"
-        lappend d "VDDD VDDD 0 PULSE([expr {$vdd-$vpp/2}] [expr {$vdd+$vpp/2}] 0 2n 2n [expr {$per/2-2e-9}] $per)"
+        lappend d "VRA VDDA VDDA0 PULSE([expr {-$vpp/2}] [expr {$vpp/2}] $t0 2n 2n [expr {$per/2-2e-9}] $per)"
+        lappend d "VRD VDDD VDDD0 PULSE([expr {-$vpp/2}] [expr {$vpp/2}] $t0 2n 2n [expr {$per/2-2e-9}] $per)"
     }
     lappend d "VSSA VSSA 0 0" "VSSD VSSD 0 0" "VIN VIN 0 $vin"
     # clock: falling edge first, every edge listed (see tcl/digital/bench.tcl)
-    set ck [list 0 $vdd]
+    set ck [list 0 0 [format %.4fn [expr {($t0-$tclk/2)*1e9}]] 0 [format %.4fn [expr {($t0-$tclk/2+0.1e-9)*1e9}]] $vdd]
     for {set k 0} {$k < $nclk} {incr k} {
-        set t [expr {$k*$tclk}]
+        set t [expr {$t0 + $k*$tclk}]
         if {$k > 0} { lappend ck [format %.4fn [expr {$t*1e9}]] $vdd }
         lappend ck [format %.4fn [expr {($t+0.1e-9)*1e9}]] 0 [format %.4fn [expr {($t+$tclk/2)*1e9}]] 0 [format %.4fn [expr {($t+$tclk/2+0.1e-9)*1e9}]] $vdd
     }
     lappend d "VCLK CLK 0 PWL([join $ck])"
     # reset released at 2.5 clocks, start high from 3.2 to 4.2 clocks (seen at one rising edge)
-    lappend d "VRST rst_n 0 PWL(0 0 [expr {2.5*$tclk}] 0 [expr {2.5*$tclk+1e-9}] $vdd)"
-    lappend d "VSTART start 0 PWL(0 0 [expr {3.2*$tclk}] 0 [expr {3.2*$tclk+1e-9}] $vdd [expr {4.2*$tclk}] $vdd [expr {4.2*$tclk+1e-9}] 0)"
+    lappend d "VRST rst_n 0 PWL(0 0 [expr {$t0+2.5*$tclk}] 0 [expr {$t0+2.5*$tclk+1e-9}] $vdd)"
+    lappend d "VSTART start 0 PWL(0 0 [expr {$t0+3.2*$tclk}] 0 [expr {$t0+3.2*$tclk+1e-9}] $vdd [expr {$t0+4.2*$tclk}] $vdd [expr {$t0+4.2*$tclk+1e-9}] 0)"
     set dp [::itslope::digital::ports $arch $bits]
     set codes [lmap p $dp { if {[string match code_* $p]} { set p } else continue }]
     set top [dict get [::itslope::schematic::cells $s] itslope_top ports]

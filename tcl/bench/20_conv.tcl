@@ -29,17 +29,19 @@ proc ::itslope::bench::convert {s dir vin {corner tt} {temp 27} {vdd 1.8} args} 
     file copy -force [file join [pdk] sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
     set inc [top_netlist $s $dir]
     set nclk [expr {[dict get $s val conv_clocks] + 12}]
-    # Supplies ramp up in 2 us; the reference starts through its start-up circuit (a DC
-    # solution at full supply can sit in the bootstrap's high-current state) and settles,
-    # with V_x / V_r0, before the clock starts at t0.
-    set t0 10e-6
+    # The reference starts through its start-up circuit (a DC solution at full supply can sit
+    # in the bootstrap's high-current state) and settles, with V_x / V_r0, before the clock
+    # starts at t0.
+    set t0 6e-6
     set tend [expr {$t0 + $nclk*$tclk}]
     set d {}
     lappend d "* itslope [dict get $v name]: one conversion at $corner/$temp degC/$vdd V, vin=$vin"
     lappend d ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner"
     foreach i $inc { lappend d ".include $i" }
     lappend d ".temp $temp" ".option klu method=gear"
-    lappend d "VDDA VDDA0 0 PWL(0 0 2u $vdd)" "VDDD VDDD0 0 PWL(0 0 2u $vdd)"
+    # Supplies at full value from t = 0 with every node at 0 V (uic): the fastest power-up,
+    # which the reference must start from through its start-up circuit.
+    lappend d "VDDA VDDA0 0 $vdd" "VDDD VDDD0 0 $vdd"
     if {$ripple eq ""} {
         lappend d "VRA VDDA VDDA0 0" "VRD VDDD VDDD0 0"
     } else {
@@ -66,7 +68,7 @@ proc ::itslope::bench::convert {s dir vin {corner tt} {temp 27} {vdd 1.8} args} 
     set top [dict get [::itslope::schematic::cells $s] itslope_top ports]
     lappend d "XTOP [join $top { }] itslope_top"
     lappend d ".save v(done) [join [lmap c $codes { set _ v($c) }] { }] v(xtop.ramp) v(xtop.vout) v(xtop.cmp)"
-    lappend d ".tran 1n $tend 0 10n"
+    lappend d ".tran 1n $tend 0 10n uic"
     lappend d ".control" "run"
     lappend d "meas tran tdone when v(done)=[expr {$vdd/2}] rise=1"
     foreach c $codes { lappend d "meas tran $c find v($c) at=[expr {$tend - $tclk/2}]" }

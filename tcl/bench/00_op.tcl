@@ -3,6 +3,17 @@
 # Owns ::itslope::bench::op_cell, ::itslope::bench::cell_stimulus, ::itslope::bench::corners_op.
 namespace eval ::itslope::bench {}
 
+# run_deck DIR NAME DECK -> ngspice's output. Writes DIR/NAME.sp, runs ngspice in batch in DIR,
+# keeps the output in DIR/NAME.log. The one place the benches run ngspice.
+proc ::itslope::bench::run_deck {dir name deck} {
+    set fh [open [file join $dir $name.sp] w]; puts $fh $deck; close $fh
+    set old [pwd]; cd $dir
+    catch {exec ngspice -b $name.sp 2>@1} out
+    cd $old
+    set fh [open [file join $dir $name.log] w]; puts $fh $out; close $fh
+    return $out
+}
+
 proc ::itslope::bench::pdk {} { expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"} }
 
 # The three operating corners of the issue: typical and the two extremes.
@@ -106,14 +117,9 @@ proc ::itslope::bench::op_cell {s cell dir corner temp vdd {extra {}}} {
         append deck ".option klu\n.control\nop\n"
     }
     foreach l $lets { append deck "$l\n" }
-    set pr {}
     foreach f $fets { set n [string tolower [lindex $f 0]]; append deck "echo \"OP $n \$&id_$n \$&vds_$n \$&vdsat_$n \$&vgs_$n\"\n" }
     append deck ".endc\n.end\n"
-    set fh [open [file join $dir op.sp] w]; puts $fh $deck; close $fh
-    set old [pwd]; cd $dir
-    catch {exec ngspice -b op.sp 2>@1} out
-    cd $old
-    set fh [open [file join $dir op.log] w]; puts $fh $out; close $fh
+    set out [run_deck $dir op $deck]
     set res {}
     foreach f $fets {
         lassign $f n region

@@ -38,11 +38,7 @@ proc ::itslope::bench::preamp_noise {s dir {corner tt} {temp 27} {vdd 1.8} {flo 
     # white density: input-referred at f_0/2, where 1/f has faded and the pole costs 1/sqrt(1.25)
     append deck "setplot noise1\nwrdata spectrum.dat onoise_spectrum\n"
     append deck "setplot noise2\nlet vout = onoise_total\necho \"NOISE a0=\$a0val vout=\$&vout\"\n.endc\n.end\n"
-    set fh [open [file join $dir noise.sp] w]; puts $fh $deck; close $fh
-    set old [pwd]; cd $dir
-    catch {exec ngspice -b noise.sp 2>@1} out
-    cd $old
-    set fh [open [file join $dir noise.log] w]; puts $fh $out; close $fh
+    set out [run_deck $dir noise $deck]
     if {![regexp {NOISE a0=(\S+) vout=(\S+)} $out -> a0 vout] || ![regexp {f3db\s*=\s*(\S+)} $out -> f3]
         || ![file exists [file join $dir spectrum.dat]]} {
         ::itslope::err BENCH 3 "preamp .noise gave no result (see [file join $dir noise.log])"

@@ -73,12 +73,8 @@ proc ::itslope::bench::convert {s dir vin {corner tt} {temp 27} {vdd 1.8} args} 
     lappend d "meas tran tdone when v(done)=[expr {$vdd/2}] rise=1"
     foreach c $codes { lappend d "meas tran $c find v($c) at=[expr {$tend - $tclk/2}]" }
     lappend d "echo \"CONV tdone=\$&tdone [join [lmap c $codes { set _ "$c=\$&$c" }] { }]\"" ".endc" ".end"
-    set fh [open [file join $dir conv.sp] w]; puts $fh [join $d \n]; close $fh
-    set old [pwd]; cd $dir
     set t0 [clock seconds]
-    catch {exec ngspice -b conv.sp 2>@1} out
-    cd $old
-    set fh [open [file join $dir conv.log] w]; puts $fh $out; close $fh
+    set out [run_deck $dir conv [join $d \n]]
     if {![regexp {CONV tdone=(\S+) (.*)} $out -> tdone rest]} {
         ::itslope::err BENCH 4 "conversion bench gave no result (see [file join $dir conv.log])"
     }

@@ -1,0 +1,188 @@
+# 01_driver.tcl -- what every bench shares: the bench registry, the conditions grid, the
+# netlists a bench runs (the xschem netlists that `itslope schematic` writes), the resistor
+# temperature coefficient that ngspice drops, ngspice decks run in parallel, and result records.
+# Owns ::itslope::bench::register / benches / grid / netlist / rtc_netlist / rtc_factor /
+#      lib_line / run_parallel / record / write_tsv / read_tsv.
+#
+# The bench contract (one file per bench, tcl/bench/<B>.tcl, namespace ::itslope::bench::<B>):
+#   ::itslope::bench::register B "one-line description"
+#   proc ::itslope::bench::B::conds {s mode}        mode short|full -> list of condition dicts
+#        {corner C temp T vdd V}  (C: tt ss ff sf fs for FETs, ll hh hl lh for R/C/pnp)
+#   proc ::itslope::bench::B::run {s dir conds opts} -> list of records (see `record`)
+#        opts: dict of the command's options (-mc N -seed S -vin V -source schematic|extracted ...)
+#   Records hold ONE measured number each, with its conditions; `row` names the spec row
+#   (spec/spec.tsv id) the number is held against, or "" for a figure reported only.
+namespace eval ::itslope::bench {
+    variable registry [dict create]
+}
+
+proc ::itslope::bench::register {name desc} {
+    variable registry
+    dict set registry $name $desc
+}
+proc ::itslope::bench::benches {} { variable registry; return $registry }
+
+# grid CORNERS TEMPS VDDS -> list of condition dicts (cartesian product)
+proc ::itslope::bench::grid {corners temps vdds} {
+    set out {}
+    foreach c $corners { foreach t $temps { foreach v $vdds {
+        lappend out [dict create corner $c temp $t vdd $v]
+    } } }
+    return $out
+}
+
+# The library line of a deck for CORNER (the combined library loads in about 3 s).
+proc ::itslope::bench::lib_line {corner} {
+    return ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner"
+}
+
+# Resistance factor of res_xhigh_po's body at TEMP against the model card's tnom = 25 degC,
+# from the card's tc1/tc2 (read into tech/sky130a_process.tsv). ngspice-45 ignores them
+# because the body is an expression resistor (skywater-pdk issue 169).
+proc ::itslope::bench::rtc_factor {temp} {
+    ::itslope::tech::load
+    set tc1 [::itslope::tech::get res_xhigh_po_0p35 tc1]
+    set tc2 [::itslope::tech::get res_xhigh_po_0p35 tc2]
+    set dt [expr {$temp - 25.0}]
+    expr {1.0 + $tc1*$dt + $tc2*$dt*$dt}
+}
+
+# rtc_netlist TEXT TEMP -> TEXT with every res_xhigh_po instance's body lengthened by
+# rtc_factor(TEMP): the body is r_sheet*L_eff/W_eff with L_eff = L - 0.0592 um (model card),
+# so L' = 0.0592 + f*(L - 0.0592) scales the body by f; the two contact heads (about 0.5 %
+# of a 10 um unit) keep their value. This is how every bench applies the resistor TC.
+proc ::itslope::bench::rtc_netlist {text temp} {
+    set f [rtc_factor $temp]
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {sky130_fd_pr__res_xhigh_po} $line] && ![regexp -nocase {^\s*\.subckt} $line]} {
+            set line [regsub -all -nocase {\m([Ll])=([0-9.eE+-]+)} $line "\\1=@@\\2@@"]
+            while {[regexp {@@([0-9.eE+-]+)@@} $line -> l]} {
+                set nl [format %.6g [expr {0.0592 + $f*($l - 0.0592)}]]
+                regsub {@@[0-9.eE+-]+@@} $line $nl line
+            }
+        }
+        lappend out $line
+    }
+    join $out \n
+}
+
+# netlist S CELL DIR ?SOURCE? -> path of a SPICE file holding .subckt CELL and everything below it.
+# SOURCE schematic: the xschem netlist that `itslope schematic` writes (build/NAME/xschem/CELL.spice,
+# regenerated when missing or older than the variant). The empty .subckt of the control block
+# (a symbol in the schematic) is replaced by the Yosys-mapped transistor-level netlist by the
+# caller where the bench needs it. SOURCE extracted: build/NAME/extract/CELL.spice (the layout's).
+proc ::itslope::bench::netlist {s cell {source schematic}} {
+    set v [dict get $s variant]
+    set name [dict get $v name]
+    switch -- $source {
+        schematic {
+            set dir [file join [pwd] build $name xschem]
+            set f [file join $dir $cell.spice]
+            set vf [::itslope::variant::path $name [pwd]]
+            if {![file exists $vf]} { set vf [::itslope::variant::path $name $::itslope::root] }
+            if {![file exists $f] || ([file exists $vf] && [file mtime $f] < [file mtime $vf])} {
+                ::itslope::schematic::run $v $dir
+            }
+            if {![file exists $f]} { ::itslope::err BENCH 20 "no xschem netlist of cell '$cell' for $name (cells: [join [lmap x [glob -nocomplain -tails -directory $dir *.spice] {file rootname $x}] { }])" }
+            return $f
+        }
+        extracted {
+            set f [file join [pwd] build $name extract $cell.spice]
+            if {![file exists $f]} { ::itslope::err BENCH 21 "no extracted netlist $f: run `itslope layout $name` (or make signoff V=$name) first" }
+            return $f
+        }
+        default { ::itslope::err BENCH 22 "unknown -source '$source' (allowed: schematic extracted)" }
+    }
+}
+
+# run_parallel DIR JOBS ?NPROC? -> dict name -> ngspice output
+# JOBS: list of {name deck}. Each deck is written to DIR/name.sp and run as its own ngspice
+# process, NPROC at a time (default: the machine's cores); a progress line per finished run.
+proc ::itslope::bench::run_parallel {dir jobs {nproc 0}} {
+    variable _par
+    file mkdir $dir
+    set si [file join $dir .spiceinit]
+    if {![file exists $si]} { file copy -force [file join [pdk] sky130A libs.tech ngspice spinit] $si }
+    if {$nproc <= 0} { set nproc [ncores] }
+    set queue {}
+    foreach j $jobs {
+        lassign $j name deck
+        set fh [open [file join $dir $name.sp] w]; puts $fh $deck; close $fh
+        lappend queue $name
+    }
+    set total [llength $queue]
+    set key [incr ::itslope::bench::_parn]
+    set _par($key,out) [dict create]; set _par($key,running) 0; set _par($key,done) 0
+    set old [pwd]; cd $dir
+    try {
+        while {[llength $queue] || $_par($key,running)} {
+            while {[llength $queue] && $_par($key,running) < $nproc} {
+                set name [lindex $queue 0]; set queue [lrange $queue 1 end]
+                set fh [open |[list ngspice -b $name.sp 2>@1] r]
+                fconfigure $fh -blocking 0
+                set _par($key,buf,$name) ""
+                fileevent $fh readable [list ::itslope::bench::_par_read $key $name $fh $dir $total]
+                incr _par($key,running)
+            }
+            vwait ::itslope::bench::_par($key,running)
+        }
+    } finally { cd $old }
+    set out $_par($key,out)
+    array unset _par $key,*
+    return $out
+}
+proc ::itslope::bench::_par_read {key name fh dir total} {
+    variable _par
+    append _par($key,buf,$name) [read $fh]
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        catch {close $fh}
+        set o $_par($key,buf,$name)
+        set lf [open [file join $dir $name.log] w]; puts $lf $o; close $lf
+        dict set _par($key,out) $name $o
+        incr _par($key,done)
+        if {$total > 1} { puts "  \[$_par($key,done)/$total\] $name"; flush stdout }
+        incr _par($key,running) -1
+    }
+}
+proc ::itslope::bench::ncores {} {
+    if {[info exists ::env(ITSLOPE_JOBS)] && [string is integer -strict $::env(ITSLOPE_JOBS)]} { return $::env(ITSLOPE_JOBS) }
+    if {![catch {exec nproc} n] && [string is integer -strict $n]} { return $n }
+    return 2
+}
+
+# record BENCH FIGURE VALUE UNIT COND ?key value ...? -> one result record (a dict).
+# Keys: bench fig row corner temp vdd value unit source note (+ any extra, e.g. mc run).
+proc ::itslope::bench::record {bench fig value unit cond args} {
+    set r [dict create bench $bench fig $fig row "" corner - temp - vdd - value $value unit $unit source schematic note ""]
+    dict for {k x} $cond { dict set r $k $x }
+    dict for {k x} $args { dict set r [string trimleft $k -] $x }
+    return $r
+}
+
+# TSV of records (one per line; fixed leading columns, then the remaining keys as k=v).
+proc ::itslope::bench::write_tsv {file recs} {
+    set cols {bench fig row corner temp vdd value unit source note}
+    set fh [open $file.tmp w]
+    puts $fh [join $cols \t]
+    foreach r $recs {
+        set l {}
+        foreach c $cols { lappend l [expr {[dict exists $r $c] ? [dict get $r $c] : ""}] }
+        puts $fh [join $l \t]
+    }
+    close $fh
+    file rename -force $file.tmp $file
+    return $file
+}
+proc ::itslope::bench::read_tsv {file} {
+    set fh [open $file]; set lines [split [string trimright [read $fh] \n] \n]; close $fh
+    set cols [split [lindex $lines 0] \t]
+    set out {}
+    foreach l [lrange $lines 1 end] {
+        set r [dict create]
+        foreach c $cols x [split $l \t] { dict set r $c $x }
+        lappend out $r
+    }
+    return $out
+}

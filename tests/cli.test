@@ -77,9 +77,9 @@ test cli-3.4 {the committed release variants are the brief's commands, byte for 
     }
     set same
 } -result {1 1}
-test cli-4.1 {not-yet commands exit 2 with one line} -body {
+test cli-4.1 {bench without -bench or -check exits 1 with one line naming the allowed benches} -body {
     run $d bench meter10
-} -result {2 {itslope CMD-9: bench: not yet implemented in this release (see the open issues)}}
+} -match glob -result {1 {itslope CMD-19: bench: give -bench B (allowed: all *) or -check}}
 test cli-4.2 {help CMD prints usage} -body {
     lassign [run $d help sizing] code line
     list $code $line

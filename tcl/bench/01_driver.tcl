@@ -2,7 +2,8 @@
 # netlists a bench runs (the xschem netlists that `itslope schematic` writes), the resistor
 # temperature coefficient that ngspice drops, ngspice decks run in parallel, and result records.
 # Owns ::itslope::bench::register / benches / grid / netlist / rtc_netlist / rtc_factor /
-#      lib_line / run_parallel / record / write_tsv / read_tsv.
+#      lib_line / run_parallel / record / write_tsv / read_tsv, and the running of one bench for the
+#      `itslope bench` command and the checker: select_conds / run_bench / results_file / stale.
 #
 # The bench contract (one file per bench, tcl/bench/<B>.tcl, namespace ::itslope::bench::<B>):
 #   ::itslope::bench::register B "one-line description"
@@ -11,14 +12,21 @@
 #   proc ::itslope::bench::B::run {s dir conds opts} -> list of records (see `record`)
 #        opts: dict of the command's options (-mc N -seed S -vin V -source schematic|extracted ...)
 #   Records hold ONE measured number each, with its conditions; `row` names the spec row
-#   (spec/spec.tsv id) the number is held against, or "" for a figure reported only.
+#   (spec/spec.tsv id) the number is held against, or "" for a figure reported only. A bench
+#   may give the row's figure key instead of its id (inl, gain: ::itslope::spec::row_id maps
+#   it to inl_meter10 / inl_housekeep8 ... by the variant's architecture).
+#   opts holds each option twice, as given and without its dash (-mc 20 and mc 20), plus
+#   mode short|full. A bench may also write small plots: PNG files in its DIR named plot_*.png
+#   (the datasheet copies them), each listed in a record with fig plot and note FILE.
 namespace eval ::itslope::bench {
     variable registry [dict create]
+    variable sources [dict create]
 }
 
 proc ::itslope::bench::register {name desc} {
-    variable registry
+    variable registry; variable sources
     dict set registry $name $desc
+    if {[info script] ne ""} { dict set sources $name [file normalize [info script]] }
 }
 proc ::itslope::bench::benches {} { variable registry; return $registry }
 
@@ -115,6 +123,9 @@ proc ::itslope::bench::run_parallel {dir jobs {nproc 0}} {
     set key [incr ::itslope::bench::_parn]
     set _par($key,out) [dict create]; set _par($key,running) 0; set _par($key,done) 0
     set old [pwd]; cd $dir
+    # one single-threaded ngspice per core (BSIM's OpenMP threads would oversubscribe the cores)
+    set omp [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    if {$omp eq "" && $nproc > 1} { set ::env(OMP_NUM_THREADS) 1 }
     try {
         while {[llength $queue] || $_par($key,running)} {
             while {[llength $queue] && $_par($key,running) < $nproc} {
@@ -127,7 +138,10 @@ proc ::itslope::bench::run_parallel {dir jobs {nproc 0}} {
             }
             vwait ::itslope::bench::_par($key,running)
         }
-    } finally { cd $old }
+    } finally {
+        cd $old
+        if {$omp eq ""} { unset -nocomplain ::env(OMP_NUM_THREADS) }
+    }
     set out $_par($key,out)
     array unset _par $key,*
     return $out
@@ -185,4 +199,137 @@ proc ::itslope::bench::read_tsv {file} {
         lappend out $r
     }
     return $out
+}
+
+# ---------------------------------------------------------------------------------------------
+# Running one bench for `itslope bench` and the checker.
+
+# The corner names, and which devices they move (FETs; R, C and the pnp).
+variable ::itslope::bench::fet_corners {tt ss ff sf fs}
+variable ::itslope::bench::rc_corners {ll hh hl lh}
+
+# select_conds S B MODE CORNERS TEMPS VDDS -> condition dicts. With no list given: the bench's
+# own conditions for MODE. A list given replaces that dimension; a list not given takes the
+# nominal value (27 degC, the variant's supply) when the bench's own conditions include it,
+# else every value the bench's conditions use (a bench that runs only at 1.98 V keeps 1.98 V).
+proc ::itslope::bench::select_conds {s b mode corners temps vdds} {
+    set own [::itslope::bench::${b}::conds $s $mode]
+    if {$corners eq "" && $temps eq "" && $vdds eq ""} { return $own }
+    set vnom [dict get $s val vdd]
+    foreach {var key nom} [list corners corner tt temps temp 27 vdds vdd $vnom] {
+        if {[set $var] ne ""} continue
+        set vals {}
+        foreach c $own { if {[dict get $c $key] ni $vals} { lappend vals [dict get $c $key] } }
+        foreach x $vals {
+            if {$key eq "corner" ? $x eq $nom : abs($x - $nom) < 1e-6} { set vals [list $x]; break }
+        }
+        set $var $vals
+    }
+    grid $corners $temps $vdds
+}
+
+# results_file NAME B ?SOURCE? -> build/NAME/bench/B/results.tsv (results-extracted.tsv)
+proc ::itslope::bench::results_dir {name b} { file join [pwd] build $name bench $b }
+proc ::itslope::bench::results_file {name b {source schematic}} {
+    file join [results_dir $name $b] [expr {$source eq "extracted" ? "results-extracted.tsv" : "results.tsv"}]
+}
+
+# stale S B -> "" when B's schematic results are up to date, else why not ("missing", "older
+# than FILE"): older than the variant, the bench's own file, this driver, or any sizing or
+# schematic source file.
+proc ::itslope::bench::stale {s b} {
+    variable sources
+    set name [dict get $s variant name]
+    set f [results_file $name $b]
+    if {![file exists $f]} { return missing }
+    set t [file mtime $f]
+    set deps [glob -nocomplain [file join $::itslope::root tcl sizing *.tcl] [file join $::itslope::root tcl schematic *.tcl]]
+    lappend deps [file join $::itslope::root tcl bench 01_driver.tcl]
+    if {[dict exists $sources $b]} { lappend deps [dict get $sources $b] }
+    set vf [::itslope::variant::path $name [pwd]]
+    if {![file exists $vf]} { set vf [::itslope::variant::path $name $::itslope::root] }
+    lappend deps $vf
+    foreach d $deps { if {[file exists $d] && [file mtime $d] > $t} { return "older than [file tail $d]" } }
+    return ""
+}
+
+# run_bench S B OPTS -> records. OPTS: mode short|full, corners/temps/vdds lists (optional),
+# mc seed vin source ... Runs B in build/NAME/bench/B (or .../B/extracted), writes the records to
+# results.tsv (results-extracted.tsv) and run.tcl (mode, conditions, options, seconds).
+proc ::itslope::bench::run_bench {s b opts} {
+    set name [dict get $s variant name]
+    if {![dict exists [benches] $b]} {
+        ::itslope::err BENCH 30 "unknown bench '$b' (registered: [join [lsort [dict keys [benches]]] { }])"
+    }
+    set mode [expr {[dict exists $opts mode] ? [dict get $opts mode] : "short"}]
+    set source [expr {[dict exists $opts source] ? [dict get $opts source] : "schematic"}]
+    set get {apply {{o k} { expr {[dict exists $o $k] ? [dict get $o $k] : ""} }}}
+    set conds [select_conds $s $b $mode [{*}$get $opts corners] [{*}$get $opts temps] [{*}$get $opts vdds]]
+    set dir [results_dir $name $b]
+    if {$source eq "extracted"} { set dir [file join $dir extracted] }
+    file mkdir $dir
+    set bo [dict create mode $mode -mode $mode source $source -source $source]
+    dict for {k x} $opts {
+        if {$k in {corners temps vdds mode source}} continue
+        dict set bo $k $x; dict set bo -$k $x
+    }
+    set t0 [clock milliseconds]
+    set recs [::itslope::bench::${b}::run $s $dir $conds $bo]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    set recs [lmap r $recs { if {$source eq "extracted"} { dict set r source extracted }; set r }]
+    write_tsv [results_file $name $b $source] $recs
+    set fh [open [file join [results_dir $name $b] run-$source.tcl] w]
+    puts $fh [list mode $mode conds $conds opts $bo secs $secs when [clock format [clock seconds] -gmt 1]]
+    close $fh
+    return $recs
+}
+
+# fast_lib_line CORNER -> a `.include` of a library section equivalent to `.lib combined CORNER` for
+# the devices itslope draws (nfet_01v8, pfet_01v8, and pfet_01v8_hvt of the standard cells; the pnp,
+# resistors and MIM capacitors in full), loading in about 0.07 s instead of 3-5 s: the section's
+# own .param and .include lines, with models_fet.spice replaced by those devices' subckts cut out
+# of it, and the legacy discrete files (corners/*) left out. CORNER may be a *_mm section (mismatch
+# Monte Carlo: every `mc_source` re-reads it, so a loop of samples costs no reload time).
+# Same results as the full section (tests/bench_comparator.test compares them).
+proc ::itslope::bench::fast_lib_line {corner} {
+    set comb [file join [pdk] sky130A libs.tech combined]
+    set dir [file join [pwd] build models]
+    file mkdir $dir
+    set fets [file join $dir fets.spice]
+    set src [file join $comb continuous models_fet.spice]
+    if {![file exists $fets] || [file mtime $fets] < [file mtime $src]} {
+        set want {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8 sky130_fd_pr__pfet_01v8_hvt}
+        set in [open $src]; set out [open $fets.tmp w]
+        set insub 0; set keep 0
+        while {[gets $in line] >= 0} {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> nm]} { set insub 1; set keep [expr {[string tolower $nm] in $want}] }
+            if {!$insub || $keep} { puts $out $line }
+            if {[regexp -nocase {^\s*\.ends} $line]} { set insub 0 }
+        }
+        close $in; close $out
+        file rename -force $fets.tmp $fets
+    }
+    set lib [file join $dir $corner.lib]
+    if {![file exists $lib] || [file mtime $lib] < [file mtime $fets]} {
+        set fh [open [file join $comb sky130.lib.spice]]; set text [read $fh]; close $fh
+        set body {}; set in 0
+        foreach line [split $text \n] {
+            set line [string trimright $line]
+            if {[regexp {^\.lib\s+(\S+)$} $line -> sec]} { set in [expr {$sec eq $corner}]; continue }
+            if {[string match .endl* $line]} { set in 0; continue }
+            if {$in} { lappend body $line }
+        }
+        if {![llength $body]} { ::itslope::err BENCH 23 "no section '$corner' in the combined sky130 library" }
+        set out {}
+        foreach line $body {
+            if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> f]} {
+                if {[string match corners/* $f]} continue
+                if {[file tail $f] eq "models_fet.spice"} { lappend out ".include $fets"; continue }
+                lappend out ".include [file join $comb $f]"
+            } elseif {[string match .param* $line]} { lappend out $line }
+        }
+        set fh [open $lib.tmp w]; puts $fh "* $corner section of the combined sky130 library, itslope's devices only (01_driver.tcl)\n[join $out \n]"; close $fh
+        file rename -force $lib.tmp $lib
+    }
+    return ".include $lib"
 }

@@ -167,14 +167,14 @@ proc ::itslope::bench {args} {
     set tmin [dict get $s val tmin]; set tmax [dict get $s val tmax]
     set temps [_list [dict get $o temps]]
     foreach x $temps {
-        if {![string is double -strict $x] || $x < $tmin || $x > $tmax} {
+        if {![::itslope::spec::isnum $x] || $x < $tmin || $x > $tmax} {
             ::itslope::err CMD 14 "bench: temperature '$x' is not a number of degC within the variant's range [::itslope::spec::_num $tmin]..[::itslope::spec::_num $tmax] (e.g. -40 27 125)"
         }
     }
     set lo [dict get $s val vddmin]; set hi [dict get $s val vddmax]
     set vdds [_list [dict get $o vdds]]
     foreach x $vdds {
-        if {![string is double -strict $x] || $x < $lo - 1e-9 || $x > $hi + 1e-9} {
+        if {![::itslope::spec::isnum $x] || $x < $lo - 1e-9 || $x > $hi + 1e-9} {
             ::itslope::err CMD 15 "bench: supply '$x' is not a voltage within the variant's range [format %.3g $lo]..[format %.3g $hi] V"
         }
     }
@@ -235,13 +235,13 @@ proc ::itslope::format_records {s recs} {
             foreach row [::itslope::spec::rows_for $v] { if {[dict get $row id] eq $id} { set rr $row } }
             set lim [::itslope::spec::limit_text $rr]
             set x [dict get $r value]
-            if {[string is double -strict $x]} {
+            if {[::itslope::spec::isnum $x]} {
                 set ps [expr {[::itslope::spec::pass $rr [::itslope::spec::convert $x [dict get $r unit] [dict get $rr unit]]] ? "pass" : "FAIL"}]
             } else { set ps FAIL }
         }
         set x [dict get $r value]
         append out \n[format "  %-22s %-16s %-5s %5s %5s %12s %-6s %-16s %s" [dict get $r fig] $id [dict get $r corner] \
-            [dict get $r temp] [dict get $r vdd] [expr {[string is double -strict $x] ? [format %.5g $x] : $x}] [dict get $r unit] $lim $ps]
+            [dict get $r temp] [dict get $r vdd] [expr {[::itslope::spec::isnum $x] ? [format %.5g $x] : $x}] [dict get $r unit] $lim $ps]
         if {[dict get $r note] ne ""} { append out "  [dict get $r note]" }
     }
     return $out

@@ -19,6 +19,11 @@ namespace eval ::itslope::spec {
     }
 }
 
+# isnum X -> 1 for a finite number (not nan, not inf: `string is double` accepts both)
+proc ::itslope::spec::isnum {x} {
+    expr {[string is double -strict $x] && ![catch {expr {abs($x) < 1e300}} ok] && $ok}
+}
+
 proc ::itslope::spec::path {} { file join $::itslope::root spec spec.tsv }
 proc ::itslope::spec::unmet_path {} { file join $::itslope::root spec unmet.tsv }
 
@@ -221,7 +226,7 @@ proc ::itslope::spec::evaluate {v recs unmet} {
             if {![dict exists $r row] || [dict get $r row] eq ""} continue
             if {[row_id $v [dict get $r row]] ne $id} continue
             set x [dict get $r value]
-            if {![string is double -strict $x]} { lappend bad $r; continue }
+            if {![isnum $x]} { lappend bad $r; continue }
             dict set r x [convert $x [dict get $r unit] $unit]
             lappend mine $r
         }
@@ -282,7 +287,7 @@ proc ::itslope::spec::check {name args} {
     dict create ok $ok rows $rows ran $ran variant $v results $dir
 }
 
-proc ::itslope::spec::_num {x} { expr {$x eq "" ? "-" : [format %.4g $x]} }
+proc ::itslope::spec::_num {x} { if {[isnum $x]} { format %.4g $x } else { return - } }
 
 # format_check RESULT -> the table `make check` prints.
 proc ::itslope::spec::format_check {res} {

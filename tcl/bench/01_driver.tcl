@@ -34,7 +34,7 @@ proc ::itslope::bench::benches {} { variable registry; return $registry }
 proc ::itslope::bench::grid {corners temps vdds} {
     set out {}
     foreach c $corners { foreach t $temps { foreach v $vdds {
-        lappend out [dict create corner $c temp $t vdd $v]
+        lappend out [dict create corner $c temp [format %.6g $t] vdd [format %.6g $v]]
     } } }
     return $out
 }
@@ -182,7 +182,8 @@ proc ::itslope::bench::write_tsv {file recs} {
     puts $fh [join $cols \t]
     foreach r $recs {
         set l {}
-        foreach c $cols { lappend l [expr {[dict exists $r $c] ? [dict get $r $c] : ""}] }
+        # (not expr: a value "nan" would be taken for a number)
+        foreach c $cols { lappend l [if {[dict exists $r $c]} { dict get $r $c } else { list }] }
         puts $fh [join $l \t]
     }
     close $fh

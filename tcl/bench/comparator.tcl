@@ -27,9 +27,9 @@ proc ::itslope::bench::comparator::conds {s mode} {
     if {$mode eq "full"} {
         return [::itslope::bench::grid {tt ss ff sf fs} [list $tmin 27 $tmax] [list [dict get $v vddmin] [dict get $v vdd] [dict get $v vddmax]]]
     }
-    list [dict create corner tt temp 27 vdd [dict get $v vdd]] \
-         [dict create corner ss temp $tmax vdd [dict get $v vddmin]] \
-         [dict create corner ff temp $tmin vdd [dict get $v vddmax]]
+    list [dict create corner tt temp 27 vdd [format %.6g [dict get $v vdd]]] \
+         [dict create corner ss temp $tmax vdd [format %.6g [dict get $v vddmin]]] \
+         [dict create corner ff temp $tmin vdd [format %.6g [dict get $v vddmax]]]
 }
 
 # The comparator's netlist text for a run: the xschem netlist, resistor TC applied; with
@@ -142,7 +142,8 @@ proc ::itslope::bench::comparator::stats {xs} {
 }
 
 # run S DIR CONDS OPTS -> records. Options: mc N (short 16, full 100), seed S (default 7),
-# noaz 1 (plants the fault: auto-zero defeated in the "with auto-zero" runs too), noise 0 (skip).
+# noaz 1 (plants the fault: auto-zero defeated in the "with auto-zero" runs too), noise 0 (skip),
+# only LIST (of az raw kick noise). Short form: Monte Carlo at the first (typical) condition.
 proc ::itslope::bench::comparator::run {s dir conds opts} {
     set v [dict get $s val]
     set mode [dict get $opts mode]
@@ -156,16 +157,22 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
     set rraw [expr {max(6.0*[dict get $v cmp_vos], 1.5*$lsb)}]
     set raz [expr {max(6.0*[dict get $v cmp_vres], 0.5*$lsb)}]
     if {$plant} { set raz $rraw }
+    # what to run: az (offset with auto-zero), raw (without), kick, noise; the short form runs the
+    # Monte Carlo offsets at the first (typical) condition only, kickback and noise at every one
+    set only [expr {[dict exists $opts only] ? [dict get $opts only] : {az raw kick noise}}]
+    set mcconds [expr {$mode eq "full" ? $conds : [lrange $conds 0 0]}]
     set jobs {}; set meta {}
     set k 0
     foreach c $conds {
         incr k
         set tag [format c%d_%s_%s_%s $k [dict get $c corner] [string map {- m} [dict get $c temp]] [dict get $c vdd]]
         foreach {kind noaz range} [list az $plant $raz raw 1 $rraw] {
+            if {$kind ni $only || $c ni $mcconds} continue
             lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $noaz] $n $seed $range 0] dk pb0 step
             lappend jobs [list ${tag}_$kind $dk]
             dict set meta ${tag}_$kind [list $c $kind $pb0 $step $range]
         }
+        if {"kick" ni $only} continue
         lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $plant] 1 $seed 0 1] dk pb0 step
         lappend jobs [list ${tag}_kick $dk]
         dict set meta ${tag}_kick [list $c kick $pb0 0 0]
@@ -196,10 +203,27 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
         set lab [expr {$kind eq "az" ? "offset_az" : "offset_noaz"}]
         set note [format "%d runs seed %d, resolution %.3g mV, %d beyond +/-%.3g mV; sizing sigma %.3g mV" $n $seed [expr {1e3*$step}] $clipped [expr {1e3*$range}] [expr {1e3*$pred}]]
         lappend recs [::itslope::bench::record $B ${lab}_max [expr {1e3*$mx}] mV $c -source $source -note $note]
+        dict set plot $kind [lsort -real [lmap x $xs { expr {1e3*$x} }]]
+        dict set plot cond "[dict get $c corner]/[dict get $c temp] degC/[dict get $c vdd] V"
         lappend recs [::itslope::bench::record $B ${lab}_sigma [expr {1e3*$sd}] mV $c -source $source]
         lappend recs [::itslope::bench::record $B ${lab}_mean [expr {1e3*$mean}] mV $c -source $source]
     }
-    if {!([dict exists $opts noise] && ![dict get $opts noise])} {
+    if {[info exists plot] && ([dict exists $plot az] || [dict exists $plot raw])} {
+        # small plot for the datasheet: the Monte Carlo offsets, sorted
+        set ser {}
+        foreach {kind col} {raw {200 40 40} az {30 60 200}} {
+            if {[dict exists $plot $kind]} {
+                set ys [dict get $plot $kind]
+                set xs {}; for {set i 0} {$i < [llength $ys]} {incr i} { lappend xs [expr {$i/double(max(1,[llength $ys]-1))}] }
+                lappend ser [list $xs $ys $col]
+            }
+        }
+        ::itslope::report::png_plot [file join $dir plot_offset.png] $ser
+        set fh [open [file join $dir plot_offset.txt] w]
+        puts $fh "comparator offset of $n Monte Carlo samples (seed $seed), sorted, in mV (vertical; dotted: 0): blue with auto-zero, red without; [dict get $plot cond]"
+        close $fh
+    }
+    if {"noise" in $only && !([dict exists $opts noise] && ![dict get $opts noise])} {
         foreach c $conds {
             set r [::itslope::bench::preamp_noise $s [file join $dir noise_[dict get $c corner]_[string map {- m} [dict get $c temp]]] \
                        [dict get $c corner] [dict get $c temp] [dict get $c vdd]]

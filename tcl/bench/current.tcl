@@ -19,7 +19,7 @@ namespace eval ::itslope::bench::current {}
 proc ::itslope::bench::current::conds {s mode} {
     set v [dict get $s val]
     set tmin [expr {int([dict get $v tmin])}]; set tmax [expr {int([dict get $v tmax])}]
-    set vmax [dict get $v vddmax]
+    set vmax [format %.6g [dict get $v vddmax]]
     if {$mode eq "full"} {
         return [::itslope::bench::grid {tt ss ff sf fs ll hh hl lh} [list $tmin 27 $tmax] [list $vmax]]
     }
@@ -80,11 +80,13 @@ proc ::itslope::bench::current::ctrl_sources {ports tm vdd} {
 
 # The top netlist text with every empty subckt (the control block's symbol) given the bench's
 # sources; returns {text topports}.
-proc ::itslope::bench::current::top_text {s temp source tm vdd} {
+# plant {CELL INST FACTOR}: multiply instance INST's m= in subckt CELL by FACTOR (a planted fault).
+proc ::itslope::bench::current::top_text {s temp source tm vdd {plant {}}} {
     set f [::itslope::bench::netlist $s itslope_top $source]
     set fh [open $f]; set t [read $fh]; close $fh
     set t [::itslope::bench::rtc_netlist $t $temp]
     regsub -all {\n\+} $t { } t
+    if {$plant ne ""} { set t [plant_fault $t {*}$plant] }
     set out {}; set cur ""; set body 0; set topports {}; set nrep 0
     foreach line [split $t \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> nm ports]} {
@@ -103,9 +105,23 @@ proc ::itslope::bench::current::top_text {s temp source tm vdd} {
     list [join $out \n] $topports
 }
 
-proc ::itslope::bench::current::deck_analog {s cond source tm vin} {
+proc ::itslope::bench::current::plant_fault {t cell inst factor} {
+    set out {}; set in 0; set n 0
+    foreach line [split $t \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> nm]} { set in [expr {$nm eq $cell}] }
+        if {$in && [regexp -nocase "^$inst\\s" $line] && [regexp {\mm=([0-9.]+)} $line -> m]} {
+            regsub {\mm=[0-9.]+} $line "m=[expr {$m*$factor}]" line
+            incr n
+        }
+        lappend out $line
+    }
+    if {$n != 1} { ::itslope::err BENCH 53 "current: plant: instance $inst with m= not found once in subckt $cell (found $n)" }
+    join $out \n
+}
+
+proc ::itslope::bench::current::deck_analog {s cond source tm vin {plant {}}} {
     set vdd [dict get $cond vdd]
-    lassign [top_text $s [dict get $cond temp] $source $tm $vdd] nl ports
+    lassign [top_text $s [dict get $cond temp] $source $tm $vdd $plant] nl ports
     set d {}
     lappend d "* itslope current bench: analog core at [dict get $cond corner]/[dict get $cond temp] degC/$vdd V, converting vin=$vin"
     lappend d [::itslope::bench::fast_lib_line [dict get $cond corner]] $nl ".temp [dict get $cond temp]" ".option klu"
@@ -152,7 +168,8 @@ proc ::itslope::bench::current::deck_digital {s cond syn tm} {
     join $d \n
 }
 
-# run S DIR CONDS OPTS -> records. Options: k N (converting clocks), vin V, digital 0 (skip VDDD).
+# run S DIR CONDS OPTS -> records. Options: k N (converting clocks), vin V, digital 0 (skip VDDD),
+# plant {CELL INST FACTOR} (a planted fault: INST's multiplier times FACTOR, e.g. {itslope_cmp XMN5 5}).
 proc ::itslope::bench::current::run {s dir conds opts} {
     set v [dict get $s val]
     set mode [dict get $opts mode]
@@ -172,7 +189,7 @@ proc ::itslope::bench::current::run {s dir conds opts} {
     foreach c $conds {
         incr j
         set tag [format c%d_%s_%s_%s $j [dict get $c corner] [string map {- m} [dict get $c temp]] [dict get $c vdd]]
-        lappend jobs [list ${tag}_a [deck_analog $s $c $source $tm $vin]]
+        lappend jobs [list ${tag}_a [deck_analog $s $c $source $tm $vin [expr {[dict exists $opts plant] ? [dict get $opts plant] : ""}]]]
         dict set meta ${tag}_a [list $c a]
         if {$dig} {
             lappend jobs [list ${tag}_d [deck_digital $s $c $syn $tm]]

@@ -3,10 +3,13 @@
 #   make tech        regenerate the committed process-constant table tech/ (ngspice on $PDK_ROOT)
 #   make demo        the main job: the two release variants in build/demo: new, sizing, schematic, layout
 #   make views       refresh the committed schematic views (views/) after a deliberate sizing change
+#   make check       hold every measured figure against spec/spec.tsv (V=NAME; default both release
+#                    variants); runs the short form of benches whose results are missing or stale
+#   make report      fill datasheets/NAME.md from the bench results (V=NAME; default both)
 TCLSH ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test tech demo views clean
+.PHONY: test tech demo views clean check report
 test:
 	$(TCLSH) tests/all.tcl
 
@@ -26,3 +29,10 @@ views:
 
 clean:
 	rm -rf build
+
+V ?= meter10 housekeep8
+check:
+	@rc=0; for v in $(V); do bin/itslope bench $$v -check || rc=1; done; exit $$rc
+
+report:
+	@for v in $(V); do bin/itslope report $$v || exit 1; done

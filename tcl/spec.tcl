@@ -293,12 +293,12 @@ proc ::itslope::spec::_num {x} { if {[isnum $x]} { format %.4g $x } else { retur
 proc ::itslope::spec::format_check {res} {
     set v [dict get $res variant]
     set out "Spec check of [dict get $v name] ([dict get $v arch]-slope, [dict get $v bits] bits): results [dict get $res results]\n"
-    append out [format "%-16s %-18s %-16s %10s %-6s %10s %-7s %s\n" row brief limit worst unit margin status "where / why"]
+    append out [format "%-16s %-18s %-22s %10s %-6s %10s %-7s %s\n" row brief limit worst unit margin status "where / why"]
     set nf 0; set nu 0
     foreach r [dict get $res rows] {
         set w [dict get $r where]
         if {[dict get $r why] ne ""} { set w [expr {$w eq "" ? [dict get $r why] : "$w; [dict get $r why]"}] }
-        append out [format "%-16s %-18s %-16s %10s %-6s %10s %-7s %s\n" [dict get $r id] [dict get $r brief] \
+        append out [format "%-16s %-18s %-22s %10s %-6s %10s %-7s %s\n" [dict get $r id] [dict get $r brief] \
             [dict get $r limit] [_num [dict get $r worst]] [dict get $r unit] [_num [dict get $r margin]] [dict get $r status] $w]
         if {[dict get $r status] eq "FAIL"} { incr nf }
         if {[dict get $r status] eq "UNMET"} { incr nu }

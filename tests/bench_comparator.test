@@ -2,12 +2,14 @@
 # gives the full library's numbers; the auto-zero defeat rewrites the netlist; offset in a fixed-seed
 # Monte Carlo (10 runs, housekeep8, tt/27/1.8) with auto-zero against a limit from the sizing's
 # residual, and the planted fault (auto-zero defeated) exceeding it.
-# Limit: 4 x the sizing's residual sigma (cmp_vres: V_os/(1+A) + injection mismatch). With 10 runs
-# a healthy comparator exceeds 4 sigma with probability 10 x 6e-5; the raw offset (sigma cmp_vos,
-# about 6 x cmp_vres) stays under it in all 10 runs with probability about 0.5^10.
+# Limit: the spread (sample sigma of the 10 offsets) at most 2 x the sizing's residual sigma
+# (cmp_vres: V_os/(1+A) + injection mismatch). The mean is a constant converter offset (reported, not
+# held here). The sample sigma of 10 normal draws lies within +/-45 % of the true one with 98 %
+# probability, so 2x holds a healthy comparator; the raw offset (sigma cmp_vos, about 6 x cmp_vres
+# for housekeep8) exceeds it.
 source [file join [file dirname [info script]] common.tcl]
 set ::s8 [::itslope::sizing::run [::itslope::variant::load housekeep8 $::repo]]
-set ::lim [expr {4e3*[dict get $::s8 val cmp_vres]}]
+set ::lim [expr {2e3*[dict get $::s8 val cmp_vres]}]
 set ::c0 [list [dict create corner tt temp 27 vdd 1.8]]
 proc offs {name opts} {
     if {![info exists ::R($name)]} {
@@ -17,9 +19,8 @@ proc offs {name opts} {
             set ::R($name) [::itslope::bench::comparator::run $::s8 [file join $d out] $::c0 [dict merge {mode short mc 10 seed 11 only az} $opts]]
         } finally { cd $old }
     }
-    set m [lsearch -inline -index 3 $::R($name) offset_az_max]
-    foreach r $::R($name) { if {[dict get $r fig] eq "offset_az_max"} { return [dict get $r value] } }
-    error "no offset_az_max in $::R($name)"
+    foreach r $::R($name) { if {[dict get $r fig] eq "offset_az_sigma"} { return [dict get $r value] } }
+    error "no offset_az_sigma in $::R($name)"
 }
 
 test bench_comparator-1.1 {the fast model section equals the full library (ss_mm-free: hh resistor, ss fets, ll pnp)} -constraints {ngspice pdk} -body {
@@ -53,14 +54,15 @@ test bench_comparator-1.2 {auto-zero defeat: every SAZ switch gets the first one
 XSAZ2 GM AZ OM VSSA sky130_fd_pr__nfet_01v8 W=1
 XMN1 OM GP TP VSSA x} 1 {itslope BENCH-40: comparator: no auto-zero feedback switches (instances named *SAZ*) to defeat in the comparator netlist}}
 # knownBug until the comparator redesign of issue 9 (the auto-zero switches are lone nfets that do
-# not conduct at the preamp's output voltage; measured here: 2-20 mV after auto-zero): run with
+# not conduct at the preamp's output voltage; measured here: 2-20 mV after auto-zero; with the
+# transmission-gate redesign on branch conv, sigma 2.3 mV against the 1.0 mV limit): run with
 # `-constraints knownBug` to see it fail; take the constraint off when the redesigned cell is merged.
-test bench_comparator-2.1 {housekeep8: offset after auto-zero, 10 Monte Carlo runs, under 4 x the sizing's residual} -constraints {ngspice pdk knownBug} -body {
+test bench_comparator-2.1 {housekeep8: offset spread after auto-zero, 10 Monte Carlo runs, under 2 x the sizing's residual sigma} -constraints {ngspice pdk knownBug} -body {
     set x [offs healthy {}]
-    expr {$x <= $::lim ? "ok" : "max |offset| $x mV over $::lim mV"}
+    expr {$x <= $::lim ? "ok" : "sigma $x mV over $::lim mV"}
 } -result ok
-test bench_comparator-2.2 {planted fault: auto-zero defeated, the same runs exceed the limit} -constraints {ngspice pdk} -body {
+test bench_comparator-2.2 {planted fault: auto-zero defeated, the spread of the same runs exceeds the limit} -constraints {ngspice pdk} -body {
     set x [offs planted {noaz 1}]
-    expr {$x > $::lim ? "fails" : "max |offset| $x mV under $::lim mV"}
+    expr {$x > $::lim ? "fails" : "sigma $x mV under $::lim mV"}
 } -result fails
 cleanupTests

@@ -153,9 +153,9 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
     set plant [expr {[dict exists $opts noaz] && [dict get $opts noaz]}]
     set lsb [dict get $v cmp_lsbv]
     # ramp ranges: 6 sigma of the sizing's raw offset (at least 1.5 comparator LSB), and for the
-    # auto-zeroed runs 6 sigma of its residual (at least 0.5 LSB)
+    # auto-zeroed runs 6 sigma of its residual (at least 1 LSB)
     set rraw [expr {max(6.0*[dict get $v cmp_vos], 1.5*$lsb)}]
-    set raz [expr {max(6.0*[dict get $v cmp_vres], 0.5*$lsb)}]
+    set raz [expr {max(6.0*[dict get $v cmp_vres], 1.0*$lsb)}]
     if {$plant} { set raz $rraw }
     # what to run: az (offset with auto-zero), raw (without), kick, noise; the short form runs the
     # Monte Carlo offsets at the first (typical) condition only, kickback and noise at every one

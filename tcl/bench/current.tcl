@@ -3,7 +3,7 @@
 # Owns ::itslope::bench::current::{conds run deck_analog deck_digital ctrl_sources}. Errors: BENCH-5x.
 #
 # Analog: the xschem top netlist (itslope_top and every cell under it), resistor TC applied, with the
-# control block's empty symbol subckt replaced by bench sources that play its outputs (ideal sources,
+# control block's subckt (itslope_ctrl_*) given bench sources that play its outputs (ideal sources,
 # bench only): the supplies ramp 0 -> VDD in 1 us and the reference starts through its own start-up
 # circuit (no .ic, no nodeset: a DC start could sit in the bootstrap's high-current state, which is
 # what a chip would show too); at t0 = max(8 us, 2 x the sizing's start-up time) the clock runs and
@@ -87,21 +87,24 @@ proc ::itslope::bench::current::top_text {s temp source tm vdd {plant {}}} {
     set t [::itslope::bench::rtc_netlist $t $temp]
     regsub -all {\n\+} $t { } t
     if {$plant ne ""} { set t [plant_fault $t {*}$plant] }
-    set out {}; set cur ""; set body 0; set topports {}; set nrep 0
+    # the control block: the subckt named itslope_ctrl_* (09_top.tcl), an empty symbol or the
+    # standard-cell view; its body is replaced, its ports kept
+    set out {}; set cur ""; set topports {}; set nrep 0
     foreach line [split $t \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> nm ports]} {
-            set cur [list $nm [regexp -all -inline {\S+} $ports]]; set body 0
+            set cur [list $nm [regexp -all -inline {\S+} $ports]]
             if {$nm eq "itslope_top"} { set topports [lindex $cur 1] }
             lappend out $line; continue
         }
+        set ctrl [expr {$cur ne "" && [string match -nocase itslope_ctrl_* [lindex $cur 0]]}]
         if {[regexp -nocase {^\s*\.ends} $line] && $cur ne ""} {
-            if {!$body} { lappend out "* control block played by bench sources (current.tcl)" [ctrl_sources [lindex $cur 1] $tm $vdd]; incr nrep }
+            if {$ctrl} { lappend out "* control block played by bench sources (current.tcl)" [ctrl_sources [lindex $cur 1] $tm $vdd]; incr nrep }
             set cur ""; lappend out $line; continue
         }
-        if {$cur ne "" && [regexp {^\s*[A-Za-z]} $line]} { set body 1 }
+        if {$ctrl} continue
         lappend out $line
     }
-    if {$nrep != 1} { ::itslope::err BENCH 50 "current: expected one empty control-block subckt in the top netlist, found $nrep" }
+    if {$nrep != 1} { ::itslope::err BENCH 50 "current: expected one control-block subckt (itslope_ctrl_*) in the top netlist, found $nrep" }
     list [join $out \n] $topports
 }
 

@@ -21,8 +21,7 @@ From a shell: `bin/itslope new ...`, `bin/itslope sizing meter10`. The workspace
 directory: `new` writes `variants/NAME.tcl` there (atomically; an existing variant is replaced only
 with `-force`); generated output goes under `build/NAME/`. A variant not found there is read from
 the repository's `variants/` (the two release variants, made by exactly the brief's commands).
-Bad input gets one line naming the option, the value and what is allowed, and exit code 1;
-commands not yet implemented (schematic, layout, bench, report) exit 2.
+Bad input gets one line naming the option, the value and what is allowed, and exit code 1.
 
 Values take SPICE suffixes: f p n u m k meg g t, and `M` alone as mega (`10M` = `10meg`), as
 users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
@@ -38,8 +37,10 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
   match with no property errors, device counts equal; the comparator and integrator sit in a
   deep n-well with guard rings, checked by a Magic Tcl isolation check.
   PNG pictures of every cell: views/NAME/layout/.
-- `bench`, `report`: not yet (exit 2). A draft whole-converter transient bench is in
-  tcl/bench/20_conv.tcl (not yet in `make test`).
+- `bench NAME -bench B`: ngspice benches on the xschem netlists, one file per bench in tcl/bench/
+  (see "Benches and the spec check" below); `bench NAME -check` / `make check` holds every measured
+  figure against spec/spec.tsv with the list of unmet figures spec/unmet.tsv; `report NAME` writes
+  datasheets/NAME.md. A draft whole-converter transient bench is in tcl/bench/20_conv.tcl.
 
 Note for anyone writing decks by hand: ngspice ignores `mult=` and `MF=` on the kit's device
 subckts (a `mult=7` nfet carries one unit's current); only `m=` multiplies. itslope's netlists
@@ -88,3 +89,68 @@ at 1.62 V).
     tcl/digital/     Yosys + SPICE mapping   tech/            constant extraction (make tech)
     variants/        release variants        spec/            spec table (fixed at M1)
     tests/           tcltest files (tests/all.tcl runs them), cases/ (own inputs), fixtures/ (taken from elsewhere)
+
+## Benches and the spec check
+
+    make check                 # both release variants: short form of every bench whose results are missing
+                               # or stale, then the spec table; exit 1 on any FAIL (make check V=NAME: one)
+    make report                # datasheets/NAME.md from the results (no simulation)
+    bin/itslope bench meter10 -bench psrr -corners tt,ss,ff     # one bench by hand, three corners
+    bin/itslope bench housekeep8 -bench comparator -mc 100 -seed 3 -full
+    bin/itslope bench housekeep8 -bench current -corners ll -temps 125
+    bin/itslope bench meter10 -check                            # the table alone
+
+Each run writes build/NAME/bench/B/: the ngspice decks (`*.sp`, runnable by hand: `cd` there and
+`ngspice -b X.sp`; `.spiceinit` is copied beside them), their logs, `results.tsv` (one measured number a
+line: bench, figure, spec row, corner, temp, vdd, value, unit, netlist source, note) and
+`run-schematic.tcl` (form, conditions, options, seconds). `-source extracted` runs the layout's
+extracted netlists into `results-extracted.tsv`. Decks run as separate ngspice processes,
+`ITSLOPE_JOBS` at a time (default: the machine's cores), single-threaded each, with a progress line per
+finished run. `itslope help bench`:
+
+    usage: itslope bench NAME -bench B|all ?-corners LIST? ?-temps LIST? ?-vdd LIST? ?-mc N -seed S? ?-full? ?-source schematic|extracted? ?-vin V? ?-check?
+    Run ngspice bench B (or every registered bench: all; several: a list) on the xschem netlists of NAME,
+    in parallel (ITSLOPE_JOBS processes at once), under build/NAME/bench/B/ (decks, logs, results.tsv),
+    and print the measured figures. LIST: comma or space separated.
+      -corners  tt ss ff sf fs (FETs), ll hh hl lh (R, C, pnp)     -temps  degC within the variant's range
+      -vdd      volts within the variant's supply range           (a list not given: 27 degC / nominal
+                supply where the bench's own conditions have it, else the bench's own values)
+      -full     the full form (all corners, temperatures, supplies; >= 100 Monte Carlo runs) instead of
+                the short form CI runs     -mc N -seed S  Monte Carlo runs and their fixed seed
+      -source   extracted runs on the layout's extracted netlists (results-extracted.tsv)
+      -vin V    input voltage for the benches that convert one input
+      -check    then hold every figure against spec/spec.tsv (as make check V=NAME): row, brief, limit,
+                worst measured and where, margin, PASS/UNMET/FAIL; benches whose results are missing or
+                stale run first in short form; exits 1 on any FAIL. -check alone needs no -bench.
+    Benches: (every registered bench, with its description)
+
+**The resistor temperature coefficient.** ngspice drops res_xhigh_po's tc1/tc2 (its body is an
+expression resistor; skywater-pdk issue 169). Every bench applies it once, to the netlist text it
+includes, with `::itslope::bench::rtc_netlist TEXT TEMP` (tcl/bench/01_driver.tcl): each res_xhigh_po
+instance's body length becomes L' = 0.0592 + f (L - 0.0592) um, f = 1 + tc1 (T - 25) + tc2 (T - 25)^2
+from the model card's coefficients (read into tech/sky130a_process.tsv), so the body resistance
+r_sheet L_eff/W_eff scales by f and the contact heads keep their value. The TC is applied nowhere else
+(not in the model library, not twice by a bench that includes two netlists).
+
+**Writing a bench** (the contract is the header of tcl/bench/01_driver.tcl): a file tcl/bench/B.tcl
+that calls `::itslope::bench::register B "description"` and defines `conds {s mode}` and
+`run {s dir conds opts}`, returning records made by `::itslope::bench::record`; a record's `row` names
+the spec row (or its figure key: `inl`, `gain`, which the checker maps by architecture). The command,
+the checker and the datasheet find every registered bench. `::itslope::bench::fast_lib_line CORNER`
+gives a section of the combined library with only itslope's devices (0.07 s to load instead of 3-5 s;
+identical numbers: tests/bench_comparator.test), which makes Monte Carlo loops with `mc_source` cheap.
+
+**The spec check.** Rows of spec/spec.tsv apply by architecture (`applies`: all, single, dual), so a
+variant the project has not seen gets its architecture's full table. For every row: the worst measured
+value and where (corner/temperature/supply, bench and figure), the brief's figure, the limit in force,
+the margin and PASS / UNMET / FAIL. A row no bench measures is a FAIL. spec/unmet.tsv (variant, row,
+corner, measured, limit, why, fix) is the one list of figures not met: a failing row passes the check
+only if listed, and a listed row that passes fails it. CI prints the list before `make test`.
+
+Benches of this release: **comparator** -- offset in a fixed-seed Monte Carlo with and without
+auto-zero (16 runs at tt/27 in the short form, 100 at every condition in the full form), kickback on a
+C_int node, preamp noise by `.noise` against the sizing (15 % tolerance, reasons in the file);
+**current** -- VDDA current of the whole analog core (the xschem top netlist, the control block played
+by bench sources) through power-up, auto-zero and converting, at 1.98 V (short: tt/27, ll/125, ff/125,
+ss/-40; full: 9 corners x 3 temperatures), row i_analog; VDDD of the transistor-level control block
+counting, reported apart.

@@ -164,10 +164,10 @@ proc ::lct::missize {s} {
     }
     return [join $out \n]
 }
-test layout_cells-9.1 {fault: MN1 W +10 % in the reference -> property error, still a unique match} -constraints layouttools -body {
+test layout_cells-9.1 {fault: MN1 W +10 % in xschem's netlist -> property error, still a unique match} -constraints layouttools -body {
     ::lct::run meter10
     set d [file join [dict get $::lct::dirs meter10] itslope_mirror]
-    set f [open [file join $d itslope_mirror.ref.spice]]; set s [read $f]; close $f
+    set f [open [::lct::get meter10 itslope_mirror schnet]]; set s [read $f]; close $f
     set s2 [::lct::missize $s]
     set f [open [file join $d mis.ref.spice] w]; puts $f $s2; close $f
     set r [::itslope::layout::lvs [file join $d ext itslope_mirror.spice] [file join $d mis.ref.spice] itslope_mirror [file join $d mis.lvs.txt]]
@@ -176,10 +176,19 @@ test layout_cells-9.1 {fault: MN1 W +10 % in the reference -> property error, st
 test layout_cells-9.2 {fault: IN and OUT lanes shorted in the layout -> LVS mismatch} -constraints layouttools -body {
     set sp [::lct::f short,spice]
     set d [dict get $::lct::dirs meter10]
-    set r [::itslope::layout::lvs $sp [file join $d itslope_mirror itslope_mirror.ref.spice] \
+    set r [::itslope::layout::lvs $sp [::lct::get meter10 itslope_mirror schnet] \
         [::lct::f short,cell] [file join $::lct::fdir short.lvs.txt] itslope_mirror]
     list [dict get $r compared] [dict get $r match] [::lct::f short,drc]
 } -result {1 0 0}
+test layout_cells-9.4 {LVS reads xschem's own netlist; with the dummy lines taken out of it, LVS fails} -constraints layouttools -body {
+    set sn [::lct::get meter10 itslope_mirror schnet]
+    set f [open $sn]; set s [read $f]; close $f
+    set d [file join [dict get $::lct::dirs meter10] itslope_mirror]
+    set s2 [join [lsearch -all -inline -not -regexp [split $s \n] {^XDUM_}] \n]
+    set f [open [file join $d nodum.spice] w]; puts $f $s2; close $f
+    set r [::itslope::layout::lvs [file join $d ext itslope_mirror.spice] [file join $d nodum.spice] itslope_mirror [file join $d nodum.lvs.txt]]
+    list [regexp {\*\* sch_path: \S+itslope_mirror\.sch} $s] [regexp -all -line {^XDUM_} $s] [dict get $r match]
+} -result {1 2 0}
 test layout_cells-9.3 {fault: met3 0.15 um beside a lane (spacing cut) -> drc(full) > 0} -constraints layouttools -body {
     list [expr {[::lct::f space,drc] > 0}] [::lct::f space,why]
 } -match glob -result {1 *Metal3 spacing*}

@@ -4,7 +4,8 @@
 # groups, resistor strings, MIM caps, pnp array; the cell's ports; deep n-well
 # or not), build_cell (Magic: draw blocks, stack them, route on met2/met3
 # lanes, label ports, wrap in deep n-well), run (batch Magic per cell, netgen
-# LVS, drc(full), device counts -> dict per cell).
+# LVS against xschem's netlist of the cell (sch_netlist), drc(full), device
+# counts -> dict per cell).
 # Loading defines procs only; nothing runs on load.
 
 namespace eval ::itslope::layout {
@@ -19,7 +20,7 @@ namespace eval ::itslope::layout {
 # ------------------------------------------------------------------ pure Tcl
 # The instances of CELL expanded down to kit devices. Subcell instances
 # (model = another cell) are expanded with names PREFIX_name and internal nets
-# PREFIX_net. Returns a list of {name model params conns origcell orig}.
+# PREFIX_net. Returns a list of {name model params conns origcell orig hints}.
 proc ::itslope::layout::cell_insts {cells name {prefix {}} {map {}}} {
     set c [dict get $cells $name]
     set out {}
@@ -36,15 +37,21 @@ proc ::itslope::layout::cell_insts {cells name {prefix {}} {map {}}} {
             foreach port [dict get $cells $m ports] x $cc { dict set sub $port $x }
             lappend out {*}[cell_insts $cells $m $nn $sub]
         } else {
-            lappend out [list $nn $m $p $cc $name $n]
+            # hints (07_dummies.tcl), the group's instance names prefixed like the names
+            set h [::itslope::schematic::hints $i]
+            if {[dict exists $h group] && $prefix ne {}} {
+                dict set h group [lmap g [dict get $h group] { set _ ${prefix}_$g }]
+            }
+            lappend out [list $nn $m $p $cc $name $n $h]
         }
     }
     return $out
 }
 
-# The LVS reference: CELL flattened to kit devices, same ports as the schematic.
-# With PLAN, the dummy devices of its matched groups follow (the schematic has
-# none): one line per dummy finger, all terminals on the group's bulk.
+# CELL flattened to kit devices, same ports as the schematic (a flat view of
+# the data; LVS itself compares with xschem's netlist, see check_cell). The
+# dummies are instances of the data (07_dummies.tcl). PLAN: unused, kept for
+# callers of the old signature.
 proc ::itslope::layout::ref_spice {cells name {plan {}}} {
     set out "* LVS reference of $name (itslope ref_spice: schematic cell flattened)\n"
     append out ".subckt $name [join [dict get $cells $name ports]]\n"
@@ -58,26 +65,13 @@ proc ::itslope::layout::ref_spice {cells name {plan {}}} {
         # k x k parallel pieces of W/k x L/k
         if {[string match *cap_mim_m3_1 $m]} {
             lassign [cap_split [dict get $p W] [dict get $p L]] kk w l
-            if {$kk > 1} { set k [expr {$kk*$kk}]; dict set p W $w; dict set p L $l }
+            set k [expr {$kk*$kk*[dict get $p MF]}]
+            dict set p W $w; dict set p L $l; dict set p MF 1
         }
         set ps {}
         dict for {kk x} $p { lappend ps "$kk=$x" }
         for {set j 1} {$j <= $k} {incr j} {
             append out "X$n[expr {$k > 1 ? "__$j" : ""}] [join $conns] $m [join $ps]\n"
-        }
-    }
-    if {$plan ne {}} {
-        append out "* layout dummies of the matched groups (not in the schematic)\n"
-        set k 0
-        foreach b [dict get $plan blocks] {
-            if {[dict get $b kind] ne "mos"} continue
-            set p [mos_group_check [dict get $b params]]
-            set nd [dict get $p dummies]
-            set model [expr {[dict get $p type] eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-            set B [dict get $p bulk]
-            for {set j 0} {$j < 2*$nd*[llength [dict get $p rows]]*[dict get $p nf]} {incr j} {
-                append out "XDUM[incr k] $B $B $B $B $model W=[dict get $p w] L=[dict get $p l] nf=1 mult=1\n"
-            }
         }
     }
     append out ".ends $name\n"
@@ -105,7 +99,8 @@ proc ::itslope::layout::cc_pairs {s cell} {
 
 # Devices the layout of CELL must contain, per model: the schematic's
 # instances with MOS split into their fingers (mult x fingers(W)), each
-# resistor unit, each MIM cap (MF), each pnp (m), plus the groups' dummies.
+# resistor unit, each MIM cap (MF), each pnp (m); the groups' dummies are
+# instances of the data. PLAN: unused.
 proc ::itslope::layout::expected_counts {cells cell plan} {
     set c [dict create]
     foreach i [cell_insts $cells $cell] {
@@ -117,12 +112,6 @@ proc ::itslope::layout::expected_counts {cells cell plan} {
             *pnp* { dict incr c $m [dict get $p m] }
             default { dict incr c $m [expr {[dict exists $p mult] ? [dict get $p mult] : 1}] }
         }
-    }
-    foreach b [dict get $plan blocks] {
-        if {[dict get $b kind] ne "mos"} continue
-        set p [mos_group_check [dict get $b params]]
-        set model [expr {[dict get $p type] eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-        dict incr c $model [expr {2*[dict get $p dummies]*[llength [dict get $p rows]]*[dict get $p nf]}]
     }
     return $c
 }
@@ -175,19 +164,27 @@ proc ::itslope::layout::cell_plan {s cells cell} {
     set insts [cell_insts $cells $cell]
     set byname [dict create]
     foreach i $insts { dict set byname [lindex $i 0] $i }
-    # matched pairs, with the prefixes the expansion gave their names
+    # matched pairs: the groups of the data's dummies (07_dummies.tcl); the
+    # dummies themselves are drawn by their group's block
     set pairs {}
-    foreach i $insts {
-        lassign $i n m p conns oc on
-        foreach pr [cc_pairs $s $oc] {
-            lassign $pr a b
-            if {$on eq $a} {
-                set pre [string range $n 0 end-[string length $on]]
-                if {[dict exists $byname $pre$b]} { lappend pairs [list $n $pre$b] }
-            }
-        }
-    }
     set used {}
+    foreach i $insts {
+        lassign $i n m p conns oc on h
+        if {![dict exists $h role] || [dict get $h role] ne "dummy"} continue
+        lappend used $n
+        if {![dict exists $h group]} { ::itslope::err LAYOUT 68 "$cell: dummy $n names no group" }
+        lassign [dict get $h group] a b
+        if {![dict exists $byname $a] || ![dict exists $byname $b]} {
+            ::itslope::err LAYOUT 68 "$cell: dummy $n of group $a/$b: no such instances"
+        }
+        set pa [lindex [dict get $byname $a] 2]
+        set nf [fingers [dict get $pa W]]
+        set w [expr {round([dict get $pa W]*200.0/$nf)/200.0}]
+        if {[dict get $p mult] != 2*$nf || abs([dict get $p W] - $w) > 1e-6 || [dict get $p L] != [dict get $pa L]} {
+            ::itslope::err LAYOUT 69 "$cell: dummy $n (W=[dict get $p W] L=[dict get $p L] mult=[dict get $p mult]) is not what the layout draws for $a/$b (W=$w L=[dict get $pa L] mult=[expr {2*$nf}])"
+        }
+        lappend pairs [list $a $b]
+    }
     set blocks {}
     set tag [_safe $cell]
     # matched pairs first
@@ -232,10 +229,11 @@ proc ::itslope::layout::cell_plan {s cells cell} {
             }
             *cap_mim_m3_1 {
                 lassign $conns top bot
-                if {[dict get $p MF] != 1} { ::itslope::err LAYOUT 62 "$cell: $n has MF=[dict get $p MF], only 1 is drawn" }
+                # MF parallel pieces (07_dummies.tcl splits caps beyond 30 um)
                 lassign [cap_split [dict get $p W] [dict get $p L]] k w l
-                for {set j 1} {$j <= $k*$k} {incr j} {
-                    set nm ${tag}__[_safe $n][expr {$k > 1 ? "_$j" : ""}]
+                set np [expr {$k*$k*[dict get $p MF]}]
+                for {set j 1} {$j <= $np} {incr j} {
+                    set nm ${tag}__[_safe $n][expr {$np > 1 ? "_$j" : ""}]
                     lappend blocks [dict create kind cap insts [list $n] nets [dict create C1 $top C0 $bot] \
                         params [dict create w $w l $l top C1 bot C0 name $nm]]
                 }
@@ -647,10 +645,12 @@ proc ::itslope::layout::run_cell_magic {plan dir} {
     return $r
 }
 
-# LVS and device counts of one built cell. Returns the per-cell result dict.
-proc ::itslope::layout::check_cell {cells cell plan mres dir} {
-    set ref [file join $dir $cell.ref.spice]
-    set f [open $ref w]; puts $f [ref_spice $cells $cell $plan]; close $f
+# LVS and device counts of one built cell against xschem's netlist of it
+# (SCHNET: the CELL.spice `itslope schematic` writes, dummies included).
+# Returns the per-cell result dict.
+proc ::itslope::layout::check_cell {cells cell plan mres dir {schnet {}}} {
+    if {$schnet eq {}} { set schnet [sch_netlist $cells $cell [file join $dir xschem]] }
+    set ref $schnet
     set lay [dict get $mres spice]
     set l [lvs $lay $ref $cell [file join $dir $cell.lvs.txt]]
     set a [device_counts $lay $cell]
@@ -666,7 +666,23 @@ proc ::itslope::layout::check_cell {cells cell plan mres dir} {
     if {[dict exists $mres iso]} { dict set r iso [dict get $mres iso] }
     dict set r why [dict get $mres why]
     dict set r report [dict get $l report]
+    dict set r schnet $schnet
     return $r
+}
+
+# xschem's netlist of CELL: the cells' .sch/.sym written into XDIR (once per
+# XDIR and data), CELL netlisted by xschem in batch and cross-checked against
+# the data. Returns the path of XDIR/CELL.spice.
+proc ::itslope::layout::sch_netlist {cells cell xdir} {
+    variable sch_written
+    set key [list $xdir $cells]
+    if {![info exists sch_written] || $sch_written ne $key || ![file exists [file join $xdir $cell.sch]]} {
+        ::itslope::schematic::write $cells $xdir
+        set sch_written $key
+    }
+    set nl [::itslope::schematic::netlist $cell $xdir]
+    ::itslope::schematic::crosscheck $cells $cell $nl $xdir
+    return $nl
 }
 
 # True for a cell this room lays out by default: made of sky130_fd_pr devices
@@ -691,6 +707,7 @@ proc ::itslope::layout::run {vd {outdir {}} {only {}}} {
     set s [::itslope::sizing::run $vd]
     set cells [::itslope::schematic::cells $s]
     set res [dict create]
+    set xdir [file join $outdir xschem]
     foreach cell [dict keys $cells] {
         if {$only ne {} && $cell ni $only} continue
         if {$only eq {} && ![analog_cell $cells $cell]} continue
@@ -700,7 +717,7 @@ proc ::itslope::layout::run {vd {outdir {}} {only {}}} {
         file delete -force $dir
         if {[catch {
             set m [run_cell_magic $plan $dir]
-            set r [check_cell $cells $cell $plan $m $dir]
+            set r [check_cell $cells $cell $plan $m $dir [sch_netlist $cells $cell $xdir]]
         } e]} {
             set r [dict create drc -1 lvs_match 0 property_errors -1 pins_ok 0 devices_lay 0 \
                        devices_sch 0 area_um2 0 error $e]

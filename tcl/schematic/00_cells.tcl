@@ -45,6 +45,7 @@ proc ::itslope::schematic::cells {s} {
     foreach p {cell_ref cell_mirror cell_cmp cell_ramp cell_integrator cell_bias cell_top} {
         set C [$p $s $C]
     }
+    set C [cell_dummies $s $C]
     return $C
 }
 

@@ -443,7 +443,8 @@ proc ::itslope::schematic::update_views {{names {meter10 housekeep8}}} {
     foreach name $names {
         set v [::itslope::variant::load $name $::itslope::root]
         set vd [views_dir $name]
-        file delete -force $vd
+        # only the schematic views: views/NAME/layout (pictures) stays
+        foreach f [glob -nocomplain -directory $vd *.sch *.sym] { file delete $f }
         write [cells [::itslope::sizing::run $v]] $vd
         lappend out $vd
     }

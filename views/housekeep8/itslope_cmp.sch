@@ -313,3 +313,8 @@ C {lab_pin.sym} 500 1310 0 1 {name=l227 lab=QB}
 C {lab_pin.sym} 460 1280 0 0 {name=l228 lab=OUT}
 C {lab_pin.sym} 500 1250 0 1 {name=l229 lab=VDDA}
 C {lab_pin.sym} 500 1280 0 1 {name=l230 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1280 0 0 {name=DUM_MN1_MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1250 0 1 {name=l231 lab=VSSA}
+C {lab_pin.sym} 700 1280 0 0 {name=l232 lab=VSSA}
+C {lab_pin.sym} 740 1310 0 1 {name=l233 lab=VSSA}
+C {lab_pin.sym} 740 1280 0 1 {name=l234 lab=VSSA}

@@ -36,3 +36,13 @@ C {lab_pin.sym} 980 30 0 1 {name=l17 lab=M2}
 C {lab_pin.sym} 940 0 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 980 -30 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 980 0 0 1 {name=l20 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=DUM_MP1_MP2 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l21 lab=VDDA}
+C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=VDDA}
+C {lab_pin.sym} 1220 -30 0 1 {name=l23 lab=VDDA}
+C {lab_pin.sym} 1220 0 0 1 {name=l24 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=DUM_MP3_MP4 W=2.1 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 30 0 1 {name=l25 lab=VDDA}
+C {lab_pin.sym} 1420 0 0 0 {name=l26 lab=VDDA}
+C {lab_pin.sym} 1460 -30 0 1 {name=l27 lab=VDDA}
+C {lab_pin.sym} 1460 0 0 1 {name=l28 lab=VDDA}

@@ -18,7 +18,7 @@ C {lab_pin.sym} 80 20 0 1 {name=l2 lab=VSSA}
 C {lab_pin.sym} 80 40 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} 80 60 0 1 {name=l4 lab=RAMP}
 C {lab_pin.sym} 80 80 0 1 {name=l5 lab=VB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=CINT W=31.47 L=31.47 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 0 0 0 {name=CINT W=15.735 L=15.735 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 0 {name=l6 lab=RAMP}
 C {lab_pin.sym} 240 30 0 0 {name=l7 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=SRST W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

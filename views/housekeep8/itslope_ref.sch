@@ -223,3 +223,13 @@ C {lab_pin.sym} 20 990 0 1 {name=l159 lab=IO3}
 C {lab_pin.sym} -20 960 0 0 {name=l160 lab=PG}
 C {lab_pin.sym} 20 930 0 1 {name=l161 lab=VDDA}
 C {lab_pin.sym} 20 960 0 1 {name=l162 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 240 960 0 0 {name=DUM_MP1_MP2 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 990 0 1 {name=l163 lab=VDDA}
+C {lab_pin.sym} 220 960 0 0 {name=l164 lab=VDDA}
+C {lab_pin.sym} 260 930 0 1 {name=l165 lab=VDDA}
+C {lab_pin.sym} 260 960 0 1 {name=l166 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=DUM_MA1_MA2 W=0.47 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 930 0 1 {name=l167 lab=VSSA}
+C {lab_pin.sym} 460 960 0 0 {name=l168 lab=VSSA}
+C {lab_pin.sym} 500 990 0 1 {name=l169 lab=VSSA}
+C {lab_pin.sym} 500 960 0 1 {name=l170 lab=VSSA}

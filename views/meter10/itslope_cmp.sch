@@ -257,3 +257,8 @@ C {lab_pin.sym} 980 990 0 1 {name=l185 lab=QB}
 C {lab_pin.sym} 940 960 0 0 {name=l186 lab=OUT}
 C {lab_pin.sym} 980 930 0 1 {name=l187 lab=VDDA}
 C {lab_pin.sym} 980 960 0 1 {name=l188 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=DUM_MN1_MN2 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l189 lab=VSSA}
+C {lab_pin.sym} 1180 960 0 0 {name=l190 lab=VSSA}
+C {lab_pin.sym} 1220 990 0 1 {name=l191 lab=VSSA}
+C {lab_pin.sym} 1220 960 0 1 {name=l192 lab=VSSA}

@@ -56,7 +56,7 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 160 0 0 {name=RINT_8 L=3.42 mult=1 mode
 C {lab_pin.sym} 0 130 0 0 {name=l28 lab=RINT_n7}
 C {lab_pin.sym} 0 190 0 0 {name=l29 lab=SUM}
 C {lab_pin.sym} -20 160 0 0 {name=l30 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 160 0 0 {name=CINT W=44.57 L=44.57 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 160 0 0 {name=CINT W=22.285 L=22.285 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 240 130 0 0 {name=l31 lab=SUM}
 C {lab_pin.sym} 240 190 0 0 {name=l32 lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=SIN_N W=64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -30,3 +30,13 @@ C {lab_pin.sym} 740 -30 0 1 {name=l13 lab=M2}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=M1}
 C {lab_pin.sym} 740 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 740 0 0 1 {name=l16 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=DUM_MN1_MN2 W=11.73 L=4.0 nf=1 mult=14 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l17 lab=VSSA}
+C {lab_pin.sym} 940 0 0 0 {name=l18 lab=VSSA}
+C {lab_pin.sym} 980 30 0 1 {name=l19 lab=VSSA}
+C {lab_pin.sym} 980 0 0 1 {name=l20 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=DUM_MN3_MN4 W=2.1 L=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l21 lab=VSSA}
+C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=VSSA}
+C {lab_pin.sym} 1220 30 0 1 {name=l23 lab=VSSA}
+C {lab_pin.sym} 1220 0 0 1 {name=l24 lab=VSSA}

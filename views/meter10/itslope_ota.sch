@@ -62,3 +62,8 @@ C {lab_pin.sym} 260 130 0 1 {name=l37 lab=IB}
 C {lab_pin.sym} 220 160 0 0 {name=l38 lab=IB}
 C {lab_pin.sym} 260 190 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 260 160 0 1 {name=l40 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 480 160 0 0 {name=DUM_MN1_MN2 W=0.94 L=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 130 0 1 {name=l41 lab=VSSA}
+C {lab_pin.sym} 460 160 0 0 {name=l42 lab=VSSA}
+C {lab_pin.sym} 500 190 0 1 {name=l43 lab=VSSA}
+C {lab_pin.sym} 500 160 0 1 {name=l44 lab=VSSA}

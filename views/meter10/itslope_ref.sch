@@ -705,3 +705,13 @@ C {lab_pin.sym} 20 3390 0 1 {name=l520 lab=IO4}
 C {lab_pin.sym} -20 3360 0 0 {name=l521 lab=PG}
 C {lab_pin.sym} 20 3330 0 1 {name=l522 lab=VDDA}
 C {lab_pin.sym} 20 3360 0 1 {name=l523 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 240 3360 0 0 {name=DUM_MP1_MP2 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 3390 0 1 {name=l524 lab=VDDA}
+C {lab_pin.sym} 220 3360 0 0 {name=l525 lab=VDDA}
+C {lab_pin.sym} 260 3330 0 1 {name=l526 lab=VDDA}
+C {lab_pin.sym} 260 3360 0 1 {name=l527 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 480 3360 0 0 {name=DUM_MA1_MA2 W=0.78 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 3330 0 1 {name=l528 lab=VSSA}
+C {lab_pin.sym} 460 3360 0 0 {name=l529 lab=VSSA}
+C {lab_pin.sym} 500 3390 0 1 {name=l530 lab=VSSA}
+C {lab_pin.sym} 500 3360 0 1 {name=l531 lab=VSSA}

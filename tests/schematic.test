@@ -261,6 +261,88 @@ test schematic-5.3 "housekeep8 -fclk 5meg: the comparator, the bias divider and 
     list [llength $cc] {*}[::schtest::samecells housekeep8 housekeep8_fclk5 $v $ch $cc]
 } -result {4 same {}}
 
+# --- 7: the control block as sky130_fd_sc_hd instances (11_ctrl_sch.tcl) ---
+test schematic-7.1 "control block: a real .sch; xschem's netlist has every Yosys cell, the top netlist holds them" -constraints {xs yosys} -body {
+    set bad {}
+    foreach name {housekeep8 meter10} {
+        lassign [::schtest::run $name $name] d r
+        set c [::schtest::cells $name]
+        set cell [lsearch -inline [dict keys $c] itslope_ctrl_*]
+        set info [dict get $r $cell]
+        set syn [::itslope::schematic::ctrl_synth_result $cell [file join $d digital]]
+        if {[dict get $info insts] != [dict get $syn cells] || [dict get $syn cells] < 40} { lappend bad "$name [dict get $info insts]/[dict get $syn cells]" }
+        # the top's netlist: the control block's subckt with one stdcell line per cell
+        set t [::schtest::slurp [file join $d itslope_top.spice]]
+        regexp "\n\\.subckt $cell \[^\n\]*\n(.*?)\n\\.ends" $t -> body
+        set n [regexp -all -line {^X\S+ .* sky130_fd_sc_hd__\w+\s*$} $body]
+        if {$n != [dict get $syn cells]} { lappend bad "$name top: $n stdcell lines" }
+        # power pins on the digital supplies only
+        if {[regexp -line {^X\S+ .*VDDA.* sky130_fd_sc_hd__} $body]} { lappend bad "$name: VDDA on a stdcell" }
+    }
+    set bad
+} -result {}
+
+test schematic-7.2 "control block: the stdcell symbols netlist pins in the kit's .subckt order, power on VDDD/VSSD" -constraints {xs yosys} -body {
+    lassign [::schtest::run meter10 meter10] d r
+    set cell [lsearch -inline [dict keys $r] itslope_ctrl_*]
+    set t [::schtest::slurp [dict get $r $cell spice]]
+    regsub -all {\n\+} $t { } t
+    set lib [::itslope::digital::cell_pins]
+    set bad {}; set n 0
+    foreach line [regexp -all -inline -line {^X\S+ .* sky130_fd_sc_hd__\w+$} $t] {
+        set w [regexp -all -inline {\S+} $line]
+        set pins [dict get $lib [lindex $w end]]
+        foreach p $pins net [lrange $w 1 end-1] {
+            if {($p in {VPWR VPB} && $net ne "VDDD") || ($p in {VGND VNB} && $net ne "VSSD")} { lappend bad "[lindex $w 0] $p=$net" }
+        }
+        if {[llength $pins] != [llength $w]-2} { lappend bad "[lindex $w 0] pin count" }
+        incr n
+    }
+    list [expr {$n > 40}] $bad
+} -result {1 {}}
+
+proc ::schtest::ctrl_sim {d cell} {
+    set t [::schtest::slurp [file join $d $cell.spice]]
+    regsub -all {\n\+} $t { } t
+    regexp -line "^\\.subckt $cell (.*)$" $t -> ports
+    set l [list "* itslope schematic.test: control block from xschem's netlist, kit cells" {*}[::itslope::digital::model_lines tt fast]]
+    lappend l ".include [::itslope::digital::cell_lib_spice]" ".include [file join $d $cell.spice]"
+    lappend l "VDDD VDDD 0 1.8" "VSSD VSSD 0 0" "VCLK clk 0 PULSE(1.8 0 0 100p 100p 49.9n 100n)" \
+        "VRST rst_n 0 PWL(0 0 120n 0 121n 1.8)" "VSTART start 0 PWL(0 0 230n 0 231n 1.8 330n 1.8 331n 0)" "VCMP cmp 0 1.8" \
+        "XC $ports $cell" ".tran 1n 800n 0 10n" ".control" "run" \
+        "meas tran az0 max v(az) from=10n to=200n" "meas tran az1 max v(az) from=300n to=800n" \
+        "meas tran c0 max v(code_0) from=300n to=800n" "echo \"RES \$&az0 \$&az1 \$&c0\"" ".endc" ".end"
+    set sd [scratch schematic_ctrlsim_[file tail $d]]
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $sd .spiceinit]
+    ::schtest::spit [file join $sd ck.sp] [join $l \n]\n
+    set here [pwd]; cd $sd
+    catch {exec ngspice -b ck.sp 2>@1} out
+    cd $here
+    if {![regexp -line {^RES (\S+) (\S+) (\S+)} $out -> a0 a1 c0]} { return "no result" }
+    # az low in reset, high after start, the phase timer (code_0) counting
+    list [expr {$a0 < 0.2}] [expr {$a1 > 1.6}] [expr {$c0 > 1.6}]
+}
+test schematic-7.3 "control block: xschem's netlist with the kit's sky130_fd_sc_hd.spice simulates (reset, start -> az, timer counts)" -constraints {xs yosys ngspice} -body {
+    lassign [::schtest::run housekeep8 housekeep8] d r
+    ::schtest::ctrl_sim $d [lsearch -inline [dict keys $r] itslope_ctrl_*]
+} -result {1 1 1}
+
+test schematic-7.4 "planted: the flip-flops' clock label renamed in the control .sch -> cross-check SCH-34 and the simulation fails" -constraints {xs yosys ngspice} -body {
+    lassign [::schtest::run housekeep8 housekeep8] d r
+    set cell [lsearch -inline [dict keys $r] itslope_ctrl_*]
+    set e [scratch schematic_ctrlfault]
+    foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
+    set f [file join $e $cell.sch]
+    set n [regsub -all {lab=clk\}} [::schtest::slurp $f] {lab=clk_cut\}} t]
+    # the input port pin keeps its name
+    set t [string map {"{name=p1 lab=clk_cut}" "{name=p1 lab=clk}"} $t]
+    ::schtest::spit $f $t
+    set nl [::itslope::schematic::netlist $cell $e]
+    set syn [::itslope::schematic::ctrl_synth_result $cell [file join $d digital]]
+    list [expr {$n > 3}] [::schtest::code {::itslope::schematic::ctrl_crosscheck $cell $nl [dict get $syn spice]}] \
+        [::schtest::ctrl_sim $e $cell]
+} -result {1 {SCH 34} {1 0 0}}
+
 test schematic-6.1 "time: both release variants written, netlisted and cross-checked in under 20 s" -constraints xs -body {
     set ms 0
     foreach name {housekeep8 meter10} { incr ms [lindex [::schtest::run $name $name] 2] }

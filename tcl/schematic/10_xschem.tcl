@@ -40,8 +40,9 @@ proc ::itslope::schematic::_symread {path} {
     if {![file readable $path]} { ::itslope::err SCH 11 "symbol $path: not found" }
     set fh [open $path]; set text [read $fh]; close $fh
     set pins [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{(.*)\}\s*$} $line -> x1 y1 x2 y2 attr]} {
+    # a pin box's attributes may span lines (the stdcell symbols)
+    foreach {- x1 y1 x2 y2 attr} [regexp -all -inline {\nB 5 (\S+) (\S+) (\S+) (\S+) \{([^\}]*)\}} $text] {
+        if {1} {
             if {![regexp {(?:^|\s)name=(\S+)} $attr -> pn]} continue
             set dir inout; regexp {dir=(\S+)} $attr -> dir
             set x [expr {($x1+$x2)/2.0}]; set y [expr {($y1+$y2)/2.0}]
@@ -84,6 +85,10 @@ proc ::itslope::schematic::_devinfo {cells model outdir} {
 
 # Direction of each port from what it touches: only gates -> in, only drains -> out, else inout.
 proc ::itslope::schematic::_portdirs {cells cell} {
+    variable ctrl_dirs
+    if {[dict exists $cells $cell external] && [info exists ctrl_dirs] && [dict exists $ctrl_dirs $cell]} {
+        return [dict get $ctrl_dirs $cell]
+    }
     set c [dict get $cells $cell]
     set seen [dict create]
     foreach i [dict get $c insts] {
@@ -222,17 +227,43 @@ proc ::itslope::schematic::_writefile {path text} {
 }
 
 # Write every cell's .sch and .sym into OUTDIR. Returns the cells, subcells first.
-proc ::itslope::schematic::write {cells outdir} {
+# The control block (external digital) is synthesised by Yosys into DIGDIR (default
+# OUTDIR/digital) and drawn from that netlist as sky130_fd_sc_hd instances (11_ctrl_sch.tcl).
+proc ::itslope::schematic::write {cells outdir {digdir ""}} {
+    variable ctrl_synth_done
     file mkdir $outdir
+    if {$digdir eq ""} { set digdir [file join $outdir digital] }
     set order [_order $cells]
     foreach cell $order {
+        if {[dict exists $cells $cell external]} {
+            if {[dict get $cells $cell external] ne "digital"} {
+                _writefile [file join $outdir $cell.sym] [sym_text $cells $cell]
+                continue
+            }
+            set key [list $cell [file normalize $digdir]]
+            if {![info exists ctrl_synth_done($key)] || ![file exists [dict get $ctrl_synth_done($key) spice]]} {
+                set ctrl_synth_done($key) [ctrl_synth $cell $digdir]
+            }
+            set syn $ctrl_synth_done($key)
+            set data [ctrl_data [dict get $syn spice] $cell]
+            # port directions from the gates (the .sym: inputs left, outputs right)
+            ctrl_portdirs $cell $data
+            _writefile [file join $outdir $cell.sym] [sym_text $cells $cell]
+            _writefile [file join $outdir $cell.sch] [ctrl_sch_text $cell $data]
+            continue
+        }
         _writefile [file join $outdir $cell.sym] [sym_text $cells $cell]
-        # An external cell (the control block) is a symbol only: its netlist is the
-        # transistor-level one that tcl/digital maps from Yosys, included by the benches.
-        if {[dict exists $cells $cell external]} continue
         _writefile [file join $outdir $cell.sch] [sch_text $cells $cell $outdir]
     }
     return $order
+}
+
+# The Yosys result the last write used for the control block CELL (digital::synth's dict).
+proc ::itslope::schematic::ctrl_synth_result {cell digdir} {
+    variable ctrl_synth_done
+    set key [list $cell [file normalize $digdir]]
+    if {![info exists ctrl_synth_done($key)]} { set ctrl_synth_done($key) [ctrl_synth $cell $digdir] }
+    return $ctrl_synth_done($key)
 }
 
 # Cells in dependency order (a cell after the cells it instantiates); error on a cycle.
@@ -408,7 +439,16 @@ proc ::itslope::schematic::run {v {outdir ""}} {
     set res [dict create]
     foreach cell [write $cells $outdir] {
         if {[dict exists $cells $cell external]} {
-            dict set res $cell [dict create sym [file join $outdir $cell.sym] external [dict get $cells $cell external]]
+            set r [dict create sym [file join $outdir $cell.sym] external [dict get $cells $cell external]]
+            if {[dict get $cells $cell external] eq "digital"} {
+                set syn [ctrl_synth_result $cell [file join $outdir digital]]
+                set nl [netlist $cell $outdir]
+                dict set r sch [file join $outdir $cell.sch]
+                dict set r spice $nl
+                dict set r insts [ctrl_crosscheck $cell $nl [dict get $syn spice]]
+                dict set r verilog [dict get $syn verilog]
+            }
+            dict set res $cell $r
             continue
         }
         set nl [netlist $cell $outdir]
@@ -445,7 +485,7 @@ proc ::itslope::schematic::update_views {{names {meter10 housekeep8}}} {
         set vd [views_dir $name]
         # only the schematic views: views/NAME/layout (pictures) stays
         foreach f [glob -nocomplain -directory $vd *.sch *.sym] { file delete $f }
-        write [cells [::itslope::sizing::run $v]] $vd
+        write [cells [::itslope::sizing::run $v]] $vd [file join $::itslope::root build views_digital $name]
         lappend out $vd
     }
     return $out

@@ -11,18 +11,18 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VDDD}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VSSD}
 C {opin.sym} -200 160 0 0 {name=p5 lab=VIN}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=CLK}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=rst_n}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=start}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=done}
-C {iopin.sym} -200 360 0 0 {name=p10 lab=code_0}
-C {iopin.sym} -200 400 0 0 {name=p11 lab=code_1}
-C {iopin.sym} -200 440 0 0 {name=p12 lab=code_2}
-C {iopin.sym} -200 480 0 0 {name=p13 lab=code_3}
-C {iopin.sym} -200 520 0 0 {name=p14 lab=code_4}
-C {iopin.sym} -200 560 0 0 {name=p15 lab=code_5}
-C {iopin.sym} -200 600 0 0 {name=p16 lab=code_6}
-C {iopin.sym} -200 640 0 0 {name=p17 lab=code_7}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=CLK}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=rst_n}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=start}
+C {opin.sym} -200 320 0 0 {name=p9 lab=done}
+C {opin.sym} -200 360 0 0 {name=p10 lab=code_0}
+C {opin.sym} -200 400 0 0 {name=p11 lab=code_1}
+C {opin.sym} -200 440 0 0 {name=p12 lab=code_2}
+C {opin.sym} -200 480 0 0 {name=p13 lab=code_3}
+C {opin.sym} -200 520 0 0 {name=p14 lab=code_4}
+C {opin.sym} -200 560 0 0 {name=p15 lab=code_5}
+C {opin.sym} -200 600 0 0 {name=p16 lab=code_6}
+C {opin.sym} -200 640 0 0 {name=p17 lab=code_7}
 C {itslope_ref.sym} 0 0 0 0 {name=XREF spiceprefix=X}
 C {lab_pin.sym} 80 0 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 80 20 0 1 {name=l2 lab=VSSA}
@@ -56,21 +56,21 @@ C {lab_pin.sym} 640 20 0 0 {name=l26 lab=CLK}
 C {lab_pin.sym} 800 120 0 1 {name=l27 lab=IO3}
 C {lab_pin.sym} 800 140 0 1 {name=l28 lab=cmp}
 C {itslope_ctrl_single8a8.sym} 960 0 0 0 {name=XCTRL spiceprefix=X}
-C {lab_pin.sym} 1040 0 0 1 {name=l29 lab=CLK}
-C {lab_pin.sym} 1040 20 0 1 {name=l30 lab=rst_n}
-C {lab_pin.sym} 1040 40 0 1 {name=l31 lab=start}
-C {lab_pin.sym} 1040 60 0 1 {name=l32 lab=cmp}
-C {lab_pin.sym} 1040 80 0 1 {name=l33 lab=az}
-C {lab_pin.sym} 1040 100 0 1 {name=l34 lab=ramp_rst}
-C {lab_pin.sym} 1040 120 0 1 {name=l35 lab=ramp_en}
-C {lab_pin.sym} 1040 140 0 1 {name=l36 lab=done}
-C {lab_pin.sym} 1040 160 0 1 {name=l37 lab=code_0}
-C {lab_pin.sym} 1040 180 0 1 {name=l38 lab=code_1}
-C {lab_pin.sym} 1040 200 0 1 {name=l39 lab=code_2}
-C {lab_pin.sym} 1040 220 0 1 {name=l40 lab=code_3}
-C {lab_pin.sym} 1040 240 0 1 {name=l41 lab=code_4}
-C {lab_pin.sym} 1040 260 0 1 {name=l42 lab=code_5}
-C {lab_pin.sym} 1040 280 0 1 {name=l43 lab=code_6}
-C {lab_pin.sym} 1040 300 0 1 {name=l44 lab=code_7}
-C {lab_pin.sym} 1040 320 0 1 {name=l45 lab=VDDD}
-C {lab_pin.sym} 1040 340 0 1 {name=l46 lab=VSSD}
+C {lab_pin.sym} 880 0 0 0 {name=l29 lab=CLK}
+C {lab_pin.sym} 880 20 0 0 {name=l30 lab=rst_n}
+C {lab_pin.sym} 880 40 0 0 {name=l31 lab=start}
+C {lab_pin.sym} 880 60 0 0 {name=l32 lab=cmp}
+C {lab_pin.sym} 1040 0 0 1 {name=l33 lab=az}
+C {lab_pin.sym} 1040 20 0 1 {name=l34 lab=ramp_rst}
+C {lab_pin.sym} 1040 40 0 1 {name=l35 lab=ramp_en}
+C {lab_pin.sym} 1040 60 0 1 {name=l36 lab=done}
+C {lab_pin.sym} 1040 80 0 1 {name=l37 lab=code_0}
+C {lab_pin.sym} 1040 100 0 1 {name=l38 lab=code_1}
+C {lab_pin.sym} 1040 120 0 1 {name=l39 lab=code_2}
+C {lab_pin.sym} 1040 140 0 1 {name=l40 lab=code_3}
+C {lab_pin.sym} 1040 160 0 1 {name=l41 lab=code_4}
+C {lab_pin.sym} 1040 180 0 1 {name=l42 lab=code_5}
+C {lab_pin.sym} 1040 200 0 1 {name=l43 lab=code_6}
+C {lab_pin.sym} 1040 220 0 1 {name=l44 lab=code_7}
+C {lab_pin.sym} 1040 240 0 1 {name=l45 lab=VDDD}
+C {lab_pin.sym} 1040 260 0 1 {name=l46 lab=VSSD}

@@ -11,20 +11,20 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VDDD}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=VSSD}
 C {opin.sym} -200 160 0 0 {name=p5 lab=VIN}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=CLK}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=rst_n}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=start}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=done}
-C {iopin.sym} -200 360 0 0 {name=p10 lab=code_0}
-C {iopin.sym} -200 400 0 0 {name=p11 lab=code_1}
-C {iopin.sym} -200 440 0 0 {name=p12 lab=code_2}
-C {iopin.sym} -200 480 0 0 {name=p13 lab=code_3}
-C {iopin.sym} -200 520 0 0 {name=p14 lab=code_4}
-C {iopin.sym} -200 560 0 0 {name=p15 lab=code_5}
-C {iopin.sym} -200 600 0 0 {name=p16 lab=code_6}
-C {iopin.sym} -200 640 0 0 {name=p17 lab=code_7}
-C {iopin.sym} -200 680 0 0 {name=p18 lab=code_8}
-C {iopin.sym} -200 720 0 0 {name=p19 lab=code_9}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=CLK}
+C {ipin.sym} -200 240 0 0 {name=p7 lab=rst_n}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=start}
+C {opin.sym} -200 320 0 0 {name=p9 lab=done}
+C {opin.sym} -200 360 0 0 {name=p10 lab=code_0}
+C {opin.sym} -200 400 0 0 {name=p11 lab=code_1}
+C {opin.sym} -200 440 0 0 {name=p12 lab=code_2}
+C {opin.sym} -200 480 0 0 {name=p13 lab=code_3}
+C {opin.sym} -200 520 0 0 {name=p14 lab=code_4}
+C {opin.sym} -200 560 0 0 {name=p15 lab=code_5}
+C {opin.sym} -200 600 0 0 {name=p16 lab=code_6}
+C {opin.sym} -200 640 0 0 {name=p17 lab=code_7}
+C {opin.sym} -200 680 0 0 {name=p18 lab=code_8}
+C {opin.sym} -200 720 0 0 {name=p19 lab=code_9}
 C {itslope_ref.sym} 0 0 0 0 {name=XREF spiceprefix=X}
 C {lab_pin.sym} 80 0 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} 80 20 0 1 {name=l2 lab=VSSA}
@@ -70,24 +70,24 @@ C {lab_pin.sym} 880 20 0 0 {name=l37 lab=CLK}
 C {lab_pin.sym} 1040 120 0 1 {name=l38 lab=IO4}
 C {lab_pin.sym} 1040 140 0 1 {name=l39 lab=cmp}
 C {itslope_ctrl_dual10n6a5.sym} 1200 0 0 0 {name=XCTRL spiceprefix=X}
-C {lab_pin.sym} 1280 0 0 1 {name=l40 lab=CLK}
-C {lab_pin.sym} 1280 20 0 1 {name=l41 lab=rst_n}
-C {lab_pin.sym} 1280 40 0 1 {name=l42 lab=start}
-C {lab_pin.sym} 1280 60 0 1 {name=l43 lab=cmp}
-C {lab_pin.sym} 1280 80 0 1 {name=l44 lab=az}
-C {lab_pin.sym} 1280 100 0 1 {name=l45 lab=int_in}
-C {lab_pin.sym} 1280 120 0 1 {name=l46 lab=int_ref}
-C {lab_pin.sym} 1280 140 0 1 {name=l47 lab=int_rst}
-C {lab_pin.sym} 1280 160 0 1 {name=l48 lab=done}
-C {lab_pin.sym} 1280 180 0 1 {name=l49 lab=code_0}
-C {lab_pin.sym} 1280 200 0 1 {name=l50 lab=code_1}
-C {lab_pin.sym} 1280 220 0 1 {name=l51 lab=code_2}
-C {lab_pin.sym} 1280 240 0 1 {name=l52 lab=code_3}
-C {lab_pin.sym} 1280 260 0 1 {name=l53 lab=code_4}
-C {lab_pin.sym} 1280 280 0 1 {name=l54 lab=code_5}
-C {lab_pin.sym} 1280 300 0 1 {name=l55 lab=code_6}
-C {lab_pin.sym} 1280 320 0 1 {name=l56 lab=code_7}
-C {lab_pin.sym} 1280 340 0 1 {name=l57 lab=code_8}
-C {lab_pin.sym} 1280 360 0 1 {name=l58 lab=code_9}
-C {lab_pin.sym} 1280 380 0 1 {name=l59 lab=VDDD}
-C {lab_pin.sym} 1280 400 0 1 {name=l60 lab=VSSD}
+C {lab_pin.sym} 1120 0 0 0 {name=l40 lab=CLK}
+C {lab_pin.sym} 1120 20 0 0 {name=l41 lab=rst_n}
+C {lab_pin.sym} 1120 40 0 0 {name=l42 lab=start}
+C {lab_pin.sym} 1120 60 0 0 {name=l43 lab=cmp}
+C {lab_pin.sym} 1280 0 0 1 {name=l44 lab=az}
+C {lab_pin.sym} 1280 20 0 1 {name=l45 lab=int_in}
+C {lab_pin.sym} 1280 40 0 1 {name=l46 lab=int_ref}
+C {lab_pin.sym} 1280 60 0 1 {name=l47 lab=int_rst}
+C {lab_pin.sym} 1280 80 0 1 {name=l48 lab=done}
+C {lab_pin.sym} 1280 100 0 1 {name=l49 lab=code_0}
+C {lab_pin.sym} 1280 120 0 1 {name=l50 lab=code_1}
+C {lab_pin.sym} 1280 140 0 1 {name=l51 lab=code_2}
+C {lab_pin.sym} 1280 160 0 1 {name=l52 lab=code_3}
+C {lab_pin.sym} 1280 180 0 1 {name=l53 lab=code_4}
+C {lab_pin.sym} 1280 200 0 1 {name=l54 lab=code_5}
+C {lab_pin.sym} 1280 220 0 1 {name=l55 lab=code_6}
+C {lab_pin.sym} 1280 240 0 1 {name=l56 lab=code_7}
+C {lab_pin.sym} 1280 260 0 1 {name=l57 lab=code_8}
+C {lab_pin.sym} 1280 280 0 1 {name=l58 lab=code_9}
+C {lab_pin.sym} 1280 300 0 1 {name=l59 lab=VDDD}
+C {lab_pin.sym} 1280 320 0 1 {name=l60 lab=VSSD}

@@ -9,7 +9,7 @@ template="name=X1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 380 {}
+B 4 -60 -20 60 320 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDA dir=inout}
 L 4 60 0 80 0 {}
 T {VDDA} 55 -5 0 1 0.15 0.15 {}
@@ -25,47 +25,47 @@ T {VSSD} 55 55 0 1 0.15 0.15 {}
 B 5 77.5 77.5 82.5 82.5 {name=VIN dir=out}
 L 4 60 80 80 80 {}
 T {VIN} 55 75 0 1 0.15 0.15 {}
-B 5 77.5 97.5 82.5 102.5 {name=CLK dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=CLK dir=in}
+L 4 -80 0 -60 0 {}
+T {CLK} -55 -5 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=rst_n dir=in}
+L 4 -80 20 -60 20 {}
+T {rst_n} -55 15 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=start dir=in}
+L 4 -80 40 -60 40 {}
+T {start} -55 35 0 0 0.15 0.15 {}
+B 5 77.5 97.5 82.5 102.5 {name=done dir=out}
 L 4 60 100 80 100 {}
-T {CLK} 55 95 0 1 0.15 0.15 {}
-B 5 77.5 117.5 82.5 122.5 {name=rst_n dir=inout}
+T {done} 55 95 0 1 0.15 0.15 {}
+B 5 77.5 117.5 82.5 122.5 {name=code_0 dir=out}
 L 4 60 120 80 120 {}
-T {rst_n} 55 115 0 1 0.15 0.15 {}
-B 5 77.5 137.5 82.5 142.5 {name=start dir=inout}
+T {code_0} 55 115 0 1 0.15 0.15 {}
+B 5 77.5 137.5 82.5 142.5 {name=code_1 dir=out}
 L 4 60 140 80 140 {}
-T {start} 55 135 0 1 0.15 0.15 {}
-B 5 77.5 157.5 82.5 162.5 {name=done dir=inout}
+T {code_1} 55 135 0 1 0.15 0.15 {}
+B 5 77.5 157.5 82.5 162.5 {name=code_2 dir=out}
 L 4 60 160 80 160 {}
-T {done} 55 155 0 1 0.15 0.15 {}
-B 5 77.5 177.5 82.5 182.5 {name=code_0 dir=inout}
+T {code_2} 55 155 0 1 0.15 0.15 {}
+B 5 77.5 177.5 82.5 182.5 {name=code_3 dir=out}
 L 4 60 180 80 180 {}
-T {code_0} 55 175 0 1 0.15 0.15 {}
-B 5 77.5 197.5 82.5 202.5 {name=code_1 dir=inout}
+T {code_3} 55 175 0 1 0.15 0.15 {}
+B 5 77.5 197.5 82.5 202.5 {name=code_4 dir=out}
 L 4 60 200 80 200 {}
-T {code_1} 55 195 0 1 0.15 0.15 {}
-B 5 77.5 217.5 82.5 222.5 {name=code_2 dir=inout}
+T {code_4} 55 195 0 1 0.15 0.15 {}
+B 5 77.5 217.5 82.5 222.5 {name=code_5 dir=out}
 L 4 60 220 80 220 {}
-T {code_2} 55 215 0 1 0.15 0.15 {}
-B 5 77.5 237.5 82.5 242.5 {name=code_3 dir=inout}
+T {code_5} 55 215 0 1 0.15 0.15 {}
+B 5 77.5 237.5 82.5 242.5 {name=code_6 dir=out}
 L 4 60 240 80 240 {}
-T {code_3} 55 235 0 1 0.15 0.15 {}
-B 5 77.5 257.5 82.5 262.5 {name=code_4 dir=inout}
+T {code_6} 55 235 0 1 0.15 0.15 {}
+B 5 77.5 257.5 82.5 262.5 {name=code_7 dir=out}
 L 4 60 260 80 260 {}
-T {code_4} 55 255 0 1 0.15 0.15 {}
-B 5 77.5 277.5 82.5 282.5 {name=code_5 dir=inout}
+T {code_7} 55 255 0 1 0.15 0.15 {}
+B 5 77.5 277.5 82.5 282.5 {name=code_8 dir=out}
 L 4 60 280 80 280 {}
-T {code_5} 55 275 0 1 0.15 0.15 {}
-B 5 77.5 297.5 82.5 302.5 {name=code_6 dir=inout}
+T {code_8} 55 275 0 1 0.15 0.15 {}
+B 5 77.5 297.5 82.5 302.5 {name=code_9 dir=out}
 L 4 60 300 80 300 {}
-T {code_6} 55 295 0 1 0.15 0.15 {}
-B 5 77.5 317.5 82.5 322.5 {name=code_7 dir=inout}
-L 4 60 320 80 320 {}
-T {code_7} 55 315 0 1 0.15 0.15 {}
-B 5 77.5 337.5 82.5 342.5 {name=code_8 dir=inout}
-L 4 60 340 80 340 {}
-T {code_8} 55 335 0 1 0.15 0.15 {}
-B 5 77.5 357.5 82.5 362.5 {name=code_9 dir=inout}
-L 4 60 360 80 360 {}
-T {code_9} 55 355 0 1 0.15 0.15 {}
+T {code_9} 55 295 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 385 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 325 0 0 0.2 0.2 {hcenter=true}

@@ -64,21 +64,36 @@ test schematic-1.3 "each cell's .sym has one pin per port, in port order" -const
     set bad
 } -result {}
 
-test schematic-1.4 "the .sch places one lab_pin per instance terminal and one port pin per port" -constraints xs -body {
+test schematic-1.4 "the .sch: one port pin per port, every terminal reached by a label or a wire (no net named by xschem), wires drawn" -constraints xs -body {
     lassign [::schtest::run housekeep8 housekeep8] d
     set c [::schtest::cells housekeep8]
     set bad {}
     dict for {cell x} $c {
         if {[dict exists $x external]} continue
         set t [::schtest::slurp [file join $d $cell.sch]]
-        set nl [regexp -all -line {^C \{lab_pin\.sym\}} $t]
         set np [regexp -all -line {^C \{(i|o|io)pin\.sym\}} $t]
-        set want 0
-        foreach i [dict get $x insts] { incr want [llength [lindex $i 3]] }
-        if {$nl != $want || $np != [llength [dict get $x ports]]} { lappend bad "$cell labels $nl/$want ports $np" }
+        set nw [regexp -all -line {^N } $t]
+        set nl [::schtest::slurp [file join $d $cell.spice]]
+        if {$np != [llength [dict get $x ports]]} { lappend bad "$cell ports $np" }
+        if {[regexp -line {^X.*\mnet\d+\M} $nl]} { lappend bad "$cell: a net named by xschem" }
+        set nkit [llength [lsearch -all -index 1 [dict get $x insts] sky130_fd_pr__*]]
+        if {$nkit > 3 && $nw < 3} { lappend bad "$cell: $nw wires" }
     }
     set bad
 } -result {}
+
+test schematic-1.5 "planted: one label taken out of a resistor string -> xschem names the net itself, the cross-check fails" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set c [::schtest::cells housekeep8]
+    set e [scratch schematic_nolabel]
+    foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
+    set f [file join $e itslope_ref.sch]
+    set lines [split [::schtest::slurp $f] \n]
+    set i [lsearch -regexp $lines {^C \{lab_pin\.sym\} .* lab=R\w+_n3\}$}]
+    ::schtest::spit $f [join [lreplace $lines $i $i] \n]
+    set nl [::itslope::schematic::netlist itslope_ref $e]
+    list [expr {$i > 0}] [regexp -line {^X.*\mnet\d+\M} [::schtest::slurp $nl]] [::schtest::code {::itslope::schematic::crosscheck $c itslope_ref $nl $e}]
+} -result {1 1 {SCH 27}}
 
 # --- 2: committed views are not stale ---
 foreach {id name} {2.1 housekeep8 2.2 meter10} {
@@ -130,10 +145,16 @@ test schematic-3.2 "planted: a gate label moved to another net in the .sch -> xs
     set e [scratch schematic_net]
     foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
     set f [file join $e itslope_mirror.sch]
-    set t [::schtest::slurp $f]
-    # MP1's gate label (the second lab_pin after MP1) IN -> VB
-    set n [regsub {(name=MP1 [^\n]*\n[^\n]*\nC \{lab_pin.sym\} \S+ \S+ 0 0 \{name=l\d+ lab=)IN(?=\})} $t {\1VB} t]
-    ::schtest::spit $f $t
+    # MP1's gate label (the lab_pin lines after MP1's own line) IN -> VB
+    set lines [split [::schtest::slurp $f] \n]
+    set i [lsearch -regexp $lines {name=MP1 }]
+    set n 0
+    while {[string match "C {lab_pin.sym}*" [lindex $lines [incr i]]]} {
+        if {[string match "*lab=IN\}" [lindex $lines $i]]} {
+            lset lines $i [string range [lindex $lines $i] 0 end-3]VB\}; incr n; break
+        }
+    }
+    ::schtest::spit $f [join $lines \n]
     set nl [::itslope::schematic::netlist itslope_mirror $e]
     catch {::itslope::schematic::crosscheck $c itslope_mirror $nl $e} msg
     list $n $msg

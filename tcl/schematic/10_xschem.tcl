@@ -21,8 +21,6 @@ namespace eval ::itslope::schematic {
         cap_mim_m3_1       {sky130_fd_pr/cap_mim_m3_1.sym {c0 c1}}
     }
     variable symcache [dict create]
-    # drawing grid of the .sch (xschem units)
-    variable dx 240 dy 160 ncol 8
 }
 
 proc ::itslope::schematic::_xschem_dir {} {
@@ -122,21 +120,33 @@ proc ::itslope::schematic::_fmt_attr {d} {
     return [join $out " "]
 }
 
-# Text of CELL.sch.
-proc ::itslope::schematic::sch_text {cells cell outdir} {
-    variable dx; variable dy; variable ncol
+# ---------------------------------------------------------------- placement by function
+# A cell is drawn as a circuit a designer reads: devices in rows by their distance from the
+# supplies along drain/source (or resistor/capacitor) paths -- top supply (VDD*) rail above row
+# 0, bottom supply (VSS*/GND*) rail below the last row -- and in columns by signal flow from the
+# input ports (left) to the output ports (right). Devices joined through channel nets form a
+# branch group, kept together; two groups of identical devices sit side by side; in a row, two
+# identical neighbours with one gate net face each other (a mirror, gates joined by a wire),
+# with two gate nets they face outward (a differential pair). Wires join a device's lower pin to
+# the upper pin of the device below it in the same column, the supply pins of the outer rows to
+# their rail, and facing gates; every other pin gets a label of its net. Optional instance hints
+# (07_dummies.tcl): row N, col N (a group's order key) override the derived values.
+namespace eval ::itslope::schematic {
+    variable rowgap 60 colpitch 220 railgap 60 chainrows 6 chainpitch 100
+}
+
+proc ::itslope::schematic::_supply {net} {
+    if {[regexp {^VDD} $net]} { return top }
+    if {[regexp {^(VSS|GND)} $net]} { return bot }
+    return ""
+}
+
+# Items of one instance for placement: dict name model kit sym params conns pins (term -> {x y dir})
+# top/bot (terminal names of the upper/lower pin of a kit device) side (other terminals).
+proc ::itslope::schematic::_items {cells cell outdir} {
     set c [dict get $cells $cell]
-    set out "v {xschem version=3.4.5 file_version=1.2\n* itslope: generated from the cell data (tcl/schematic/00_cells.tcl); do not edit, run itslope schematic\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-    # ports: a column on the left, in port order (xschem takes the .subckt order from it)
-    set dirs [_portdirs $cells $cell]
-    set y 0; set k 0
-    foreach p [dict get $c ports] {
-        set d [dict get $dirs $p]
-        set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $d]
-        append out "C {$sym} -200 $y 0 0 {name=p[incr k] lab=$p}\n"
-        incr y 40
-    }
-    set lab 0; set idx 0
+    set items {}
+    set idx 0
     foreach i [dict get $c insts] {
         lassign $i n model params conns
         set info [_devinfo $cells $model $outdir]
@@ -144,39 +154,607 @@ proc ::itslope::schematic::sch_text {cells cell outdir} {
         if {[llength $terms] != [llength $conns]} {
             ::itslope::err SCH 14 "cell $cell instance $n: [llength $conns] connections for $model, whose symbol has [llength $terms] ([join $terms { }])"
         }
-        set x [expr {($idx % $ncol) * $dx}]
-        set y [expr {($idx / $ncol) * $dy}]
+        set it [dict create name $n model $model kit [dict get $info kit] sym [dict get $info sym] \
+                    params $params idx $idx hints [hints $i]]
         incr idx
-        set attr [dict create name $n]
+        set net [dict create]
+        foreach t $terms x $conns { dict set net $t $x }
+        dict set it net $net
         if {[dict get $info kit]} {
             set s [_symread [dict get $info path]]
-            set k [dict get $s k]
-            dict for {pk pv} $params {
-                if {![regexp "@$pk\\M" $k]} {
-                    ::itslope::err SCH 15 "cell $cell instance $n: parameter $pk is not used by [dict get $info sym] (its format: [string map {\n " "} [string range $k 0 200]])"
-                }
-                dict set attr $pk $pv
-            }
-            dict set attr model [dict get $info model]
-            dict set attr spiceprefix X
             set pins [dict get $s pins]
-        } else {
-            if {[dict size $params]} {
-                ::itslope::err SCH 16 "cell $cell instance $n of cell $model: parameters ([dict keys $params]) on a subcell are not supported"
+            # the pins of the symbol's vertical axis: the topmost and the bottommost
+            set top ""; set bot ""
+            foreach t $terms {
+                if {![dict exists $pins $t]} {
+                    ::itslope::err SCH 17 "cell $cell instance $n: symbol [dict get $info sym] has no pin $t (pins: [join [dict keys $pins] { }])"
+                }
+                lassign [dict get $pins $t] px py
+                if {$top eq "" || $py < [lindex [dict get $pins $top] 1]} { set top $t }
+                if {$bot eq "" || $py > [lindex [dict get $pins $bot] 1]} { set bot $t }
             }
+            dict set it top $top; dict set it bot $bot
+            dict set it axis [lindex [dict get $pins $top] 0]
+            dict set it k [dict get $s k]
+        } else {
             set pins [_sympins $cells $model]
-            dict set attr spiceprefix X
+            dict set it top ""; dict set it bot ""; dict set it axis 0
         }
-        append out "C {[dict get $info sym]} $x $y 0 0 {[_fmt_attr $attr]}\n"
-        foreach t $terms net $conns {
+        foreach t $terms {
             if {![dict exists $pins $t]} {
                 ::itslope::err SCH 17 "cell $cell instance $n: symbol [dict get $info sym] has no pin $t (pins: [join [dict keys $pins] { }])"
             }
-            lassign [dict get $pins $t] px py
-            set lx [_num [expr {$x + $px}]]; set ly [_num [expr {$y + $py}]]
-            set flip [expr {$px > 0 ? 1 : 0}]
-            append out "C {lab_pin.sym} $lx $ly 0 $flip {name=l[incr lab] lab=$net}\n"
         }
+        dict set it pins $pins
+        dict set it terms $terms
+        if {[dict get $info kit]} {
+            dict set it width 1
+            dict set it height [expr {[lindex [dict get $pins $bot] 1] - [lindex [dict get $pins $top] 1]}]
+        } else {
+            set ys [lmap v [dict values $pins] { lindex $v 1 }]
+            dict set it width 2
+            dict set it height [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+        }
+        lappend items $it
+    }
+    return [_chains $items]
+}
+
+# Series strings: two-terminal kit devices (resistor segments) of one model and size joined
+# end to end through nets that touch nothing else become one chain item, drawn as a meander
+# (segments NAME_1..NAME_n of a resistor in the data). Returns the items with each chain of 3 or
+# more replaced by {... chain {segment items}} whose terminals CT/CB are the string's ends.
+proc ::itslope::schematic::_chains {items} {
+    variable chainrows
+    set cnt [dict create]
+    foreach it $items { dict for {t net} [dict get $it net] { dict incr cnt $net } }
+    set n [llength $items]
+    set next [lrepeat $n -1]; set prev [lrepeat $n -1]
+    for {set a 0} {$a < $n} {incr a} {
+        set A [lindex $items $a]
+        if {![dict get $A kit] || [llength [dict get $A terms]] != 3 || [dict get $A top] eq [dict get $A bot]} continue
+        set net [dict get $A net [dict get $A bot]]
+        if {[dict get $cnt $net] != 2 || [_supply $net] ne ""} continue
+        for {set b 0} {$b < $n} {incr b} {
+            set B [lindex $items $b]
+            if {$b == $a || ![dict get $B kit] || [dict get $B model] ne [dict get $A model] || [dict get $B params] ne [dict get $A params]} continue
+            if {[dict get $B net [dict get $B top]] eq $net} { lset next $a $b; lset prev $b $a; break }
+        }
+    }
+    set out {}; set done [dict create]
+    for {set a 0} {$a < $n} {incr a} {
+        if {[dict exists $done $a]} continue
+        if {[lindex $prev $a] >= 0} continue
+        set seq [list $a]
+        while {[lindex $next [lindex $seq end]] >= 0 && [llength $seq] <= $n} { lappend seq [lindex $next [lindex $seq end]] }
+        if {[llength $seq] < 3} continue
+        foreach k $seq { dict set done $k 1 }
+    }
+    for {set a 0} {$a < $n} {incr a} {
+        set A [lindex $items $a]
+        if {![dict exists $done $a]} { lappend out $A; continue }
+        if {[lindex $prev $a] >= 0} continue
+        set seq [list $a]
+        while {[lindex $next [lindex $seq end]] >= 0} { lappend seq [lindex $next [lindex $seq end]] }
+        set segs [lmap k $seq { lindex $items $k }]
+        set ns [llength $segs]
+        # meander: m columns (odd, so that the string ends at the bottom) of h segments
+        set m [expr {($ns + $chainrows - 1) / $chainrows}]
+        if {$m % 2 == 0} { incr m }
+        set h [expr {($ns + $m - 1) / $m}]
+        set m [expr {($ns + $h - 1) / $h}]
+        if {$m % 2 == 0} { incr m -1; set h [expr {($ns + $m - 1) / $m}] }
+        set first [lindex $segs 0]; set last [lindex $segs end]
+        set sh [dict get $first height]
+        set H [expr {$h * $sh + ($m > 1 ? 20 : 0)}]
+        set c [dict create name [dict get $first name] model [dict get $first model] kit 1 \
+            sym [dict get $first sym] params [list [dict get $first params] $ns] idx [dict get $first idx] \
+            hints [dict get $first hints] chain $segs ch $h cm $m \
+            net [dict create CT [dict get $first net [dict get $first top]] CB [dict get $last net [dict get $last bot]]] \
+            top CT bot CB axis 0 terms {CT CB} pins [dict create CT [list 0 [expr {-$H/2.0}] inout] CB [list 0 [expr {$H/2.0}] inout]] \
+            height $H width [expr {1 + (($m - 1) * 100 + 60) / 220}]]
+        lappend out $c
+    }
+    return $out
+}
+
+# Place the items: adds row, col (global column), flip to each; returns {items ncol nrow}.
+proc ::itslope::schematic::_place {items ports dirs} {
+    set n [llength $items]
+    # vertical nets of the kit devices
+    set topnet {}; set botnet {}
+    for {set k 0} {$k < $n} {incr k} {
+        set it [lindex $items $k]
+        if {[dict get $it kit]} {
+            lappend topnet [dict get $it net [dict get $it top]]
+            lappend botnet [dict get $it net [dict get $it bot]]
+        } else { lappend topnet ""; lappend botnet "" }
+    }
+    # distance from the top supply (up) and from the bottom supply (dn), shortest paths
+    set up [lrepeat $n -1]; set dn [lrepeat $n -1]
+    for {set k 0} {$k < $n} {incr k} {
+        if {[lindex $topnet $k] ne "" && [_supply [lindex $topnet $k]] eq "top"} { lset up $k 0 }
+        if {[lindex $botnet $k] ne "" && [_supply [lindex $botnet $k]] eq "bot"} { lset dn $k 0 }
+    }
+    for {set it 0} {$it < $n + 2} {incr it} {
+        set ch 0
+        for {set k 0} {$k < $n} {incr k} {
+            set t [lindex $topnet $k]; set b [lindex $botnet $k]
+            if {$t ne "" && [_supply $t] eq ""} {
+                foreach j [lsearch -all -exact $botnet $t] {
+                    set u [lindex $up $j]
+                    if {$j != $k && $u >= 0 && ([lindex $up $k] < 0 || $u + 1 < [lindex $up $k])} { lset up $k [expr {$u+1}]; set ch 1 }
+                }
+            }
+            if {$b ne "" && [_supply $b] eq ""} {
+                foreach j [lsearch -all -exact $topnet $b] {
+                    set d [lindex $dn $j]
+                    if {$j != $k && $d >= 0 && ([lindex $dn $k] < 0 || $d + 1 < [lindex $dn $k])} { lset dn $k [expr {$d+1}]; set ch 1 }
+                }
+            }
+        }
+        if {!$ch} break
+    }
+    set H 0
+    for {set k 0} {$k < $n} {incr k} {
+        set u [lindex $up $k]; set d [lindex $dn $k]
+        if {$u >= 0 && $d >= 0} { set H [expr {max($H, $u + $d)}] }
+        set H [expr {max($H, $u, $d)}]
+    }
+    set mid [expr {$H / 2}]
+    set rows {}
+    for {set k 0} {$k < $n} {incr k} {
+        set it [lindex $items $k]
+        set u [lindex $up $k]; set d [lindex $dn $k]
+        if {[dict exists $it hints row]} { set r [dict get $it hints row]
+        } elseif {![dict get $it kit]} { set r $mid
+        } elseif {$d == 0} { set r $H
+        } elseif {$u >= 0} { set r $u
+        } elseif {$d > 0} { set r [expr {$H - $d}]
+        } else { set r $mid }
+        lappend rows [expr {max(0, min($H, $r))}]
+    }
+    # branch groups: kit devices joined through non-supply channel nets; subcells alone
+    set grp [lrepeat $n -1]; set ng 0
+    for {set k 0} {$k < $n} {incr k} {
+        if {[lindex $grp $k] >= 0} continue
+        lset grp $k $ng
+        if {[lindex $topnet $k] ne ""} {
+            set stack [list $k]
+            while {[llength $stack]} {
+                set j [lindex $stack end]; set stack [lrange $stack 0 end-1]
+                foreach net [list [lindex $topnet $j] [lindex $botnet $j]] {
+                    if {$net eq "" || [_supply $net] ne ""} continue
+                    foreach m [concat [lsearch -all -exact $topnet $net] [lsearch -all -exact $botnet $net]] {
+                        if {[lindex $grp $m] < 0} { lset grp $m $ng; lappend stack $m }
+                    }
+                }
+            }
+        }
+        incr ng
+    }
+    # signal-flow level of each net: breadth first from the input ports through the instances
+    set lvl [dict create]
+    set front {}
+    foreach p $ports { if {[dict get $dirs $p] eq "in" && [_supply $p] eq ""} { dict set lvl $p 0; lappend front $p } }
+    set d 0
+    while {[llength $front]} {
+        incr d
+        set next {}
+        foreach it $items {
+            set nets [dict values [dict get $it net]]
+            set hit 0
+            foreach x $nets { if {$x in $front} { set hit 1; break } }
+            if {!$hit} continue
+            foreach x $nets {
+                if {[_supply $x] ne "" || [dict exists $lvl $x]} continue
+                dict set lvl $x $d; lappend next $x
+            }
+        }
+        set front $next
+    }
+    # group order key: {level first-index}; level = the lowest level of its nets (none: after all)
+    set gkey [dict create]
+    for {set k 0} {$k < $n} {incr k} {
+        set it [lindex $items $k]; set g [lindex $grp $k]
+        set l 1000000
+        foreach x [dict values [dict get $it net]] { if {[dict exists $lvl $x]} { set l [expr {min($l, [dict get $lvl $x])}] } }
+        if {[dict exists $it hints col]} { set l [dict get $it hints col] }
+        if {![dict exists $gkey $g]} { dict set gkey $g [list $l $k] } else {
+            lassign [dict get $gkey $g] l0 k0
+            dict set gkey $g [list [expr {min($l0,$l)}] $k0]
+        }
+    }
+    # dummies (hint role dummy) go last, after every functional group
+    for {set k 0} {$k < $n} {incr k} {
+        if {[dict exists [lindex $items $k] hints role] && [dict get [lindex $items $k] hints role] eq "dummy"} {
+            dict set gkey [lindex $grp $k] [list 2000000 $k]
+        }
+    }
+    set order [lsort -command {apply {{a b} {
+        foreach x $a y $b { if {$x < $y} { return -1 } elseif {$x > $y} { return 1 } }
+        return 0 }}} [lmap {g key} $gkey { list {*}$key $g }]]
+    set gorder [lmap o $order { lindex $o 2 }]
+    # signature of a group: its devices' rows, models and sizes; equal groups side by side
+    set sig [dict create]
+    for {set k 0} {$k < $n} {incr k} {
+        set it [lindex $items $k]
+        dict lappend sig [lindex $grp $k] [list [lindex $rows $k] [dict get $it model] [dict get $it params]]
+    }
+    set out {}
+    set left $gorder
+    while {[llength $left]} {
+        set left [lassign $left g]
+        lappend out $g
+        set s [lsort [dict get $sig $g]]
+        if {![dict get [lindex $items [lsearch -exact $grp $g]] kit]} continue
+        foreach h $left {
+            if {[lsort [dict get $sig $h]] eq $s} {
+                lappend out $h
+                set left [lsearch -all -inline -not -exact $left $h]
+                break
+            }
+        }
+    }
+    set gorder $out
+    # columns inside each group: under the device above (or over the one below) when free
+    set col [lrepeat $n -1]
+    set gx 0
+    set gstart [dict create]
+    foreach g $gorder {
+        set mem [lsort -command [list apply {{rows a b} {
+            set ra [lindex $rows $a]; set rb [lindex $rows $b]
+            if {$ra != $rb} { return [expr {$ra < $rb ? -1 : 1}] }
+            return [expr {$a < $b ? -1 : $a > $b}] }} $rows] [lsearch -all -exact $grp $g]]
+        set used [dict create]
+        set w 0
+        foreach k $mem {
+            set pref -1
+            set t [lindex $topnet $k]; set b [lindex $botnet $k]
+            foreach j $mem {
+                if {[lindex $col $j] < 0 || $j == $k} continue
+                if {($t ne "" && [lindex $botnet $j] eq $t && [lindex $rows $j] < [lindex $rows $k])
+                    || ($b ne "" && [lindex $topnet $j] eq $b && [lindex $rows $j] > [lindex $rows $k])} {
+                    set pref [expr {[lindex $col $j] - $gx}]; break
+                }
+            }
+            set r [lindex $rows $k]
+            set c [expr {max(0, $pref)}]
+            # an item takes WIDTH columns (subcells 2, a meander its folds)
+            set wd [dict get [lindex $items $k] width]
+            while 1 {
+                set free 1
+                for {set j 0} {$j < $wd} {incr j} { if {[dict exists $used $r,[expr {$c+$j}]]} { set free 0 } }
+                if {$free} break
+                incr c
+            }
+            for {set j 0} {$j < $wd} {incr j} { dict set used $r,[expr {$c+$j}] 1 }
+            lset col $k [expr {$gx + $c}]
+            set w [expr {max($w, $c+$wd)}]
+        }
+        dict set gstart $g $gx
+        set gx [expr {$gx + $w}]
+    }
+    # flips: in a row, identical neighbours in adjacent columns face each other when they share
+    # the side (gate/base) net, else face outward
+    set flip [lrepeat $n 0]
+    set face [lrepeat $n ""]
+    for {set k 0} {$k < $n} {incr k} {
+        set a [lindex $items $k]
+        if {![dict get $a kit]} continue
+        for {set j 0} {$j < $n} {incr j} {
+            set b [lindex $items $j]
+            if {$j == $k || ![dict get $b kit] || [lindex $rows $j] != [lindex $rows $k]} continue
+            if {[lindex $col $j] != [lindex $col $k] + 1} continue
+            if {[dict get $a model] ne [dict get $b model] || [dict get $a params] ne [dict get $b params]} continue
+            if {[lindex $face $k] ne "" || [lindex $face $j] ne ""} continue
+            set sa [_sidenet $a]; set sb [_sidenet $b]
+            if {[dict exists $a chain] || [string match *__res_* [dict get $a model]] || [string match *__cap_* [dict get $a model]]} continue
+            if {$sa ne "" && $sa eq $sb} {
+                lset flip $k 1; lset flip $j 0; lset face $k $j; lset face $j $k
+            } else {
+                lset flip $k 0; lset flip $j 1; lset face $k -; lset face $j -
+            }
+        }
+    }
+    set ncol 0
+    for {set k 0} {$k < $n} {incr k} {
+        set it [lindex $items $k]
+        dict set it row [lindex $rows $k]; dict set it col [lindex $col $k]
+        dict set it flip [lindex $flip $k]; dict set it face [lindex $face $k]
+        lset items $k $it
+        set ncol [expr {max($ncol, [lindex $col $k] + [dict get $it width])}]
+    }
+    list $items $ncol [expr {$H + 1}]
+}
+
+# Text of a meander chain placed at ox (first column) and centre oy: its segments, the wires
+# between the folds, the tail back to the first column, a wire along each fold's side pins (bulk)
+# with one label, and a label on each junction (the data's names of the string's inner nets).
+proc ::itslope::schematic::_chain_text {cell it labvar} {
+    variable chainpitch
+    upvar $labvar lab
+    set out ""
+    set segs [dict get $it chain]
+    set h [dict get $it ch]; set m [dict get $it cm]
+    set ns [llength $segs]
+    set sh [dict get [lindex $segs 0] height]
+    set H [dict get $it height]
+    set ytop [expr {[dict get $it oy] - $H / 2}]
+    set x0 [dict get $it ox]
+    set wires {}
+    set side {}
+    for {set i 0} {$i < $ns} {incr i} {
+        set sg [lindex $segs $i]
+        set j [expr {$i / $h}]; set q [expr {$i % $h}]
+        set x [expr {$x0 + $j * $chainpitch}]
+        if {$j % 2 == 0} {
+            set y [expr {$ytop + $sh/2 + $q * $sh}]; set rot 0; set fl 0
+        } else {
+            set y [expr {$ytop + $h * $sh - $sh/2 - $q * $sh}]; set rot 2; set fl 1
+        }
+        set attr [dict create name [dict get $sg name]]
+        dict for {pk pv} [dict get $sg params] { dict set attr $pk $pv }
+        dict set attr model [string range [dict get $sg model] 14 end]
+        dict set attr spiceprefix X
+        append out "C {[dict get $sg sym]} [_num $x] [_num $y] $rot $fl {[_fmt_attr $attr]}\n"
+        # rot 2 + flip: (px, py) -> (px, -py)
+        foreach t [dict get $sg terms] {
+            lassign [dict get $sg pins $t] px py
+            set py [expr {$rot ? -$py : $py}]
+            set at($i,$t) [list [_num [expr {$x + $px}]] [_num [expr {$y + $py}]]]
+        }
+        foreach t [dict get $sg terms] {
+            if {$t ne [dict get $sg top] && $t ne [dict get $sg bot]} { lappend side [list $j $t $at($i,$t) [dict get $sg net $t]] }
+        }
+        # the junction with the previous segment: a fold wire when it changes column, a label
+        if {$i > 0} {
+            set pv [lindex $segs [expr {$i-1}]]
+            lassign $at([expr {$i-1}],[dict get $pv bot]) xa ya
+            lassign $at($i,[dict get $sg top]) xb yb
+            if {$xa != $xb || $ya != $yb} { lappend wires [list $xa $ya $xb $yb] }
+            append out "C {lab_pin.sym} $xb $yb 0 1 {name=l[incr lab] lab=[dict get $sg net [dict get $sg top]]}\n"
+        }
+    }
+    # tail: from the string's end back under the first fold
+    set last [lindex $segs end]
+    lassign $at([expr {$ns-1}],[dict get $last bot]) xe ye
+    if {$m > 1} {
+        set yb [expr {$ytop + $H}]
+        lappend wires [list $xe $ye $xe $yb] [list $xe $yb $x0 $yb]
+    }
+    # side pins (bulk) of each fold on one wire, one label per fold and net
+    set byfold [dict create]
+    foreach sd $side { lassign $sd j t xy net; dict lappend byfold $j,$net $xy }
+    dict for {key pts} $byfold {
+        set net [lindex [split $key ,] 1]
+        set pts [lsort -real -index 1 $pts]
+        foreach a [lrange $pts 0 end-1] b [lrange $pts 1 end] { lappend wires [list {*}$a {*}$b] }
+        lassign [lindex $pts 0] x y
+        append out "C {lab_pin.sym} $x $y 0 0 {name=l[incr lab] lab=$net}\n"
+    }
+    foreach w $wires { append out "N [join $w { }] {}\n" }
+    return $out
+}
+
+# The net of a kit device's side pin (gate, base): the first terminal that is neither top nor bottom
+# and lies left of the axis.
+proc ::itslope::schematic::_sidenet {it} {
+    foreach t [dict get $it terms] {
+        if {$t in [list [dict get $it top] [dict get $it bot]]} continue
+        if {[lindex [dict get $it pins $t] 0] < [dict get $it axis]} { return [dict get $it net $t] }
+    }
+    return ""
+}
+
+# Text of CELL.sch.
+proc ::itslope::schematic::sch_text {cells cell outdir} {
+    variable rowgap; variable colpitch; variable railgap; variable chainpitch
+    set c [dict get $cells $cell]
+    set dirs [_portdirs $cells $cell]
+    set ports [dict get $c ports]
+    lassign [_place [_items $cells $cell $outdir] $ports $dirs] items ncol nrow
+    set out "v {xschem version=3.4.5 file_version=1.2\n* itslope: generated from the cell data (tcl/schematic/00_cells.tcl); do not edit, run itslope schematic\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    set X0 160
+    # row heights from their tallest item; yc: the centre line of each row
+    set rh [lrepeat $nrow 60]
+    foreach it $items {
+        set r [dict get $it row]
+        lset rh $r [expr {max([lindex $rh $r], [dict get $it height])}]
+    }
+    set yc {}; set y 0
+    for {set r 0} {$r < $nrow} {incr r} {
+        lappend yc [expr {$y + [lindex $rh $r] / 2}]
+        set y [expr {$y + [lindex $rh $r] + $rowgap}]
+    }
+    set ylast [expr {$y - $rowgap}]
+    # pin positions after placement: {x y} of each item's terminals
+    set k 0
+    foreach it $items {
+        set cx [expr {$X0 + [dict get $it col] * $colpitch}]
+        set y [lindex $yc [dict get $it row]]
+        set f [dict get $it flip]
+        if {[dict exists $it chain]} {
+            set f 0; dict set it flip 0
+            set ox $cx
+        } elseif {[dict get $it kit]} {
+            # the vertical pins sit on the column's axis cx, whatever the flip
+            set ox [expr {$f ? $cx + [dict get $it axis] : $cx - [dict get $it axis]}]
+        } else {
+            set ox [expr {$cx + $colpitch / 2}]
+            set ys [lmap v [dict values [dict get $it pins]] { lindex $v 1 }]
+            set y [expr {$y - ([tcl::mathfunc::max {*}$ys] + [tcl::mathfunc::min {*}$ys]) / 2}]
+            set y [expr {$y / 10 * 10}]
+        }
+        set p [dict create]
+        foreach t [dict get $it terms] {
+            lassign [dict get $it pins $t] px py
+            dict set p $t [list [_num [expr {$f ? $ox - $px : $ox + $px}]] [_num [expr {$y + $py}]] [expr {$f ? -$px : $px}]]
+        }
+        dict set it ox $ox; dict set it oy $y; dict set it at $p
+        lset items $k $it
+        incr k
+    }
+    # wires: {x1 y1 x2 y2}; a terminal joined by a wire to a labelled one gets no label of its own
+    set wires {}
+    set nolabel [dict create]
+    # 1. lower pin -> upper pin of the next device below in the same column
+    set bycol [dict create]
+    set k 0
+    foreach it $items { if {[dict get $it kit]} { dict lappend bycol [dict get $it col] $k }; incr k }
+    dict for {cl ks} $bycol {
+        set ks [lsort -command [list apply {{items a b} {
+            expr {[dict get [lindex $items $a] row] - [dict get [lindex $items $b] row]} }} $items] $ks]
+        foreach a [lrange $ks 0 end-1] b [lrange $ks 1 end] {
+            set A [lindex $items $a]; set B [lindex $items $b]
+            set na [dict get $A net [dict get $A bot]]; set nb [dict get $B net [dict get $B top]]
+            if {$na ne $nb || [_supply $na] ne ""} continue
+            lassign [dict get $A at [dict get $A bot]] x1 y1
+            lassign [dict get $B at [dict get $B top]] x2 y2
+            if {$x1 != $x2} continue
+            lappend wires [list $x1 $y1 $x2 $y2]
+            dict set nolabel $b,[dict get $B top] 1
+        }
+    }
+    # 2. facing gates of a mirror pair
+    set k 0
+    foreach it $items {
+        set j [dict get $it face]
+        if {[string is integer -strict $j] && $j > $k} {
+            set B [lindex $items $j]
+            foreach t [dict get $it terms] {
+                if {$t in [list [dict get $it top] [dict get $it bot]]} continue
+                if {[lindex [dict get $it pins $t] 0] >= [dict get $it axis]} continue
+                lassign [dict get $it at $t] x1 y1
+                lassign [dict get $B at $t] x2 y2
+                if {$y1 == $y2} { lappend wires [list $x1 $y1 $x2 $y2]; dict set nolabel $j,$t 1 }
+            }
+        }
+        incr k
+    }
+    # 3. supply rails above the first and below the last row, with a stub from each outer pin
+    set rails [dict create]
+    set k 0
+    foreach it $items {
+        if {[dict get $it kit]} {
+            foreach {end row} [list top 0 bot [expr {$nrow - 1}]] {
+                set t [dict get $it $end]
+                set net [dict get $it net $t]
+                if {[_supply $net] ne $end || [dict get $it row] != $row} continue
+                dict lappend rails $end,$net [list $k $t]
+            }
+        }
+        incr k
+    }
+    set railpos [dict create]
+    set ntop 0; set nbot 0
+    foreach key [lsort [dict keys $rails]] {
+        lassign [split $key ,] end net
+        if {$end eq "top"} {
+            set ry [expr {-$railgap - 20 * $ntop}]; incr ntop
+        } else {
+            set ry [expr {$ylast + $railgap + 20 * $nbot}]; incr nbot
+        }
+        set xs {}
+        foreach kt [dict get $rails $key] {
+            lassign $kt kk t
+            lassign [dict get [lindex $items $kk] at $t] x y
+            lappend wires [list $x $y $x $ry]
+            dict set nolabel $kk,$t 1
+            lappend xs $x
+        }
+        set xs [lsort -real -unique [concat [expr {$X0 - 120}] $xs]]
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] { lappend wires [list $a $ry $b $ry] }
+        dict set railpos $net [list [expr {$X0 - 120}] $ry]
+    }
+    # 4. a side pin on the device's axis (the fet bulk) tied to the upper or lower pin's net: a
+    #    wire along the axis to that pin (body tied to source), no label
+    set k 0
+    foreach it $items {
+        if {[dict get $it kit]} {
+            foreach t [dict get $it terms] {
+                if {$t in [list [dict get $it top] [dict get $it bot]]} continue
+                lassign [dict get $it at $t] x y
+                foreach end {top bot} {
+                    set u [dict get $it $end]
+                    lassign [dict get $it at $u] ux uy
+                    if {$ux == $x && [dict get $it net $u] eq [dict get $it net $t]} {
+                        lappend wires [list $x $y $ux $uy]
+                        dict set nolabel $k,$t 1
+                        break
+                    }
+                }
+            }
+        }
+        incr k
+    }
+    # ports: supplies at their rail's left end, inputs down the left edge, outputs down the right
+    set xr [expr {$X0 + $ncol * $colpitch + 60}]
+    set yl 0; set yr 0; set pk 0
+    set railnamed [dict create]
+    foreach p $ports {
+        set d [dict get $dirs $p]
+        set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $d]
+        if {[dict exists $railpos $p]} {
+            lassign [dict get $railpos $p] x y
+            set fl [expr {$d eq "out" ? 0 : 1}]
+            append out "C {$sym} $x $y 0 $fl {name=p[incr pk] lab=$p}\n"
+            dict set railnamed $p 1
+        } elseif {$d eq "out"} {
+            append out "C {$sym} $xr $yr 0 0 {name=p[incr pk] lab=$p}\n"
+            incr yr 40
+        } else {
+            set fl [expr {$d eq "inout" ? 1 : 0}]
+            append out "C {$sym} [expr {$X0 - 120}] $yl 0 $fl {name=p[incr pk] lab=$p}\n"
+            incr yl 40
+        }
+    }
+    set lab 0
+    dict for {net xy} $railpos {
+        if {[dict exists $railnamed $net]} continue
+        lassign $xy x y
+        append out "C {lab_pin.sym} $x $y 0 0 {name=l[incr lab] lab=$net}\n"
+    }
+    foreach w $wires { append out "N [join $w { }] {}\n" }
+    # instances and the labels of their pins
+    set k 0
+    foreach it $items {
+        if {[dict exists $it chain]} {
+            append out [_chain_text $cell $it lab]
+            foreach t {CT CB} {
+                if {[dict exists $nolabel $k,$t]} continue
+                lassign [dict get $it at $t] x y
+                append out "C {lab_pin.sym} $x $y 0 1 {name=l[incr lab] lab=[dict get $it net $t]}\n"
+            }
+            incr k
+            continue
+        }
+        set n [dict get $it name]
+        set attr [dict create name $n]
+        if {[dict get $it kit]} {
+            dict for {pk pv} [dict get $it params] {
+                if {![regexp "@$pk\\M" [dict get $it k]]} {
+                    ::itslope::err SCH 15 "cell $cell instance $n: parameter $pk is not used by [dict get $it sym] (its format: [string map {\n " "} [string range [dict get $it k] 0 200]])"
+                }
+                dict set attr $pk $pv
+            }
+            dict set attr model [string range [dict get $it model] 14 end]
+            dict set attr spiceprefix X
+        } else {
+            if {[dict size [dict get $it params]]} {
+                ::itslope::err SCH 16 "cell $cell instance $n of cell [dict get $it model]: parameters ([dict keys [dict get $it params]]) on a subcell are not supported"
+            }
+            dict set attr spiceprefix X
+        }
+        append out "C {[dict get $it sym]} [_num [dict get $it ox]] [_num [dict get $it oy]] 0 [dict get $it flip] {[_fmt_attr $attr]}\n"
+        foreach t [dict get $it terms] {
+            if {[dict exists $nolabel $k,$t]} continue
+            lassign [dict get $it at $t] x y ex
+            set net [dict get $it net $t]
+            set fl [expr {$ex > 0 || ($ex == 0 && ![dict get $it flip]) ? 1 : 0}]
+            append out "C {lab_pin.sym} $x $y 0 $fl {name=l[incr lab] lab=$net}\n"
+        }
+        incr k
     }
     return $out
 }

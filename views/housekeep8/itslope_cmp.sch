@@ -6,315 +6,315 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
-C {opin.sym} -200 80 0 0 {name=p3 lab=PA}
-C {opin.sym} -200 120 0 0 {name=p4 lab=PB}
-C {opin.sym} -200 160 0 0 {name=p5 lab=MA}
-C {opin.sym} -200 200 0 0 {name=p6 lab=MB}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=AZ}
-C {ipin.sym} -200 280 0 0 {name=p8 lab=CLK}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=IB}
-C {iopin.sym} -200 360 0 0 {name=p10 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=SPA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=PA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=AZ}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=INP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=SPA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 30 0 1 {name=l5 lab=PA}
-C {lab_pin.sym} 220 0 0 0 {name=l6 lab=AZB}
-C {lab_pin.sym} 260 -30 0 1 {name=l7 lab=INP}
-C {lab_pin.sym} 260 0 0 1 {name=l8 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=SPB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=PB}
-C {lab_pin.sym} 460 0 0 0 {name=l10 lab=AZB}
-C {lab_pin.sym} 500 30 0 1 {name=l11 lab=INP}
-C {lab_pin.sym} 500 0 0 1 {name=l12 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=SPB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 30 0 1 {name=l13 lab=PB}
-C {lab_pin.sym} 700 0 0 0 {name=l14 lab=AZ}
-C {lab_pin.sym} 740 -30 0 1 {name=l15 lab=INP}
-C {lab_pin.sym} 740 0 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=SMA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l17 lab=MA}
-C {lab_pin.sym} 940 0 0 0 {name=l18 lab=AZ}
-C {lab_pin.sym} 980 30 0 1 {name=l19 lab=INM}
-C {lab_pin.sym} 980 0 0 1 {name=l20 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=SMA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l21 lab=MA}
-C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=AZB}
-C {lab_pin.sym} 1220 -30 0 1 {name=l23 lab=INM}
-C {lab_pin.sym} 1220 0 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=SMB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l25 lab=MB}
-C {lab_pin.sym} 1420 0 0 0 {name=l26 lab=AZB}
-C {lab_pin.sym} 1460 30 0 1 {name=l27 lab=INM}
-C {lab_pin.sym} 1460 0 0 1 {name=l28 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=SMB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l29 lab=MB}
-C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=AZ}
-C {lab_pin.sym} 1700 -30 0 1 {name=l31 lab=INM}
-C {lab_pin.sym} 1700 0 0 1 {name=l32 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l33 lab=AZB}
-C {lab_pin.sym} -20 160 0 0 {name=l34 lab=AZ}
-C {lab_pin.sym} 20 190 0 1 {name=l35 lab=VSSA}
-C {lab_pin.sym} 20 160 0 1 {name=l36 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 160 0 0 {name=MI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 190 0 1 {name=l37 lab=AZB}
-C {lab_pin.sym} 220 160 0 0 {name=l38 lab=AZ}
-C {lab_pin.sym} 260 130 0 1 {name=l39 lab=VDDA}
-C {lab_pin.sym} 260 160 0 1 {name=l40 lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 160 0 0 {name=CAZ1 W=10.0 L=10.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 480 130 0 0 {name=l41 lab=INP}
-C {lab_pin.sym} 480 190 0 0 {name=l42 lab=GP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 160 0 0 {name=CAZ2 W=10.0 L=10.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 720 130 0 0 {name=l43 lab=INM}
-C {lab_pin.sym} 720 190 0 0 {name=l44 lab=GM}
-C {sky130_fd_pr/nfet_01v8.sym} 960 160 0 0 {name=MN1 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 130 0 1 {name=l45 lab=OM}
-C {lab_pin.sym} 940 160 0 0 {name=l46 lab=GP}
-C {lab_pin.sym} 980 190 0 1 {name=l47 lab=TP}
-C {lab_pin.sym} 980 160 0 1 {name=l48 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 1 {name=l49 lab=OP}
-C {lab_pin.sym} 1180 160 0 0 {name=l50 lab=GM}
-C {lab_pin.sym} 1220 190 0 1 {name=l51 lab=TP}
-C {lab_pin.sym} 1220 160 0 1 {name=l52 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 160 0 0 {name=RL1_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 130 0 0 {name=l53 lab=VDDA}
-C {lab_pin.sym} 1440 190 0 0 {name=l54 lab=RL1_n1}
-C {lab_pin.sym} 1420 160 0 0 {name=l55 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 160 0 0 {name=RL1_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 130 0 0 {name=l56 lab=RL1_n1}
-C {lab_pin.sym} 1680 190 0 0 {name=l57 lab=RL1_n2}
-C {lab_pin.sym} 1660 160 0 0 {name=l58 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 320 0 0 {name=RL1_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 290 0 0 {name=l59 lab=RL1_n2}
-C {lab_pin.sym} 0 350 0 0 {name=l60 lab=RL1_n3}
-C {lab_pin.sym} -20 320 0 0 {name=l61 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 320 0 0 {name=RL1_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 290 0 0 {name=l62 lab=RL1_n3}
-C {lab_pin.sym} 240 350 0 0 {name=l63 lab=RL1_n4}
-C {lab_pin.sym} 220 320 0 0 {name=l64 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 320 0 0 {name=RL1_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=l65 lab=RL1_n4}
-C {lab_pin.sym} 480 350 0 0 {name=l66 lab=RL1_n5}
-C {lab_pin.sym} 460 320 0 0 {name=l67 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 320 0 0 {name=RL1_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 290 0 0 {name=l68 lab=RL1_n5}
-C {lab_pin.sym} 720 350 0 0 {name=l69 lab=RL1_n6}
-C {lab_pin.sym} 700 320 0 0 {name=l70 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 320 0 0 {name=RL1_7 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 290 0 0 {name=l71 lab=RL1_n6}
-C {lab_pin.sym} 960 350 0 0 {name=l72 lab=RL1_n7}
-C {lab_pin.sym} 940 320 0 0 {name=l73 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 320 0 0 {name=RL1_8 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 290 0 0 {name=l74 lab=RL1_n7}
-C {lab_pin.sym} 1200 350 0 0 {name=l75 lab=RL1_n8}
-C {lab_pin.sym} 1180 320 0 0 {name=l76 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 320 0 0 {name=RL1_9 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 290 0 0 {name=l77 lab=RL1_n8}
-C {lab_pin.sym} 1440 350 0 0 {name=l78 lab=RL1_n9}
-C {lab_pin.sym} 1420 320 0 0 {name=l79 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 320 0 0 {name=RL1_10 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 290 0 0 {name=l80 lab=RL1_n9}
-C {lab_pin.sym} 1680 350 0 0 {name=l81 lab=RL1_n10}
-C {lab_pin.sym} 1660 320 0 0 {name=l82 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 480 0 0 {name=RL1_11 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l83 lab=RL1_n10}
-C {lab_pin.sym} 0 510 0 0 {name=l84 lab=RL1_n11}
-C {lab_pin.sym} -20 480 0 0 {name=l85 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 480 0 0 {name=RL1_12 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 450 0 0 {name=l86 lab=RL1_n11}
-C {lab_pin.sym} 240 510 0 0 {name=l87 lab=RL1_n12}
-C {lab_pin.sym} 220 480 0 0 {name=l88 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 480 0 0 {name=RL1_13 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 450 0 0 {name=l89 lab=RL1_n12}
-C {lab_pin.sym} 480 510 0 0 {name=l90 lab=RL1_n13}
-C {lab_pin.sym} 460 480 0 0 {name=l91 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 480 0 0 {name=RL1_14 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 450 0 0 {name=l92 lab=RL1_n13}
-C {lab_pin.sym} 720 510 0 0 {name=l93 lab=RL1_n14}
-C {lab_pin.sym} 700 480 0 0 {name=l94 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 480 0 0 {name=RL1_15 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 450 0 0 {name=l95 lab=RL1_n14}
-C {lab_pin.sym} 960 510 0 0 {name=l96 lab=OM}
-C {lab_pin.sym} 940 480 0 0 {name=l97 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 480 0 0 {name=RL2_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 450 0 0 {name=l98 lab=VDDA}
-C {lab_pin.sym} 1200 510 0 0 {name=l99 lab=RL2_n1}
-C {lab_pin.sym} 1180 480 0 0 {name=l100 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 480 0 0 {name=RL2_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 450 0 0 {name=l101 lab=RL2_n1}
-C {lab_pin.sym} 1440 510 0 0 {name=l102 lab=RL2_n2}
-C {lab_pin.sym} 1420 480 0 0 {name=l103 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 480 0 0 {name=RL2_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 450 0 0 {name=l104 lab=RL2_n2}
-C {lab_pin.sym} 1680 510 0 0 {name=l105 lab=RL2_n3}
-C {lab_pin.sym} 1660 480 0 0 {name=l106 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 640 0 0 {name=RL2_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 610 0 0 {name=l107 lab=RL2_n3}
-C {lab_pin.sym} 0 670 0 0 {name=l108 lab=RL2_n4}
-C {lab_pin.sym} -20 640 0 0 {name=l109 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 640 0 0 {name=RL2_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 610 0 0 {name=l110 lab=RL2_n4}
-C {lab_pin.sym} 240 670 0 0 {name=l111 lab=RL2_n5}
-C {lab_pin.sym} 220 640 0 0 {name=l112 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 640 0 0 {name=RL2_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 610 0 0 {name=l113 lab=RL2_n5}
-C {lab_pin.sym} 480 670 0 0 {name=l114 lab=RL2_n6}
-C {lab_pin.sym} 460 640 0 0 {name=l115 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 640 0 0 {name=RL2_7 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 610 0 0 {name=l116 lab=RL2_n6}
-C {lab_pin.sym} 720 670 0 0 {name=l117 lab=RL2_n7}
-C {lab_pin.sym} 700 640 0 0 {name=l118 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 640 0 0 {name=RL2_8 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 610 0 0 {name=l119 lab=RL2_n7}
-C {lab_pin.sym} 960 670 0 0 {name=l120 lab=RL2_n8}
-C {lab_pin.sym} 940 640 0 0 {name=l121 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 640 0 0 {name=RL2_9 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 610 0 0 {name=l122 lab=RL2_n8}
-C {lab_pin.sym} 1200 670 0 0 {name=l123 lab=RL2_n9}
-C {lab_pin.sym} 1180 640 0 0 {name=l124 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 640 0 0 {name=RL2_10 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 610 0 0 {name=l125 lab=RL2_n9}
-C {lab_pin.sym} 1440 670 0 0 {name=l126 lab=RL2_n10}
-C {lab_pin.sym} 1420 640 0 0 {name=l127 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 640 0 0 {name=RL2_11 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 610 0 0 {name=l128 lab=RL2_n10}
-C {lab_pin.sym} 1680 670 0 0 {name=l129 lab=RL2_n11}
-C {lab_pin.sym} 1660 640 0 0 {name=l130 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 800 0 0 {name=RL2_12 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l131 lab=RL2_n11}
-C {lab_pin.sym} 0 830 0 0 {name=l132 lab=RL2_n12}
-C {lab_pin.sym} -20 800 0 0 {name=l133 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 800 0 0 {name=RL2_13 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 770 0 0 {name=l134 lab=RL2_n12}
-C {lab_pin.sym} 240 830 0 0 {name=l135 lab=RL2_n13}
-C {lab_pin.sym} 220 800 0 0 {name=l136 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 800 0 0 {name=RL2_14 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 770 0 0 {name=l137 lab=RL2_n13}
-C {lab_pin.sym} 480 830 0 0 {name=l138 lab=RL2_n14}
-C {lab_pin.sym} 460 800 0 0 {name=l139 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 800 0 0 {name=RL2_15 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 770 0 0 {name=l140 lab=RL2_n14}
-C {lab_pin.sym} 720 830 0 0 {name=l141 lab=OP}
-C {lab_pin.sym} 700 800 0 0 {name=l142 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=MN5 W=0.42 L=2.0 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 770 0 1 {name=l143 lab=TP}
-C {lab_pin.sym} 940 800 0 0 {name=l144 lab=IB}
-C {lab_pin.sym} 980 830 0 1 {name=l145 lab=VSSA}
-C {lab_pin.sym} 980 800 0 1 {name=l146 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MN6 W=0.42 L=2.0 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l147 lab=IB}
-C {lab_pin.sym} 1180 800 0 0 {name=l148 lab=IB}
-C {lab_pin.sym} 1220 830 0 1 {name=l149 lab=VSSA}
-C {lab_pin.sym} 1220 800 0 1 {name=l150 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 800 0 0 {name=CL1 W=3.16 L=3.16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1440 770 0 0 {name=l151 lab=OM}
-C {lab_pin.sym} 1440 830 0 0 {name=l152 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 800 0 0 {name=CL2 W=3.16 L=3.16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1680 770 0 0 {name=l153 lab=OP}
-C {lab_pin.sym} 1680 830 0 0 {name=l154 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=SAZ1 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l155 lab=GP}
-C {lab_pin.sym} -20 960 0 0 {name=l156 lab=AZ}
-C {lab_pin.sym} 20 990 0 1 {name=l157 lab=OM}
-C {lab_pin.sym} 20 960 0 1 {name=l158 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 240 960 0 0 {name=SAZ2 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 930 0 1 {name=l159 lab=GM}
-C {lab_pin.sym} 220 960 0 0 {name=l160 lab=AZ}
-C {lab_pin.sym} 260 990 0 1 {name=l161 lab=OP}
-C {lab_pin.sym} 260 960 0 1 {name=l162 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 930 0 1 {name=l163 lab=TL}
-C {lab_pin.sym} 460 960 0 0 {name=l164 lab=CLK}
-C {lab_pin.sym} 500 990 0 1 {name=l165 lab=VSSA}
-C {lab_pin.sym} 500 960 0 1 {name=l166 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 720 960 0 0 {name=ML1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 930 0 1 {name=l167 lab=XM}
-C {lab_pin.sym} 700 960 0 0 {name=l168 lab=OM}
-C {lab_pin.sym} 740 990 0 1 {name=l169 lab=TL}
-C {lab_pin.sym} 740 960 0 1 {name=l170 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=ML2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 930 0 1 {name=l171 lab=XP}
-C {lab_pin.sym} 940 960 0 0 {name=l172 lab=OP}
-C {lab_pin.sym} 980 990 0 1 {name=l173 lab=TL}
-C {lab_pin.sym} 980 960 0 1 {name=l174 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=ML3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l175 lab=QM}
-C {lab_pin.sym} 1180 960 0 0 {name=l176 lab=QP}
-C {lab_pin.sym} 1220 990 0 1 {name=l177 lab=XM}
-C {lab_pin.sym} 1220 960 0 1 {name=l178 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 960 0 0 {name=ML4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 930 0 1 {name=l179 lab=QP}
-C {lab_pin.sym} 1420 960 0 0 {name=l180 lab=QM}
-C {lab_pin.sym} 1460 990 0 1 {name=l181 lab=XP}
-C {lab_pin.sym} 1460 960 0 1 {name=l182 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 960 0 0 {name=ML5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 990 0 1 {name=l183 lab=QM}
-C {lab_pin.sym} 1660 960 0 0 {name=l184 lab=QP}
-C {lab_pin.sym} 1700 930 0 1 {name=l185 lab=VDDA}
-C {lab_pin.sym} 1700 960 0 1 {name=l186 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=ML6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1150 0 1 {name=l187 lab=QP}
-C {lab_pin.sym} -20 1120 0 0 {name=l188 lab=QM}
-C {lab_pin.sym} 20 1090 0 1 {name=l189 lab=VDDA}
-C {lab_pin.sym} 20 1120 0 1 {name=l190 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1120 0 0 {name=ML7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 1150 0 1 {name=l191 lab=QM}
-C {lab_pin.sym} 220 1120 0 0 {name=l192 lab=CLK}
-C {lab_pin.sym} 260 1090 0 1 {name=l193 lab=VDDA}
-C {lab_pin.sym} 260 1120 0 1 {name=l194 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1120 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1150 0 1 {name=l195 lab=QP}
-C {lab_pin.sym} 460 1120 0 0 {name=l196 lab=CLK}
-C {lab_pin.sym} 500 1090 0 1 {name=l197 lab=VDDA}
-C {lab_pin.sym} 500 1120 0 1 {name=l198 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1120 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1090 0 1 {name=l199 lab=OUT}
-C {lab_pin.sym} 700 1120 0 0 {name=l200 lab=QM}
-C {lab_pin.sym} 740 1150 0 1 {name=l201 lab=NS1}
-C {lab_pin.sym} 740 1120 0 1 {name=l202 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1120 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 1090 0 1 {name=l203 lab=NS1}
-C {lab_pin.sym} 940 1120 0 0 {name=l204 lab=QB}
-C {lab_pin.sym} 980 1150 0 1 {name=l205 lab=VSSA}
-C {lab_pin.sym} 980 1120 0 1 {name=l206 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1120 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1150 0 1 {name=l207 lab=OUT}
-C {lab_pin.sym} 1180 1120 0 0 {name=l208 lab=QM}
-C {lab_pin.sym} 1220 1090 0 1 {name=l209 lab=VDDA}
-C {lab_pin.sym} 1220 1120 0 1 {name=l210 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1120 0 0 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 1150 0 1 {name=l211 lab=OUT}
-C {lab_pin.sym} 1420 1120 0 0 {name=l212 lab=QB}
-C {lab_pin.sym} 1460 1090 0 1 {name=l213 lab=VDDA}
-C {lab_pin.sym} 1460 1120 0 1 {name=l214 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1120 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1090 0 1 {name=l215 lab=QB}
-C {lab_pin.sym} 1660 1120 0 0 {name=l216 lab=QP}
-C {lab_pin.sym} 1700 1150 0 1 {name=l217 lab=NS2}
-C {lab_pin.sym} 1700 1120 0 1 {name=l218 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1250 0 1 {name=l219 lab=NS2}
-C {lab_pin.sym} -20 1280 0 0 {name=l220 lab=OUT}
-C {lab_pin.sym} 20 1310 0 1 {name=l221 lab=VSSA}
-C {lab_pin.sym} 20 1280 0 1 {name=l222 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 1280 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 1310 0 1 {name=l223 lab=QB}
-C {lab_pin.sym} 220 1280 0 0 {name=l224 lab=QP}
-C {lab_pin.sym} 260 1250 0 1 {name=l225 lab=VDDA}
-C {lab_pin.sym} 260 1280 0 1 {name=l226 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 480 1280 0 0 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 1310 0 1 {name=l227 lab=QB}
-C {lab_pin.sym} 460 1280 0 0 {name=l228 lab=OUT}
-C {lab_pin.sym} 500 1250 0 1 {name=l229 lab=VDDA}
-C {lab_pin.sym} 500 1280 0 1 {name=l230 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1280 0 0 {name=DUM_MN1_MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 1250 0 1 {name=l231 lab=VSSA}
-C {lab_pin.sym} 700 1280 0 0 {name=l232 lab=VSSA}
-C {lab_pin.sym} 740 1310 0 1 {name=l233 lab=VSSA}
-C {lab_pin.sym} 740 1280 0 1 {name=l234 lab=VSSA}
+C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} 40 860 0 1 {name=p2 lab=VSSA}
+C {opin.sym} 4400 0 0 0 {name=p3 lab=PA}
+C {opin.sym} 4400 40 0 0 {name=p4 lab=PB}
+C {opin.sym} 4400 80 0 0 {name=p5 lab=MA}
+C {opin.sym} 4400 120 0 0 {name=p6 lab=MB}
+C {ipin.sym} 40 0 0 0 {name=p7 lab=AZ}
+C {ipin.sym} 40 40 0 0 {name=p8 lab=CLK}
+C {iopin.sym} 40 80 0 1 {name=p9 lab=IB}
+C {iopin.sym} 40 120 0 1 {name=p10 lab=OUT}
+N 160 190 160 380 {}
+N 160 440 160 500 {}
+N 160 560 160 620 {}
+N 380 190 380 380 {}
+N 600 190 600 380 {}
+N 600 440 600 500 {}
+N 600 560 600 620 {}
+N 820 190 820 380 {}
+N 1920 190 1920 740 {}
+N 1040 320 1040 380 {}
+N 1040 440 1040 740 {}
+N 1480 320 1480 380 {}
+N 2140 190 2140 380 {}
+N 2140 440 2140 500 {}
+N 2140 560 2140 740 {}
+N 2360 190 2360 380 {}
+N 2360 440 2360 500 {}
+N 3020 190 3020 380 {}
+N 3020 440 3020 740 {}
+N 3460 190 3460 380 {}
+N 3460 440 3460 740 {}
+N 2620 160 2760 160 {}
+N 1920 800 1920 860 {}
+N 1040 800 1040 860 {}
+N 3900 800 3900 860 {}
+N 1260 800 1260 860 {}
+N 1480 800 1480 860 {}
+N 2140 800 2140 860 {}
+N 3020 800 3020 860 {}
+N 3460 800 3460 860 {}
+N 4120 800 4120 860 {}
+N 40 860 1040 860 {}
+N 1040 860 1260 860 {}
+N 1260 860 1480 860 {}
+N 1480 860 1920 860 {}
+N 1920 860 2140 860 {}
+N 2140 860 3020 860 {}
+N 3020 860 3460 860 {}
+N 3460 860 3900 860 {}
+N 3900 860 4120 860 {}
+N 1920 130 1920 -60 {}
+N 1040 0 1040 -60 {}
+N 1480 0 1480 -60 {}
+N 2140 130 2140 -60 {}
+N 2360 130 2360 -60 {}
+N 2580 130 2580 -60 {}
+N 2800 130 2800 -60 {}
+N 3020 130 3020 -60 {}
+N 3240 130 3240 -60 {}
+N 3460 130 3460 -60 {}
+N 3680 130 3680 -60 {}
+N 40 -60 1040 -60 {}
+N 1040 -60 1480 -60 {}
+N 1480 -60 1920 -60 {}
+N 1920 -60 2140 -60 {}
+N 2140 -60 2360 -60 {}
+N 2360 -60 2580 -60 {}
+N 2580 -60 2800 -60 {}
+N 2800 -60 3020 -60 {}
+N 3020 -60 3240 -60 {}
+N 3240 -60 3460 -60 {}
+N 3460 -60 3680 -60 {}
+N 1920 770 1920 800 {}
+N 1920 160 1920 130 {}
+N 1040 770 1040 800 {}
+N 3900 770 3900 800 {}
+N 2140 770 2140 800 {}
+N 2140 160 2140 130 {}
+N 2360 160 2360 130 {}
+N 2580 160 2580 130 {}
+N 2800 160 2800 130 {}
+N 3020 770 3020 800 {}
+N 3020 160 3020 130 {}
+N 3240 160 3240 130 {}
+N 3460 770 3460 800 {}
+N 3460 160 3460 130 {}
+N 3680 160 3680 130 {}
+N 4120 770 4120 740 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 410 0 0 {name=SPA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 410 0 0 {name=l1 lab=AZ}
+C {lab_pin.sym} 160 440 0 1 {name=l2 lab=INP}
+C {lab_pin.sym} 160 410 0 1 {name=l3 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 140 160 0 0 {name=SPA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 190 0 1 {name=l4 lab=PA}
+C {lab_pin.sym} 120 160 0 0 {name=l5 lab=AZB}
+C {lab_pin.sym} 160 130 0 1 {name=l6 lab=INP}
+C {lab_pin.sym} 160 160 0 1 {name=l7 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 410 0 1 {name=SPB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 410 0 1 {name=l8 lab=AZB}
+C {lab_pin.sym} 380 440 0 0 {name=l9 lab=INP}
+C {lab_pin.sym} 380 410 0 0 {name=l10 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 160 0 1 {name=SPB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 190 0 0 {name=l11 lab=PB}
+C {lab_pin.sym} 420 160 0 1 {name=l12 lab=AZ}
+C {lab_pin.sym} 380 130 0 0 {name=l13 lab=INP}
+C {lab_pin.sym} 380 160 0 0 {name=l14 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 580 410 0 0 {name=SMA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 410 0 0 {name=l15 lab=AZ}
+C {lab_pin.sym} 600 440 0 1 {name=l16 lab=INM}
+C {lab_pin.sym} 600 410 0 1 {name=l17 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 580 160 0 0 {name=SMA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 190 0 1 {name=l18 lab=MA}
+C {lab_pin.sym} 560 160 0 0 {name=l19 lab=AZB}
+C {lab_pin.sym} 600 130 0 1 {name=l20 lab=INM}
+C {lab_pin.sym} 600 160 0 1 {name=l21 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 840 410 0 1 {name=SMB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 410 0 1 {name=l22 lab=AZB}
+C {lab_pin.sym} 820 440 0 0 {name=l23 lab=INM}
+C {lab_pin.sym} 820 410 0 0 {name=l24 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 840 160 0 1 {name=SMB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 190 0 0 {name=l25 lab=MB}
+C {lab_pin.sym} 860 160 0 1 {name=l26 lab=AZ}
+C {lab_pin.sym} 820 130 0 0 {name=l27 lab=INM}
+C {lab_pin.sym} 820 160 0 0 {name=l28 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 770 0 0 {name=MI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 770 0 0 {name=l29 lab=AZ}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 160 0 0 {name=MI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 190 0 1 {name=l30 lab=AZB}
+C {lab_pin.sym} 1880 160 0 0 {name=l31 lab=AZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 530 0 0 {name=CAZ1 W=10.0 L=10.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 160 560 0 1 {name=l32 lab=GP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 530 0 0 {name=CAZ2 W=10.0 L=10.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 560 0 1 {name=l33 lab=GM}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 410 0 0 {name=MN1 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 410 0 0 {name=l34 lab=GP}
+C {lab_pin.sym} 1040 440 0 1 {name=l35 lab=TP}
+C {lab_pin.sym} 1040 410 0 1 {name=l36 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 410 0 0 {name=MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 410 0 0 {name=l37 lab=GM}
+C {lab_pin.sym} 1480 440 0 1 {name=l38 lab=TP}
+C {lab_pin.sym} 1480 410 0 1 {name=l39 lab=VSSA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 30 0 0 {name=RL1_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 90 0 0 {name=RL1_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 60 0 1 {name=l40 lab=RL1_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 150 0 0 {name=RL1_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 120 0 1 {name=l41 lab=RL1_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 210 0 0 {name=RL1_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 180 0 1 {name=l42 lab=RL1_n3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 270 0 0 {name=RL1_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 240 0 1 {name=l43 lab=RL1_n4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 270 2 1 {name=RL1_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 300 0 1 {name=l44 lab=RL1_n5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 210 2 1 {name=RL1_7 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 240 0 1 {name=l45 lab=RL1_n6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 150 2 1 {name=RL1_8 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 180 0 1 {name=l46 lab=RL1_n7}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 90 2 1 {name=RL1_9 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 120 0 1 {name=l47 lab=RL1_n8}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 30 2 1 {name=RL1_10 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 60 0 1 {name=l48 lab=RL1_n9}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 30 0 0 {name=RL1_11 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1240 0 0 1 {name=l49 lab=RL1_n10}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 90 0 0 {name=RL1_12 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1240 60 0 1 {name=l50 lab=RL1_n11}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 150 0 0 {name=RL1_13 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1240 120 0 1 {name=l51 lab=RL1_n12}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 210 0 0 {name=RL1_14 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1240 180 0 1 {name=l52 lab=RL1_n13}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 270 0 0 {name=RL1_15 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1240 240 0 1 {name=l53 lab=RL1_n14}
+C {lab_pin.sym} 1020 30 0 0 {name=l54 lab=VSSA}
+C {lab_pin.sym} 1120 30 0 0 {name=l55 lab=VSSA}
+C {lab_pin.sym} 1220 30 0 0 {name=l56 lab=VSSA}
+N 1040 300 1140 300 {}
+N 1140 0 1240 0 {}
+N 1240 300 1240 320 {}
+N 1240 320 1040 320 {}
+N 1020 30 1020 90 {}
+N 1020 90 1020 150 {}
+N 1020 150 1020 210 {}
+N 1020 210 1020 270 {}
+N 1120 30 1120 90 {}
+N 1120 90 1120 150 {}
+N 1120 150 1120 210 {}
+N 1120 210 1120 270 {}
+N 1220 30 1220 90 {}
+N 1220 90 1220 150 {}
+N 1220 150 1220 210 {}
+N 1220 210 1220 270 {}
+C {lab_pin.sym} 1040 320 0 1 {name=l57 lab=OM}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 30 0 0 {name=RL2_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 90 0 0 {name=RL2_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 60 0 1 {name=l58 lab=RL2_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 150 0 0 {name=RL2_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 120 0 1 {name=l59 lab=RL2_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 210 0 0 {name=RL2_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 180 0 1 {name=l60 lab=RL2_n3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 270 0 0 {name=RL2_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 240 0 1 {name=l61 lab=RL2_n4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 270 2 1 {name=RL2_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 300 0 1 {name=l62 lab=RL2_n5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 210 2 1 {name=RL2_7 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 240 0 1 {name=l63 lab=RL2_n6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 150 2 1 {name=RL2_8 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 180 0 1 {name=l64 lab=RL2_n7}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 90 2 1 {name=RL2_9 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 120 0 1 {name=l65 lab=RL2_n8}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 30 2 1 {name=RL2_10 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 60 0 1 {name=l66 lab=RL2_n9}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 30 0 0 {name=RL2_11 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1680 0 0 1 {name=l67 lab=RL2_n10}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 90 0 0 {name=RL2_12 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1680 60 0 1 {name=l68 lab=RL2_n11}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 150 0 0 {name=RL2_13 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1680 120 0 1 {name=l69 lab=RL2_n12}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 210 0 0 {name=RL2_14 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1680 180 0 1 {name=l70 lab=RL2_n13}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 270 0 0 {name=RL2_15 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1680 240 0 1 {name=l71 lab=RL2_n14}
+C {lab_pin.sym} 1460 30 0 0 {name=l72 lab=VSSA}
+C {lab_pin.sym} 1560 30 0 0 {name=l73 lab=VSSA}
+C {lab_pin.sym} 1660 30 0 0 {name=l74 lab=VSSA}
+N 1480 300 1580 300 {}
+N 1580 0 1680 0 {}
+N 1680 300 1680 320 {}
+N 1680 320 1480 320 {}
+N 1460 30 1460 90 {}
+N 1460 90 1460 150 {}
+N 1460 150 1460 210 {}
+N 1460 210 1460 270 {}
+N 1560 30 1560 90 {}
+N 1560 90 1560 150 {}
+N 1560 150 1560 210 {}
+N 1560 210 1560 270 {}
+N 1660 30 1660 90 {}
+N 1660 90 1660 150 {}
+N 1660 150 1660 210 {}
+N 1660 210 1660 270 {}
+C {lab_pin.sym} 1480 320 0 1 {name=l75 lab=OP}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 770 0 0 {name=MN5 W=0.42 L=2.0 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 0 {name=l76 lab=IB}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 770 0 0 {name=MN6 W=0.42 L=2.0 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 740 0 1 {name=l77 lab=IB}
+C {lab_pin.sym} 3860 770 0 0 {name=l78 lab=IB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 770 0 0 {name=CL1 W=3.16 L=3.16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1260 740 0 1 {name=l79 lab=OM}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 770 0 0 {name=CL2 W=3.16 L=3.16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1480 740 0 1 {name=l80 lab=OP}
+C {sky130_fd_pr/nfet_01v8.sym} 140 650 0 0 {name=SAZ1 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 650 0 0 {name=l81 lab=AZ}
+C {lab_pin.sym} 160 680 0 1 {name=l82 lab=OM}
+C {lab_pin.sym} 160 650 0 1 {name=l83 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 580 650 0 0 {name=SAZ2 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 650 0 0 {name=l84 lab=AZ}
+C {lab_pin.sym} 600 680 0 1 {name=l85 lab=OP}
+C {lab_pin.sym} 600 650 0 1 {name=l86 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 770 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 770 0 0 {name=l87 lab=CLK}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 530 0 0 {name=ML1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 530 0 0 {name=l88 lab=OM}
+C {lab_pin.sym} 2140 560 0 1 {name=l89 lab=TL}
+C {lab_pin.sym} 2140 530 0 1 {name=l90 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 530 0 1 {name=ML2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 530 0 1 {name=l91 lab=OP}
+C {lab_pin.sym} 2360 560 0 0 {name=l92 lab=TL}
+C {lab_pin.sym} 2360 530 0 0 {name=l93 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 410 0 0 {name=ML3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 410 0 0 {name=l94 lab=QP}
+C {lab_pin.sym} 2140 440 0 1 {name=l95 lab=XM}
+C {lab_pin.sym} 2140 410 0 1 {name=l96 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 410 0 1 {name=ML4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 410 0 1 {name=l97 lab=QM}
+C {lab_pin.sym} 2360 440 0 0 {name=l98 lab=XP}
+C {lab_pin.sym} 2360 410 0 0 {name=l99 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 160 0 0 {name=ML5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 190 0 1 {name=l100 lab=QM}
+C {lab_pin.sym} 2100 160 0 0 {name=l101 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 160 0 1 {name=ML6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 190 0 0 {name=l102 lab=QP}
+C {lab_pin.sym} 2400 160 0 1 {name=l103 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 160 0 1 {name=ML7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 190 0 0 {name=l104 lab=QM}
+C {lab_pin.sym} 2620 160 0 1 {name=l105 lab=CLK}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 160 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2800 190 0 1 {name=l106 lab=QP}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 410 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 410 0 0 {name=l107 lab=QM}
+C {lab_pin.sym} 3020 440 0 1 {name=l108 lab=NS1}
+C {lab_pin.sym} 3020 410 0 1 {name=l109 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 770 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 770 0 0 {name=l110 lab=QB}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 160 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 190 0 1 {name=l111 lab=OUT}
+C {lab_pin.sym} 2980 160 0 0 {name=l112 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 160 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3240 190 0 0 {name=l113 lab=OUT}
+C {lab_pin.sym} 3280 160 0 1 {name=l114 lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 410 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 410 0 0 {name=l115 lab=QP}
+C {lab_pin.sym} 3460 440 0 1 {name=l116 lab=NS2}
+C {lab_pin.sym} 3460 410 0 1 {name=l117 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 770 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 770 0 0 {name=l118 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 160 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3460 190 0 1 {name=l119 lab=QB}
+C {lab_pin.sym} 3420 160 0 0 {name=l120 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 160 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3680 190 0 0 {name=l121 lab=QB}
+C {lab_pin.sym} 3720 160 0 1 {name=l122 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 770 0 0 {name=DUM_MN1_MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 740 0 1 {name=l123 lab=VSSA}
+C {lab_pin.sym} 4080 770 0 0 {name=l124 lab=VSSA}

@@ -6,259 +6,273 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
-C {opin.sym} -200 80 0 0 {name=p3 lab=PA}
-C {opin.sym} -200 120 0 0 {name=p4 lab=PB}
-C {opin.sym} -200 160 0 0 {name=p5 lab=MA}
-C {opin.sym} -200 200 0 0 {name=p6 lab=MB}
-C {ipin.sym} -200 240 0 0 {name=p7 lab=AZ}
-C {ipin.sym} -200 280 0 0 {name=p8 lab=CLK}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=IB}
-C {iopin.sym} -200 360 0 0 {name=p10 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=SPA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=PA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=AZ}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=INP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=SPA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 30 0 1 {name=l5 lab=PA}
-C {lab_pin.sym} 220 0 0 0 {name=l6 lab=AZB}
-C {lab_pin.sym} 260 -30 0 1 {name=l7 lab=INP}
-C {lab_pin.sym} 260 0 0 1 {name=l8 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=SPB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l9 lab=PB}
-C {lab_pin.sym} 460 0 0 0 {name=l10 lab=AZB}
-C {lab_pin.sym} 500 30 0 1 {name=l11 lab=INP}
-C {lab_pin.sym} 500 0 0 1 {name=l12 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=SPB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 30 0 1 {name=l13 lab=PB}
-C {lab_pin.sym} 700 0 0 0 {name=l14 lab=AZ}
-C {lab_pin.sym} 740 -30 0 1 {name=l15 lab=INP}
-C {lab_pin.sym} 740 0 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=SMA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l17 lab=MA}
-C {lab_pin.sym} 940 0 0 0 {name=l18 lab=AZ}
-C {lab_pin.sym} 980 30 0 1 {name=l19 lab=INM}
-C {lab_pin.sym} 980 0 0 1 {name=l20 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=SMA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l21 lab=MA}
-C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=AZB}
-C {lab_pin.sym} 1220 -30 0 1 {name=l23 lab=INM}
-C {lab_pin.sym} 1220 0 0 1 {name=l24 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=SMB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l25 lab=MB}
-C {lab_pin.sym} 1420 0 0 0 {name=l26 lab=AZB}
-C {lab_pin.sym} 1460 30 0 1 {name=l27 lab=INM}
-C {lab_pin.sym} 1460 0 0 1 {name=l28 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=SMB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 30 0 1 {name=l29 lab=MB}
-C {lab_pin.sym} 1660 0 0 0 {name=l30 lab=AZ}
-C {lab_pin.sym} 1700 -30 0 1 {name=l31 lab=INM}
-C {lab_pin.sym} 1700 0 0 1 {name=l32 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l33 lab=AZB}
-C {lab_pin.sym} -20 160 0 0 {name=l34 lab=AZ}
-C {lab_pin.sym} 20 190 0 1 {name=l35 lab=VSSA}
-C {lab_pin.sym} 20 160 0 1 {name=l36 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 160 0 0 {name=MI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 190 0 1 {name=l37 lab=AZB}
-C {lab_pin.sym} 220 160 0 0 {name=l38 lab=AZ}
-C {lab_pin.sym} 260 130 0 1 {name=l39 lab=VDDA}
-C {lab_pin.sym} 260 160 0 1 {name=l40 lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 160 0 0 {name=CAZ1 W=29.24 L=29.24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 480 130 0 0 {name=l41 lab=INP}
-C {lab_pin.sym} 480 190 0 0 {name=l42 lab=GP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 160 0 0 {name=CAZ2 W=29.24 L=29.24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 720 130 0 0 {name=l43 lab=INM}
-C {lab_pin.sym} 720 190 0 0 {name=l44 lab=GM}
-C {sky130_fd_pr/nfet_01v8.sym} 960 160 0 0 {name=MN1 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 130 0 1 {name=l45 lab=OM}
-C {lab_pin.sym} 940 160 0 0 {name=l46 lab=GP}
-C {lab_pin.sym} 980 190 0 1 {name=l47 lab=TP}
-C {lab_pin.sym} 980 160 0 1 {name=l48 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 160 0 0 {name=MN2 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 130 0 1 {name=l49 lab=OP}
-C {lab_pin.sym} 1180 160 0 0 {name=l50 lab=GM}
-C {lab_pin.sym} 1220 190 0 1 {name=l51 lab=TP}
-C {lab_pin.sym} 1220 160 0 1 {name=l52 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 160 0 0 {name=RL1_1 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 130 0 0 {name=l53 lab=VDDA}
-C {lab_pin.sym} 1440 190 0 0 {name=l54 lab=RL1_n1}
-C {lab_pin.sym} 1420 160 0 0 {name=l55 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 160 0 0 {name=RL1_2 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 130 0 0 {name=l56 lab=RL1_n1}
-C {lab_pin.sym} 1680 190 0 0 {name=l57 lab=RL1_n2}
-C {lab_pin.sym} 1660 160 0 0 {name=l58 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 320 0 0 {name=RL1_3 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 290 0 0 {name=l59 lab=RL1_n2}
-C {lab_pin.sym} 0 350 0 0 {name=l60 lab=RL1_n3}
-C {lab_pin.sym} -20 320 0 0 {name=l61 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 320 0 0 {name=RL1_4 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 290 0 0 {name=l62 lab=RL1_n3}
-C {lab_pin.sym} 240 350 0 0 {name=l63 lab=RL1_n4}
-C {lab_pin.sym} 220 320 0 0 {name=l64 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 320 0 0 {name=RL1_5 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=l65 lab=RL1_n4}
-C {lab_pin.sym} 480 350 0 0 {name=l66 lab=RL1_n5}
-C {lab_pin.sym} 460 320 0 0 {name=l67 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 320 0 0 {name=RL1_6 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 290 0 0 {name=l68 lab=RL1_n5}
-C {lab_pin.sym} 720 350 0 0 {name=l69 lab=RL1_n6}
-C {lab_pin.sym} 700 320 0 0 {name=l70 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 320 0 0 {name=RL1_7 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 290 0 0 {name=l71 lab=RL1_n6}
-C {lab_pin.sym} 960 350 0 0 {name=l72 lab=RL1_n7}
-C {lab_pin.sym} 940 320 0 0 {name=l73 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 320 0 0 {name=RL1_8 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 290 0 0 {name=l74 lab=RL1_n7}
-C {lab_pin.sym} 1200 350 0 0 {name=l75 lab=OM}
-C {lab_pin.sym} 1180 320 0 0 {name=l76 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 320 0 0 {name=RL2_1 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 290 0 0 {name=l77 lab=VDDA}
-C {lab_pin.sym} 1440 350 0 0 {name=l78 lab=RL2_n1}
-C {lab_pin.sym} 1420 320 0 0 {name=l79 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 320 0 0 {name=RL2_2 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 290 0 0 {name=l80 lab=RL2_n1}
-C {lab_pin.sym} 1680 350 0 0 {name=l81 lab=RL2_n2}
-C {lab_pin.sym} 1660 320 0 0 {name=l82 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 480 0 0 {name=RL2_3 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l83 lab=RL2_n2}
-C {lab_pin.sym} 0 510 0 0 {name=l84 lab=RL2_n3}
-C {lab_pin.sym} -20 480 0 0 {name=l85 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 480 0 0 {name=RL2_4 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 450 0 0 {name=l86 lab=RL2_n3}
-C {lab_pin.sym} 240 510 0 0 {name=l87 lab=RL2_n4}
-C {lab_pin.sym} 220 480 0 0 {name=l88 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 480 0 0 {name=RL2_5 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 450 0 0 {name=l89 lab=RL2_n4}
-C {lab_pin.sym} 480 510 0 0 {name=l90 lab=RL2_n5}
-C {lab_pin.sym} 460 480 0 0 {name=l91 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 480 0 0 {name=RL2_6 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 450 0 0 {name=l92 lab=RL2_n5}
-C {lab_pin.sym} 720 510 0 0 {name=l93 lab=RL2_n6}
-C {lab_pin.sym} 700 480 0 0 {name=l94 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 480 0 0 {name=RL2_7 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 450 0 0 {name=l95 lab=RL2_n6}
-C {lab_pin.sym} 960 510 0 0 {name=l96 lab=RL2_n7}
-C {lab_pin.sym} 940 480 0 0 {name=l97 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 480 0 0 {name=RL2_8 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 450 0 0 {name=l98 lab=RL2_n7}
-C {lab_pin.sym} 1200 510 0 0 {name=l99 lab=OP}
-C {lab_pin.sym} 1180 480 0 0 {name=l100 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 480 0 0 {name=MN5 W=0.42 L=2.0 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 450 0 1 {name=l101 lab=TP}
-C {lab_pin.sym} 1420 480 0 0 {name=l102 lab=IB}
-C {lab_pin.sym} 1460 510 0 1 {name=l103 lab=VSSA}
-C {lab_pin.sym} 1460 480 0 1 {name=l104 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 480 0 0 {name=MN6 W=0.42 L=2.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 450 0 1 {name=l105 lab=IB}
-C {lab_pin.sym} 1660 480 0 0 {name=l106 lab=IB}
-C {lab_pin.sym} 1700 510 0 1 {name=l107 lab=VSSA}
-C {lab_pin.sym} 1700 480 0 1 {name=l108 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=CL1 W=10.9 L=10.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 610 0 0 {name=l109 lab=OM}
-C {lab_pin.sym} 0 670 0 0 {name=l110 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 640 0 0 {name=CL2 W=10.9 L=10.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 240 610 0 0 {name=l111 lab=OP}
-C {lab_pin.sym} 240 670 0 0 {name=l112 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 640 0 0 {name=SAZ1 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 610 0 1 {name=l113 lab=GP}
-C {lab_pin.sym} 460 640 0 0 {name=l114 lab=AZ}
-C {lab_pin.sym} 500 670 0 1 {name=l115 lab=OM}
-C {lab_pin.sym} 500 640 0 1 {name=l116 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=SAZ2 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 610 0 1 {name=l117 lab=GM}
-C {lab_pin.sym} 700 640 0 0 {name=l118 lab=AZ}
-C {lab_pin.sym} 740 670 0 1 {name=l119 lab=OP}
-C {lab_pin.sym} 740 640 0 1 {name=l120 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 610 0 1 {name=l121 lab=TL}
-C {lab_pin.sym} 940 640 0 0 {name=l122 lab=CLK}
-C {lab_pin.sym} 980 670 0 1 {name=l123 lab=VSSA}
-C {lab_pin.sym} 980 640 0 1 {name=l124 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=ML1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 610 0 1 {name=l125 lab=XM}
-C {lab_pin.sym} 1180 640 0 0 {name=l126 lab=OM}
-C {lab_pin.sym} 1220 670 0 1 {name=l127 lab=TL}
-C {lab_pin.sym} 1220 640 0 1 {name=l128 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 640 0 0 {name=ML2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 610 0 1 {name=l129 lab=XP}
-C {lab_pin.sym} 1420 640 0 0 {name=l130 lab=OP}
-C {lab_pin.sym} 1460 670 0 1 {name=l131 lab=TL}
-C {lab_pin.sym} 1460 640 0 1 {name=l132 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=ML3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 610 0 1 {name=l133 lab=QM}
-C {lab_pin.sym} 1660 640 0 0 {name=l134 lab=QP}
-C {lab_pin.sym} 1700 670 0 1 {name=l135 lab=XM}
-C {lab_pin.sym} 1700 640 0 1 {name=l136 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=ML4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l137 lab=QP}
-C {lab_pin.sym} -20 800 0 0 {name=l138 lab=QM}
-C {lab_pin.sym} 20 830 0 1 {name=l139 lab=XP}
-C {lab_pin.sym} 20 800 0 1 {name=l140 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=ML5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 830 0 1 {name=l141 lab=QM}
-C {lab_pin.sym} 220 800 0 0 {name=l142 lab=QP}
-C {lab_pin.sym} 260 770 0 1 {name=l143 lab=VDDA}
-C {lab_pin.sym} 260 800 0 1 {name=l144 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 480 800 0 0 {name=ML6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 830 0 1 {name=l145 lab=QP}
-C {lab_pin.sym} 460 800 0 0 {name=l146 lab=QM}
-C {lab_pin.sym} 500 770 0 1 {name=l147 lab=VDDA}
-C {lab_pin.sym} 500 800 0 1 {name=l148 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 720 800 0 0 {name=ML7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 830 0 1 {name=l149 lab=QM}
-C {lab_pin.sym} 700 800 0 0 {name=l150 lab=CLK}
-C {lab_pin.sym} 740 770 0 1 {name=l151 lab=VDDA}
-C {lab_pin.sym} 740 800 0 1 {name=l152 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 960 800 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 830 0 1 {name=l153 lab=QP}
-C {lab_pin.sym} 940 800 0 0 {name=l154 lab=CLK}
-C {lab_pin.sym} 980 770 0 1 {name=l155 lab=VDDA}
-C {lab_pin.sym} 980 800 0 1 {name=l156 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l157 lab=OUT}
-C {lab_pin.sym} 1180 800 0 0 {name=l158 lab=QM}
-C {lab_pin.sym} 1220 830 0 1 {name=l159 lab=NS1}
-C {lab_pin.sym} 1220 800 0 1 {name=l160 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 800 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 770 0 1 {name=l161 lab=NS1}
-C {lab_pin.sym} 1420 800 0 0 {name=l162 lab=QB}
-C {lab_pin.sym} 1460 830 0 1 {name=l163 lab=VSSA}
-C {lab_pin.sym} 1460 800 0 1 {name=l164 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 800 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 830 0 1 {name=l165 lab=OUT}
-C {lab_pin.sym} 1660 800 0 0 {name=l166 lab=QM}
-C {lab_pin.sym} 1700 770 0 1 {name=l167 lab=VDDA}
-C {lab_pin.sym} 1700 800 0 1 {name=l168 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 990 0 1 {name=l169 lab=OUT}
-C {lab_pin.sym} -20 960 0 0 {name=l170 lab=QB}
-C {lab_pin.sym} 20 930 0 1 {name=l171 lab=VDDA}
-C {lab_pin.sym} 20 960 0 1 {name=l172 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 240 960 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 930 0 1 {name=l173 lab=QB}
-C {lab_pin.sym} 220 960 0 0 {name=l174 lab=QP}
-C {lab_pin.sym} 260 990 0 1 {name=l175 lab=NS2}
-C {lab_pin.sym} 260 960 0 1 {name=l176 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 960 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 930 0 1 {name=l177 lab=NS2}
-C {lab_pin.sym} 460 960 0 0 {name=l178 lab=OUT}
-C {lab_pin.sym} 500 990 0 1 {name=l179 lab=VSSA}
-C {lab_pin.sym} 500 960 0 1 {name=l180 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 720 960 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 990 0 1 {name=l181 lab=QB}
-C {lab_pin.sym} 700 960 0 0 {name=l182 lab=QP}
-C {lab_pin.sym} 740 930 0 1 {name=l183 lab=VDDA}
-C {lab_pin.sym} 740 960 0 1 {name=l184 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 960 960 0 0 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 990 0 1 {name=l185 lab=QB}
-C {lab_pin.sym} 940 960 0 0 {name=l186 lab=OUT}
-C {lab_pin.sym} 980 930 0 1 {name=l187 lab=VDDA}
-C {lab_pin.sym} 980 960 0 1 {name=l188 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=DUM_MN1_MN2 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 1 {name=l189 lab=VSSA}
-C {lab_pin.sym} 1180 960 0 0 {name=l190 lab=VSSA}
-C {lab_pin.sym} 1220 990 0 1 {name=l191 lab=VSSA}
-C {lab_pin.sym} 1220 960 0 1 {name=l192 lab=VSSA}
+C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} 40 740 0 1 {name=p2 lab=VSSA}
+C {opin.sym} 4400 0 0 0 {name=p3 lab=PA}
+C {opin.sym} 4400 40 0 0 {name=p4 lab=PB}
+C {opin.sym} 4400 80 0 0 {name=p5 lab=MA}
+C {opin.sym} 4400 120 0 0 {name=p6 lab=MB}
+C {ipin.sym} 40 0 0 0 {name=p7 lab=AZ}
+C {ipin.sym} 40 40 0 0 {name=p8 lab=CLK}
+C {iopin.sym} 40 80 0 1 {name=p9 lab=IB}
+C {iopin.sym} 40 120 0 1 {name=p10 lab=OUT}
+N 160 130 160 260 {}
+N 160 320 160 380 {}
+N 160 440 160 500 {}
+N 380 130 380 260 {}
+N 600 130 600 260 {}
+N 600 320 600 380 {}
+N 600 440 600 500 {}
+N 820 130 820 260 {}
+N 1920 130 1920 620 {}
+N 1040 200 1040 260 {}
+N 1040 320 1040 620 {}
+N 1480 200 1480 260 {}
+N 2140 130 2140 260 {}
+N 2140 320 2140 380 {}
+N 2140 440 2140 620 {}
+N 2360 130 2360 260 {}
+N 2360 320 2360 380 {}
+N 3020 130 3020 260 {}
+N 3020 320 3020 620 {}
+N 3460 130 3460 260 {}
+N 3460 320 3460 620 {}
+N 2620 100 2760 100 {}
+N 1920 680 1920 740 {}
+N 1040 680 1040 740 {}
+N 3900 680 3900 740 {}
+N 1260 680 1260 740 {}
+N 1480 680 1480 740 {}
+N 2140 680 2140 740 {}
+N 3020 680 3020 740 {}
+N 3460 680 3460 740 {}
+N 4120 680 4120 740 {}
+N 40 740 1040 740 {}
+N 1040 740 1260 740 {}
+N 1260 740 1480 740 {}
+N 1480 740 1920 740 {}
+N 1920 740 2140 740 {}
+N 2140 740 3020 740 {}
+N 3020 740 3460 740 {}
+N 3460 740 3900 740 {}
+N 3900 740 4120 740 {}
+N 1920 70 1920 -60 {}
+N 1040 0 1040 -60 {}
+N 1480 0 1480 -60 {}
+N 2140 70 2140 -60 {}
+N 2360 70 2360 -60 {}
+N 2580 70 2580 -60 {}
+N 2800 70 2800 -60 {}
+N 3020 70 3020 -60 {}
+N 3240 70 3240 -60 {}
+N 3460 70 3460 -60 {}
+N 3680 70 3680 -60 {}
+N 40 -60 1040 -60 {}
+N 1040 -60 1480 -60 {}
+N 1480 -60 1920 -60 {}
+N 1920 -60 2140 -60 {}
+N 2140 -60 2360 -60 {}
+N 2360 -60 2580 -60 {}
+N 2580 -60 2800 -60 {}
+N 2800 -60 3020 -60 {}
+N 3020 -60 3240 -60 {}
+N 3240 -60 3460 -60 {}
+N 3460 -60 3680 -60 {}
+N 1920 650 1920 680 {}
+N 1920 100 1920 70 {}
+N 1040 650 1040 680 {}
+N 3900 650 3900 680 {}
+N 2140 650 2140 680 {}
+N 2140 100 2140 70 {}
+N 2360 100 2360 70 {}
+N 2580 100 2580 70 {}
+N 2800 100 2800 70 {}
+N 3020 650 3020 680 {}
+N 3020 100 3020 70 {}
+N 3240 100 3240 70 {}
+N 3460 650 3460 680 {}
+N 3460 100 3460 70 {}
+N 3680 100 3680 70 {}
+N 4120 650 4120 620 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 290 0 0 {name=SPA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 290 0 0 {name=l1 lab=AZ}
+C {lab_pin.sym} 160 320 0 1 {name=l2 lab=INP}
+C {lab_pin.sym} 160 290 0 1 {name=l3 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 140 100 0 0 {name=SPA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 130 0 1 {name=l4 lab=PA}
+C {lab_pin.sym} 120 100 0 0 {name=l5 lab=AZB}
+C {lab_pin.sym} 160 70 0 1 {name=l6 lab=INP}
+C {lab_pin.sym} 160 100 0 1 {name=l7 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 400 290 0 1 {name=SPB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 290 0 1 {name=l8 lab=AZB}
+C {lab_pin.sym} 380 320 0 0 {name=l9 lab=INP}
+C {lab_pin.sym} 380 290 0 0 {name=l10 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 1 {name=SPB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 130 0 0 {name=l11 lab=PB}
+C {lab_pin.sym} 420 100 0 1 {name=l12 lab=AZ}
+C {lab_pin.sym} 380 70 0 0 {name=l13 lab=INP}
+C {lab_pin.sym} 380 100 0 0 {name=l14 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 580 290 0 0 {name=SMA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 290 0 0 {name=l15 lab=AZ}
+C {lab_pin.sym} 600 320 0 1 {name=l16 lab=INM}
+C {lab_pin.sym} 600 290 0 1 {name=l17 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 580 100 0 0 {name=SMA_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 130 0 1 {name=l18 lab=MA}
+C {lab_pin.sym} 560 100 0 0 {name=l19 lab=AZB}
+C {lab_pin.sym} 600 70 0 1 {name=l20 lab=INM}
+C {lab_pin.sym} 600 100 0 1 {name=l21 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 840 290 0 1 {name=SMB_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 290 0 1 {name=l22 lab=AZB}
+C {lab_pin.sym} 820 320 0 0 {name=l23 lab=INM}
+C {lab_pin.sym} 820 290 0 0 {name=l24 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 840 100 0 1 {name=SMB_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 130 0 0 {name=l25 lab=MB}
+C {lab_pin.sym} 860 100 0 1 {name=l26 lab=AZ}
+C {lab_pin.sym} 820 70 0 0 {name=l27 lab=INM}
+C {lab_pin.sym} 820 100 0 0 {name=l28 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 650 0 0 {name=MI1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 650 0 0 {name=l29 lab=AZ}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MI2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 130 0 1 {name=l30 lab=AZB}
+C {lab_pin.sym} 1880 100 0 0 {name=l31 lab=AZ}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 410 0 0 {name=CAZ1 W=29.24 L=29.24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 160 440 0 1 {name=l32 lab=GP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 410 0 0 {name=CAZ2 W=29.24 L=29.24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 600 440 0 1 {name=l33 lab=GM}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 290 0 0 {name=MN1 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 290 0 0 {name=l34 lab=GP}
+C {lab_pin.sym} 1040 320 0 1 {name=l35 lab=TP}
+C {lab_pin.sym} 1040 290 0 1 {name=l36 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 290 0 0 {name=MN2 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 290 0 0 {name=l37 lab=GM}
+C {lab_pin.sym} 1480 320 0 1 {name=l38 lab=TP}
+C {lab_pin.sym} 1480 290 0 1 {name=l39 lab=VSSA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 30 0 0 {name=RL1_1 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 90 0 0 {name=RL1_2 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 60 0 1 {name=l40 lab=RL1_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 150 0 0 {name=RL1_3 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 120 0 1 {name=l41 lab=RL1_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 150 2 1 {name=RL1_4 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 180 0 1 {name=l42 lab=RL1_n3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 90 2 1 {name=RL1_5 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 120 0 1 {name=l43 lab=RL1_n4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 30 2 1 {name=RL1_6 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 60 0 1 {name=l44 lab=RL1_n5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 30 0 0 {name=RL1_7 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1240 0 0 1 {name=l45 lab=RL1_n6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1240 90 0 0 {name=RL1_8 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1240 60 0 1 {name=l46 lab=RL1_n7}
+C {lab_pin.sym} 1020 30 0 0 {name=l47 lab=VSSA}
+C {lab_pin.sym} 1120 30 0 0 {name=l48 lab=VSSA}
+C {lab_pin.sym} 1220 30 0 0 {name=l49 lab=VSSA}
+N 1040 180 1140 180 {}
+N 1140 0 1240 0 {}
+N 1240 120 1240 200 {}
+N 1240 200 1040 200 {}
+N 1020 30 1020 90 {}
+N 1020 90 1020 150 {}
+N 1120 30 1120 90 {}
+N 1120 90 1120 150 {}
+N 1220 30 1220 90 {}
+C {lab_pin.sym} 1040 200 0 1 {name=l50 lab=OM}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 30 0 0 {name=RL2_1 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 90 0 0 {name=RL2_2 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 60 0 1 {name=l51 lab=RL2_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 150 0 0 {name=RL2_3 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 120 0 1 {name=l52 lab=RL2_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 150 2 1 {name=RL2_4 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 180 0 1 {name=l53 lab=RL2_n3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 90 2 1 {name=RL2_5 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 120 0 1 {name=l54 lab=RL2_n4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1580 30 2 1 {name=RL2_6 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1580 60 0 1 {name=l55 lab=RL2_n5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 30 0 0 {name=RL2_7 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1680 0 0 1 {name=l56 lab=RL2_n6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 90 0 0 {name=RL2_8 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1680 60 0 1 {name=l57 lab=RL2_n7}
+C {lab_pin.sym} 1460 30 0 0 {name=l58 lab=VSSA}
+C {lab_pin.sym} 1560 30 0 0 {name=l59 lab=VSSA}
+C {lab_pin.sym} 1660 30 0 0 {name=l60 lab=VSSA}
+N 1480 180 1580 180 {}
+N 1580 0 1680 0 {}
+N 1680 120 1680 200 {}
+N 1680 200 1480 200 {}
+N 1460 30 1460 90 {}
+N 1460 90 1460 150 {}
+N 1560 30 1560 90 {}
+N 1560 90 1560 150 {}
+N 1660 30 1660 90 {}
+C {lab_pin.sym} 1480 200 0 1 {name=l61 lab=OP}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 650 0 0 {name=MN5 W=0.42 L=2.0 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1000 650 0 0 {name=l62 lab=IB}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 650 0 0 {name=MN6 W=0.42 L=2.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 620 0 1 {name=l63 lab=IB}
+C {lab_pin.sym} 3860 650 0 0 {name=l64 lab=IB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 650 0 0 {name=CL1 W=10.9 L=10.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1260 620 0 1 {name=l65 lab=OM}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 650 0 0 {name=CL2 W=10.9 L=10.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1480 620 0 1 {name=l66 lab=OP}
+C {sky130_fd_pr/nfet_01v8.sym} 140 530 0 0 {name=SAZ1 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 530 0 0 {name=l67 lab=AZ}
+C {lab_pin.sym} 160 560 0 1 {name=l68 lab=OM}
+C {lab_pin.sym} 160 530 0 1 {name=l69 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 580 530 0 0 {name=SAZ2 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 530 0 0 {name=l70 lab=AZ}
+C {lab_pin.sym} 600 560 0 1 {name=l71 lab=OP}
+C {lab_pin.sym} 600 530 0 1 {name=l72 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 650 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 650 0 0 {name=l73 lab=CLK}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 410 0 0 {name=ML1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 410 0 0 {name=l74 lab=OM}
+C {lab_pin.sym} 2140 440 0 1 {name=l75 lab=TL}
+C {lab_pin.sym} 2140 410 0 1 {name=l76 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 410 0 1 {name=ML2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 410 0 1 {name=l77 lab=OP}
+C {lab_pin.sym} 2360 440 0 0 {name=l78 lab=TL}
+C {lab_pin.sym} 2360 410 0 0 {name=l79 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 290 0 0 {name=ML3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 290 0 0 {name=l80 lab=QP}
+C {lab_pin.sym} 2140 320 0 1 {name=l81 lab=XM}
+C {lab_pin.sym} 2140 290 0 1 {name=l82 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 290 0 1 {name=ML4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2400 290 0 1 {name=l83 lab=QM}
+C {lab_pin.sym} 2360 320 0 0 {name=l84 lab=XP}
+C {lab_pin.sym} 2360 290 0 0 {name=l85 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 100 0 0 {name=ML5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 130 0 1 {name=l86 lab=QM}
+C {lab_pin.sym} 2100 100 0 0 {name=l87 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 100 0 1 {name=ML6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 130 0 0 {name=l88 lab=QP}
+C {lab_pin.sym} 2400 100 0 1 {name=l89 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 1 {name=ML7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 130 0 0 {name=l90 lab=QM}
+C {lab_pin.sym} 2620 100 0 1 {name=l91 lab=CLK}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 100 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2800 130 0 1 {name=l92 lab=QP}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 290 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 290 0 0 {name=l93 lab=QM}
+C {lab_pin.sym} 3020 320 0 1 {name=l94 lab=NS1}
+C {lab_pin.sym} 3020 290 0 1 {name=l95 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 650 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 650 0 0 {name=l96 lab=QB}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 100 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 130 0 1 {name=l97 lab=OUT}
+C {lab_pin.sym} 2980 100 0 0 {name=l98 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 100 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3240 130 0 0 {name=l99 lab=OUT}
+C {lab_pin.sym} 3280 100 0 1 {name=l100 lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 290 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 290 0 0 {name=l101 lab=QP}
+C {lab_pin.sym} 3460 320 0 1 {name=l102 lab=NS2}
+C {lab_pin.sym} 3460 290 0 1 {name=l103 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 650 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 650 0 0 {name=l104 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 100 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3460 130 0 1 {name=l105 lab=QB}
+C {lab_pin.sym} 3420 100 0 0 {name=l106 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 100 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3680 130 0 0 {name=l107 lab=QB}
+C {lab_pin.sym} 3720 100 0 1 {name=l108 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 650 0 0 {name=DUM_MN1_MN2 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 620 0 1 {name=l109 lab=VSSA}
+C {lab_pin.sym} 4080 650 0 0 {name=l110 lab=VSSA}

@@ -364,6 +364,44 @@ test schematic-7.4 "planted: the flip-flops' clock label renamed in the control 
         [::schtest::ctrl_sim $e $cell]
 } -result {1 {SCH 34} {1 0 0}}
 
+# --- 8: pictures of the schematics (xschem under a virtual X server) ---
+testConstraint xdisplay [expr {[auto_execok xvfb-run] ne "" || [info exists ::env(DISPLAY)]}]
+# {is-png width height bytes}
+proc ::schtest::pnginfo {f} {
+    set fh [open $f rb]; set h [read $fh 24]; close $fh
+    set w 0; set ht 0
+    set sig [expr {[string range $h 0 7] eq "\x89PNG\r\n\x1a\n"}]
+    if {$sig} { binary scan [string range $h 16 23] II w ht }
+    list $sig $w $ht [file size $f]
+}
+test schematic-8.1 "pictures: the OTA drawn by xschem as a PNG, 400..1600 px wide, 1 kB .. 150 kB" -constraints {xs xdisplay} -body {
+    lassign [::schtest::run meter10 meter10] d
+    set p [::itslope::schematic::pictures $d [scratch schematic_png] itslope_ota]
+    lassign [::schtest::pnginfo [lindex $p 0]] sig w h b
+    list $sig [expr {$w >= 400 && $w <= 1600}] [expr {$h >= 200 && $h <= 1600}] [expr {$b > 1000 && $b < 150000}]
+} -result {1 1 1 1}
+test schematic-8.2 "planted: a picture of a schematic that does not exist -> SCH-41; a file that is not a PNG is seen as such" -constraints {xs xdisplay} -body {
+    set e [scratch schematic_png_fault]
+    set f [file join $e x.png]; ::schtest::spit $f "not a picture"
+    list [::schtest::code {::itslope::schematic::pictures $e $e itslope_none}] [lindex [::schtest::pnginfo $f] 0]
+} -result {{SCH 41} 0}
+test schematic-8.3 "committed: a PNG under 150 kB beside every committed schematic (views/NAME/schematic/)" -body {
+    set bad {}
+    foreach v {meter10 housekeep8} {
+        set vd [::itslope::schematic::views_dir $v]
+        foreach sch [glob -directory $vd *.sch] {
+            set png [file join $vd schematic [file rootname [file tail $sch]].png]
+            if {![file exists $png]} { lappend bad "no $png"; continue }
+            lassign [::schtest::pnginfo $png] sig w h b
+            if {!$sig || $b >= 150000} { lappend bad "[file tail $png] $sig $b" }
+        }
+        foreach png [glob -nocomplain -directory [file join $vd schematic] *.png] {
+            if {![file exists [file join $vd [file rootname [file tail $png]].sch]]} { lappend bad "stale [file tail $png]" }
+        }
+    }
+    set bad
+} -result {}
+
 test schematic-6.1 "time: both release variants written, netlisted and cross-checked in under 20 s" -constraints xs -body {
     set ms 0
     foreach name {housekeep8 meter10} { incr ms [lindex [::schtest::run $name $name] 2] }

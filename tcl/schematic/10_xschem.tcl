@@ -7,6 +7,7 @@
 #   ::itslope::schematic::netlist CELL OUTDIR                -> path of xschem's CELL.spice
 #   ::itslope::schematic::crosscheck CELLS CELL NETLISTFILE  -> "" or raises SCH-20..29
 #   ::itslope::schematic::update_views ?NAMES?               -> refresh views/NAME/ on purpose
+#   ::itslope::schematic::pictures OUTDIR PNGDIR CELLS ?W?   -> PNG of each CELL.sch (xschem, Xvfb)
 #   ::itslope::schematic::views_diff NAME OUTDIR ?VIEWDIR?   -> list of stale/missing view files
 # Kit symbols are referenced where they lie ($PDK_ROOT/sky130A/libs.tech/xschem); their pin
 # positions, pin order and format strings are read from the .sym files, never typed here.
@@ -1036,6 +1037,60 @@ proc ::itslope::schematic::run {v {outdir ""}} {
     return $res
 }
 
+# Pictures: PNGX/<cell>.png of each CELL.sch in OUTDIR, drawn by xschem itself (one batch
+# session under a virtual X server: xvfb-run, or the current DISPLAY), white background, the
+# picture's aspect ratio that of the drawing, WIDTH pixels wide at most. Returns the PNG files.
+proc ::itslope::schematic::pictures {outdir pngdir cells {width 1600}} {
+    if {[auto_execok xschem] eq ""} { ::itslope::err SCH 19 "xschem not found on PATH ($::env(PATH))" }
+    set wrap {}
+    if {[auto_execok xvfb-run] ne ""} {
+        set wrap [list xvfb-run -a -s "-screen 0 2600x2000x24"]
+    } elseif {![info exists ::env(DISPLAY)]} {
+        ::itslope::err SCH 40 "pictures need an X display: install xvfb (xvfb-run) or set DISPLAY"
+    }
+    file mkdir $pngdir
+    set od [file normalize $outdir]; set pd [file normalize $pngdir]
+    set script ""
+    set out {}
+    foreach cell $cells {
+        set sch [file join $od $cell.sch]
+        if {![file exists $sch]} { ::itslope::err SCH 41 "no schematic $sch to draw" }
+        lassign [_sch_bbox $sch] x1 y1 x2 y2
+        set bw [expr {max(100.0, $x2 - $x1)}]; set bh [expr {max(100.0, $y2 - $y1)}]
+        # about 0.6 px per xschem unit, at most WIDTH pixels wide and 0.9 Mpixel
+        set sc [expr {min(0.6, double($width) / $bw, sqrt(0.9e6 / (double($bw) * $bh)))}]
+        set w [expr {int(max(400, $sc * $bw))}]
+        set h [expr {int(max(250, $sc * $bh))}]
+        set png [file join $pd $cell.png]
+        file delete $png
+        append script "xschem load [list $sch]\nxschem zoom_full\nxschem print png [list $png] $w $h\n"
+        lappend out $png
+    }
+    append script "xschem exit closewindow force\n"
+    set sf [file join $pd .pictures.tcl]
+    _writefile $sf $script
+    set rc [file join [_xschem_dir] xschemrc]
+    catch {exec {*}$wrap xschem -q --rcfile $rc --tcl "append XSCHEM_LIBRARY_PATH :$od; set dark_colorscheme 0" --script $sf 2>@1} log
+    file delete $sf
+    foreach png $out {
+        if {![file exists $png] || [file size $png] < 1000} {
+            ::itslope::err SCH 42 "xschem drew no picture $png: [string range [string map {\n " | "} $log] 0 300]"
+        }
+    }
+    return $out
+}
+
+# Extent of the drawing in a .sch: instance origins and wire ends, with a margin for symbols.
+proc ::itslope::schematic::_sch_bbox {sch} {
+    set fh [open $sch]; set t [read $fh]; close $fh
+    set xs {}; set ys {}
+    foreach {- x y} [regexp -all -inline -line {^C \{[^\}]*\} (-?[\d.]+) (-?[\d.]+) } $t] { lappend xs $x; lappend ys $y }
+    foreach {- a b c d} [regexp -all -inline -line {^N (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) } $t] { lappend xs $a $c; lappend ys $b $d }
+    if {![llength $xs]} { return {0 0 100 100} }
+    list [expr {[tcl::mathfunc::min {*}$xs] - 100}] [expr {[tcl::mathfunc::min {*}$ys] - 60}] \
+         [expr {[tcl::mathfunc::max {*}$xs] + 100}] [expr {[tcl::mathfunc::max {*}$ys] + 60}]
+}
+
 # Committed views: views/NAME/<cell>.sch and .sym of the release variants.
 proc ::itslope::schematic::views_dir {name} { file join $::itslope::root views $name }
 
@@ -1062,8 +1117,11 @@ proc ::itslope::schematic::update_views {{names {meter10 housekeep8}}} {
         set v [::itslope::variant::load $name $::itslope::root]
         set vd [views_dir $name]
         # only the schematic views: views/NAME/layout (pictures) stays
-        foreach f [glob -nocomplain -directory $vd *.sch *.sym] { file delete $f }
-        write [cells [::itslope::sizing::run $v]] $vd [file join $::itslope::root build views_digital $name]
+        foreach f [glob -nocomplain -directory $vd *.sch *.sym [file join schematic *.png]] { file delete $f }
+        set cl [cells [::itslope::sizing::run $v]]
+        write $cl $vd [file join $::itslope::root build views_digital $name]
+        # a picture of every schematic, beside the layout pictures (views/NAME/layout)
+        pictures $vd [file join $vd schematic] [lmap f [lsort [glob -directory $vd *.sch]] { file rootname [file tail $f] }]
         lappend out $vd
     }
     return $out

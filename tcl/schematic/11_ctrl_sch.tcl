@@ -12,7 +12,7 @@
 # The stdcell symbols' format strings are read from the kit (pin order of the netlist line); it is
 # checked against the cell's .subckt pin order in the kit's sky130_fd_sc_hd.spice (SCH-33).
 namespace eval ::itslope::schematic {
-    variable ctrl_dx 340 ctrl_dy 120
+    variable ctrl_dx 340 ctrl_dy 120 ctrl_rows 12
     variable ctrl_dirs [dict create]   ;# control block -> port -> in|out|inout (for its .sym)
 }
 
@@ -129,6 +129,25 @@ proc ::itslope::schematic::_ctrl_levels {data} {
 proc ::itslope::schematic::ctrl_sch_text {cell data} {
     variable ctrl_dx; variable ctrl_dy
     lassign [_ctrl_levels $data] lev drv
+    # a level of more than ctrl_rows gates is split into several columns
+    variable ctrl_rows
+    set cnt [dict create]
+    foreach i [dict get $data insts] { dict incr cnt [dict get $lev [lindex $i 0]] }
+    set split [dict create]; set base [dict create]; set x 0
+    foreach l [lsort -integer [dict keys $cnt]] {
+        dict set base $l $x
+        set k [expr {([dict get $cnt $l] + $ctrl_rows - 1) / $ctrl_rows}]
+        dict set split $l [expr {([dict get $cnt $l] + $k - 1) / $k}]
+        incr x $k
+    }
+    set seen [dict create]
+    set newlev [dict create]
+    foreach i [dict get $data insts] {
+        set n [lindex $i 0]; set l [dict get $lev $n]
+        dict incr seen $l
+        dict set newlev $n [expr {[dict get $base $l] + ([dict get $seen $l] - 1) / [dict get $split $l]}]
+    }
+    set lev $newlev
     set out "v {xschem version=3.4.5 file_version=1.2\n* itslope: control block $cell from the Yosys netlist (tcl/digital/synth.tcl); do not edit, run itslope schematic\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     # ports: inputs left of the first column, outputs right of the last, supplies top left
     set ncol 0

@@ -23,7 +23,7 @@ namespace eval ::itslope::layout {
     variable top_dw 0.4         ;# met3 drop width (as the cells' lanes)
     variable top_dmin 1.0       ;# least distance of two drops of different nets from both rows
     variable top_guard 4.0      ;# analog core to the guard ring (um)
-    variable top_guard_w 0.6    ;# p+ guard ring band
+    variable top_guard_w 0.34   ;# p+ guard ring band (as the cells' tap rings)
     variable top_guard_in 3.0   ;# guard ring to the control block's n-well ring
     variable top_dnw_gap 1.5    ;# control block box to its n-well ring (dnwell_wrap gap)
     variable top_stub 1.5       ;# pin stubs beyond the guard ring
@@ -265,6 +265,19 @@ proc ::itslope::layout::top_plan {cells laydir dig} {
                 ntracks $nt top_ports $toports]
 }
 
+# Stacked met1..met4 vias along the segment (x1,y1)-(x2,y2) (horizontal or
+# vertical, on met1 below), each 0.6 um apart, with met2/met3 pads over all.
+proc ::itslope::layout::_stack {x1 y1 x2 y2} {
+    paint_rect metal2 [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
+    paint_rect metal3 [expr {$x1-0.3}] [expr {$y1-0.3}] [expr {$x2+0.3}] [expr {$y2+0.3}]
+    set n [expr {max(1, int(round(hypot($x2-$x1, $y2-$y1)/0.6)) + 1)}]
+    for {set k 0} {$k < $n} {incr k} {
+        set f [expr {$n > 1 ? $k/double($n-1) : 0.0}]
+        set x [snapum [expr {$x1 + $f*($x2-$x1)}]]; set y [snapum [expr {$y1 + $f*($y2-$y1)}]]
+        _via1 $x $y; _via2 $x $y; _via3 $x $y
+    }
+}
+
 # Inside Magic: draw the top of PLAN in DIR. CTRL: the digital_pnr dict.
 # Writes DIR/itslope_top.mag (and the control block's cells); returns a dict
 # {cell itslope_top bbox {..} analog_um2 A digital_um2 D}.
@@ -321,9 +334,7 @@ proc ::itslope::layout::build_top {plan ctrl dir} {
     _tap_ring psubdiff psubdiffcont [list $gx1 $gy1 $gx2 $gy2] $top_guard_w VSSA
     set vy [lindex [lsearch -inline -index 0 [dict get $plan tracks] VSSA] 1]
     set vx [expr {$gx1 + $top_guard_w/2.0}]
-    foreach dy {-0.6 0 0.6} {
-        _via1 $vx [expr {$vy+$dy}]; _via2 $vx [expr {$vy+$dy}]; _via3 $vx [expr {$vy+$dy}]
-    }
+    _stack $vx [expr {$vy-0.6}] $vx [expr {$vy+0.6}]
     # top-level pins of the analog nets at the channel's left end
     set xL [dict get $plan xL]
     foreach pl [dict get $plan pins_left] {
@@ -336,30 +347,41 @@ proc ::itslope::layout::build_top {plan ctrl dir} {
     set H [dict get $plan ctrl H]
     set seen {}
     set ringy [expr {$top_dnw_gap + 1.0}]
+    set vddd {}; set vssd {}; set m2 {}
     foreach lab [dict get $cg _labels] {
         lassign $lab text ly a b c d
-        if {$text in $seen} continue
-        if {$text eq "VDDD" && $ly eq "metal4" && $d >= $H - 0.01} {
-            set x1 [expr {$cx+$a}]; set x2 [expr {$cx+$c}]
-            paint_rect metal4 $x1 [expr {$cy+$b}] $x2 $ytop
-            port_label VDDD metal4 $x1 [expr {$ytop-1.0}] $x2 $ytop
-            # the n-well ring of the block's deep n-well on VDDD
-            set ry [expr {$cy + $H + $ringy}]
-            foreach dx {-0.4 0.4} { set xx [expr {($x1+$x2)/2.0+$dx}]; _via1 $xx $ry; _via2 $xx $ry; _via3 $xx $ry }
-            lappend seen VDDD
-        } elseif {$text eq "VSSD" && $ly eq "metal4" && $b <= 0.01} {
-            set x1 [expr {$cx+$a}]; set x2 [expr {$cx+$c}]
-            paint_rect metal4 $x1 $ybot $x2 [expr {$cy+$d}]
-            port_label VSSD metal4 $x1 $ybot $x2 [expr {$ybot+1.0}]
-            lappend seen VSSD
-        } elseif {$ly eq "metal2" && $d >= $H - 0.01 && $text ni [dict keys [dict get $plan ctrl left]]} {
+        if {$text eq "VDDD" && $ly eq "metal4" && $d >= $H - 0.01} { lappend vddd [list $a $b $c $d] }
+        if {$text eq "VSSD" && $ly eq "metal4" && $b <= 0.01} { lappend vssd [list $a $b $c $d] }
+        if {$ly eq "metal2" && $d >= $H - 0.01 && $text ni [dict keys [dict get $plan ctrl left]] && $text ni $seen} {
             set net [lindex [dict get $plan ctrl conns] [lsearch -exact [dict get $plan ctrl ports] $text]]
             if {$net ni [dict get $plan top_ports]} continue
             set xm [expr {$cx + ($a+$c)/2.0}]
             paint_rect metal2 [expr {$xm-0.15}] [expr {$cy+$b}] [expr {$xm+0.15}] $ytop
             port_label $net metal2 [expr {$xm-0.15}] [expr {$ytop-1.0}] [expr {$xm+0.15}] $ytop
             lappend seen $text
+            lappend m2 $xm
         }
+    }
+    # VDDD: a strap carries the pin at the top and, at its lower end, ties
+    # the block's n-well ring (a via stack on the ring's bottom band, where
+    # no met2 stub runs)
+    foreach r [lrange $vddd 0 0] {
+        lassign $r a b c d
+        set x1 [expr {$cx+$a}]; set x2 [expr {$cx+$c}]
+        paint_rect metal4 $x1 [expr {$cy+$b}] $x2 $ytop
+        port_label VDDD metal4 $x1 [expr {$ytop-1.0}] $x2 $ytop
+        set ry [expr {$cy - $ringy}]
+        paint_rect metal4 $x1 [expr {$ry-0.6}] $x2 [expr {$cy+1.0}]
+        set xm [expr {($x1+$x2)/2.0}]
+        _stack [expr {$xm-0.4}] $ry [expr {$xm+0.4}] $ry
+        lappend seen VDDD
+    }
+    foreach r [lrange $vssd 0 0] {
+        lassign $r a b c d
+        set x1 [expr {$cx+$a}]; set x2 [expr {$cx+$c}]
+        paint_rect metal4 $x1 $ybot $x2 [expr {$cy+$d}]
+        port_label VSSD metal4 $x1 $ybot $x2 [expr {$ybot+1.0}]
+        lappend seen VSSD
     }
     magic::select clear
     magic::save [file join $dir itslope_top]
@@ -413,7 +435,7 @@ proc ::itslope::layout::top_run {vd {outdir {}} {cellres {}}} {
     set tdir [file join $outdir itslope_top]
     file delete -force $tdir
     file mkdir $tdir
-    set syn [digital_synth $s [file join $tdir digital synth]]
+    set syn [digital_synth $s [file join $outdir itslope_ctrl synth]]
     variable top_ch_margin
     set dig0 [digital_floor [dict get $syn celltypes]]
     set plan [top_plan $cells $outdir $dig0]
@@ -421,7 +443,7 @@ proc ::itslope::layout::top_run {vd {outdir {}} {cellres {}}} {
     lassign [dict get $plan channel] yc0 yc1
     set dig [digital_floor [dict get $syn celltypes] [expr {$yc1 - $yc0 + 2*[lindex $::itslope::layout::dig_margin 1] + 2.0}]]
     set plan [top_plan $cells $outdir $dig]
-    set ctrl [digital_pnr $s [file join $tdir digital] [dict get $plan ctrl left]]
+    set ctrl [digital_pnr $s [file join $outdir itslope_ctrl] [dict get $plan ctrl left]]
     set f [open [file join $tdir top.plan] w]; puts $f $plan; close $f
     set f [open [file join $tdir ctrl.dict] w]; puts $f $ctrl; close $f
     set cm [dict get $plan ctrl cell]

@@ -139,12 +139,22 @@ proc ::itslope::layout::digital_pnr {s dir left {hmin 0.0}} {
     lappend o "write_verilog [file join $dir $top.routed.v]"
     lappend o "exit"
     set script [file join $dir pnr.tcl]
-    set f [open $script w]; puts $f [join $o \n]; close $f
     set log [file join $dir pnr.log]
-    file delete [file join $dir $top.def]
-    set cwd [pwd]; cd $dir
-    set rc [catch {exec openroad -no_init -exit $script < /dev/null >& $log} msg]
-    cd $cwd
+    # a routed block under build/ is reused when the script and the netlist are the same
+    set f [open $v]; set vt [read $f]; close $f
+    set key [join $o \n]\n$vt
+    set same 0
+    if {[file exists [file join $dir pnr.key]] && [file exists [file join $dir $top.def]] && [file exists $log]} {
+        set f [open [file join $dir pnr.key]]; set same [expr {[read $f] eq $key}]; close $f
+    }
+    if {!$same} {
+        set f [open $script w]; puts $f [join $o \n]; close $f
+        file delete [file join $dir $top.def] [file join $dir pnr.key]
+        set cwd [pwd]; cd $dir
+        set rc [catch {exec openroad -no_init -exit $script < /dev/null >& $log} msg]
+        cd $cwd
+        if {[file exists [file join $dir $top.def]]} { set f [open [file join $dir pnr.key] w]; puts -nonewline $f $key; close $f }
+    }
     if {![file exists [file join $dir $top.def]]} {
         set f [open $log]; set l [read $f]; close $f
         set err [lsearch -inline -all -regexp [split $l \n] {ERROR|Error}]

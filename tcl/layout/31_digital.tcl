@@ -127,6 +127,9 @@ proc ::itslope::layout::digital_pnr {s dir left {hmin 0.0}} {
         lappend o "place_pin -pin_name $p -layer met3 -location {0.5 $y} -pin_size {1.0 0.6} -force_to_die_boundary"
     }
     lappend o "place_pins -hor_layers met3 -ver_layers met2 -exclude left:* -exclude right:* -exclude bottom:* -min_distance 2"
+    # a cell abutting a tap cell leaves a 5 nm psdm notch (KLayout psdm.1):
+    # one free site on both sides of every tap cell, filled with fill_1
+    lappend o "set_placement_padding -masters sky130_fd_sc_hd__tapvpwrvgnd_1 -left 1 -right 1"
     lappend o "global_placement -density 0.55"
     lappend o "detailed_placement"
     lappend o "check_placement"

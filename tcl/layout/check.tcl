@@ -1,6 +1,8 @@
 # layout/check.tcl -- itslope layout room: isolation check.
 # Owns: check_isolation (closed tap guard ring and deep n-well with its n-well
-# ring around the MOS devices of a cell) and its geometry core on .mag files.
+# ring around the MOS devices of a cell) and its geometry core on .mag files
+# (check_isolation_mag, check_isolation_geom), and the same check on a region
+# of the flat top (check_isolation_region: a deep n-well cell in place).
 
 # Inside Magic: flatten CELL to a scratch file and check it. Returns a list of
 # failures (empty = isolated). DIR receives the flat copy.
@@ -21,7 +23,30 @@ proc ::itslope::layout::check_isolation {cell {dir {}}} {
 
 # Pure Tcl on a flat .mag file.
 proc ::itslope::layout::check_isolation_mag {magfile} {
-    set g [read_mag $magfile]
+    return [check_isolation_geom [read_mag $magfile]]
+}
+
+# The check on the part of flat geometry G (read_mag dict) inside BOX (um):
+# a deep n-well cell where it sits in the top (the box: its cell's bounding box).
+proc ::itslope::layout::check_isolation_region {g box} {
+    lassign $box x1 y1 x2 y2
+    set c [dict create]
+    dict for {ly rs} $g {
+        if {$ly eq "_labels"} continue
+        set keep {}
+        foreach r $rs {
+            lassign $r a b cc d
+            set a [expr {max($a,$x1)}]; set b [expr {max($b,$y1)}]; set cc [expr {min($cc,$x2)}]; set d [expr {min($d,$y2)}]
+            if {$cc > $a && $d > $b} { lappend keep [list $a $b $cc $d] }
+        }
+        if {[llength $keep]} { dict set c $ly $keep }
+    }
+    dict set c _labels {}
+    return [check_isolation_geom $c]
+}
+
+# The check on a geometry dict (read_mag form). Returns the list of failures.
+proc ::itslope::layout::check_isolation_geom {g} {
     set fails {}
     set nd {}; set pd {}
     dict for {ly rs} $g {

@@ -3,10 +3,11 @@
 #   make tech        regenerate the committed process-constant table tech/ (ngspice on $PDK_ROOT)
 #   make demo        the main job: the two release variants in build/demo: new, sizing, schematic, layout
 #   make views       refresh the committed schematic views (views/) after a deliberate sizing change
+#   make signoff V=NAME   whole converter: layout, Magic + KLayout DRC, netgen LVS, extraction; non-zero on any failure
 TCLSH ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test tech demo views clean
+.PHONY: test tech demo views clean signoff
 test:
 	$(TCLSH) tests/all.tcl
 
@@ -26,3 +27,7 @@ views:
 
 clean:
 	rm -rf build
+
+signoff:
+	@test -n "$(V)" || { echo "usage: make signoff V=NAME (a variant in variants/)"; exit 2; }
+	echo 'lappend auto_path tcl; package require itslope; exit [::itslope::layout::signoff_main $(V)]' | $(TCLSH)

@@ -15,7 +15,7 @@ proc ::itslope::_unknown {ens sub args} {
 ::itslope::define_cmd_args sizing {itslope sizing NAME ?-spec? ?-quiet?} \
     "Print the hand analysis of variant NAME block by block (equations, sources, typical and worst corner, device sizes)\nand return the sizing dict. -spec prints the spec table with the brief's figure, the limit in force and the prediction.\n-quiet returns the dict without printing."
 ::itslope::define_cmd_args schematic {itslope schematic NAME} "Write one xschem .sch/.sym per cell under build/NAME/xschem, netlist each with xschem (kit xschemrc, .subckt top)\nand cross-check every netlist against the cell data read from the sizing dict."
-::itslope::define_cmd_args layout {itslope layout NAME} "Run magic -dnull -noconsole to lay out every analog cell of NAME under build/NAME/layout, with drc(full),\nextraction and netgen LVS against the cell's netlist; fails (exit 1) if any cell has a DRC error or an LVS mismatch."
+::itslope::define_cmd_args layout {itslope layout NAME} "Run magic -dnull -noconsole to lay out every analog cell of NAME under build/NAME/layout, with drc(full),\nextraction and netgen LVS against the cell's netlist; fails (exit 1) if any cell has a DRC error or an LVS mismatch.\nThen builds the whole converter itslope_top (control block by OpenROAD) and prints its areas; sign-off: make signoff V=NAME."
 ::itslope::define_cmd_args bench {itslope bench NAME ?-bench B? ?-corners tt,ss,ff?} "Run ngspice benches for NAME. (not yet)"
 ::itslope::define_cmd_args report {itslope report NAME} "Fill the datasheet of NAME from the bench results. (not yet)"
 ::itslope::define_cmd_args help {itslope help ?CMD?} "Print the usage of CMD, or list the commands."
@@ -105,6 +105,12 @@ proc ::itslope::layout {args} {
     if {[llength $bad]} {
         ::itslope::err CMD 5 "layout $name: [join $bad {, }] not clean (DRC, LVS, properties, pins or device count); reports in $dir"
     }
+    # the whole converter (tcl/layout/30_top.tcl); its checks: make signoff V=NAME
+    set t [::itslope::layout::top_run $v $dir $r]
+    set png [::itslope::layout::png_dir $dir [file join $dir png] itslope_top]
+    puts [format "%-20s analog %.4f mm2 (spec row area: 0.05 max), digital %.4f mm2, whole %.4f mm2; %s" itslope_top \
+        [expr {[dict get $t analog_um2]*1e-6}] [expr {[dict get $t digital_um2]*1e-6}] [expr {[dict get $t total_um2]*1e-6}] [dict get $png itslope_top]]
+    dict set r itslope_top [dict remove $t plan ctrl cells]
     return $r
 }
 

@@ -95,9 +95,11 @@ proc ::itslope::bench::current::top_text {s temp source tm vdd {plant {}}} {
             lappend out $line; continue
         }
         if {[regexp -nocase {^\s*\.ends} $line] && $cur ne ""} {
-            if {!$body} { lappend out "* control block played by bench sources (current.tcl)" [ctrl_sources [lindex $cur 1] $tm $vdd]; incr nrep }
+            if {!$body || [string match itslope_ctrl_* [lindex $cur 0]]} { lappend out "* control block played by bench sources (current.tcl)" [ctrl_sources [lindex $cur 1] $tm $vdd]; incr nrep }
             set cur ""; lappend out $line; continue
         }
+        # the control block's gates (xschem's view of sky130_fd_sc_hd cells) give way to the sources
+        if {[string match itslope_ctrl_* [lindex $cur 0]] && [regexp {^\s*[Xx]} $line]} continue
         if {$cur ne "" && [regexp {^\s*[A-Za-z]} $line]} { set body 1 }
         lappend out $line
     }

@@ -99,7 +99,10 @@ proc ::itslope::schematic::_portdirs {cells cell} {
                 dict lappend seen $net [expr {$d eq "in" ? "G" : $d eq "out" ? "D" : "X"}]
             }
         } elseif {[string match *fet_* $model]} {
-            foreach t {D G S B} net $conns { dict lappend seen $net $t }
+            # drain and source of a pass device (neither on a supply) are both ways
+            lassign $conns nd ng ns
+            set pass [expr {[_supply $nd] eq "" && [_supply $ns] eq ""}]
+            foreach t {D G S B} net $conns { dict lappend seen $net [expr {$pass && $t in {D S} ? "X" : $t}] }
         } else {
             foreach net $conns { dict lappend seen $net X }
         }
@@ -337,7 +340,8 @@ proc ::itslope::schematic::_place {items ports dirs} {
     # signal-flow level of each net: breadth first from the input ports through the instances
     set lvl [dict create]
     set front {}
-    foreach p $ports { if {[dict get $dirs $p] eq "in" && [_supply $p] eq ""} { dict set lvl $p 0; lappend front $p } }
+    set side [_portside $items $ports $dirs]
+    foreach p $ports { if {[dict get $side $p] eq "left" && [_supply $p] eq ""} { dict set lvl $p 0; lappend front $p } }
     set d 0
     while {[llength $front]} {
         incr d
@@ -354,6 +358,10 @@ proc ::itslope::schematic::_place {items ports dirs} {
         }
         set front $next
     }
+    # a cell of subcells only (the top) keeps the order of its data
+    set allsub 1
+    foreach it $items { if {[dict get $it kit]} { set allsub 0 } }
+    if {$allsub} { set lvl [dict create] }
     # group order key: {level first-index}; level = the lowest level of its nets (none: after all)
     set gkey [dict create]
     for {set k 0} {$k < $n} {incr k} {
@@ -538,6 +546,32 @@ proc ::itslope::schematic::_chain_text {cell it labvar} {
     return $out
 }
 
+# Side of each port in the drawing: right when its net is driven at least as much as it drives
+# (drains of devices with their source on a supply and subcell outputs, against gates and subcell
+# inputs), else left.
+proc ::itslope::schematic::_portside {items ports dirs} {
+    set drv [dict create]; set use [dict create]
+    foreach it $items {
+        foreach t [dict get $it terms] {
+            set net [dict get $it net $t]
+            set d [lindex [dict get $it pins $t] 2]
+            if {[dict get $it kit]} {
+                # a drain drives when its source is on a supply (a pass device drives neither way)
+                if {$t eq "D" && [dict exists $it net S] && [_supply [dict get $it net S]] ne ""} { dict incr drv $net
+                } elseif {$t eq "G"} { dict incr use $net }
+            } elseif {$d eq "out"} { dict incr drv $net } elseif {$d eq "in"} { dict incr use $net }
+        }
+    }
+    set out [dict create]
+    foreach p $ports {
+        set a [expr {[dict exists $drv $p] ? [dict get $drv $p] : 0}]
+        set b [expr {[dict exists $use $p] ? [dict get $use $p] : 0}]
+        set d [dict get $dirs $p]
+        dict set out $p [expr {$d eq "out" || ($d ne "in" && $a > 0 && $a >= $b) ? "right" : "left"}]
+    }
+    return $out
+}
+
 # The net of a kit device's side pin (gate, base): the first terminal that is neither top nor bottom
 # and lies left of the axis.
 proc ::itslope::schematic::_sidenet {it} {
@@ -693,6 +727,7 @@ proc ::itslope::schematic::sch_text {cells cell outdir} {
     set xr [expr {$X0 + $ncol * $colpitch + 60}]
     set yl 0; set yr 0; set pk 0
     set railnamed [dict create]
+    set side [_portside $items $ports $dirs]
     foreach p $ports {
         set d [dict get $dirs $p]
         set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $d]
@@ -701,8 +736,9 @@ proc ::itslope::schematic::sch_text {cells cell outdir} {
             set fl [expr {$d eq "out" ? 0 : 1}]
             append out "C {$sym} $x $y 0 $fl {name=p[incr pk] lab=$p}\n"
             dict set railnamed $p 1
-        } elseif {$d eq "out"} {
-            append out "C {$sym} $xr $yr 0 0 {name=p[incr pk] lab=$p}\n"
+        } elseif {[dict get $side $p] eq "right"} {
+            set fl [expr {$d eq "in" ? 1 : 0}]
+            append out "C {$sym} $xr $yr 0 $fl {name=p[incr pk] lab=$p}\n"
             incr yr 40
         } else {
             set fl [expr {$d eq "inout" ? 1 : 0}]

@@ -8,14 +8,14 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 860 0 1 {name=p2 lab=VSSA}
-C {opin.sym} 4400 0 0 0 {name=p3 lab=PA}
-C {opin.sym} 4400 40 0 0 {name=p4 lab=PB}
-C {opin.sym} 4400 80 0 0 {name=p5 lab=MA}
-C {opin.sym} 4400 120 0 0 {name=p6 lab=MB}
-C {ipin.sym} 40 0 0 0 {name=p7 lab=AZ}
-C {ipin.sym} 40 40 0 0 {name=p8 lab=CLK}
-C {iopin.sym} 40 80 0 1 {name=p9 lab=IB}
-C {iopin.sym} 40 120 0 1 {name=p10 lab=OUT}
+C {iopin.sym} 40 0 0 1 {name=p3 lab=PA}
+C {iopin.sym} 40 40 0 1 {name=p4 lab=PB}
+C {iopin.sym} 40 80 0 1 {name=p5 lab=MA}
+C {iopin.sym} 40 120 0 1 {name=p6 lab=MB}
+C {ipin.sym} 40 160 0 0 {name=p7 lab=AZ}
+C {ipin.sym} 40 200 0 0 {name=p8 lab=CLK}
+C {iopin.sym} 40 240 0 1 {name=p9 lab=IB}
+C {iopin.sym} 4400 0 0 0 {name=p10 lab=OUT}
 N 160 190 160 380 {}
 N 160 440 160 500 {}
 N 160 560 160 620 {}
@@ -28,38 +28,37 @@ N 1920 190 1920 740 {}
 N 1040 320 1040 380 {}
 N 1040 440 1040 740 {}
 N 1480 320 1480 380 {}
-N 2140 190 2140 380 {}
-N 2140 440 2140 500 {}
-N 2140 560 2140 740 {}
 N 2360 190 2360 380 {}
 N 2360 440 2360 500 {}
-N 3020 190 3020 380 {}
-N 3020 440 3020 740 {}
-N 3460 190 3460 380 {}
-N 3460 440 3460 740 {}
-N 2620 160 2760 160 {}
+N 2360 560 2360 740 {}
+N 2580 190 2580 380 {}
+N 2580 440 2580 500 {}
+N 3240 190 3240 380 {}
+N 3240 440 3240 740 {}
+N 3680 190 3680 380 {}
+N 3680 440 3680 740 {}
+N 2840 160 2980 160 {}
 N 1920 800 1920 860 {}
 N 1040 800 1040 860 {}
-N 3900 800 3900 860 {}
+N 2140 800 2140 860 {}
 N 1260 800 1260 860 {}
 N 1480 800 1480 860 {}
-N 2140 800 2140 860 {}
-N 3020 800 3020 860 {}
-N 3460 800 3460 860 {}
+N 2360 800 2360 860 {}
+N 3240 800 3240 860 {}
+N 3680 800 3680 860 {}
 N 4120 800 4120 860 {}
 N 40 860 1040 860 {}
 N 1040 860 1260 860 {}
 N 1260 860 1480 860 {}
 N 1480 860 1920 860 {}
 N 1920 860 2140 860 {}
-N 2140 860 3020 860 {}
-N 3020 860 3460 860 {}
-N 3460 860 3900 860 {}
-N 3900 860 4120 860 {}
+N 2140 860 2360 860 {}
+N 2360 860 3240 860 {}
+N 3240 860 3680 860 {}
+N 3680 860 4120 860 {}
 N 1920 130 1920 -60 {}
 N 1040 0 1040 -60 {}
 N 1480 0 1480 -60 {}
-N 2140 130 2140 -60 {}
 N 2360 130 2360 -60 {}
 N 2580 130 2580 -60 {}
 N 2800 130 2800 -60 {}
@@ -67,32 +66,33 @@ N 3020 130 3020 -60 {}
 N 3240 130 3240 -60 {}
 N 3460 130 3460 -60 {}
 N 3680 130 3680 -60 {}
+N 3900 130 3900 -60 {}
 N 40 -60 1040 -60 {}
 N 1040 -60 1480 -60 {}
 N 1480 -60 1920 -60 {}
-N 1920 -60 2140 -60 {}
-N 2140 -60 2360 -60 {}
+N 1920 -60 2360 -60 {}
 N 2360 -60 2580 -60 {}
 N 2580 -60 2800 -60 {}
 N 2800 -60 3020 -60 {}
 N 3020 -60 3240 -60 {}
 N 3240 -60 3460 -60 {}
 N 3460 -60 3680 -60 {}
+N 3680 -60 3900 -60 {}
 N 1920 770 1920 800 {}
 N 1920 160 1920 130 {}
 N 1040 770 1040 800 {}
-N 3900 770 3900 800 {}
 N 2140 770 2140 800 {}
-N 2140 160 2140 130 {}
+N 2360 770 2360 800 {}
 N 2360 160 2360 130 {}
 N 2580 160 2580 130 {}
 N 2800 160 2800 130 {}
-N 3020 770 3020 800 {}
 N 3020 160 3020 130 {}
+N 3240 770 3240 800 {}
 N 3240 160 3240 130 {}
-N 3460 770 3460 800 {}
 N 3460 160 3460 130 {}
+N 3680 770 3680 800 {}
 N 3680 160 3680 130 {}
+N 3900 160 3900 130 {}
 N 4120 770 4120 740 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 410 0 0 {name=SPA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 410 0 0 {name=l1 lab=AZ}
@@ -247,9 +247,9 @@ N 1660 210 1660 270 {}
 C {lab_pin.sym} 1480 320 0 1 {name=l75 lab=OP}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 770 0 0 {name=MN5 W=0.42 L=2.0 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 770 0 0 {name=l76 lab=IB}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 770 0 0 {name=MN6 W=0.42 L=2.0 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3900 740 0 1 {name=l77 lab=IB}
-C {lab_pin.sym} 3860 770 0 0 {name=l78 lab=IB}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 770 0 0 {name=MN6 W=0.42 L=2.0 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 740 0 1 {name=l77 lab=IB}
+C {lab_pin.sym} 2100 770 0 0 {name=l78 lab=IB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 770 0 0 {name=CL1 W=3.16 L=3.16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1260 740 0 1 {name=l79 lab=OM}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 770 0 0 {name=CL2 W=3.16 L=3.16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -262,59 +262,59 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 650 0 0 {name=SAZ2 W=0.42 L=0.15 nf=1 mult=2 
 C {lab_pin.sym} 560 650 0 0 {name=l84 lab=AZ}
 C {lab_pin.sym} 600 680 0 1 {name=l85 lab=OP}
 C {lab_pin.sym} 600 650 0 1 {name=l86 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 770 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 770 0 0 {name=l87 lab=CLK}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 530 0 0 {name=ML1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 530 0 0 {name=l88 lab=OM}
-C {lab_pin.sym} 2140 560 0 1 {name=l89 lab=TL}
-C {lab_pin.sym} 2140 530 0 1 {name=l90 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 530 0 1 {name=ML2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2400 530 0 1 {name=l91 lab=OP}
-C {lab_pin.sym} 2360 560 0 0 {name=l92 lab=TL}
-C {lab_pin.sym} 2360 530 0 0 {name=l93 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 410 0 0 {name=ML3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2100 410 0 0 {name=l94 lab=QP}
-C {lab_pin.sym} 2140 440 0 1 {name=l95 lab=XM}
-C {lab_pin.sym} 2140 410 0 1 {name=l96 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 410 0 1 {name=ML4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2400 410 0 1 {name=l97 lab=QM}
-C {lab_pin.sym} 2360 440 0 0 {name=l98 lab=XP}
-C {lab_pin.sym} 2360 410 0 0 {name=l99 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 160 0 0 {name=ML5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2140 190 0 1 {name=l100 lab=QM}
-C {lab_pin.sym} 2100 160 0 0 {name=l101 lab=QP}
-C {sky130_fd_pr/pfet_01v8.sym} 2380 160 0 1 {name=ML6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2360 190 0 0 {name=l102 lab=QP}
-C {lab_pin.sym} 2400 160 0 1 {name=l103 lab=QM}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 160 0 1 {name=ML7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 190 0 0 {name=l104 lab=QM}
-C {lab_pin.sym} 2620 160 0 1 {name=l105 lab=CLK}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 160 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2800 190 0 1 {name=l106 lab=QP}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 410 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 410 0 0 {name=l107 lab=QM}
-C {lab_pin.sym} 3020 440 0 1 {name=l108 lab=NS1}
-C {lab_pin.sym} 3020 410 0 1 {name=l109 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 770 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2980 770 0 0 {name=l110 lab=QB}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 160 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 190 0 1 {name=l111 lab=OUT}
-C {lab_pin.sym} 2980 160 0 0 {name=l112 lab=QM}
-C {sky130_fd_pr/pfet_01v8.sym} 3260 160 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3240 190 0 0 {name=l113 lab=OUT}
-C {lab_pin.sym} 3280 160 0 1 {name=l114 lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 410 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 410 0 0 {name=l115 lab=QP}
-C {lab_pin.sym} 3460 440 0 1 {name=l116 lab=NS2}
-C {lab_pin.sym} 3460 410 0 1 {name=l117 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 770 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 770 0 0 {name=l118 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 160 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3460 190 0 1 {name=l119 lab=QB}
-C {lab_pin.sym} 3420 160 0 0 {name=l120 lab=QP}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 160 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3680 190 0 0 {name=l121 lab=QB}
-C {lab_pin.sym} 3720 160 0 1 {name=l122 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 770 0 0 {name=ML9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 770 0 0 {name=l87 lab=CLK}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 530 0 0 {name=ML1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 530 0 0 {name=l88 lab=OM}
+C {lab_pin.sym} 2360 560 0 1 {name=l89 lab=TL}
+C {lab_pin.sym} 2360 530 0 1 {name=l90 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 530 0 1 {name=ML2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 530 0 1 {name=l91 lab=OP}
+C {lab_pin.sym} 2580 560 0 0 {name=l92 lab=TL}
+C {lab_pin.sym} 2580 530 0 0 {name=l93 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 410 0 0 {name=ML3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 410 0 0 {name=l94 lab=QP}
+C {lab_pin.sym} 2360 440 0 1 {name=l95 lab=XM}
+C {lab_pin.sym} 2360 410 0 1 {name=l96 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 410 0 1 {name=ML4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 410 0 1 {name=l97 lab=QM}
+C {lab_pin.sym} 2580 440 0 0 {name=l98 lab=XP}
+C {lab_pin.sym} 2580 410 0 0 {name=l99 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 160 0 0 {name=ML5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 190 0 1 {name=l100 lab=QM}
+C {lab_pin.sym} 2320 160 0 0 {name=l101 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 160 0 1 {name=ML6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 190 0 0 {name=l102 lab=QP}
+C {lab_pin.sym} 2620 160 0 1 {name=l103 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 2820 160 0 1 {name=ML7 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2800 190 0 0 {name=l104 lab=QM}
+C {lab_pin.sym} 2840 160 0 1 {name=l105 lab=CLK}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 160 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 190 0 1 {name=l106 lab=QP}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 410 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3200 410 0 0 {name=l107 lab=QM}
+C {lab_pin.sym} 3240 440 0 1 {name=l108 lab=NS1}
+C {lab_pin.sym} 3240 410 0 1 {name=l109 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 770 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3200 770 0 0 {name=l110 lab=QB}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 160 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3240 190 0 1 {name=l111 lab=OUT}
+C {lab_pin.sym} 3200 160 0 0 {name=l112 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 160 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3460 190 0 0 {name=l113 lab=OUT}
+C {lab_pin.sym} 3500 160 0 1 {name=l114 lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 410 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3640 410 0 0 {name=l115 lab=QP}
+C {lab_pin.sym} 3680 440 0 1 {name=l116 lab=NS2}
+C {lab_pin.sym} 3680 410 0 1 {name=l117 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 770 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3640 770 0 0 {name=l118 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 3660 160 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3680 190 0 1 {name=l119 lab=QB}
+C {lab_pin.sym} 3640 160 0 0 {name=l120 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 160 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 190 0 0 {name=l121 lab=QB}
+C {lab_pin.sym} 3940 160 0 1 {name=l122 lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 770 0 0 {name=DUM_MN1_MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4120 740 0 1 {name=l123 lab=VSSA}
 C {lab_pin.sym} 4080 770 0 0 {name=l124 lab=VSSA}

@@ -19,7 +19,7 @@ T {VSSA} 55 15 0 1 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=IN dir=inout}
 L 4 60 40 80 40 {}
 T {IN} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=OUT dir=out}
+B 5 77.5 57.5 82.5 62.5 {name=OUT dir=inout}
 L 4 60 60 80 60 {}
 T {OUT} 55 55 0 1 0.15 0.15 {}
 B 5 77.5 77.5 82.5 82.5 {name=VB dir=inout}

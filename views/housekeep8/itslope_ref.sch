@@ -21,8 +21,9 @@ N 1700 60 1700 270 {}
 N 1700 330 1700 910 {}
 N 1480 60 1480 270 {}
 N 2140 60 2140 910 {}
-N 2360 60 2360 910 {}
+N 3240 60 3240 910 {}
 N 1520 30 1660 30 {}
+N 2180 30 2320 30 {}
 N 2620 30 2760 30 {}
 N 160 970 160 1100 {}
 N 820 970 820 1100 {}
@@ -30,7 +31,7 @@ N 380 1040 380 1100 {}
 N 1040 1040 1040 1100 {}
 N 1700 970 1700 1100 {}
 N 2140 970 2140 1100 {}
-N 2360 970 2360 1100 {}
+N 3240 970 3240 1100 {}
 N 1920 970 1920 1100 {}
 N 3460 970 3460 1100 {}
 N 40 1100 160 1100 {}
@@ -40,18 +41,18 @@ N 820 1100 1040 1100 {}
 N 1040 1100 1700 1100 {}
 N 1700 1100 1920 1100 {}
 N 1920 1100 2140 1100 {}
-N 2140 1100 2360 1100 {}
-N 2360 1100 3460 1100 {}
+N 2140 1100 3240 1100 {}
+N 3240 1100 3460 1100 {}
 N 160 0 160 -60 {}
 N 820 0 820 -60 {}
 N 1480 0 1480 -60 {}
 N 1700 0 1700 -60 {}
 N 2140 0 2140 -60 {}
+N 3240 0 3240 -60 {}
 N 2360 0 2360 -60 {}
 N 2580 0 2580 -60 {}
 N 2800 0 2800 -60 {}
 N 3020 0 3020 -60 {}
-N 3240 0 3240 -60 {}
 N 40 -60 160 -60 {}
 N 160 -60 820 -60 {}
 N 820 -60 1480 -60 {}
@@ -69,13 +70,13 @@ N 1700 30 1700 0 {}
 N 1700 940 1700 970 {}
 N 2140 30 2140 0 {}
 N 2140 940 2140 970 {}
-N 2360 30 2360 0 {}
-N 2360 940 2360 970 {}
+N 3240 30 3240 0 {}
+N 3240 940 3240 970 {}
 N 1920 940 1920 970 {}
+N 2360 30 2360 0 {}
 N 2580 30 2580 0 {}
 N 2800 30 2800 0 {}
 N 3020 30 3020 0 {}
-N 3240 30 3240 0 {}
 N 3460 940 3460 910 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 30 0 0 {name=MP1 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 60 0 1 {name=l1 lab=A1}
@@ -206,30 +207,29 @@ C {sky130_fd_pr/pfet_01v8.sym} 1680 30 0 0 {name=MA4 W=0.59 L=2.0 nf=1 mult=1 mo
 C {lab_pin.sym} 1700 60 0 1 {name=l56 lab=PG}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 940 0 0 {name=MA5 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 940 0 0 {name=l57 lab=NB}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 30 0 0 {name=MPCB W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2140 60 0 1 {name=l58 lab=NB}
-C {lab_pin.sym} 2100 30 0 0 {name=l59 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 30 0 1 {name=MPCB W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 60 0 0 {name=l58 lab=NB}
+C {lab_pin.sym} 2180 30 0 1 {name=l59 lab=PG}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 940 0 0 {name=MNB W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 940 0 0 {name=l60 lab=NB}
-C {sky130_fd_pr/pfet_01v8.sym} 2340 30 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2360 60 0 1 {name=l61 lab=X}
-C {lab_pin.sym} 2320 30 0 0 {name=l62 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 940 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 940 0 0 {name=l63 lab=A1}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 30 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3240 60 0 1 {name=l61 lab=X}
+C {lab_pin.sym} 3200 30 0 0 {name=l62 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 940 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3200 940 0 0 {name=l63 lab=A1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 940 0 0 {name=MNS1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 910 0 1 {name=l64 lab=PG}
 C {lab_pin.sym} 1880 940 0 0 {name=l65 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 30 0 1 {name=MPC1 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2580 60 0 0 {name=l66 lab=IO1}
-C {lab_pin.sym} 2620 30 0 1 {name=l67 lab=PG}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 30 0 0 {name=MPC2 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2800 60 0 1 {name=l68 lab=IO2}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 30 0 0 {name=MPC3 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 60 0 1 {name=l69 lab=IO3}
-C {lab_pin.sym} 2980 30 0 0 {name=l70 lab=PG}
-C {sky130_fd_pr/pfet_01v8.sym} 3260 30 0 1 {name=DUM_MP1_MP2 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3240 60 0 0 {name=l71 lab=VDDA}
-C {lab_pin.sym} 3280 30 0 1 {name=l72 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 30 0 0 {name=MPC1 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 60 0 1 {name=l66 lab=IO1}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 30 0 1 {name=MPC2 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 60 0 0 {name=l67 lab=IO2}
+C {lab_pin.sym} 2620 30 0 1 {name=l68 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 30 0 0 {name=MPC3 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2800 60 0 1 {name=l69 lab=IO3}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 30 0 0 {name=DUM_MP1_MP2 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 60 0 1 {name=l70 lab=VDDA}
+C {lab_pin.sym} 2980 30 0 0 {name=l71 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 3440 940 0 0 {name=DUM_MA1_MA2 W=0.47 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3460 910 0 1 {name=l73 lab=VSSA}
-C {lab_pin.sym} 3420 940 0 0 {name=l74 lab=VSSA}
+C {lab_pin.sym} 3460 910 0 1 {name=l72 lab=VSSA}
+C {lab_pin.sym} 3420 940 0 0 {name=l73 lab=VSSA}

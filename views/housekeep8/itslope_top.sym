@@ -22,7 +22,7 @@ T {VDDD} 55 35 0 1 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=VSSD dir=inout}
 L 4 60 60 80 60 {}
 T {VSSD} 55 55 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=VIN dir=out}
+B 5 77.5 77.5 82.5 82.5 {name=VIN dir=inout}
 L 4 60 80 80 80 {}
 T {VIN} 55 75 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=CLK dir=in}

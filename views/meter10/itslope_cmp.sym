@@ -16,16 +16,16 @@ T {VDDA} 55 -5 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=VSSA dir=inout}
 L 4 60 20 80 20 {}
 T {VSSA} 55 15 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=PA dir=out}
+B 5 77.5 37.5 82.5 42.5 {name=PA dir=inout}
 L 4 60 40 80 40 {}
 T {PA} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=PB dir=out}
+B 5 77.5 57.5 82.5 62.5 {name=PB dir=inout}
 L 4 60 60 80 60 {}
 T {PB} 55 55 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=MA dir=out}
+B 5 77.5 77.5 82.5 82.5 {name=MA dir=inout}
 L 4 60 80 80 80 {}
 T {MA} 55 75 0 1 0.15 0.15 {}
-B 5 77.5 97.5 82.5 102.5 {name=MB dir=out}
+B 5 77.5 97.5 82.5 102.5 {name=MB dir=inout}
 L 4 60 100 80 100 {}
 T {MB} 55 95 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=AZ dir=in}

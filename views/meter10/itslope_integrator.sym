@@ -16,7 +16,7 @@ T {VDDA} 55 -5 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=VSSA dir=inout}
 L 4 60 20 80 20 {}
 T {VSSA} 55 15 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=VIN dir=out}
+B 5 77.5 37.5 82.5 42.5 {name=VIN dir=inout}
 L 4 60 40 80 40 {}
 T {VIN} 55 35 0 1 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=VX dir=inout}

@@ -9,7 +9,7 @@ E {}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 240 0 1 {name=p2 lab=VSSA}
 C {iopin.sym} 40 40 0 1 {name=p3 lab=IN}
-C {opin.sym} 1100 0 0 0 {name=p4 lab=OUT}
+C {iopin.sym} 40 80 0 1 {name=p4 lab=OUT}
 N 160 60 160 120 {}
 N 380 60 380 120 {}
 N 160 180 160 240 {}

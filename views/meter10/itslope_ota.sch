@@ -15,13 +15,13 @@ C {iopin.sym} 40 80 0 1 {name=p6 lab=IB}
 N 160 60 160 120 {}
 N 160 180 160 240 {}
 N 380 60 380 120 {}
-N 600 60 600 240 {}
 N 820 60 820 240 {}
-N 640 270 780 270 {}
-N 600 300 600 360 {}
+N 1040 60 1040 240 {}
+N 860 270 1000 270 {}
 N 820 300 820 360 {}
-N 160 300 160 360 {}
 N 1040 300 1040 360 {}
+N 160 300 160 360 {}
+N 600 300 600 360 {}
 N 1260 300 1260 360 {}
 N 40 360 160 360 {}
 N 160 360 600 360 {}
@@ -30,20 +30,20 @@ N 820 360 1040 360 {}
 N 1040 360 1260 360 {}
 N 160 0 160 -60 {}
 N 380 0 380 -60 {}
-N 600 0 600 -60 {}
 N 820 0 820 -60 {}
+N 1040 0 1040 -60 {}
 N 40 -60 160 -60 {}
 N 160 -60 380 -60 {}
-N 380 -60 600 -60 {}
-N 600 -60 820 -60 {}
+N 380 -60 820 -60 {}
+N 820 -60 1040 -60 {}
 N 160 30 160 0 {}
 N 380 30 380 0 {}
-N 600 30 600 0 {}
 N 820 30 820 0 {}
-N 600 270 600 300 {}
+N 1040 30 1040 0 {}
 N 820 270 820 300 {}
-N 160 270 160 300 {}
 N 1040 270 1040 300 {}
+N 160 270 160 300 {}
+N 600 270 600 300 {}
 N 1260 270 1260 240 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 150 0 0 {name=MN1 W=0.94 L=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 150 0 0 {name=l1 lab=INM}
@@ -59,20 +59,20 @@ C {lab_pin.sym} 120 30 0 0 {name=l8 lab=N1}
 C {sky130_fd_pr/pfet_01v8.sym} 400 30 0 1 {name=MP4 W=6.0 L=5.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 60 0 0 {name=l9 lab=N2}
 C {lab_pin.sym} 420 30 0 1 {name=l10 lab=N2}
-C {sky130_fd_pr/pfet_01v8.sym} 580 30 0 0 {name=MP5 W=2.18 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 60 0 1 {name=l11 lab=N3}
-C {lab_pin.sym} 560 30 0 0 {name=l12 lab=N1}
-C {sky130_fd_pr/pfet_01v8.sym} 840 30 0 1 {name=MP6 W=2.18 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 60 0 0 {name=l13 lab=OUT}
-C {lab_pin.sym} 860 30 0 1 {name=l14 lab=N2}
-C {sky130_fd_pr/nfet_01v8.sym} 620 270 0 1 {name=MN7 W=1.61 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 270 0 1 {name=l15 lab=N3}
-C {sky130_fd_pr/nfet_01v8.sym} 800 270 0 0 {name=MN8 W=1.61 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 30 0 0 {name=MP5 W=2.18 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 60 0 1 {name=l11 lab=N3}
+C {lab_pin.sym} 780 30 0 0 {name=l12 lab=N1}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 30 0 1 {name=MP6 W=2.18 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 60 0 0 {name=l13 lab=OUT}
+C {lab_pin.sym} 1080 30 0 1 {name=l14 lab=N2}
+C {sky130_fd_pr/nfet_01v8.sym} 840 270 0 1 {name=MN7 W=1.61 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 270 0 1 {name=l15 lab=N3}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 270 0 0 {name=MN8 W=1.61 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 140 270 0 0 {name=MN9 W=1.61 L=2.0 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l16 lab=IB}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 270 0 0 {name=MN10 W=1.61 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1040 240 0 1 {name=l17 lab=IB}
-C {lab_pin.sym} 1000 270 0 0 {name=l18 lab=IB}
+C {sky130_fd_pr/nfet_01v8.sym} 580 270 0 0 {name=MN10 W=1.61 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 240 0 1 {name=l17 lab=IB}
+C {lab_pin.sym} 560 270 0 0 {name=l18 lab=IB}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 270 0 0 {name=DUM_MN1_MN2 W=0.94 L=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 240 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1220 270 0 0 {name=l20 lab=VSSA}

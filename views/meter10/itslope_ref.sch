@@ -22,17 +22,17 @@ N 2580 60 2580 220 {}
 N 2580 280 2580 960 {}
 N 2360 60 2360 220 {}
 N 3020 60 3020 960 {}
-N 3240 60 3240 960 {}
+N 4120 60 4120 960 {}
 N 2400 30 2540 30 {}
+N 3060 30 3200 30 {}
 N 3500 30 3640 30 {}
-N 3940 30 4080 30 {}
 N 160 1020 160 1240 {}
 N 1260 1020 1260 1240 {}
 N 380 1180 380 1240 {}
 N 1480 1180 1480 1240 {}
 N 2580 1020 2580 1240 {}
 N 3020 1020 3020 1240 {}
-N 3240 1020 3240 1240 {}
+N 4120 1020 4120 1240 {}
 N 2800 1020 2800 1240 {}
 N 4560 1020 4560 1240 {}
 N 40 1240 160 1240 {}
@@ -42,18 +42,18 @@ N 1260 1240 1480 1240 {}
 N 1480 1240 2580 1240 {}
 N 2580 1240 2800 1240 {}
 N 2800 1240 3020 1240 {}
-N 3020 1240 3240 1240 {}
-N 3240 1240 4560 1240 {}
+N 3020 1240 4120 1240 {}
+N 4120 1240 4560 1240 {}
 N 160 0 160 -60 {}
 N 1260 0 1260 -60 {}
 N 2360 0 2360 -60 {}
 N 2580 0 2580 -60 {}
 N 3020 0 3020 -60 {}
+N 4120 0 4120 -60 {}
 N 3240 0 3240 -60 {}
 N 3460 0 3460 -60 {}
 N 3680 0 3680 -60 {}
 N 3900 0 3900 -60 {}
-N 4120 0 4120 -60 {}
 N 4340 0 4340 -60 {}
 N 40 -60 160 -60 {}
 N 160 -60 1260 -60 {}
@@ -73,13 +73,13 @@ N 2580 30 2580 0 {}
 N 2580 990 2580 1020 {}
 N 3020 30 3020 0 {}
 N 3020 990 3020 1020 {}
-N 3240 30 3240 0 {}
-N 3240 990 3240 1020 {}
+N 4120 30 4120 0 {}
+N 4120 990 4120 1020 {}
 N 2800 990 2800 1020 {}
+N 3240 30 3240 0 {}
 N 3460 30 3460 0 {}
 N 3680 30 3680 0 {}
 N 3900 30 3900 0 {}
-N 4120 30 4120 0 {}
 N 4340 30 4340 0 {}
 N 4560 990 4560 960 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 30 0 0 {name=MP1 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
@@ -592,29 +592,29 @@ C {sky130_fd_pr/pfet_01v8.sym} 2560 30 0 0 {name=MA4 W=0.97 L=2.0 nf=1 mult=1 mo
 C {lab_pin.sym} 2580 60 0 1 {name=l195 lab=PG}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 990 0 0 {name=MA5 W=0.69 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2540 990 0 0 {name=l196 lab=NB}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 30 0 0 {name=MPCB W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 60 0 1 {name=l197 lab=NB}
-C {lab_pin.sym} 2980 30 0 0 {name=l198 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 30 0 1 {name=MPCB W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 60 0 0 {name=l197 lab=NB}
+C {lab_pin.sym} 3060 30 0 1 {name=l198 lab=PG}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 990 0 0 {name=MNB W=0.69 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 990 0 0 {name=l199 lab=NB}
-C {sky130_fd_pr/pfet_01v8.sym} 3220 30 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3240 60 0 1 {name=l200 lab=X}
-C {lab_pin.sym} 3200 30 0 0 {name=l201 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3220 990 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3200 990 0 0 {name=l202 lab=A1}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 30 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 60 0 1 {name=l200 lab=X}
+C {lab_pin.sym} 4080 30 0 0 {name=l201 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 990 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 990 0 0 {name=l202 lab=A1}
 C {sky130_fd_pr/nfet_01v8.sym} 2780 990 0 0 {name=MNS1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2800 960 0 1 {name=l203 lab=PG}
 C {lab_pin.sym} 2760 990 0 0 {name=l204 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 30 0 1 {name=MPC1 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3460 60 0 0 {name=l205 lab=IO1}
-C {lab_pin.sym} 3500 30 0 1 {name=l206 lab=PG}
-C {sky130_fd_pr/pfet_01v8.sym} 3660 30 0 0 {name=MPC2 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3680 60 0 1 {name=l207 lab=IO2}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 30 0 1 {name=MPC3 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3900 60 0 0 {name=l208 lab=IO3}
-C {lab_pin.sym} 3940 30 0 1 {name=l209 lab=PG}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 30 0 0 {name=MPC4 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4120 60 0 1 {name=l210 lab=IO4}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 30 0 0 {name=MPC1 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3240 60 0 1 {name=l205 lab=IO1}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 30 0 1 {name=MPC2 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3460 60 0 0 {name=l206 lab=IO2}
+C {lab_pin.sym} 3500 30 0 1 {name=l207 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 3660 30 0 0 {name=MPC3 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3680 60 0 1 {name=l208 lab=IO3}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 30 0 0 {name=MPC4 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 60 0 1 {name=l209 lab=IO4}
+C {lab_pin.sym} 3860 30 0 0 {name=l210 lab=PG}
 C {sky130_fd_pr/pfet_01v8.sym} 4320 30 0 0 {name=DUM_MP1_MP2 W=3.9 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4340 60 0 1 {name=l211 lab=VDDA}
 C {lab_pin.sym} 4300 30 0 0 {name=l212 lab=VDDA}

@@ -103,6 +103,36 @@ test layout_cells-1.4 {plan of the reference: every resistor unit in a string bl
     list [expr {$nres == $want}] $npnp $cc
 } -result {1 2 2}
 
+test layout_cells-1.5 {dummies in the data: one per matched pair, 2 x fingers of W/nf on the bulk; the plan draws exactly them} -body {
+    set bad {}; set n 0
+    foreach cell {itslope_mirror itslope_ota itslope_ref} {
+        foreach pr [::itslope::layout::cc_pairs $::lct::s10 $cell] {
+            lassign $pr a b
+            set i [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] DUM_${a}_$b]
+            set pa [lindex [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] $a] 2]
+            set nf [::itslope::layout::fingers [dict get $pa W]]
+            set bulk [lindex [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] $a] 3 3]
+            if {$i eq "" || [dict get [lindex $i 2] mult] != 2*$nf || [lindex $i 3] ne [lrepeat 4 $bulk]
+                || [::itslope::schematic::hint $i role] ne "dummy"} { lappend bad "$cell $a/$b: $i" }
+            incr n
+        }
+        # the plan's groups with dummies are exactly the data's pairs
+        set p [::itslope::layout::cell_plan $::lct::s10 $::lct::c10 $cell]
+        set g [llength [lmap b [dict get $p blocks] { expr {[dict get $b kind] eq "mos" && [dict get $b params dummies] ? 1 : [continue]} }]]
+        if {$g != [llength [::itslope::layout::cc_pairs $::lct::s10 $cell]]} { lappend bad "$cell: $g groups" }
+    }
+    list [expr {$n >= 5}] $bad
+} -result {1 {}}
+test layout_cells-1.6 {planted: a dummy whose size is not what the layout draws -> LAYOUT-69} -body {
+    set c $::lct::c10
+    set I [dict get $c itslope_mirror insts]
+    set k [lsearch -index 0 $I DUM_MN1_MN2]
+    set i [lindex $I $k]; lset i 2 [dict replace [lindex $i 2] mult 3]
+    dict set c itslope_mirror insts [lreplace $I $k $k $i]
+    catch {::itslope::layout::cell_plan $::lct::s10 $c itslope_mirror} msg opts
+    lrange [dict get $opts -errorcode] 1 2
+} -result {LAYOUT 69}
+
 # --- Magic + netgen: both release variants, every cell ------------------------------
 # the cells the brief names; any further analog cell of the data is laid out too
 set ::lct::brief(meter10) {itslope_ref itslope_mirror itslope_cmp itslope_ota itslope_integrator}

@@ -33,7 +33,14 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
   cross-checked against the cell data; the release variants' views are committed in views/ and
   `make test` fails if they are stale (`make views` refreshes them on purpose). Every cell reaches
   its operating point with every device in its expected region at tt/27/1.8, ss/125/1.62, ff/-40/1.98.
-  The control block is a symbol whose netlist is the Yosys-mapped transistor-level one.
+  The control block is an xschem view of sky130_fd_sc_hd instances written from the Yosys netlist
+  (the kit's symbols; power pins on VDDD/VSSD), so xschem's top netlist is the whole converter at
+  transistor level (a deck includes the kit's `sky130_fd_sc_hd.spice` for the cells). Layout-only
+  devices (the dummies of matched groups, MIM caps split into pieces) are part of the cell data,
+  so each cell's LVS compares the layout with xschem's netlist of it, nothing else. Devices are
+  placed by function (supply rails top and bottom, signal flow left to right, matched pairs side
+  by side, mirrors facing); `make views` also draws a PNG of each schematic into
+  views/NAME/schematic/ (xschem under Xvfb).
 - `layout NAME`: every analog cell laid out by Magic from the same data, drc(full) 0, netgen LVS
   match with no property errors, device counts equal; the comparator and integrator sit in a
   deep n-well with guard rings, checked by a Magic Tcl isolation check.
@@ -71,6 +78,7 @@ write `m=`.
 | magic | layout, DRC, extraction; loading the package at its prompt | magic |
 | netgen | LVS | netgen-lvs |
 | xschem | schematics | xschem |
+| Xvfb | pictures of the schematics (`make views`; xschem draws them) | xvfb |
 | yosys | counter/control synthesis onto sky130_fd_sc_hd | yosys |
 | klayout | pictures of layouts | klayout |
 | sky130A kit | models, cells, tech files | not packaged in Debian: set `PDK_ROOT` to an installed sky130A (this machine: /opt/pdk) |

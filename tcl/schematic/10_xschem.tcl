@@ -136,7 +136,7 @@ proc ::itslope::schematic::_fmt_attr {d} {
 # their rail, and facing gates; every other pin gets a label of its net. Optional instance hints
 # (07_dummies.tcl): row N, col N (a group's order key) override the derived values.
 namespace eval ::itslope::schematic {
-    variable rowgap 60 colpitch 220 railgap 60 chainrows 6 chainpitch 100
+    variable rowgap 60 colpitch 220 railgap 60 chainrows 10 chainpitch 100
 }
 
 proc ::itslope::schematic::_supply {net} {
@@ -209,7 +209,7 @@ proc ::itslope::schematic::_items {cells cell outdir} {
 # (segments NAME_1..NAME_n of a resistor in the data). Returns the items with each chain of 3 or
 # more replaced by {... chain {segment items}} whose terminals CT/CB are the string's ends.
 proc ::itslope::schematic::_chains {items} {
-    variable chainrows
+    variable chainrows; variable chainpitch; variable colpitch
     set cnt [dict create]
     foreach it $items { dict for {t net} [dict get $it net] { dict incr cnt $net } }
     set n [llength $items]
@@ -256,7 +256,7 @@ proc ::itslope::schematic::_chains {items} {
             hints [dict get $first hints] chain $segs ch $h cm $m \
             net [dict create CT [dict get $first net [dict get $first top]] CB [dict get $last net [dict get $last bot]]] \
             top CT bot CB axis 0 terms {CT CB} pins [dict create CT [list 0 [expr {-$H/2.0}] inout] CB [list 0 [expr {$H/2.0}] inout]] \
-            height $H width [expr {1 + (($m - 1) * 100 + 60) / 220}]]
+            height $H width [expr {1 + (($m - 1) * $chainpitch + 100 + $colpitch - 1) / $colpitch}]]
         lappend out $c
     }
     return $out

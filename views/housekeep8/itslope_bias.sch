@@ -10,8 +10,8 @@ C {iopin.sym} 40 0 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 240 0 1 {name=p2 lab=VSSA}
 C {iopin.sym} 40 40 0 1 {name=p3 lab=IO1}
 C {iopin.sym} 40 80 0 1 {name=p4 lab=IO2}
-C {opin.sym} 1100 0 0 0 {name=p5 lab=RIN}
-C {opin.sym} 1100 40 0 0 {name=p6 lab=RVB}
+C {opin.sym} 1320 0 0 0 {name=p5 lab=RIN}
+C {opin.sym} 1320 40 0 0 {name=p6 lab=RVB}
 N 420 90 560 90 {}
 N 160 120 160 240 {}
 N 380 120 380 240 {}

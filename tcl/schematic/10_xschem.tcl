@@ -1093,8 +1093,8 @@ proc ::itslope::schematic::pictures {outdir pngdir cells {width 1600}} {
         if {![file exists $sch]} { ::itslope::err SCH 41 "no schematic $sch to draw" }
         lassign [_sch_bbox $sch] x1 y1 x2 y2
         set bw [expr {max(100.0, $x2 - $x1)}]; set bh [expr {max(100.0, $y2 - $y1)}]
-        # about 0.6 px per xschem unit, at most WIDTH pixels wide and 0.9 Mpixel
-        set sc [expr {min(0.6, double($width) / $bw, sqrt(0.9e6 / (double($bw) * $bh)))}]
+        # about 0.6 px per xschem unit, at most WIDTH pixels wide and 0.75 Mpixel
+        set sc [expr {min(0.6, double($width) / $bw, sqrt(0.75e6 / (double($bw) * $bh)))}]
         set w [expr {int(max(400, $sc * $bw))}]
         set h [expr {int(max(250, $sc * $bh))}]
         set png [file join $pd $cell.png]

@@ -364,6 +364,12 @@ test schematic-7.4 "planted: the flip-flops' clock label renamed in the control 
         [::schtest::ctrl_sim $e $cell]
 } -result {1 {SCH 34} {1 0 0}}
 
+test schematic-7.5 "control block: a kit symbol whose format names a pin it lacks (nand4b_1: @@A, pin A_N) gets a format of its own, in the kit's pin order" -constraints pdk -body {
+    set a [::itslope::schematic::_stdcell_sym sky130_fd_sc_hd__nand4b_1]
+    set b [::itslope::schematic::_stdcell_sym sky130_fd_sc_hd__nand2_1]
+    list [dict get $a format] [dict get $a order] [dict get $b format]
+} -result {{@name @@A_N @@B @@C @@D @VGND @VNB @VPB @VPWR @@Y sky130_fd_sc_hd__nand4b_1} {A_N B C D VGND VNB VPB VPWR Y} {}}
+
 # --- 8: pictures of the schematics (xschem under a virtual X server) ---
 testConstraint xdisplay [expr {[auto_execok xvfb-run] ne "" || [info exists ::env(DISPLAY)]}]
 # {is-png width height bytes}

@@ -242,12 +242,10 @@ proc ::itslope::schematic::_chains {items} {
         while {[lindex $next [lindex $seq end]] >= 0} { lappend seq [lindex $next [lindex $seq end]] }
         set segs [lmap k $seq { lindex $items $k }]
         set ns [llength $segs]
-        # meander: m columns (odd, so that the string ends at the bottom) of h segments
+        # meander: m folds of h segments (the tail returns from the string's end to the bottom)
         set m [expr {($ns + $chainrows - 1) / $chainrows}]
-        if {$m % 2 == 0} { incr m }
         set h [expr {($ns + $m - 1) / $m}]
         set m [expr {($ns + $h - 1) / $h}]
-        if {$m % 2 == 0} { incr m -1; set h [expr {($ns + $m - 1) / $m}] }
         set first [lindex $segs 0]; set last [lindex $segs end]
         set sh [dict get $first height]
         set H [expr {$h * $sh + ($m > 1 ? 20 : 0)}]
@@ -525,12 +523,17 @@ proc ::itslope::schematic::_chain_text {cell it labvar} {
             append out "C {lab_pin.sym} $xb $yb 0 1 {name=l[incr lab] lab=[dict get $sg net [dict get $sg top]]}\n"
         }
     }
-    # tail: from the string's end back under the first fold
+    # tail: from the string's end back under the first fold (beside an upward last fold)
     set last [lindex $segs end]
     lassign $at([expr {$ns-1}],[dict get $last bot]) xe ye
     if {$m > 1} {
         set yb [expr {$ytop + $H}]
-        lappend wires [list $xe $ye $xe $yb] [list $xe $yb $x0 $yb]
+        if {($m - 1) % 2} {
+            set xt [expr {$xe + 40}]
+            lappend wires [list $xe $ye $xt $ye] [list $xt $ye $xt $yb] [list $xt $yb $x0 $yb]
+        } else {
+            lappend wires [list $xe $ye $xe $yb] [list $xe $yb $x0 $yb]
+        }
     }
     # side pins (bulk) of each fold on one wire, one label per fold and net
     set byfold [dict create]

@@ -82,10 +82,24 @@ proc ::itslope::schematic::_stdcell_sym {model} {
         if {[regexp {^@@(\S+)$} $w -> p]} { lappend order $p } elseif {[regexp {^@(VGND|VNB|VPB|VPWR)$} $w -> p]} { lappend order $p }
     }
     set kit [dict get [::itslope::digital::cell_pins] $model]
-    if {$order ne $kit} {
-        ::itslope::err SCH 33 "$ref netlists pins as ($order), the kit's .subckt $model has ($kit)"
+    set spins [dict get $s pins]
+    set fmtok 1
+    foreach o $order { if {$o ni {VGND VNB VPB VPWR} && ![dict exists $spins $o]} { set fmtok 0 } }
+    set override ""
+    if {!$fmtok || $order ne $kit} {
+        # a kit symbol whose format names a pin it does not have (nand4b_1: @@A, pin A_N): the
+        # instance gets a format of its own in the kit's .subckt order, if the pins are there
+        foreach k $kit {
+            if {$k ni {VGND VNB VPB VPWR} && ![dict exists $spins $k]} {
+                ::itslope::err SCH 33 "$ref netlists pins as ($order), the kit's .subckt $model has ($kit)"
+            }
+        }
+        set override "@name [join [lmap k $kit { expr {$k in {VGND VNB VPB VPWR} ? "@$k" : "@@$k"} }] { }] $model"
+        set order $kit
     }
-    set stdsym($model) [dict create sym $ref pins [dict get $s pins] order $order]
+    set pins [dict create]
+    foreach k $kit { if {$k ni {VGND VNB VPB VPWR}} { dict set pins $k [dict get $spins $k] } }
+    set stdsym($model) [dict create sym $ref pins $pins order $order format $override]
 }
 
 # Logic level of each instance: flip-flops and inputs at 0, a gate one more than its deepest
@@ -182,6 +196,7 @@ proc ::itslope::schematic::ctrl_sch_text {cell data} {
         set attr [dict create name $n]
         foreach p {VGND VNB VPB VPWR} { dict set attr $p [dict get $pn $p] }
         dict set attr prefix sky130_fd_sc_hd__
+        if {[dict get $ss format] ne ""} { dict set attr format [dict get $ss format] }
         append out "C {[dict get $ss sym]} $x $y 0 0 {[_fmt_attr $attr]}\n"
         set pins [dict get $ss pins]
         dict for {p net} $pn {

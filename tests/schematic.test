@@ -408,6 +408,18 @@ test schematic-8.3 "committed: a PNG under 150 kB beside every committed schemat
     set bad
 } -result {}
 
+test schematic-5.4 "unseen variants (dual 8 bit lvcascode, dual 12 bit regulated): every cell written, netlisted and cross-checked, the control block too" -constraints {xs yosys} -body {
+    set out {}
+    foreach {n opts} {u8 {-arch dual -bits 8 -cint 8p -rint 100k -mirror lvcascode} u12 {-arch dual -bits 12 -mirror regulated}} {
+        set sd [scratch schematic_unseen_$n]
+        ::itslope::variant::create $n [concat $opts -force] $sd
+        set r [::itslope::schematic::run [::itslope::variant::load $n $sd] [file join $sd xschem]]
+        set c [lsearch -inline [dict keys $r] itslope_ctrl_*]
+        lappend out [dict size $r] [expr {[dict get $r $c insts] > 40}]
+    }
+    set out
+} -result {8 1 8 1}
+
 test schematic-6.1 "time: both release variants written, netlisted and cross-checked in under 20 s" -constraints xs -body {
     set ms 0
     foreach name {housekeep8 meter10} { incr ms [lindex [::schtest::run $name $name] 2] }

@@ -4,10 +4,13 @@
 #   make demo        the main job: the two release variants in build/demo: new, sizing, schematic, layout
 #   make views       refresh the committed schematic views (views/) after a deliberate sizing change
 #   make signoff V=NAME   whole converter: layout, Magic + KLayout DRC, netgen LVS, extraction; non-zero on any failure
+#   make check       hold every measured figure against spec/spec.tsv (V=NAME; default both release
+#                    variants); runs the short form of benches whose results are missing or stale
+#   make report      fill datasheets/NAME.md from the bench results (V=NAME; default both)
 TCLSH ?= tclsh
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: test tech demo views clean signoff
+.PHONY: test tech demo views clean check report signoff
 test:
 	$(TCLSH) tests/all.tcl
 
@@ -28,6 +31,12 @@ views:
 clean:
 	rm -rf build
 
+V ?= meter10 housekeep8
+check:
+	@rc=0; for v in $(V); do bin/itslope bench $$v -check || rc=1; done; exit $$rc
+
+report:
+	@for v in $(V); do bin/itslope report $$v || exit 1; done
+
 signoff:
-	@test -n "$(V)" || { echo "usage: make signoff V=NAME (a variant in variants/)"; exit 2; }
-	echo 'lappend auto_path tcl; package require itslope; exit [::itslope::layout::signoff_main $(V)]' | $(TCLSH)
+	@rc=0; for v in $(V); do echo 'lappend auto_path tcl; package require itslope; exit [::itslope::layout::signoff_main '$$v']' | $(TCLSH) || rc=1; done; exit $$rc

@@ -96,8 +96,14 @@ proc ::itslope::layout::run_signoff_magic {dir isocells} {
 # netgen LVS of the top; dict {match pins_ok property_errors black_boxes {..}
 # stdcells_matched N report F}.
 proc ::itslope::layout::lvs_top {laynet refnet report} {
-    set r [lvs $laynet $refnet itslope_top $report]
-    set f [open $report]; set t [read $f]; close $f
+    lvs $laynet $refnet itslope_top $report
+    return [parse_lvs_top $report]
+}
+# The same from a netgen report file.
+proc ::itslope::layout::parse_lvs_top {report} {
+    set r [parse_lvs $report]
+    set t {}
+    if {[file exists $report]} { set f [open $report]; set t [read $f]; close $f }
     set bb {}
     foreach {- c} [regexp -all -inline {cell (\S+) (?:and Circuit 2 cell \S+ are black boxes|is a placeholder, treated as a black box)} $t] {
         if {![string match sky130_fd_pr__* $c] && $c ni $bb} { lappend bb $c }

@@ -27,30 +27,59 @@ test layout_top-1.3 {instances of the top: analog cells and the control block} -
 test layout_top-2.1 {plan: every net with two points or more has a channel track; rails for VDDA and VSSA} -body {
     set nets [lsort -unique [lmap t [dict get $::lt::plan tracks] {lindex $t 0}]]
 } -result {CLK VDDA VIN VSSA az cmp}
-test layout_top-2.2 {plan: tracks sharing a row do not overlap (1 um apart at least)} -body {
+# overlaps of tracks sharing a row (1 um apart at least)
+proc ::lt::overlaps {plan} {
     set bad 0
-    foreach a [dict get $::lt::plan tracks] {
-        foreach b [dict get $::lt::plan tracks] {
+    foreach a [dict get $plan tracks] {
+        foreach b [dict get $plan tracks] {
             lassign $a na ya xa1 xa2; lassign $b nb yb xb1 xb2
             if {$na ne $nb && abs($ya-$yb) < 1e-6 && $xa1 < $xb2 + 1.0 && $xb1 < $xa2 + 1.0} { incr bad }
         }
     }
-    set bad
-} -result 0
-test layout_top-2.3 {plan: drops of different nets keep top_dmin apart, each ends on its own net's track} -body {
+    return $bad
+}
+# drops of different nets from both rows closer than top_dmin; drops not ending on their track
+proc ::lt::drops {plan} {
     set close 0; set wrong 0
     set ys [dict create]
-    foreach t [dict get $::lt::plan tracks] { dict set ys [lindex $t 0] [lindex $t 1] }
-    foreach a [dict get $::lt::plan drops] {
+    foreach t [dict get $plan tracks] { dict set ys [lindex $t 0] [lindex $t 1] }
+    foreach a [dict get $plan drops] {
         lassign $a na xa pa ta
         if {abs($ta - [dict get $ys $na]) > 1e-6} { incr wrong }
-        foreach b [dict get $::lt::plan drops] {
+        foreach b [dict get $plan drops] {
             lassign $b nb xb pb tb
             if {$na ne $nb && abs($xa-$xb) < $::itslope::layout::top_dmin - 1e-6 && ($pa > $ta) != ($pb > $tb)} { incr close }
         }
     }
-    list $close $wrong [llength [dict get $::lt::plan drops]]
+    list $close $wrong [llength [dict get $plan drops]]
+}
+test layout_top-2.2 {plan: tracks sharing a row do not overlap (1 um apart at least)} -body {
+    ::lt::overlaps $::lt::plan
+} -result 0
+test layout_top-2.2f {plan check, planted fault: a track moved onto another's row is seen} -body {
+    set p $::lt::plan
+    set tr [dict get $p tracks]
+    set i [lsearch -index 0 $tr VIN]; set j [lsearch -index 0 $tr cmp]
+    lset tr $i 1 [lindex $tr $j 1]
+    dict set p tracks $tr
+    expr {[::lt::overlaps $p] > 0}
+} -result 1
+test layout_top-2.3 {plan: drops of different nets keep top_dmin apart, each ends on its own net's track} -body {
+    ::lt::drops $::lt::plan
 } -result {0 0 9}
+test layout_top-2.3f {plan check, planted fault: a drop moved next to another net's drop, one ending off its track} -body {
+    set p $::lt::plan
+    set dr [dict get $p drops]
+    # a bottom-row and a top-row drop of different nets
+    set a {}; set b {}
+    foreach d $dr { if {[lindex $d 2] < [lindex $d 3]} { set a $d } else { set b $d } }
+    set i [lsearch -exact $dr $a]; set j [lsearch -exact $dr $b]
+    if {[lindex $a 0] eq [lindex $b 0]} { return "same net" }
+    lset dr $i 1 [expr {[lindex $b 1] + 0.5}]
+    lset dr $j 3 [expr {[lindex $b 3] + 0.68}]
+    dict set p drops $dr
+    lrange [::lt::drops $p] 0 1
+} -result {2 1}
 test layout_top-2.4 {plan: the two cells sit in two rows around the channel} -body {
     lassign [dict get $::lt::plan channel] y0 y1
     set rows [dict get $::lt::plan rows]

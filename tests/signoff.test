@@ -8,8 +8,9 @@ source [file join [file dirname [info script]] common.tcl]
 # then the planted faults, each on a flat copy, each caught: a short and an
 # open (LVS), a standard cell removed (LVS), a met4 spacing cut (DRC), a
 # device mis-sized (LVS property error), the comparator's deep n-well and its
-# guard ring removed (isolation check). Variants: ITSLOPE_SIGNOFF_VARIANTS
-# (default both release variants).
+# guard ring removed (isolation check), a leak in the extracted netlist (the
+# smoke comparison). Variants: ITSLOPE_SIGNOFF_VARIANTS (default housekeep8:
+# the CI budget holds one; make signoff V=meter10 does the other).
 
 namespace eval ::so {
     variable res [dict create]
@@ -20,7 +21,9 @@ namespace eval ::so {
 }
 testConstraint sotools [expr {[testConstraint magic] && [testConstraint netgen] && [testConstraint klayout] \
     && [testConstraint ngspice] && [testConstraint yosys] && [testConstraint pdk] && [auto_execok openroad] ne ""}]
-set ::so::variants {meter10 housekeep8}
+# make test signs off housekeep8 only (CI budget); both: make signoff V=..., or
+# ITSLOPE_SIGNOFF_VARIANTS="meter10 housekeep8"
+set ::so::variants {housekeep8}
 if {[info exists ::env(ITSLOPE_SIGNOFF_VARIANTS)]} { set ::so::variants $::env(ITSLOPE_SIGNOFF_VARIANTS) }
 
 # Sign-off of V (cached): the signoff dict.
@@ -130,6 +133,9 @@ test signoff-10.4 "faults: a standard cell removed from the control block is cau
 test signoff-10.5 "faults: a met4 sliver 0.15 um from a track is caught by drc(full)" -constraints sotools -body {
     expr {[::so::fault $::so::fv spacing drc] > 0}
 } -result 1
+test signoff-10.5k "faults: the same sliver is caught by the kit's KLayout deck" -constraints sotools -body {
+    list [expr {[::so::fault $::so::fv spacing klayout] > 0}] [::so::fault $::so::fv spacing klayout_rules]
+} -match glob -result {1 *m4.2*}
 test signoff-10.6 "faults: a reference device 1.5 x wider gives an LVS property error" -constraints sotools -body {
     list [::so::fault $::so::fv missized match] [expr {[::so::fault $::so::fv missized property_errors] > 0}]
 } -result {1 1}
@@ -159,5 +165,17 @@ test signoff-11.1 "faults: the comparator in place without its deep n-well fails
 test signoff-11.2 "faults: the comparator in place without its p+ guard rings fails the isolation check" -constraints sotools -body {
     ::so::isofault $::so::fv {psubdiff psubdiffcont}
 } -match glob -result {*guard ring*}
+
+test signoff-12.1 "faults: an extracted netlist with a 20 kOhm leak VDDA-VSSA fails the smoke comparison" -constraints sotools -body {
+    set f [open [::so::get $::so::fv pex]]; set t [read $f]; close $f
+    regsub -line {^(\.subckt itslope_top .*)$} $t "\\1\nRLEAK VDDA VSSA 20k" t
+    set d [file join [dict get $::so::top $::so::fv dir] smoke_fault]
+    file mkdir $d
+    set bad [file join $d itslope_top.spice]
+    set f [open $bad w]; puts -nonewline $f $t; close $f
+    set s [::itslope::sizing::run [::itslope::variant::load $::so::fv $::repo]]
+    set r [::itslope::layout::smoke $s $bad $d [::so::get $::so::fv smoke sch]]
+    list [dict get $r ok] [expr {[lindex [dict get $r ext] 0] - [lindex [dict get $r sch] 0] > 50e-6}]
+} -result {0 1}
 
 cleanupTests

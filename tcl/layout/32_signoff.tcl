@@ -124,11 +124,11 @@ proc ::itslope::layout::parse_lvs_top {report} {
 }
 
 # KLayout with the kit's deck; dict {count N rules {rule n ...} report F secs S}.
-proc ::itslope::layout::klayout_drc {gds report} {
+proc ::itslope::layout::klayout_drc {gds report {top itslope_top}} {
     set deck [file join [pdk_root] sky130A libs.tech klayout drc sky130A_mr.drc]
     set t0 [clock milliseconds]
     file delete $report
-    catch {exec klayout -b -rd input=$gds -rd top_cell=itslope_top -rd report=$report \
+    catch {exec klayout -b -rd input=$gds -rd top_cell=$top -rd report=$report \
                -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=2 -r $deck < /dev/null >& $report.log} msg
     if {![file exists $report]} { ::itslope::err LAYOUT 120 "KLayout wrote no report $report (see $report.log)" }
     set f [open $report]; set t [read $f]; close $f
@@ -163,13 +163,13 @@ proc ::itslope::layout::pex_write {pex ports file} {
 # 0.5 V, clock low, reset held: the average supply currents over the last
 # microsecond must agree within smoke_tol (+ smoke_floor). A plain .op is not
 # used: the DC solver may land the bootstrap reference in another state. Returns dict {sch {IA ID} ext {IA ID} ok 0/1 secs S}.
-proc ::itslope::layout::smoke {s ext dir} {
+proc ::itslope::layout::smoke {s ext dir {schres {}}} {
     variable smoke_tol; variable smoke_floor; variable smoke_t
     set t0 [clock milliseconds]
     file mkdir $dir
     set cells [::itslope::schematic::cells $s]
     set ports [dict get $cells itslope_top ports]
-    set inc [::itslope::bench::top_netlist $s [file join $dir sch]]
+    set inc [expr {$schres eq {} ? [::itslope::bench::top_netlist $s [file join $dir sch]] : {}}]
     set src {}
     foreach p $ports {
         switch -- $p {
@@ -180,7 +180,9 @@ proc ::itslope::layout::smoke {s ext dir} {
         }
     }
     set jobs {}
-    foreach {k files} [list sch $inc ext [list $ext]] {
+    set runs [list ext [list $ext]]
+    if {$schres eq {}} { set runs [list sch $inc {*}$runs] }
+    foreach {k files} $runs {
         set d [list "* itslope smoke: op of the $k top" [::itslope::bench::lib_line tt]]
         foreach i $files { lappend d ".include $i" }
         lappend d "X1 [join $ports] itslope_top" {*}$src ".option klu method=gear" ".control" \
@@ -192,7 +194,8 @@ proc ::itslope::layout::smoke {s ext dir} {
     }
     set out [::itslope::bench::run_parallel $dir $jobs]
     set res [dict create]
-    foreach k {sch ext} {
+    if {$schres ne {}} { dict set res sch $schres }
+    foreach k [dict keys $runs] {
         set o [dict get $out smoke_$k]
         set ia {}; set id {}
         regexp {SMOKE ia=(\S+) id=(\S+)} $o -> ia id
@@ -346,6 +349,8 @@ proc ::itslope::layout::faults_in_magic {dir faults cm} {
             set n 0
             foreach {w bx} [magic::drc listall why] { incr n [llength $bx] }
             dict set res $name drc $n
+            magic::gds write [file join $fd F_$name.gds]
+            dict set res $name gds [file join $fd F_$name.gds]
         } else {
             magic::extract path $fd
             magic::extract all
@@ -385,7 +390,11 @@ proc ::itslope::layout::faults {dir plan ctrl} {
             set l [lvs [dict get $m $name spice] $ref F_$name [file join $dir faults $name.lvs.txt] itslope_top]
             dict set r match [dict get $l match]; dict set r property_errors [dict get $l property_errors]; dict set r pins_ok [dict get $l pins_ok]
         }
-        if {[dict exists $m $name drc]} { dict set r drc [dict get $m $name drc] }
+        if {[dict exists $m $name drc]} {
+            dict set r drc [dict get $m $name drc]
+            set k [klayout_drc [dict get $m $name gds] [file join $dir faults $name.lyrdb] F_$name]
+            dict set r klayout [dict get $k count]; dict set r klayout_rules [dict get $k rules]
+        }
         dict set res $name $r
     }
     # a key device mis-sized: the reference's first MOS line of itslope_ref at 1.5 x W

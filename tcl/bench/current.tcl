@@ -135,9 +135,10 @@ proc ::itslope::bench::current::deck_analog {s cond source tm vin {plant {}}} {
     set t0 [dict get $tm t0]; set T [dict get $tm tclk]
     set taz [expr {$t0 + [dict get $tm az]*$T}]
     set tend [expr {$t0 + ([dict get $tm az] + [dict get $tm k])*$T}]
-    # maximum step half a clock: the control edges are PWL breakpoints; measured on meter10 at tt,
-    # the converting charge agrees within 0.2 % with a 5 ns maximum step, in 0.4x the time
-    lappend d ".tran 1n [dict get $tm tend] 0 [expr {$T/2}]"
+    # maximum step 5 ns. Not larger: housekeep8's reference (bistable, see spec/unmet.tsv) stayed
+    # in its high-current state with 5 ns and fell to the intended one when the clock started with
+    # 50 ns (63 against 5.5 uA at tt/27/1.98): the step decided the state
+    lappend d ".tran 1n [dict get $tm tend] 0 5n"
     lappend d ".control" "run"
     lappend d "meas tran qidle integ i(VDDA) from=[expr {$t0 - 2e-6}] to=[expr {$t0 - 0.2e-6}]" "let idle = qidle/1.8e-6"
     lappend d "meas tran qaz integ i(VDDA) from=$t0 to=$taz"
@@ -171,6 +172,16 @@ proc ::itslope::bench::current::deck_digital {s cond syn tm} {
     set a [expr {$e0 + 1e-9}]; set b [expr {$e0 + ([dict get $tm az] + [dict get $tm k])*$T}]
     lappend d ".control" "run" "meas tran qd integ i(VDDD) from=$a to=$b" "echo \"DIG \$&qd [expr {$b-$a}]\"" ".endc" ".end"
     join $d \n
+}
+
+# parse_analog OUT TM LOG -> {mean_current qaz qcv idle} (A, C, C, A) of an analog run's output
+proc ::itslope::bench::current::parse_analog {out tm log} {
+    if {![regexp -line {^CUR (\S+) (\S+) (\S+)} $out -> idle qaz qcv] || ![::itslope::spec::isnum $qcv] || ![::itslope::spec::isnum $qaz]} {
+        ::itslope::err BENCH 51 "current bench run gave no result (see $log)"
+    }
+    set T [dict get $tm tclk]
+    set iconv [expr {-($qaz + $qcv)/(([dict get $tm az] + [dict get $tm k])*$T)}]
+    list $iconv $qaz $qcv $idle
 }
 
 # run S DIR CONDS OPTS -> records. Options: k N (converting clocks), vin V, digital 0 (skip VDDD),
@@ -209,10 +220,7 @@ proc ::itslope::bench::current::run {s dir conds opts} {
         lassign $m c kind
         set out [dict get $outs $name]
         if {$kind eq "a"} {
-            if {![regexp -line {^CUR (\S+) (\S+) (\S+)} $out -> idle qaz qcv] || ![string is double -strict $qcv]} {
-                ::itslope::err BENCH 51 "current bench run $name gave no result (see [file join $dir $name.log])"
-            }
-            set iconv [expr {-($qaz + $qcv)/($taz + $tcv)}]
+            lassign [parse_analog $out $tm [file join $dir $name.log]] iconv qaz qcv idle
             lappend recs [::itslope::bench::record current i_vdda [expr {1e6*$iconv}] uA $c -row i_analog -source $source \
                 -note [format "mean over auto-zero (%d clk) + converting (%d clk), vin %.3g V" [dict get $tm az] [dict get $tm k] $vin]]
             lappend recs [::itslope::bench::record current i_vdda_az [expr {-1e6*$qaz/$taz}] uA $c -source $source]

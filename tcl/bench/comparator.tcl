@@ -108,17 +108,19 @@ proc ::itslope::bench::comparator::deck {s cond nl n seed range kick {tmax 2n}} 
         lappend d "  meas tran pbmin min v(PB) from=[expr {$t1+2*$tclk}] to=$tend"
         lappend d "  meas tran outmax max v(OUT) from=$t1 to=$tend"
         lappend d "  meas tran outmin min v(OUT) from=$t1 to=$tend"
-        lappend d "  echo \"KICK \$&pbmax \$&pbmin \$&outmax \$&outmin\""
+        # differences formed inside ngspice: echo prints 6 significant digits
+        lappend d "  let kpp = pbmax - pbmin" "  echo \"KICK \$&kpp \$&outmax \$&outmin\""
     } else {
         lappend d "  meas tran vflip find v(PB) when v(OUT)=[expr {$vdd/2}] cross=1 from=$t1"
         lappend d "  meas tran out0 find v(OUT) at=$t1"
-        lappend d "  if vflip > -100" "    echo \"OFS \$&run \$&vflip \$&out0\"" "  else" "    echo \"OFS \$&run none \$&out0\"" "  end"
+        lappend d "  if vflip > -100" "    let dvf = vflip - $pb0" "    echo \"OFS \$&run \$&dvf \$&out0\"" "  else" "    echo \"OFS \$&run none \$&out0\"" "  end"
     }
     lappend d "  destroy all" "  let run = run + 1" "end" ".endc" ".end"
     list [join $d \n] $pb0 $step
 }
 
-# Parse the offsets of one run's output: list of offsets in V (clipped at +/- range, flagged).
+# Parse the offsets of one run's output (trip PB less the ideal trip, formed in ngspice): list of
+# offsets in V (clipped at +/- range, flagged).
 proc ::itslope::bench::comparator::offsets {out pb0 step range vdd} {
     set res {}
     foreach {- run vf o0} [regexp -all -inline -line {^OFS (\S+) (\S+) (\S+)} $out] {
@@ -126,7 +128,7 @@ proc ::itslope::bench::comparator::offsets {out pb0 step range vdd} {
             # no trip inside the ramp: the offset is beyond the range, on the side OUT stayed
             lappend res [list [expr {$o0 > $vdd/2 ? $range : -$range}] clipped]
         } else {
-            lappend res [list [expr {$vf - $pb0 - $step/2.0}] ok]
+            lappend res [list [expr {$vf - $step/2.0}] ok]
         }
     }
     return $res
@@ -185,11 +187,11 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
         set out [dict get $outs $name]
         set vdd [dict get $c vdd]
         if {$kind eq "kick"} {
-            if {![regexp -line {^KICK (\S+) (\S+) (\S+) (\S+)} $out -> mx mn omx omn]} {
+            if {![regexp -line {^KICK (\S+) (\S+) (\S+)} $out -> kpp omx omn]} {
                 ::itslope::err BENCH 41 "comparator kickback run $name gave no result (see [file join $dir $name.log])"
             }
-            lappend recs [::itslope::bench::record $B kickback_pp [expr {1e3*($mx-$mn)}] mV $c -source $source \
-                -note [format "%.3g LSB of %.3g mV on C_int; sizing %.3g mV (preamp-output kick / A)" [expr {($mx-$mn)/$lsb}] [expr {1e3*$lsb}] [expr {1e3*[dict get $v cmp_kick]}]]]
+            lappend recs [::itslope::bench::record $B kickback_pp [expr {1e3*$kpp}] mV $c -source $source \
+                -note [format "%.3g LSB of %.3g mV on C_int; sizing %.3g mV (preamp-output kick / A)" [expr {$kpp/$lsb}] [expr {1e3*$lsb}] [expr {1e3*[dict get $v cmp_kick]}]]]
             continue
         }
         set os [offsets $out $pb0 $step $range $vdd]

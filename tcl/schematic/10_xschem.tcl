@@ -303,6 +303,27 @@ proc ::itslope::schematic::_place {items ports dirs} {
         if {$u >= 0 && $d >= 0} { set H [expr {max($H, $u + $d)}] }
         set H [expr {max($H, $u, $d)}]
     }
+    # devices on neither supply path (switches, series R and C): rows by their distance from a
+    # port along channel paths, the one at the port on top
+    set fu [lrepeat $n -1]
+    for {set k 0} {$k < $n} {incr k} {
+        set t [lindex $topnet $k]
+        if {[lindex $up $k] < 0 && [lindex $dn $k] < 0 && $t ne "" && $t in $ports && [_supply $t] eq ""} { lset fu $k 0 }
+    }
+    for {set it 0} {$it < $n + 2} {incr it} {
+        set ch 0
+        for {set k 0} {$k < $n} {incr k} {
+            if {[lindex $up $k] >= 0 || [lindex $dn $k] >= 0} continue
+            set t [lindex $topnet $k]
+            if {$t eq "" || [_supply $t] ne ""} continue
+            foreach j [lsearch -all -exact $botnet $t] {
+                set u [lindex $fu $j]
+                if {$j != $k && $u >= 0 && ([lindex $fu $k] < 0 || $u + 1 < [lindex $fu $k])} { lset fu $k [expr {$u+1}]; set ch 1 }
+            }
+        }
+        if {!$ch} break
+    }
+    foreach u $fu { set H [expr {max($H, $u)}] }
     set mid [expr {$H / 2}]
     set rows {}
     for {set k 0} {$k < $n} {incr k} {
@@ -313,6 +334,7 @@ proc ::itslope::schematic::_place {items ports dirs} {
         } elseif {$d == 0} { set r $H
         } elseif {$u >= 0} { set r $u
         } elseif {$d > 0} { set r [expr {$H - $d}]
+        } elseif {[lindex $fu $k] >= 0} { set r [lindex $fu $k]
         } else { set r $mid }
         lappend rows [expr {max(0, min($H, $r))}]
     }

@@ -822,13 +822,31 @@ proc ::itslope::schematic::sch_text {cells cell outdir} {
 }
 
 # Pin geometry of a cell's own symbol: inputs on the left, the rest on the right, port order.
+# An inout port goes left when inside the cell it feeds more gates (and subcell inputs) than
+# drains with their source on a supply (and subcell outputs) drive it.
 proc ::itslope::schematic::_sympins {cells cell} {
     set dirs [_portdirs $cells $cell]
+    set use [dict create]; set drv [dict create]
+    foreach i [dict get $cells $cell insts] {
+        lassign $i n model params conns
+        if {[dict exists $cells $model]} {
+            set md [_portdirs $cells $model]
+            foreach t [dict get $cells $model ports] net $conns {
+                if {[dict get $md $t] eq "in"} { dict incr use $net } elseif {[dict get $md $t] eq "out"} { dict incr drv $net }
+            }
+        } elseif {[string match *fet_* $model]} {
+            lassign $conns nd ng ns
+            dict incr use $ng
+            if {[_supply $ns] ne ""} { dict incr drv $nd }
+        }
+    }
     set pins [dict create]
     set yl 0; set yr 0
     foreach p [dict get $cells $cell ports] {
         set d [dict get $dirs $p]
-        if {$d eq "in"} {
+        set u [expr {[dict exists $use $p] ? [dict get $use $p] : 0}]
+        set r [expr {[dict exists $drv $p] ? [dict get $drv $p] : 0}]
+        if {$d eq "in" || ($d eq "inout" && [_supply $p] eq "" && $u > $r)} {
             dict set pins $p [list -80 $yl $d]; incr yl 20
         } else {
             dict set pins $p [list 80 $yr $d]; incr yr 20

@@ -9,21 +9,21 @@ template="name=X1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 100 {}
+B 4 -60 -20 60 60 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDA dir=inout}
 L 4 60 0 80 0 {}
 T {VDDA} 55 -5 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=VSSA dir=inout}
 L 4 60 20 80 20 {}
 T {VSSA} 55 15 0 1 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=IN dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=inout}
+L 4 -80 0 -60 0 {}
+T {IN} -55 -5 0 0 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=OUT dir=inout}
 L 4 60 40 80 40 {}
-T {IN} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=OUT dir=inout}
-L 4 60 60 80 60 {}
-T {OUT} 55 55 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=VB dir=inout}
-L 4 60 80 80 80 {}
-T {VB} 55 75 0 1 0.15 0.15 {}
+T {OUT} 55 35 0 1 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VB dir=inout}
+L 4 -80 20 -60 20 {}
+T {VB} -55 15 0 0 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

@@ -23,20 +23,20 @@ C {opin.sym} 2420 200 0 0 {name=p14 lab=code_4}
 C {opin.sym} 2420 240 0 0 {name=p15 lab=code_5}
 C {opin.sym} 2420 280 0 0 {name=p16 lab=code_6}
 C {opin.sym} 2420 320 0 0 {name=p17 lab=code_7}
-C {itslope_ref.sym} 270 80 0 0 {name=XREF spiceprefix=X}
-C {lab_pin.sym} 350 80 0 1 {name=l1 lab=VDDA}
-C {lab_pin.sym} 350 100 0 1 {name=l2 lab=VSSA}
-C {lab_pin.sym} 350 120 0 1 {name=l3 lab=PG}
-C {lab_pin.sym} 350 140 0 1 {name=l4 lab=IO1}
-C {lab_pin.sym} 350 160 0 1 {name=l5 lab=IO2}
-C {lab_pin.sym} 350 180 0 1 {name=l6 lab=IO3}
-C {itslope_bias.sym} 710 80 0 0 {name=XBIAS spiceprefix=X}
-C {lab_pin.sym} 790 80 0 1 {name=l7 lab=VDDA}
-C {lab_pin.sym} 790 100 0 1 {name=l8 lab=VSSA}
-C {lab_pin.sym} 790 120 0 1 {name=l9 lab=IO1}
-C {lab_pin.sym} 790 140 0 1 {name=l10 lab=IO2}
-C {lab_pin.sym} 790 160 0 1 {name=l11 lab=RIN}
-C {lab_pin.sym} 790 180 0 1 {name=l12 lab=RVB}
+C {itslope_ref.sym} 270 90 0 0 {name=XREF spiceprefix=X}
+C {lab_pin.sym} 350 90 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} 350 110 0 1 {name=l2 lab=VSSA}
+C {lab_pin.sym} 190 90 0 0 {name=l3 lab=PG}
+C {lab_pin.sym} 350 130 0 1 {name=l4 lab=IO1}
+C {lab_pin.sym} 350 150 0 1 {name=l5 lab=IO2}
+C {lab_pin.sym} 350 170 0 1 {name=l6 lab=IO3}
+C {itslope_bias.sym} 710 90 0 0 {name=XBIAS spiceprefix=X}
+C {lab_pin.sym} 790 90 0 1 {name=l7 lab=VDDA}
+C {lab_pin.sym} 790 110 0 1 {name=l8 lab=VSSA}
+C {lab_pin.sym} 630 90 0 0 {name=l9 lab=IO1}
+C {lab_pin.sym} 790 130 0 1 {name=l10 lab=IO2}
+C {lab_pin.sym} 790 150 0 1 {name=l11 lab=RIN}
+C {lab_pin.sym} 790 170 0 1 {name=l12 lab=RVB}
 C {itslope_ramp.sym} 1150 90 0 0 {name=XRAMP spiceprefix=X}
 C {lab_pin.sym} 1230 90 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 1230 110 0 1 {name=l14 lab=VSSA}
@@ -44,17 +44,17 @@ C {lab_pin.sym} 1230 130 0 1 {name=l15 lab=RIN}
 C {lab_pin.sym} 1230 150 0 1 {name=l16 lab=RAMP}
 C {lab_pin.sym} 1230 170 0 1 {name=l17 lab=RVB}
 C {lab_pin.sym} 1070 90 0 0 {name=l18 lab=ramp_rst}
-C {itslope_cmp.sym} 1590 60 0 0 {name=XCMP spiceprefix=X}
-C {lab_pin.sym} 1670 60 0 1 {name=l19 lab=VDDA}
-C {lab_pin.sym} 1670 80 0 1 {name=l20 lab=VSSA}
-C {lab_pin.sym} 1670 100 0 1 {name=l21 lab=VIN}
-C {lab_pin.sym} 1670 120 0 1 {name=l22 lab=RAMP}
-C {lab_pin.sym} 1670 140 0 1 {name=l23 lab=IO2}
-C {lab_pin.sym} 1670 160 0 1 {name=l24 lab=VSSA}
-C {lab_pin.sym} 1510 60 0 0 {name=l25 lab=az}
-C {lab_pin.sym} 1510 80 0 0 {name=l26 lab=CLK}
-C {lab_pin.sym} 1670 180 0 1 {name=l27 lab=IO3}
-C {lab_pin.sym} 1670 200 0 1 {name=l28 lab=cmp}
+C {itslope_cmp.sym} 1590 70 0 0 {name=XCMP spiceprefix=X}
+C {lab_pin.sym} 1670 70 0 1 {name=l19 lab=VDDA}
+C {lab_pin.sym} 1670 90 0 1 {name=l20 lab=VSSA}
+C {lab_pin.sym} 1670 110 0 1 {name=l21 lab=VIN}
+C {lab_pin.sym} 1670 130 0 1 {name=l22 lab=RAMP}
+C {lab_pin.sym} 1670 150 0 1 {name=l23 lab=IO2}
+C {lab_pin.sym} 1670 170 0 1 {name=l24 lab=VSSA}
+C {lab_pin.sym} 1510 70 0 0 {name=l25 lab=az}
+C {lab_pin.sym} 1510 90 0 0 {name=l26 lab=CLK}
+C {lab_pin.sym} 1510 110 0 0 {name=l27 lab=IO3}
+C {lab_pin.sym} 1670 190 0 1 {name=l28 lab=cmp}
 C {itslope_ctrl_single8a8.sym} 2030 0 0 0 {name=XCTRL spiceprefix=X}
 C {lab_pin.sym} 1950 0 0 0 {name=l29 lab=CLK}
 C {lab_pin.sym} 1950 20 0 0 {name=l30 lab=rst_n}

@@ -9,7 +9,7 @@ template="name=X1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 160 {}
+B 4 -60 -20 60 140 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDA dir=inout}
 L 4 60 0 80 0 {}
 T {VDDA} 55 -5 0 1 0.15 0.15 {}
@@ -34,11 +34,11 @@ T {AZ} -55 -5 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=CLK dir=in}
 L 4 -80 20 -60 20 {}
 T {CLK} -55 15 0 0 0.15 0.15 {}
-B 5 77.5 117.5 82.5 122.5 {name=IB dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=IB dir=inout}
+L 4 -80 40 -60 40 {}
+T {IB} -55 35 0 0 0.15 0.15 {}
+B 5 77.5 117.5 82.5 122.5 {name=OUT dir=inout}
 L 4 60 120 80 120 {}
-T {IB} 55 115 0 1 0.15 0.15 {}
-B 5 77.5 137.5 82.5 142.5 {name=OUT dir=inout}
-L 4 60 140 80 140 {}
-T {OUT} 55 135 0 1 0.15 0.15 {}
+T {OUT} 55 115 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}

@@ -26,13 +26,13 @@ N 1480 0 1480 -60 {}
 N 40 -60 1480 -60 {}
 N 1480 690 1480 720 {}
 N 1480 30 1480 0 {}
-C {itslope_ota.sym} 270 330 0 0 {name=XA spiceprefix=X}
-C {lab_pin.sym} 350 330 0 1 {name=l1 lab=VDDA}
-C {lab_pin.sym} 350 350 0 1 {name=l2 lab=VSSA}
-C {lab_pin.sym} 190 330 0 0 {name=l3 lab=VX}
-C {lab_pin.sym} 190 350 0 0 {name=l4 lab=SUM}
-C {lab_pin.sym} 350 370 0 1 {name=l5 lab=OUT}
-C {lab_pin.sym} 350 390 0 1 {name=l6 lab=IB}
+C {itslope_ota.sym} 270 340 0 0 {name=XA spiceprefix=X}
+C {lab_pin.sym} 350 340 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} 350 360 0 1 {name=l2 lab=VSSA}
+C {lab_pin.sym} 190 340 0 0 {name=l3 lab=VX}
+C {lab_pin.sym} 190 360 0 0 {name=l4 lab=SUM}
+C {lab_pin.sym} 350 380 0 1 {name=l5 lab=OUT}
+C {lab_pin.sym} 190 380 0 0 {name=l6 lab=IB}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 150 0 0 {name=RINT_1 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 210 0 0 {name=RINT_2 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 600 180 0 1 {name=l7 lab=RINT_n1}

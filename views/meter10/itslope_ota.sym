@@ -9,7 +9,7 @@ template="name=X1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 80 {}
+B 4 -60 -20 60 60 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDA dir=inout}
 L 4 60 0 80 0 {}
 T {VDDA} 55 -5 0 1 0.15 0.15 {}
@@ -25,8 +25,8 @@ T {INM} -55 15 0 0 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=OUT dir=out}
 L 4 60 40 80 40 {}
 T {OUT} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=IB dir=inout}
-L 4 60 60 80 60 {}
-T {IB} 55 55 0 1 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=IB dir=inout}
+L 4 -80 40 -60 40 {}
+T {IB} -55 35 0 0 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

@@ -25,50 +25,50 @@ C {opin.sym} 2860 280 0 0 {name=p16 lab=code_6}
 C {opin.sym} 2860 320 0 0 {name=p17 lab=code_7}
 C {opin.sym} 2860 360 0 0 {name=p18 lab=code_8}
 C {opin.sym} 2860 400 0 0 {name=p19 lab=code_9}
-C {itslope_ref.sym} 270 100 0 0 {name=XREF spiceprefix=X}
-C {lab_pin.sym} 350 100 0 1 {name=l1 lab=VDDA}
-C {lab_pin.sym} 350 120 0 1 {name=l2 lab=VSSA}
-C {lab_pin.sym} 350 140 0 1 {name=l3 lab=PG}
-C {lab_pin.sym} 350 160 0 1 {name=l4 lab=IO1}
-C {lab_pin.sym} 350 180 0 1 {name=l5 lab=IO2}
-C {lab_pin.sym} 350 200 0 1 {name=l6 lab=IO3}
-C {lab_pin.sym} 350 220 0 1 {name=l7 lab=IO4}
-C {itslope_bias.sym} 710 110 0 0 {name=XBIAS spiceprefix=X}
-C {lab_pin.sym} 790 110 0 1 {name=l8 lab=VDDA}
-C {lab_pin.sym} 790 130 0 1 {name=l9 lab=VSSA}
-C {lab_pin.sym} 630 110 0 0 {name=l10 lab=PG}
-C {lab_pin.sym} 790 150 0 1 {name=l11 lab=IO1}
-C {lab_pin.sym} 790 170 0 1 {name=l12 lab=IO2}
-C {lab_pin.sym} 790 190 0 1 {name=l13 lab=MIN}
-C {lab_pin.sym} 790 210 0 1 {name=l14 lab=IOFF}
-C {itslope_mirror.sym} 1150 130 0 0 {name=XMIR spiceprefix=X}
-C {lab_pin.sym} 1230 130 0 1 {name=l15 lab=VDDA}
-C {lab_pin.sym} 1230 150 0 1 {name=l16 lab=VSSA}
-C {lab_pin.sym} 1230 170 0 1 {name=l17 lab=MIN}
-C {lab_pin.sym} 1230 190 0 1 {name=l18 lab=IREF}
-C {itslope_integrator.sym} 1590 90 0 0 {name=XINT spiceprefix=X}
-C {lab_pin.sym} 1670 90 0 1 {name=l19 lab=VDDA}
-C {lab_pin.sym} 1670 110 0 1 {name=l20 lab=VSSA}
-C {lab_pin.sym} 1670 130 0 1 {name=l21 lab=VIN}
-C {lab_pin.sym} 1670 150 0 1 {name=l22 lab=IO2}
-C {lab_pin.sym} 1670 170 0 1 {name=l23 lab=IO3}
-C {lab_pin.sym} 1670 190 0 1 {name=l24 lab=IOFF}
-C {lab_pin.sym} 1670 210 0 1 {name=l25 lab=IREF}
-C {lab_pin.sym} 1510 90 0 0 {name=l26 lab=int_in}
-C {lab_pin.sym} 1510 110 0 0 {name=l27 lab=int_ref}
-C {lab_pin.sym} 1510 130 0 0 {name=l28 lab=int_rst}
-C {lab_pin.sym} 1670 230 0 1 {name=l29 lab=VOUT}
-C {itslope_cmp.sym} 2030 90 0 0 {name=XCMP spiceprefix=X}
-C {lab_pin.sym} 2110 90 0 1 {name=l30 lab=VDDA}
-C {lab_pin.sym} 2110 110 0 1 {name=l31 lab=VSSA}
-C {lab_pin.sym} 2110 130 0 1 {name=l32 lab=VOUT}
-C {lab_pin.sym} 2110 150 0 1 {name=l33 lab=VOUT}
-C {lab_pin.sym} 2110 170 0 1 {name=l34 lab=IO2}
-C {lab_pin.sym} 2110 190 0 1 {name=l35 lab=IO2}
-C {lab_pin.sym} 1950 90 0 0 {name=l36 lab=az}
-C {lab_pin.sym} 1950 110 0 0 {name=l37 lab=CLK}
-C {lab_pin.sym} 2110 210 0 1 {name=l38 lab=IO4}
-C {lab_pin.sym} 2110 230 0 1 {name=l39 lab=cmp}
+C {itslope_ref.sym} 270 110 0 0 {name=XREF spiceprefix=X}
+C {lab_pin.sym} 350 110 0 1 {name=l1 lab=VDDA}
+C {lab_pin.sym} 350 130 0 1 {name=l2 lab=VSSA}
+C {lab_pin.sym} 190 110 0 0 {name=l3 lab=PG}
+C {lab_pin.sym} 350 150 0 1 {name=l4 lab=IO1}
+C {lab_pin.sym} 350 170 0 1 {name=l5 lab=IO2}
+C {lab_pin.sym} 350 190 0 1 {name=l6 lab=IO3}
+C {lab_pin.sym} 350 210 0 1 {name=l7 lab=IO4}
+C {itslope_bias.sym} 710 120 0 0 {name=XBIAS spiceprefix=X}
+C {lab_pin.sym} 790 120 0 1 {name=l8 lab=VDDA}
+C {lab_pin.sym} 790 140 0 1 {name=l9 lab=VSSA}
+C {lab_pin.sym} 630 120 0 0 {name=l10 lab=PG}
+C {lab_pin.sym} 630 140 0 0 {name=l11 lab=IO1}
+C {lab_pin.sym} 790 160 0 1 {name=l12 lab=IO2}
+C {lab_pin.sym} 790 180 0 1 {name=l13 lab=MIN}
+C {lab_pin.sym} 790 200 0 1 {name=l14 lab=IOFF}
+C {itslope_mirror.sym} 1150 140 0 0 {name=XMIR spiceprefix=X}
+C {lab_pin.sym} 1230 140 0 1 {name=l15 lab=VDDA}
+C {lab_pin.sym} 1230 160 0 1 {name=l16 lab=VSSA}
+C {lab_pin.sym} 1070 140 0 0 {name=l17 lab=MIN}
+C {lab_pin.sym} 1230 180 0 1 {name=l18 lab=IREF}
+C {itslope_integrator.sym} 1590 100 0 0 {name=XINT spiceprefix=X}
+C {lab_pin.sym} 1670 100 0 1 {name=l19 lab=VDDA}
+C {lab_pin.sym} 1670 120 0 1 {name=l20 lab=VSSA}
+C {lab_pin.sym} 1670 140 0 1 {name=l21 lab=VIN}
+C {lab_pin.sym} 1510 100 0 0 {name=l22 lab=IO2}
+C {lab_pin.sym} 1670 160 0 1 {name=l23 lab=IO3}
+C {lab_pin.sym} 1670 180 0 1 {name=l24 lab=IOFF}
+C {lab_pin.sym} 1670 200 0 1 {name=l25 lab=IREF}
+C {lab_pin.sym} 1510 120 0 0 {name=l26 lab=int_in}
+C {lab_pin.sym} 1510 140 0 0 {name=l27 lab=int_ref}
+C {lab_pin.sym} 1510 160 0 0 {name=l28 lab=int_rst}
+C {lab_pin.sym} 1670 220 0 1 {name=l29 lab=VOUT}
+C {itslope_cmp.sym} 2030 100 0 0 {name=XCMP spiceprefix=X}
+C {lab_pin.sym} 2110 100 0 1 {name=l30 lab=VDDA}
+C {lab_pin.sym} 2110 120 0 1 {name=l31 lab=VSSA}
+C {lab_pin.sym} 2110 140 0 1 {name=l32 lab=VOUT}
+C {lab_pin.sym} 2110 160 0 1 {name=l33 lab=VOUT}
+C {lab_pin.sym} 2110 180 0 1 {name=l34 lab=IO2}
+C {lab_pin.sym} 2110 200 0 1 {name=l35 lab=IO2}
+C {lab_pin.sym} 1950 100 0 0 {name=l36 lab=az}
+C {lab_pin.sym} 1950 120 0 0 {name=l37 lab=CLK}
+C {lab_pin.sym} 1950 140 0 0 {name=l38 lab=IO4}
+C {lab_pin.sym} 2110 220 0 1 {name=l39 lab=cmp}
 C {itslope_ctrl_dual10n6a5.sym} 2470 0 0 0 {name=XCTRL spiceprefix=X}
 C {lab_pin.sym} 2390 0 0 0 {name=l40 lab=CLK}
 C {lab_pin.sym} 2390 20 0 0 {name=l41 lab=rst_n}

@@ -95,7 +95,7 @@ proc ::itslope::schematic {args} {
     set r [::itslope::schematic::run $v [file join [pwd] build $name xschem]]
     puts "itslope schematic $name: [dict size $r] cells in [file join [pwd] build $name xschem]"
     dict for {c d} $r {
-        if {[dict exists $d external]} {
+        if {[dict exists $d external] && ![dict exists $d insts]} {
             puts [format "  %-20s symbol; netlist: transistor-level control block (Yosys + sky130_fd_sc_hd)" $c]
         } else {
             puts [format "  %-20s %3d instances  %s" $c [dict get $d insts] [dict get $d spice]]

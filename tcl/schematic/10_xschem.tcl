@@ -360,7 +360,9 @@ proc ::itslope::schematic::_place {items ports dirs} {
     # signal-flow level of each net: breadth first from the input ports through the instances
     set lvl [dict create]
     set front {}
-    set side [_portside $items $ports $dirs]
+    set onsup {}
+    foreach u $up d $dn { lappend onsup [expr {$u >= 0 || $d >= 0}] }
+    set side [_portside $items $ports $dirs $onsup]
     foreach p $ports { if {[dict get $side $p] eq "left" && [_supply $p] eq ""} { dict set lvl $p 0; lappend front $p } }
     set d 0
     while {[llength $front]} {
@@ -475,7 +477,8 @@ proc ::itslope::schematic::_place {items ports dirs} {
             set b [lindex $items $j]
             if {$j == $k || ![dict get $b kit] || [lindex $rows $j] != [lindex $rows $k]} continue
             if {[lindex $col $j] != [lindex $col $k] + 1} continue
-            if {[dict get $a model] ne [dict get $b model] || [dict get $a params] ne [dict get $b params]} continue
+            # one size, any multiplier (a ratioed mirror is a mirror)
+            if {[dict get $a model] ne [dict get $b model] || [_unitsize $a] ne [_unitsize $b]} continue
             if {[lindex $face $k] ne "" || [lindex $face $j] ne ""} continue
             set sa [_sidenet $a]; set sb [_sidenet $b]
             if {[dict exists $a chain] || [string match *__res_* [dict get $a model]] || [string match *__cap_* [dict get $a model]]} continue
@@ -494,7 +497,7 @@ proc ::itslope::schematic::_place {items ports dirs} {
         lset items $k $it
         set ncol [expr {max($ncol, [lindex $col $k] + [dict get $it width])}]
     }
-    list $items $ncol [expr {$H + 1}]
+    list $items $ncol [expr {$H + 1}] $side
 }
 
 # Text of a meander chain placed at ox (first column) and centre oy: its segments, the wires
@@ -572,17 +575,18 @@ proc ::itslope::schematic::_chain_text {cell it labvar} {
 }
 
 # Side of each port in the drawing: right when its net is driven at least as much as it drives
-# (drains of devices with their source on a supply and subcell outputs, against gates and subcell
-# inputs), else left.
-proc ::itslope::schematic::_portside {items ports dirs} {
+# (drains of devices on a supply path -- ONSUP, one flag per item -- and subcell outputs, against
+# gates and subcell inputs), else left.
+proc ::itslope::schematic::_portside {items ports dirs onsup} {
     set drv [dict create]; set use [dict create]
-    foreach it $items {
+    foreach it $items on $onsup {
         foreach t [dict get $it terms] {
             set net [dict get $it net $t]
             set d [lindex [dict get $it pins $t] 2]
             if {[dict get $it kit]} {
-                # a drain drives when its source is on a supply (a pass device drives neither way)
-                if {$t eq "D" && [dict exists $it net S] && [_supply [dict get $it net S]] ne ""} { dict incr drv $net
+                # a drain drives when the device is on a path to a supply (a pass device drives
+                # neither way)
+                if {$t eq "D" && $on} { dict incr drv $net
                 } elseif {$t eq "G"} { dict incr use $net }
             } elseif {$d eq "out"} { dict incr drv $net } elseif {$d eq "in"} { dict incr use $net }
         }
@@ -595,6 +599,14 @@ proc ::itslope::schematic::_portside {items ports dirs} {
         dict set out $p [expr {$d eq "out" || ($d ne "in" && $a > 0 && $a >= $b) ? "right" : "left"}]
     }
     return $out
+}
+
+# The parameters of an item without its multiplier.
+proc ::itslope::schematic::_unitsize {it} {
+    set p [dict get $it params]
+    if {[dict exists $it chain]} { return $p }
+    foreach k {mult MF m} { dict unset p $k }
+    return $p
 }
 
 # The net of a kit device's side pin (gate, base): the first terminal that is neither top nor bottom
@@ -613,7 +625,7 @@ proc ::itslope::schematic::sch_text {cells cell outdir} {
     set c [dict get $cells $cell]
     set dirs [_portdirs $cells $cell]
     set ports [dict get $c ports]
-    lassign [_place [_items $cells $cell $outdir] $ports $dirs] items ncol nrow
+    lassign [_place [_items $cells $cell $outdir] $ports $dirs] items ncol nrow side
     set out "v {xschem version=3.4.5 file_version=1.2\n* itslope: generated from the cell data (tcl/schematic/00_cells.tcl); do not edit, run itslope schematic\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
     set X0 160
     # row heights from their tallest item; yc: the centre line of each row
@@ -752,7 +764,6 @@ proc ::itslope::schematic::sch_text {cells cell outdir} {
     set xr [expr {$X0 + $ncol * $colpitch + 60}]
     set yl 0; set yr 0; set pk 0
     set railnamed [dict create]
-    set side [_portside $items $ports $dirs]
     foreach p $ports {
         set d [dict get $dirs $p]
         set sym [dict get {in ipin.sym out opin.sym inout iopin.sym} $d]

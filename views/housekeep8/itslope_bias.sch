@@ -12,7 +12,7 @@ C {iopin.sym} 40 40 0 1 {name=p3 lab=IO1}
 C {iopin.sym} 40 80 0 1 {name=p4 lab=IO2}
 C {opin.sym} 1320 0 0 0 {name=p5 lab=RIN}
 C {opin.sym} 1320 40 0 0 {name=p6 lab=RVB}
-N 420 90 560 90 {}
+N 200 90 340 90 {}
 N 160 120 160 240 {}
 N 380 120 380 240 {}
 N 600 120 600 240 {}
@@ -24,14 +24,14 @@ N 600 240 820 240 {}
 N 160 90 160 120 {}
 N 380 90 380 120 {}
 N 600 90 600 120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 140 90 0 0 {name=MB1 W=0.42 L=2.0 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 60 0 1 {name=l1 lab=IO1}
-C {lab_pin.sym} 120 90 0 0 {name=l2 lab=IO1}
-C {sky130_fd_pr/nfet_01v8.sym} 400 90 0 1 {name=MB2 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 60 0 0 {name=l3 lab=RIN}
-C {lab_pin.sym} 420 90 0 1 {name=l4 lab=IO1}
+C {sky130_fd_pr/nfet_01v8.sym} 180 90 0 1 {name=MB1 W=0.42 L=2.0 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 60 0 0 {name=l1 lab=IO1}
+C {lab_pin.sym} 200 90 0 1 {name=l2 lab=IO1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 90 0 0 {name=MB2 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 60 0 1 {name=l3 lab=RIN}
 C {sky130_fd_pr/nfet_01v8.sym} 580 90 0 0 {name=MB3 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 60 0 1 {name=l5 lab=RVB}
+C {lab_pin.sym} 600 60 0 1 {name=l4 lab=RVB}
+C {lab_pin.sym} 560 90 0 0 {name=l5 lab=IO1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 30 0 0 {name=RX_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 90 0 0 {name=RX_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 820 60 0 1 {name=l6 lab=RX_n1}

@@ -8,14 +8,14 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 1040 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 0 0 1 {name=p3 lab=PA}
-C {iopin.sym} 40 40 0 1 {name=p4 lab=PB}
-C {iopin.sym} 40 80 0 1 {name=p5 lab=MA}
-C {iopin.sym} 40 120 0 1 {name=p6 lab=MB}
-C {ipin.sym} 40 160 0 0 {name=p7 lab=AZ}
-C {ipin.sym} 40 200 0 0 {name=p8 lab=CLK}
-C {iopin.sym} 40 240 0 1 {name=p9 lab=IB}
-C {iopin.sym} 4400 0 0 0 {name=p10 lab=OUT}
+C {iopin.sym} 4400 0 0 0 {name=p3 lab=PA}
+C {iopin.sym} 4400 40 0 0 {name=p4 lab=PB}
+C {iopin.sym} 4400 80 0 0 {name=p5 lab=MA}
+C {iopin.sym} 4400 120 0 0 {name=p6 lab=MB}
+C {ipin.sym} 40 0 0 0 {name=p7 lab=AZ}
+C {ipin.sym} 40 40 0 0 {name=p8 lab=CLK}
+C {iopin.sym} 40 80 0 1 {name=p9 lab=IB}
+C {iopin.sym} 4400 160 0 0 {name=p10 lab=OUT}
 N 160 280 160 560 {}
 N 160 620 160 680 {}
 N 160 740 160 800 {}

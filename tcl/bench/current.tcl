@@ -3,7 +3,7 @@
 # Owns ::itslope::bench::current::{conds run deck_analog deck_digital ctrl_sources}. Errors: BENCH-5x.
 #
 # Analog: the xschem top netlist (itslope_top and every cell under it), resistor TC applied, with the
-# control block's empty symbol subckt replaced by bench sources that play its outputs (ideal sources,
+# control block's subckt (itslope_ctrl_*) given bench sources that play its outputs (ideal sources,
 # bench only): the supplies ramp 0 -> VDD in 1 us and the reference starts through its own start-up
 # circuit (no .ic, no nodeset: a DC start could sit in the bootstrap's high-current state, which is
 # what a chip would show too); at t0 = max(8 us, 2 x the sizing's start-up time) the clock runs and
@@ -87,23 +87,24 @@ proc ::itslope::bench::current::top_text {s temp source tm vdd {plant {}}} {
     set t [::itslope::bench::rtc_netlist $t $temp]
     regsub -all {\n\+} $t { } t
     if {$plant ne ""} { set t [plant_fault $t {*}$plant] }
-    set out {}; set cur ""; set body 0; set topports {}; set nrep 0
+    # the control block: the subckt named itslope_ctrl_* (09_top.tcl), an empty symbol or the
+    # standard-cell view; its body is replaced, its ports kept
+    set out {}; set cur ""; set topports {}; set nrep 0
     foreach line [split $t \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> nm ports]} {
-            set cur [list $nm [regexp -all -inline {\S+} $ports]]; set body 0
+            set cur [list $nm [regexp -all -inline {\S+} $ports]]
             if {$nm eq "itslope_top"} { set topports [lindex $cur 1] }
             lappend out $line; continue
         }
+        set ctrl [expr {$cur ne "" && [string match -nocase itslope_ctrl_* [lindex $cur 0]]}]
         if {[regexp -nocase {^\s*\.ends} $line] && $cur ne ""} {
-            if {!$body || [string match itslope_ctrl_* [lindex $cur 0]]} { lappend out "* control block played by bench sources (current.tcl)" [ctrl_sources [lindex $cur 1] $tm $vdd]; incr nrep }
+            if {$ctrl} { lappend out "* control block played by bench sources (current.tcl)" [ctrl_sources [lindex $cur 1] $tm $vdd]; incr nrep }
             set cur ""; lappend out $line; continue
         }
-        # the control block's gates (xschem's view of sky130_fd_sc_hd cells) give way to the sources
-        if {[string match itslope_ctrl_* [lindex $cur 0]] && [regexp {^\s*[Xx]} $line]} continue
-        if {$cur ne "" && [regexp {^\s*[A-Za-z]} $line]} { set body 1 }
+        if {$ctrl} continue
         lappend out $line
     }
-    if {$nrep != 1} { ::itslope::err BENCH 50 "current: expected one empty control-block subckt in the top netlist, found $nrep" }
+    if {$nrep != 1} { ::itslope::err BENCH 50 "current: expected one control-block subckt (itslope_ctrl_*) in the top netlist, found $nrep" }
     list [join $out \n] $topports
 }
 
@@ -134,9 +135,10 @@ proc ::itslope::bench::current::deck_analog {s cond source tm vin {plant {}}} {
     set t0 [dict get $tm t0]; set T [dict get $tm tclk]
     set taz [expr {$t0 + [dict get $tm az]*$T}]
     set tend [expr {$t0 + ([dict get $tm az] + [dict get $tm k])*$T}]
-    # maximum step half a clock: the control edges are PWL breakpoints; measured on meter10 at tt,
-    # the converting charge agrees within 0.2 % with a 5 ns maximum step, in 0.4x the time
-    lappend d ".tran 1n [dict get $tm tend] 0 [expr {$T/2}]"
+    # maximum step 5 ns. Not larger: housekeep8's reference (bistable, see spec/unmet.tsv) stayed
+    # in its high-current state with 5 ns and fell to the intended one when the clock started with
+    # 50 ns (63 against 5.5 uA at tt/27/1.98): the step decided the state
+    lappend d ".tran 1n [dict get $tm tend] 0 5n"
     lappend d ".control" "run"
     lappend d "meas tran qidle integ i(VDDA) from=[expr {$t0 - 2e-6}] to=[expr {$t0 - 0.2e-6}]" "let idle = qidle/1.8e-6"
     lappend d "meas tran qaz integ i(VDDA) from=$t0 to=$taz"
@@ -170,6 +172,16 @@ proc ::itslope::bench::current::deck_digital {s cond syn tm} {
     set a [expr {$e0 + 1e-9}]; set b [expr {$e0 + ([dict get $tm az] + [dict get $tm k])*$T}]
     lappend d ".control" "run" "meas tran qd integ i(VDDD) from=$a to=$b" "echo \"DIG \$&qd [expr {$b-$a}]\"" ".endc" ".end"
     join $d \n
+}
+
+# parse_analog OUT TM LOG -> {mean_current qaz qcv idle} (A, C, C, A) of an analog run's output
+proc ::itslope::bench::current::parse_analog {out tm log} {
+    if {![regexp -line {^CUR (\S+) (\S+) (\S+)} $out -> idle qaz qcv] || ![::itslope::spec::isnum $qcv] || ![::itslope::spec::isnum $qaz]} {
+        ::itslope::err BENCH 51 "current bench run gave no result (see $log)"
+    }
+    set T [dict get $tm tclk]
+    set iconv [expr {-($qaz + $qcv)/(([dict get $tm az] + [dict get $tm k])*$T)}]
+    list $iconv $qaz $qcv $idle
 }
 
 # run S DIR CONDS OPTS -> records. Options: k N (converting clocks), vin V, digital 0 (skip VDDD),
@@ -208,10 +220,7 @@ proc ::itslope::bench::current::run {s dir conds opts} {
         lassign $m c kind
         set out [dict get $outs $name]
         if {$kind eq "a"} {
-            if {![regexp -line {^CUR (\S+) (\S+) (\S+)} $out -> idle qaz qcv] || ![string is double -strict $qcv]} {
-                ::itslope::err BENCH 51 "current bench run $name gave no result (see [file join $dir $name.log])"
-            }
-            set iconv [expr {-($qaz + $qcv)/($taz + $tcv)}]
+            lassign [parse_analog $out $tm [file join $dir $name.log]] iconv qaz qcv idle
             lappend recs [::itslope::bench::record current i_vdda [expr {1e6*$iconv}] uA $c -row i_analog -source $source \
                 -note [format "mean over auto-zero (%d clk) + converting (%d clk), vin %.3g V" [dict get $tm az] [dict get $tm k] $vin]]
             lappend recs [::itslope::bench::record current i_vdda_az [expr {-1e6*$qaz/$taz}] uA $c -source $source]

@@ -2,7 +2,8 @@
 # Owns: png (GDS written by batch Magic under build/, drawn by KLayout in batch
 # with pya.LayoutView and the kit's layer properties), png_script (the KLayout
 # Python text), update_pngs (refresh the committed views/<variant>/layout/*.png
-# of the release variants). GDS stays under build/ and is never committed.
+# of the release variants, the whole converter itslope_top included). GDS stays
+# under build/ and is never committed.
 # Loading defines procs only; nothing runs on load.
 
 namespace eval ::itslope::layout {
@@ -158,6 +159,14 @@ proc ::itslope::layout::update_pngs {{repo {}} {variants {meter10 housekeep8}}} 
         dict for {c p} [png_dir $out $dst [dict keys $r]] {
             dict set res $v $c [list $p [file size $p]]
         }
+        # the whole converter (30_top.tcl)
+        top_run $vd $out $r
+        variable png_width
+        set w0 $png_width; set png_width 1600
+        set rc [catch {png_dir $out $dst itslope_top} pp]
+        set png_width $w0
+        if {$rc} { return -code error $pp }
+        dict for {c p} $pp { dict set res $v $c [list $p [file size $p]] }
     }
     return $res
 }

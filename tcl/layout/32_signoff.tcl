@@ -298,7 +298,7 @@ proc ::itslope::layout::fault_plan {plan ctrl} {
     lassign $got net x py ty
     set h [expr {$top_dw/2.0 + 0.05}]
     if {$py < $ty} { set y1 [expr {$yc0+0.2}] } else { set y1 [expr {$yc1-0.7}] }
-    lappend out [list open lvs [list erase metal3 [expr {$x-$h}] $y1 [expr {$x+$h}] [expr {$y1+0.5}]] "$net drop at x=$x"]
+    lappend out [list open lvs [list erase metal3 [expr {$x-$h}] $y1 [expr {$x+$h}] [expr {$y1+0.5}]] "$net drop at x=[format %.3f $x]"]
     # a standard cell out of the control block: the first logic cell of the DEF
     set f [open [dict get $ctrl def]]; set t [read $f]; close $f
     set inst {}

@@ -38,6 +38,30 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
   match with no property errors, device counts equal; the comparator and integrator sit in a
   deep n-well with guard rings, checked by a Magic Tcl isolation check.
   PNG pictures of every cell: views/NAME/layout/.
+  The whole converter `itslope_top` follows (tcl/layout/30_top.tcl): the analog cells in two
+  rows around one routing channel (each cell's port lanes run straight on met3 into the channel,
+  one met4 track per net, VDDA and VSSA rails at its edges, pins of the analog ports at its left
+  end); the control block placed and routed by OpenROAD with the project's own Tcl
+  (tcl/layout/31_digital.tcl; kit LEF/liberty/cells read where they lie, ORFS sky130hd track
+  pitches; no step that changes the netlist, so the routed block is the Yosys netlist), in its
+  own deep n-well with a VDDD n-well ring, behind a p+ guard ring on VSSA: VDDD/VSSD stay apart
+  from VDDA/VSSA down to the pins. Areas are printed; picture: views/NAME/layout/itslope_top.png.
+- `make signoff V=NAME` (tcl/layout/32_signoff.tcl; exit 1 on any failure, report in
+  build/NAME/signoff.txt): Magic drc(full) on the top; the kit's KLayout deck sky130A_mr.drc
+  (feol, beol, offgrid) and its item count; netgen LVS with the kit's setup against the top's
+  reference (every analog cell's reference with its layout dummies, the control block's Yosys
+  netlist on the kit's cell netlists: until the xschem top holds the control block and the
+  dummies, LVS cannot run against xschem's netlist): unique match, pins, no property error, no
+  own cell a black box, standard cells compared as cells; the deep n-well cells' isolation
+  checked in place; flat extraction with C to substrate, coupling C and R (extresist) to
+  build/NAME/extract/itslope_top.spice (`::itslope::bench::netlist $s itslope_top extracted`),
+  and a 6 us power-up of it and of the schematic top whose supply currents must agree within 10 %.
+  Density and fill (li1/m1..m5 .pd rules of met_min_ca_density.lydrc, the kit's fill) are left
+  to a finished tile: they are taken over windows of the whole die with its fill.
+  `make test` signs off housekeep8 and plants faults in it (short, open, standard cell removed:
+  LVS; met4 spacing: Magic and KLayout DRC; a device 1.5 x wide: property error; deep n-well and
+  guard ring of the comparator removed: isolation; a leak in the extracted netlist: smoke);
+  meter10 by `make signoff V=meter10` (CI time below).
 - `bench`, `report`: not yet (exit 2). A draft whole-converter transient bench is in
   tcl/bench/20_conv.tcl (not yet in `make test`).
 

@@ -8,8 +8,8 @@
 # to VSSA, in its own deep n-well (VDDD ring), so VSSD and VDDD stay apart from
 # VSSA and VDDA down to the pins; pins of every top port), build_top (Magic:
 # draws the plan; the control block read from OpenROAD's DEF with the kit's
-# cells referenced where they lie), top_ref_spice (the LVS reference: the top
-# with every analog cell's reference and the control block's Yosys netlist),
+# cells referenced where they lie), top_ref_spice (the LVS reference: xschem's
+# netlist of the top, the control block an xschem view of standard cells),
 # top_run (cells -> plan -> control P&R -> Magic top -> area).
 # Loading defines procs only; nothing runs on load.
 
@@ -389,26 +389,18 @@ proc ::itslope::layout::build_top {plan ctrl dir} {
     return [dict create cell itslope_top bbox $bb seen $seen]
 }
 
-# The LVS reference of the top: itslope_top with the analog cells' references
-# (their layout dummies included) and the control block's Yosys netlist on the
-# kit's cell netlists. Returns the file written.
-proc ::itslope::layout::top_ref_spice {s cells ctrl file} {
-    set out "* LVS reference of itslope_top (itslope top_ref_spice)\n"
+# The LVS reference of the top: xschem's netlist of itslope_top (the cells'
+# schematics with their layout-only devices, the control block as an xschem
+# view of sky130_fd_sc_hd instances; written and netlisted by
+# ::itslope::layout::sch_netlist, cross-checked against the data), after the
+# kit's cell netlists. Returns the file written (DIR/itslope_top.ref.spice).
+proc ::itslope::layout::top_ref_spice {cells xdir file} {
+    set nl [sch_netlist $cells itslope_top $xdir]
+    set f [open $nl]; set t [read $f]; close $f
+    if {[regexp {IS MISSING} $t]} { ::itslope::err LAYOUT 118 "xschem netlist $nl has a missing symbol" }
+    set out "* LVS reference of itslope_top: the kit's standard cells, then xschem's netlist ($nl)\n"
     append out ".include [file join [sc_hd] spice sky130_fd_sc_hd.spice]\n"
-    set f [open [dict get $ctrl spice]]; append out [read $f]; close $f
-    set done {}
-    foreach i [top_insts $cells] {
-        lassign $i n m conns kind
-        if {$kind eq "digital" || $m in $done} continue
-        lappend done $m
-        append out [ref_spice $cells $m [cell_plan $s $cells $m]]
-    }
-    append out ".subckt itslope_top [join [dict get $cells itslope_top ports]]\n"
-    foreach i [top_insts $cells] {
-        lassign $i n m conns kind
-        append out "X$n [join $conns] $m\n"
-    }
-    append out ".ends itslope_top\n"
+    append out $t
     set f [open $file w]; puts -nonewline $f $out; close $f
     return $file
 }
@@ -479,7 +471,7 @@ proc ::itslope::layout::top_run {vd {outdir {}} {cellres {}}} {
     set da [expr {($c-$a)*($d-$b)}]
     lassign [dict get $mres bbox] a b c d
     set ta [expr {($c-$a)*($d-$b)}]
-    top_ref_spice $s $cells $ctrl [file join $tdir itslope_top.ref.spice]
+    top_ref_spice $cells [file join $outdir xschem] [file join $tdir itslope_top.ref.spice]
     return [dict create dir $tdir mag [file join $tdir itslope_top.mag] plan $plan ctrl $ctrl \
                 analog_um2 [format %.0f $aa] digital_um2 [format %.0f $da] total_um2 [format %.0f $ta] \
                 bbox [dict get $mres bbox] cells $cellres secs [expr {([clock milliseconds]-$t0)/1000.0}]]

@@ -55,11 +55,9 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
   from VDDA/VSSA down to the pins. Areas are printed; picture: views/NAME/layout/itslope_top.png.
 - `make signoff V=NAME` (tcl/layout/32_signoff.tcl; exit 1 on any failure, report in
   build/NAME/signoff.txt): Magic drc(full) on the top; the kit's KLayout deck sky130A_mr.drc
-  (feol, beol, offgrid) and its item count; netgen LVS with the kit's setup against the top's
-  reference (every analog cell's reference with its layout dummies, the control block's Yosys
-  netlist on the kit's cell netlists: until the xschem top holds the control block and the
-  dummies, LVS cannot run against xschem's netlist): unique match, pins, no property error, no
-  own cell a black box, standard cells compared as cells; the deep n-well cells' isolation
+  (feol, beol, offgrid) and its item count; netgen LVS with the kit's setup against xschem's
+  netlist of itslope_top (after the kit's cell netlists): unique match, pins, no property
+  error, no own cell a black box, standard cells compared as cells; the deep n-well cells' isolation
   checked in place; flat extraction with C to substrate, coupling C and R (extresist) to
   build/NAME/extract/itslope_top.spice (`::itslope::bench::netlist $s itslope_top extracted`),
   and a 6 us power-up of it and of the schematic top whose supply currents must agree within 10 %.

@@ -32,16 +32,21 @@ proc ::itslope::schematic::cell_cmp {s C} {
     lappend I {*}[_dev $s comparator CL2 {OP VSSA} any]
     lappend I {*}[_dev $s switches SAZ {GP AZ OM VSSA} any SAZ1]
     lappend I {*}[_dev $s switches SAZ {GM AZ OP VSSA} any SAZ2]
-    # StrongARM latch clocked by CLK (high = evaluate, low = both outputs precharged high)
-    lappend I {*}[_dev $s comparator ML9 {TL CLK VSSA VSSA} any]
+    lappend I {*}[_dev $s switches SAZP {GP AZB OM VDDA} any SAZP1]
+    lappend I {*}[_dev $s switches SAZP {GM AZB OP VDDA} any SAZP2]
+    # StrongARM latch clocked by CLKL = not CLK (CLKL high = evaluate, i.e. it decides at the
+    # falling edge of CLK; CLKL low = both outputs precharged high, the SR latch holds).
+    lappend I {*}[_dev $s comparator MC1 {CLKL CLK VSSA VSSA} any]
+    lappend I {*}[_dev $s comparator MC2 {CLKL CLK VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator ML9 {TL CLKL VSSA VSSA} any]
     lappend I {*}[_dev $s comparator ML1 {XM OM TL VSSA} any]
     lappend I {*}[_dev $s comparator ML2 {XP OP TL VSSA} any]
     lappend I {*}[_dev $s comparator ML3 {QM QP XM VSSA} any]
     lappend I {*}[_dev $s comparator ML4 {QP QM XP VSSA} any]
     lappend I {*}[_dev $s comparator ML5 {QM QP VDDA VDDA} any]
     lappend I {*}[_dev $s comparator ML6 {QP QM VDDA VDDA} any]
-    lappend I {*}[_dev $s comparator ML7 {QM CLK VDDA VDDA} any]
-    lappend I {*}[_dev $s comparator ML8 {QP CLK VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator ML7 {QM CLKL VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator ML8 {QP CLKL VDDA VDDA} any]
     # SR latch: OUT = NAND(QM, QB), QB = NAND(QP, OUT)
     lappend I {*}[_dev $s comparator MS1 {OUT QM NS1 VSSA} any]
     lappend I {*}[_dev $s comparator MS2 {NS1 QB VSSA VSSA} any]

@@ -18,7 +18,7 @@ proc ::itslope::schematic::cell_top {s C} {
         lappend I [list XREF itslope_ref {} {VDDA VSSA PG IO1 IO2 IO3} any]
         lappend I [list XBIAS itslope_bias {} {VDDA VSSA IO1 IO2 RIN RVB} any]
         set rp [dict get $C itslope_ramp ports]
-        lappend I [list XRAMP itslope_ramp {} [lmap p $rp { switch -- $p { IN {set _ RIN} VB {set _ RVB} RST {set _ ramp_rst} VBA {set _ RVB} default {set p} } }] any]
+        lappend I [list XRAMP itslope_ramp {} [lmap p $rp { switch -- $p { IN {set _ RIN} VB {set _ RVB} EN {set _ ramp_en} VBA {set _ RVB} default {set p} } }] any]
         lappend I [list XCMP itslope_cmp {} {VDDA VSSA VIN RAMP IO2 VSSA az CLK IO3 cmp} any]
         set conn {}
         foreach p $dports { lappend conn [expr {$p eq "clk" ? "CLK" : $p}] }

@@ -87,13 +87,20 @@ proc ::itslope::sizing::comparator {v} {
         dev comparator $n $m w $w l $l nf 1 mult 1 role "StrongARM: $r"
     }
     val cmp_istatic $it
-    # Output: an SR latch of two NAND2 (own transistors) holds the StrongARM decision through its
-    # reset phase, so the control block samples a stable level at the rising clock edge.
+    # Timing: the StrongARM evaluates while CLK is LOW (its clock CLKL = not CLK, an inverter in the
+    # cell): it decides at the falling edge, in the middle of the clock, and the SR latch of two
+    # NAND2 (own transistors) holds that decision through the latch's reset (CLK high). The control
+    # block samples OUT at the rising edge, half a clock after the decision, when OUT has settled
+    # and cannot move again before the next falling edge. Latency: the code counts the falling
+    # edges at which the watched node was still below its threshold (decision k at E+(k-1/2)T).
+    val cmp_latency [expr {0.5*[getval tclk]}]
+    say $b "Latch clocked on the falling edge (CLKL = not CLK): decision settled and held by the SR latch half a clock ([eng [getval cmp_latency] s]) before the control block samples it on the rising edge"
     foreach {n m w r} {MS1 nfet_01v8 0.84 "SR NAND A, series nfet (QM)" MS2 nfet_01v8 0.84 "SR NAND A, series nfet (Q)"
                        MS3 pfet_01v8 0.84 "SR NAND A, pfet (QM)" MS4 pfet_01v8 0.84 "SR NAND A, pfet (Q)"
                        MS5 nfet_01v8 0.84 "SR NAND B, series nfet (QP)" MS6 nfet_01v8 0.84 "SR NAND B, series nfet (QB)"
                        MS7 pfet_01v8 0.84 "SR NAND B, pfet (QP)" MS8 pfet_01v8 0.84 "SR NAND B, pfet (QB)"
-                       MI1 nfet_01v8 0.42 "AZ inverter nfet" MI2 pfet_01v8 0.84 "AZ inverter pfet"} {
+                       MI1 nfet_01v8 0.42 "AZ inverter nfet" MI2 pfet_01v8 0.84 "AZ inverter pfet"
+                       MC1 nfet_01v8 0.42 "latch clock inverter nfet (CLKL = not CLK)" MC2 pfet_01v8 0.84 "latch clock inverter pfet"} {
         dev comparator $n $m w $w l 0.15 nf 1 mult 1 role $r
     }
     # Kickback estimate: latch input charge C_gd * VDD onto the preamp output, divided by the preamp gain.
@@ -151,12 +158,22 @@ proc ::itslope::sizing::switches {v} {
         set ron [expr {1.0/($kn*$w/0.15*($vdd - $vr0 - $vtn))}]
         val sw_ron_max $ron; val inl_switch 0.0
         say $b "Ramp reset nfet W/L 1/0.15 to VSSA: R_on = [eng $ron Ohm]; reset time constant [eng [expr {$ron*[getval cint]}] s] << 4 clocks"
-        dev switches SRST nfet_01v8 w $w l 0.15 nf 1 mult 1 role "ramp reset to VSSA"
+        dev switches SRST nfet_01v8 w $w l 0.15 nf 1 mult 1 role "ramp reset to VSSA (gate = not ramp_en: held at reset whenever the ramp is not running)"
+        dev switches SEN_N nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "ramp_en inverter nfet (drives SRST)"
+        dev switches SEN_P pfet_01v8 w 0.84 l 0.15 nf 1 mult 1 role "ramp_en inverter pfet"
         set q [expr {$w*0.15*[T nfet_01v8 cgg_area tt 27 0.15]*($vdd-$vr0-$vtn)/2.0}]
         val sw_inj_lsb [expr {$q/[getval cint]/[getval lsb_v]}]
         say $b "Reset injection q/2 onto C_int: [eng [expr {$q/[getval cint]}] V] = [fmt [getval sw_inj_lsb]] LSB (constant: an offset)"
     }
-    dev switches SAZ nfet_01v8 w 0.42 l 0.15 nf 1 mult 2 role "comparator auto-zero switches"
+    # Auto-zero switches short each preamp input to its output, a node near VDDA - I R_L = 1.4 V:
+    # an nfet alone has V_GS ~ 0.4 V there, below its V_TH -- transmission gates, the pfet carrying
+    # the conduction at that node at every corner: R_on,p = 1/(K'p W/L (V_node - |V_TP|)) at VDD_min.
+    set vnode [expr {$vdd - 0.4}]
+    set gp_az [expr {$kp*0.84/0.15*max(0.05, $vnode - abs($vtp))}]
+    val saz_ron [expr {1.0/$gp_az}]
+    say $b "Auto-zero TG at V = VDD_min - I R_L = [fmt $vnode] V: pfet 0.84/0.15 R_on = [eng [getval saz_ron] Ohm] (ss/125 K', ss/-40 V_TH); tau = R_on C_az = [eng [expr {[getval saz_ron]*[getval cmp_caz]}] s]"
+    dev switches SAZ nfet_01v8 w 0.42 l 0.15 nf 1 mult 1 role "comparator auto-zero TG, nfet"
+    dev switches SAZP pfet_01v8 w 0.84 l 0.15 nf 1 mult 1 role "comparator auto-zero TG, pfet (conducts at the 1.4 V node)"
     # Comparator plate switches: P plate takes PA during auto-zero and PB while comparing; M plate
     # MA / MB likewise. Transmission gates: the plates see 0 .. 1.3 V.
     foreach {n r} {SPA "P plate <- PA (auto-zero)" SPB "P plate <- PB (compare)" SMA "M plate <- MA (auto-zero)" SMB "M plate <- MB (compare)"} {

@@ -26,3 +26,11 @@ views:
 
 clean:
 	rm -rf build
+
+# Whole-converter benches (tcl/bench/conv.tcl speed.tcl linearity.tcl ripple.tcl step.tcl).
+#   make bench-speed   s/clock of the control block alone, the analog with ideal control, the whole converter; ratio
+#   make full-conv     conv + linearity (full resolution) + ripple + step, both variants, full condition sets
+BV ?= housekeep8
+.PHONY: bench-speed full-conv
+bench-speed:
+	echo 'lappend auto_path tcl; package require itslope; set s [::itslope::sizing::run [::itslope::variant::load $(BV) [pwd]]]; ::itslope::bench::speed::run $$s [file join [pwd] build bench-speed $(BV)] [::itslope::bench::speed::conds $$s short] {}' | $(TCLSH)

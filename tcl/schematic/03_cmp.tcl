@@ -36,6 +36,8 @@ proc ::itslope::schematic::cell_cmp {s C} {
     lappend I {*}[_dev $s switches SAZP {GM AZB OP VDDA} any SAZP2]
     # StrongARM latch clocked by CLKL = not CLK (CLKL high = evaluate, i.e. it decides at the
     # falling edge of CLK; CLKL low = both outputs precharged high, the SR latch holds).
+    # (Gating CLKL with AZ -- a NOR2 -- kept the latch's kickback off the plates during auto-zero
+    # but made ngspice take 30 Newton iterations per time point there; see the sizing notes.)
     lappend I {*}[_dev $s comparator MC1 {CLKL CLK VSSA VSSA} any]
     lappend I {*}[_dev $s comparator MC2 {CLKL CLK VDDA VDDA} any]
     lappend I {*}[_dev $s comparator ML9 {TL CLKL VSSA VSSA} any]

@@ -25,7 +25,11 @@ proc ::itslope::spec::isnum {x} {
 }
 
 proc ::itslope::spec::path {} { file join $::itslope::root spec spec.tsv }
-proc ::itslope::spec::unmet_path {} { file join $::itslope::root spec unmet.tsv }
+# The unmet list: spec/unmet.tsv of the repository (ITSLOPE_UNMET names another file, for tests).
+proc ::itslope::spec::unmet_path {} {
+    if {[info exists ::env(ITSLOPE_UNMET)] && $::env(ITSLOPE_UNMET) ne ""} { return $::env(ITSLOPE_UNMET) }
+    file join $::itslope::root spec unmet.tsv
+}
 
 # A tab-separated table with '#' comments and a header line -> list of dicts.
 proc ::itslope::spec::_read_table {file what} {

@@ -13,6 +13,9 @@ proc run {dir args} {
 }
 proc in {dir script} { set old [pwd]; cd $dir; try { uplevel 1 $script } finally { cd $old } }
 set d [scratch bench_cli]
+# these tests hold planted results against an empty unmet list, not the repository's
+set ::env(ITSLOPE_UNMET) [file join $d unmet.tsv]
+set fh [open $::env(ITSLOPE_UNMET) w]; puts $fh "variant\trow\tcorner\tmeasured\tlimit\twhy\tfix"; close $fh
 
 foreach {id args pat} {
     1.1 {housekeep8 -bench nosuch}              {itslope CMD-12: bench: unknown bench 'nosuch' (allowed: all *comparator*current*)}

@@ -7,6 +7,9 @@
 # Offset: auto-zero for the sizing's az_clocks with the plates on PA/MA, then compare with PB
 # ramping slowly through the trip point; the trip is the PB at which OUT changes, less half a
 # ramp step (the latch decides once per clock), referred to the ideal trip PB = PA - MA + MB.
+# Two stages: a run without mismatch on a wide ramp finds the systematic offset (charge injection,
+# kickback asymmetry: a constant converter offset), then the Monte Carlo ramps (6 sigma of the
+# sizing's figure, at least 1 LSB) are centred on it; mean, sigma and max |offset| are recorded.
 # "Without auto-zero": the same run with the auto-zero feedback defeated -- every instance of the
 # cell named SAZ* (the switches that close the preamp on itself) gets the output terminal of the
 # first one, so both preamp inputs settle to the same voltage and no offset is stored: the raw
@@ -69,20 +72,21 @@ proc ::itslope::bench::comparator::bias {s} {
 # deck S COND OPTS -> {deck tstart tend step}. One ngspice process runs N Monte Carlo samples
 # (mc_source between runs; setseed makes the sequence repeat) of the offset ramp; with kick 1 the
 # PB node is C_int held by 10 MOhm (kickback run, nominal, no Monte Carlo).
-proc ::itslope::bench::comparator::deck {s cond nl n seed range kick {tmax 2n}} {
+proc ::itslope::bench::comparator::deck {s cond nl n seed range kick {center 0.0} {nramp 32} {mm 1}} {
+    set tmax 2n
     set v [dict get $s val]
     set vdd [dict get $cond vdd]; set temp [dict get $cond temp]; set corner [dict get $cond corner]
     set tclk [dict get $v tclk]
     lassign [bias $s] pa ma mb
     set pb0 [expr {$pa - $ma + $mb}]
     set taz [expr {[dict get $v az_clocks]*$tclk}]
-    set nramp [expr {$kick ? 8 : 32}]
+    if {$kick} { set nramp 8 }
     set tend [expr {$taz + ($nramp + 2)*$tclk}]
     set t1 [expr {$taz + 2*$tclk}]
     set step [expr {2.0*$range/$nramp}]
     set d {}
     lappend d "* itslope comparator bench: [expr {$kick ? "kickback" : "offset, $n Monte Carlo runs"}] at $corner/$temp degC/$vdd V"
-    lappend d [::itslope::bench::fast_lib_line [expr {$kick ? $corner : "${corner}_mm"}]]
+    lappend d [::itslope::bench::fast_lib_line [expr {$kick || !$mm ? $corner : "${corner}_mm"}]]
     lappend d $nl
     lappend d ".temp $temp" ".option klu"
     lappend d "VDDA VDDA 0 $vdd" "VSSA VSSA 0 0" "IIB VDDA IB [dict get $v ref_ibranch]"
@@ -94,7 +98,8 @@ proc ::itslope::bench::comparator::deck {s cond nl n seed range kick {tmax 2n}} 
     if {$kick} {
         lappend d "VPBS PBS 0 $pb0" "RPB PBS PB 10meg" "CPB PB 0 [dict get $v cint]" ".ic v(PB)=$pb0"
     } else {
-        lappend d "VPB PB 0 PWL(0 [expr {$pb0-$range}] $t1 [expr {$pb0-$range}] [expr {$t1+$nramp*$tclk}] [expr {$pb0+$range}])"
+        set lo [expr {$pb0+$center-$range}]; set hi [expr {$pb0+$center+$range}]
+        lappend d "VPB PB 0 PWL(0 $lo $t1 $lo [expr {$t1+$nramp*$tclk}] $hi)"
     }
     lappend d "X1 VDDA VSSA PA PB MA MB AZ CLK IB OUT itslope_cmp"
     lappend d ".save v(OUT) v(PB)"
@@ -121,12 +126,12 @@ proc ::itslope::bench::comparator::deck {s cond nl n seed range kick {tmax 2n}} 
 
 # Parse the offsets of one run's output (trip PB less the ideal trip, formed in ngspice): list of
 # offsets in V (clipped at +/- range, flagged).
-proc ::itslope::bench::comparator::offsets {out pb0 step range vdd} {
+proc ::itslope::bench::comparator::offsets {out pb0 step range vdd {center 0.0}} {
     set res {}
     foreach {- run vf o0} [regexp -all -inline -line {^OFS (\S+) (\S+) (\S+)} $out] {
         if {$vf eq "none" || ![string is double -strict $vf]} {
             # no trip inside the ramp: the offset is beyond the range, on the side OUT stayed
-            lappend res [list [expr {$o0 > $vdd/2 ? $range : -$range}] clipped]
+            lappend res [list [expr {$center + ($o0 > $vdd/2 ? $range : -$range)}] clipped]
         } else {
             lappend res [list [expr {$vf - $step/2.0}] ok]
         }
@@ -163,27 +168,43 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
     # Monte Carlo offsets at the first (typical) condition only, kickback and noise at every one
     set only [expr {[dict exists $opts only] ? [dict get $opts only] : {az raw kick noise}}]
     set mcconds [expr {$mode eq "full" ? $conds : [lrange $conds 0 0]}]
-    set jobs {}; set meta {}
+    set jobs {}; set meta {}; set mcjobs {}; set sys {}
     set k 0
     foreach c $conds {
         incr k
         set tag [format c%d_%s_%s_%s $k [dict get $c corner] [string map {- m} [dict get $c temp]] [dict get $c vdd]]
         foreach {kind noaz range} [list az $plant $raz raw 1 $rraw] {
             if {$kind ni $only || $c ni $mcconds} continue
-            lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $noaz] $n $seed $range 0] dk pb0 step
-            lappend jobs [list ${tag}_$kind $dk]
-            dict set meta ${tag}_$kind [list $c $kind $pb0 $step $range]
+            lappend mcjobs [list $tag $kind $c $noaz $range]
+            # stage 1: the systematic offset without mismatch, on a wide ramp (+/- max(16 LSB, 20 mV))
+            set wide [expr {max(16.0*$lsb, 0.02, 2.0*$range)}]
+            lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $noaz] 1 $seed $wide 0 0.0 64 0] dk pb0 step
+            lappend jobs [list ${tag}_${kind}_nom $dk]
+            dict set meta ${tag}_${kind}_nom [list $c nom $pb0 $step $wide 0.0]
         }
         if {"kick" ni $only} continue
         lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $plant] 1 $seed 0 1] dk pb0 step
         lappend jobs [list ${tag}_kick $dk]
-        dict set meta ${tag}_kick [list $c kick $pb0 0 0]
+        dict set meta ${tag}_kick [list $c kick $pb0 0 0 0.0]
     }
     set outs [::itslope::bench::run_parallel $dir $jobs]
+    # stage 2: the Monte Carlo ramps centred on the systematic offset
+    set jobs2 {}
+    foreach j $mcjobs {
+        lassign $j tag kind c noaz range
+        set os [offsets [dict get $outs ${tag}_${kind}_nom] 0 [lindex [dict get $meta ${tag}_${kind}_nom] 3] [lindex [dict get $meta ${tag}_${kind}_nom] 4] [dict get $c vdd]]
+        set center [lindex $os 0 0]
+        dict set sys ${tag}_$kind [list $center [lindex $os 0 1]]
+        lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $noaz] $n $seed $range 0 $center] dk pb0 step
+        lappend jobs2 [list ${tag}_$kind $dk]
+        dict set meta ${tag}_$kind [list $c $kind $pb0 $step $range $center]
+    }
+    if {[llength $jobs2]} { set outs [dict merge $outs [::itslope::bench::run_parallel $dir $jobs2]] }
     set recs {}
     set B comparator
     dict for {name m} $meta {
-        lassign $m c kind pb0 step range
+        lassign $m c kind pb0 step range center
+        if {$kind eq "nom"} continue
         set out [dict get $outs $name]
         set vdd [dict get $c vdd]
         if {$kind eq "kick"} {
@@ -194,7 +215,7 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
                 -note [format "%.3g LSB of %.3g mV on C_int; sizing %.3g mV (preamp-output kick / A)" [expr {$kpp/$lsb}] [expr {1e3*$lsb}] [expr {1e3*[dict get $v cmp_kick]}]]]
             continue
         }
-        set os [offsets $out $pb0 $step $range $vdd]
+        set os [offsets $out $pb0 $step $range $vdd $center]
         if {[llength $os] != $n} {
             ::itslope::err BENCH 42 "comparator offset run $name gave [llength $os] of $n Monte Carlo results (see [file join $dir $name.log])"
         }
@@ -203,7 +224,9 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
         lassign [stats $xs] mean sd mx
         set pred [expr {$kind eq "az" ? [dict get $v cmp_vres] : [dict get $v cmp_vos]}]
         set lab [expr {$kind eq "az" ? "offset_az" : "offset_noaz"}]
-        set note [format "%d runs seed %d, resolution %.3g mV, %d beyond +/-%.3g mV; sizing sigma %.3g mV" $n $seed [expr {1e3*$step}] $clipped [expr {1e3*$range}] [expr {1e3*$pred}]]
+        lassign [dict get $sys $name] sysv sysok
+        set note [format "%d runs seed %d, resolution %.3g mV, %d beyond %.3g +/- %.3g mV; without mismatch %s%.3g mV; sizing sigma %.3g mV" \
+            $n $seed [expr {1e3*$step}] $clipped [expr {1e3*$center}] [expr {1e3*$range}] [expr {$sysok eq "ok" ? "" : "beyond "}] [expr {1e3*$sysv}] [expr {1e3*$pred}]]
         lappend recs [::itslope::bench::record $B ${lab}_max [expr {1e3*$mx}] mV $c -source $source -note $note]
         dict set plot $kind [lsort -real [lmap x $xs { expr {1e3*$x} }]]
         dict set plot cond "[dict get $c corner]/[dict get $c temp] degC/[dict get $c vdd] V"
@@ -230,8 +253,11 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
             set r [::itslope::bench::preamp_noise $s [file join $dir noise_[dict get $c corner]_[string map {- m} [dict get $c temp]]] \
                        [dict get $c corner] [dict get $c temp] [dict get $c vdd]]
             set ratio [expr {[dict get $r vn_in]/[dict get $v cmp_vpre]}]
+            # the hand figure is one number (tests/noise.test holds it at tt/27 degC): the 15 %
+            # verdict is given there; other conditions report the ratio
+            set typ [expr {[dict get $c corner] eq "tt" && [dict get $c temp] == 27}]
             lappend recs [::itslope::bench::record $B noise_in [expr {1e6*[dict get $r vn_in]}] uV $c -source $source \
-                -note [format "ratio to sizing %.3f (tolerance 15 %%): %s" $ratio [expr {abs($ratio-1) <= 0.15 ? "within" : "OUTSIDE"}]]]
+                -note [format "ratio to the sizing's figure %.3f%s" $ratio [expr {$typ ? (abs($ratio-1) <= 0.15 ? " (within the 15 % tolerance)" : " (OUTSIDE the 15 % tolerance)") : ""}]]]
         }
     }
     return $recs

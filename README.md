@@ -176,9 +176,11 @@ value and where (corner/temperature/supply, bench and figure), the brief's figur
 the margin and PASS / UNMET / FAIL. A row no bench measures is a FAIL. spec/unmet.tsv (variant, row,
 corner, measured, limit, why, fix) is the one list of figures not met: a failing row passes the check
 only if listed, and a listed row that passes fails it. CI prints the list before `make test`.
+(`ITSLOPE_UNMET=FILE` makes the checker read another list; the tests use it.)
 
 Benches of this release: **comparator** -- offset in a fixed-seed Monte Carlo with and without
-auto-zero (16 runs at tt/27 in the short form, 100 at every condition in the full form), kickback on a
+auto-zero (16 runs at tt/27 in the short form, 100 at every condition in the full form; a run without
+mismatch first finds the systematic offset and the Monte Carlo ramps are centred on it), kickback on a
 C_int node, preamp noise by `.noise` against the sizing (15 % tolerance, reasons in the file);
 **current** -- VDDA current of the whole analog core (the xschem top netlist, the control block played
 by bench sources) through power-up, auto-zero and converting, at 1.98 V (short: tt/27, ll/125, ff/125,

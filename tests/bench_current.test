@@ -31,6 +31,10 @@ test bench_current-1.2 {planting a fault: an instance's multiplier scaled once, 
     list [regexp {subckt a x\nXMN9 T IB VSSA VSSA n W=1 nf=1 m=25} [::itslope::bench::current::plant_fault $t a XMN9 5]] \
          [catch {::itslope::bench::current::plant_fault $t a XMN7 5} m] $m
 } -result {1 1 {itslope BENCH-53: current: plant: instance XMN7 with m= not found once in subckt a (found 0)}}
+test bench_current-1.3 {parse: the mean over auto-zero and converting, weighted by their clocks, drawn current positive} -body {
+    lassign [::itslope::bench::current::parse_analog "x\nCUR -6e-05 -6.4e-05 -6.1e-05\n" {tclk 1e-7 az 8 k 4} log] i qaz qcv idle
+    list [format %.4g $i] [format %.4g $qaz] [format %.4g $qcv] [format %.3g $idle]
+} -result {6.3e-05 5.12e-11 2.44e-11 6e-05}
 test bench_current-2.1 {meter10: VDDA current converting at tt/27/1.98 passes the 50 uA row} -constraints {ngspice pdk} -body {
     set x [cur healthy]
     expr {[::itslope::spec::pass $::row $x] ? "pass" : "$x uA fails"}

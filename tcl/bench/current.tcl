@@ -140,10 +140,12 @@ proc ::itslope::bench::current::deck_analog {s cond source tm vin {plant {}}} {
     # 50 ns (63 against 5.5 uA at tt/27/1.98): the step decided the state
     lappend d ".tran 1n [dict get $tm tend] 0 5n"
     lappend d ".control" "run"
-    lappend d "meas tran qidle integ i(VDDA) from=[expr {$t0 - 2e-6}] to=[expr {$t0 - 0.2e-6}]" "let idle = qidle/1.8e-6"
-    lappend d "meas tran qaz integ i(VDDA) from=$t0 to=$taz"
-    lappend d "meas tran qcv integ i(VDDA) from=$taz to=$tend"
-    lappend d "echo \"CUR \$&idle \$&qaz \$&qcv\"" ".endc" ".end"
+    # `meas avg`, not `meas integ`: on the control block's spiky VDDD current integ returned a
+    # charge of the wrong sign where avg over the same window agreed with sub-window averages
+    lappend d "meas tran idle avg i(VDDA) from=[expr {$t0 - 2e-6}] to=[expr {$t0 - 0.2e-6}]"
+    lappend d "meas tran iaz avg i(VDDA) from=$t0 to=$taz"
+    lappend d "meas tran icv avg i(VDDA) from=$taz to=$tend"
+    lappend d "echo \"CUR \$&idle \$&iaz \$&icv\"" ".endc" ".end"
     join $d \n
 }
 
@@ -167,21 +169,25 @@ proc ::itslope::bench::current::deck_digital {s cond syn tm} {
     set ports [dict get $syn ports]
     lappend d "XCTRL [join $ports] VDDD VSSD [dict get $syn subckt]"
     foreach o [lrange $ports 4 end] { lappend d "CL_$o $o 0 5f" }
-    lappend d ".save i(VDDD)"
+    lappend d ".save i(VDDD) i(VCLK) i(VSTART) i(VRSTN) i(VCMP) v(clk) v(start) v(rst_n) v(cmp)"
     lappend d ".tran 1n [dict get $tm2 tend] 0 5n"
     set a [expr {$e0 + 1e-9}]; set b [expr {$e0 + ([dict get $tm az] + [dict get $tm k])*$T}]
-    lappend d ".control" "run" "meas tran qd integ i(VDDD) from=$a to=$b" "echo \"DIG \$&qd [expr {$b-$a}]\"" ".endc" ".end"
+    # the inputs' sources (the clock above all) push charge into the block that returns partly
+    # through VDDD: the figure is the power of VDDD and of every input source, as a VDDD current
+    lappend d ".control" "run" "meas tran id avg i(VDDD) from=$a to=$b" \
+        "let pw = -$vdd*i(VDDD) - v(clk)*i(VCLK) - v(start)*i(VSTART) - v(rst_n)*i(VRSTN) - v(cmp)*i(VCMP)" \
+        "meas tran pe avg pw from=$a to=$b" "let ie = -pe/$vdd" "echo \"DIG \$&ie \$&id\"" ".endc" ".end"
     join $d \n
 }
 
-# parse_analog OUT TM LOG -> {mean_current qaz qcv idle} (A, C, C, A) of an analog run's output
+# parse_analog OUT TM LOG -> {mean_current qaz qcv idle} (A, C, C, A; charges drawn, positive)
 proc ::itslope::bench::current::parse_analog {out tm log} {
-    if {![regexp -line {^CUR (\S+) (\S+) (\S+)} $out -> idle qaz qcv] || ![::itslope::spec::isnum $qcv] || ![::itslope::spec::isnum $qaz]} {
+    if {![regexp -line {^CUR (\S+) (\S+) (\S+)} $out -> idle iaz icv] || ![::itslope::spec::isnum $icv] || ![::itslope::spec::isnum $iaz]} {
         ::itslope::err BENCH 51 "current bench run gave no result (see $log)"
     }
     set T [dict get $tm tclk]
-    set iconv [expr {-($qaz + $qcv)/(([dict get $tm az] + [dict get $tm k])*$T)}]
-    list $iconv $qaz $qcv $idle
+    set qaz [expr {-$iaz*[dict get $tm az]*$T}]; set qcv [expr {-$icv*[dict get $tm k]*$T}]
+    list [expr {($qaz + $qcv)/(([dict get $tm az] + [dict get $tm k])*$T)}] $qaz $qcv [expr {-$idle}]
 }
 
 # run S DIR CONDS OPTS -> records. Options: k N (converting clocks), vin V, digital 0 (skip VDDD),
@@ -223,15 +229,15 @@ proc ::itslope::bench::current::run {s dir conds opts} {
             lassign [parse_analog $out $tm [file join $dir $name.log]] iconv qaz qcv idle
             lappend recs [::itslope::bench::record current i_vdda [expr {1e6*$iconv}] uA $c -row i_analog -source $source \
                 -note [format "mean over auto-zero (%d clk) + converting (%d clk), vin %.3g V" [dict get $tm az] [dict get $tm k] $vin]]
-            lappend recs [::itslope::bench::record current i_vdda_az [expr {-1e6*$qaz/$taz}] uA $c -source $source]
-            lappend recs [::itslope::bench::record current i_vdda_conv [expr {-1e6*$qcv/$tcv}] uA $c -source $source]
-            lappend recs [::itslope::bench::record current i_vdda_idle [expr {-1e6*$idle}] uA $c -source $source -note "clock stopped, before the conversion"]
+            lappend recs [::itslope::bench::record current i_vdda_az [expr {1e6*$qaz/$taz}] uA $c -source $source]
+            lappend recs [::itslope::bench::record current i_vdda_conv [expr {1e6*$qcv/$tcv}] uA $c -source $source]
+            lappend recs [::itslope::bench::record current i_vdda_idle [expr {1e6*$idle}] uA $c -source $source -note "clock stopped, before the conversion"]
         } else {
-            if {![regexp -line {^DIG (\S+) (\S+)} $out -> qd tw] || ![string is double -strict $qd]} {
+            if {![regexp -line {^DIG (\S+) (\S+)} $out -> ie iraw] || ![::itslope::spec::isnum $ie]} {
                 ::itslope::err BENCH 52 "current bench digital run $name gave no result (see [file join $dir $name.log])"
             }
-            lappend recs [::itslope::bench::record current i_vddd [expr {-1e6*$qd/$tw}] uA $c -source $source \
-                -note [format "control block alone at transistor level, counting, %.3g MHz" [expr {1e-6/$T}]]]
+            lappend recs [::itslope::bench::record current i_vddd [expr {-1e6*$ie}] uA $c -source $source \
+                -note [format "control block alone at transistor level, counting, %.3g MHz; VDDD plus its input sources' power over VDD (VDDD alone %.3g uA)" [expr {1e-6/$T}] [expr {-1e6*$iraw}]]]
         }
     }
     return $recs

@@ -133,6 +133,16 @@ test layout_cells-1.6 {planted: a dummy whose size is not what the layout draws 
     lrange [dict get $opts -errorcode] 1 2
 } -result {LAYOUT 69}
 
+testConstraint xs [expr {[testConstraint xschem] && [testConstraint pdk] && [testConstraint yosys]}]
+test layout_cells-1.7 {LVS reference of the top: xschem's netlist (control block as standard cells) with the kit's cell netlist included; an analog cell's is its netlist itself} -constraints xs -body {
+    set d [scratch layout_cells_schref]
+    set top [::itslope::layout::sch_lvs_netlist $::lct::c10 itslope_top $d]
+    set f [open $top]; set t [read $f]; close $f
+    set ota [::itslope::layout::sch_lvs_netlist $::lct::c10 itslope_ota $d]
+    set f [open [file join $d itslope_top.spice]]; set n [regexp -all -line {sky130_fd_sc_hd__\w+$} [read $f]]; close $f
+    list [expr {[string first [::itslope::digital::cell_lib_spice] $t] > 0}] [expr {$n > 40}] [file tail $ota]
+} -result {1 1 itslope_ota.spice}
+
 # --- Magic + netgen: both release variants, every cell ------------------------------
 # the cells the brief names; any further analog cell of the data is laid out too
 set ::lct::brief(meter10) {itslope_ref itslope_mirror itslope_cmp itslope_ota itslope_integrator}

@@ -4,8 +4,8 @@
 # groups, resistor strings, MIM caps, pnp array; the cell's ports; deep n-well
 # or not), build_cell (Magic: draw blocks, stack them, route on met2/met3
 # lanes, label ports, wrap in deep n-well), run (batch Magic per cell, netgen
-# LVS against xschem's netlist of the cell (sch_netlist), drc(full), device
-# counts -> dict per cell).
+# LVS against xschem's netlist of the cell (sch_netlist; sch_lvs_netlist for
+# a cell with standard cells, the top), drc(full), device counts -> dict per cell).
 # Loading defines procs only; nothing runs on load.
 
 namespace eval ::itslope::layout {
@@ -681,8 +681,32 @@ proc ::itslope::layout::sch_netlist {cells cell xdir} {
         set sch_written $key
     }
     set nl [::itslope::schematic::netlist $cell $xdir]
-    ::itslope::schematic::crosscheck $cells $cell $nl $xdir
+    if {[dict exists $cells $cell external]} {
+        set syn [::itslope::schematic::ctrl_synth_result $cell [file join $xdir digital]]
+        ::itslope::schematic::ctrl_crosscheck $cell $nl [dict get $syn spice]
+    } else {
+        ::itslope::schematic::crosscheck $cells $cell $nl $xdir
+    }
     return $nl
+}
+
+# The LVS reference of any cell, the top included: xschem's netlist of it
+# (sch_netlist), wrapped with an .include of the kit's sky130_fd_sc_hd.spice
+# when the control block's standard cells are in it (they are matched as
+# cells). Returns the file netgen reads. (Measured: housekeep8's signed-off
+# top layout against it: unique match, no property errors, pins matched, 24
+# standard cell classes matched, no black box.)
+proc ::itslope::layout::sch_lvs_netlist {cells cell xdir} {
+    set nl [sch_netlist $cells $cell $xdir]
+    set f [open $nl]; set t [read $f]; close $f
+    if {![regexp -line {sky130_fd_sc_hd__\w+\s*$} $t]} { return $nl }
+    set w [file join $xdir $cell.lvs.spice]
+    set f [open $w w]
+    puts $f "* LVS reference of $cell: xschem's netlist with the kit's standard cells (itslope sch_lvs_netlist)"
+    puts $f ".include [::itslope::digital::cell_lib_spice]"
+    puts $f ".include [file normalize $nl]"
+    close $f
+    return $w
 }
 
 # True for a cell this room lays out by default: made of sky130_fd_pr devices

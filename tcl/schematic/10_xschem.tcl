@@ -778,7 +778,7 @@ proc ::itslope::schematic::sch_text {cells cell outdir} {
             incr yr 40
         } else {
             set fl [expr {$d eq "inout" ? 1 : 0}]
-            append out "C {$sym} [expr {$X0 - 120}] $yl 0 $fl {name=p[incr pk] lab=$p}\n"
+            append out "C {$sym} [expr {$X0 - 220}] $yl 0 $fl {name=p[incr pk] lab=$p}\n"
             incr yl 40
         }
     }

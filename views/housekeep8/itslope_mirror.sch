@@ -7,10 +7,10 @@ V {}
 S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
-C {iopin.sym} 40 0 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 40 0 1 {name=p3 lab=IN}
+C {iopin.sym} -60 0 0 1 {name=p2 lab=VSSA}
+C {iopin.sym} -60 40 0 1 {name=p3 lab=IN}
 C {iopin.sym} 1320 0 0 0 {name=p4 lab=OUT}
-C {iopin.sym} 40 80 0 1 {name=p5 lab=VB}
+C {iopin.sym} -60 80 0 1 {name=p5 lab=VB}
 N 380 60 380 120 {}
 N 600 60 600 120 {}
 N 420 150 560 150 {}

@@ -6,12 +6,12 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 0 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} -60 0 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 120 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 40 0 1 {name=p3 lab=IN}
+C {iopin.sym} -60 40 0 1 {name=p3 lab=IN}
 C {iopin.sym} 1100 0 0 0 {name=p4 lab=RAMP}
-C {iopin.sym} 40 80 0 1 {name=p5 lab=VB}
-C {ipin.sym} 40 120 0 0 {name=p6 lab=RST}
+C {iopin.sym} -60 80 0 1 {name=p5 lab=VB}
+C {ipin.sym} -60 120 0 0 {name=p6 lab=RST}
 N 600 60 600 120 {}
 N 820 60 820 120 {}
 N 40 120 600 120 {}

@@ -6,14 +6,14 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 0 0 1 {name=p1 lab=VDDA}
-C {iopin.sym} 40 40 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 80 0 1 {name=p3 lab=VDDD}
-C {iopin.sym} 40 120 0 1 {name=p4 lab=VSSD}
-C {iopin.sym} 40 160 0 1 {name=p5 lab=VIN}
-C {ipin.sym} 40 200 0 0 {name=p6 lab=CLK}
-C {ipin.sym} 40 240 0 0 {name=p7 lab=rst_n}
-C {ipin.sym} 40 280 0 0 {name=p8 lab=start}
+C {iopin.sym} -60 0 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} -60 40 0 1 {name=p2 lab=VSSA}
+C {iopin.sym} -60 80 0 1 {name=p3 lab=VDDD}
+C {iopin.sym} -60 120 0 1 {name=p4 lab=VSSD}
+C {iopin.sym} -60 160 0 1 {name=p5 lab=VIN}
+C {ipin.sym} -60 200 0 0 {name=p6 lab=CLK}
+C {ipin.sym} -60 240 0 0 {name=p7 lab=rst_n}
+C {ipin.sym} -60 280 0 0 {name=p8 lab=start}
 C {opin.sym} 2420 0 0 0 {name=p9 lab=done}
 C {opin.sym} 2420 40 0 0 {name=p10 lab=code_0}
 C {opin.sym} 2420 80 0 0 {name=p11 lab=code_1}

@@ -8,9 +8,9 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 800 0 1 {name=p2 lab=VSSA}
-C {ipin.sym} 40 0 0 0 {name=p3 lab=PG}
-C {iopin.sym} 40 40 0 1 {name=p4 lab=IO1}
-C {iopin.sym} 40 80 0 1 {name=p5 lab=IO2}
+C {ipin.sym} -60 0 0 0 {name=p3 lab=PG}
+C {iopin.sym} -60 40 0 1 {name=p4 lab=IO1}
+C {iopin.sym} -60 80 0 1 {name=p5 lab=IO2}
 C {opin.sym} 1980 0 0 0 {name=p6 lab=MIN}
 C {opin.sym} 1980 40 0 0 {name=p7 lab=IOFF}
 N 380 60 380 400 {}

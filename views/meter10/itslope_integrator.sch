@@ -8,14 +8,14 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 780 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 0 0 1 {name=p3 lab=VIN}
-C {iopin.sym} 40 40 0 1 {name=p4 lab=VX}
-C {iopin.sym} 40 80 0 1 {name=p5 lab=IB}
-C {iopin.sym} 40 120 0 1 {name=p6 lab=IOFF}
-C {iopin.sym} 40 160 0 1 {name=p7 lab=IREF}
-C {ipin.sym} 40 200 0 0 {name=p8 lab=PHI1}
-C {ipin.sym} 40 240 0 0 {name=p9 lab=PHI2}
-C {ipin.sym} 40 280 0 0 {name=p10 lab=RST}
+C {iopin.sym} -60 0 0 1 {name=p3 lab=VIN}
+C {iopin.sym} -60 40 0 1 {name=p4 lab=VX}
+C {iopin.sym} -60 80 0 1 {name=p5 lab=IB}
+C {iopin.sym} -60 120 0 1 {name=p6 lab=IOFF}
+C {iopin.sym} -60 160 0 1 {name=p7 lab=IREF}
+C {ipin.sym} -60 200 0 0 {name=p8 lab=PHI1}
+C {ipin.sym} -60 240 0 0 {name=p9 lab=PHI2}
+C {ipin.sym} -60 280 0 0 {name=p10 lab=RST}
 C {iopin.sym} 1760 0 0 0 {name=p11 lab=OUT}
 N 600 60 600 120 {}
 N 600 600 600 660 {}

@@ -6,9 +6,9 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 0 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} -60 0 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 240 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 40 0 1 {name=p3 lab=IN}
+C {iopin.sym} -60 40 0 1 {name=p3 lab=IN}
 C {iopin.sym} 1100 0 0 0 {name=p4 lab=OUT}
 N 160 60 160 120 {}
 N 380 60 380 120 {}

@@ -8,10 +8,10 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 360 0 1 {name=p2 lab=VSSA}
-C {ipin.sym} 40 0 0 0 {name=p3 lab=INP}
-C {ipin.sym} 40 40 0 0 {name=p4 lab=INM}
+C {ipin.sym} -60 0 0 0 {name=p3 lab=INP}
+C {ipin.sym} -60 40 0 0 {name=p4 lab=INM}
 C {opin.sym} 1540 0 0 0 {name=p5 lab=OUT}
-C {iopin.sym} 40 80 0 1 {name=p6 lab=IB}
+C {iopin.sym} -60 80 0 1 {name=p6 lab=IB}
 N 160 60 160 120 {}
 N 160 180 160 240 {}
 N 380 60 380 120 {}

@@ -8,7 +8,7 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 1780 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 0 0 1 {name=p3 lab=PG}
+C {iopin.sym} -60 0 0 1 {name=p3 lab=PG}
 C {opin.sym} 4840 0 0 0 {name=p4 lab=IO1}
 C {opin.sym} 4840 40 0 0 {name=p5 lab=IO2}
 C {opin.sym} 4840 80 0 0 {name=p6 lab=IO3}

@@ -174,7 +174,7 @@ test signoff-12.1 "faults: an extracted netlist with a 20 kOhm leak VDDA-VSSA fa
     set bad [file join $d itslope_top.spice]
     set f [open $bad w]; puts -nonewline $f $t; close $f
     set s [::itslope::sizing::run [::itslope::variant::load $::so::fv $::repo]]
-    set r [::itslope::layout::smoke $s $bad $d [::so::get $::so::fv smoke sch]]
+    set r [::itslope::layout::smoke $s $bad $d {} [::so::get $::so::fv smoke sch]]
     list [dict get $r ok] [expr {[lindex [dict get $r ext] 0] - [lindex [dict get $r sch] 0] > 50e-6}]
 } -result {0 1}
 

@@ -158,18 +158,19 @@ proc ::itslope::layout::pex_write {pex ports file} {
     return $file
 }
 
-# Power-up of the schematic top and of the extracted one at tt, 27 C, 1.8 V
+# Power-up of the schematic top (SCHREF: xschem's netlist of the top after
+# the kit's cells, the LVS reference) and of the extracted one at tt, 27 C, 1.8 V
 # (supplies ramped 0 -> 1.8 V in 200 ns from every node at 0 V; the reference comes up through its start-up circuit), VIN =
 # 0.5 V, clock low, reset held: the average supply currents over the last
 # microsecond must agree within smoke_tol (+ smoke_floor). A plain .op is not
 # used: the DC solver may land the bootstrap reference in another state. Returns dict {sch {IA ID} ext {IA ID} ok 0/1 secs S}.
-proc ::itslope::layout::smoke {s ext dir {schres {}}} {
+proc ::itslope::layout::smoke {s ext dir schref {schres {}}} {
     variable smoke_tol; variable smoke_floor; variable smoke_t
     set t0 [clock milliseconds]
     file mkdir $dir
     set cells [::itslope::schematic::cells $s]
     set ports [dict get $cells itslope_top ports]
-    set inc [expr {$schres eq {} ? [::itslope::bench::top_netlist $s [file join $dir sch]] : {}}]
+    set inc [list $schref]
     set src {}
     foreach p $ports {
         switch -- $p {
@@ -241,7 +242,7 @@ proc ::itslope::layout::signoff {vd {outdir {}} {top {}}} {
     set pex [pex_write [dict get $m pex_spice] [dict get $cells itslope_top ports] \
                  [file join [file dirname [file dirname $outdir]] $name extract itslope_top.spice]]
     dict set res pex $pex
-    dict set res smoke [smoke $s $pex [file join $dir smoke]]
+    dict set res smoke [smoke $s $pex [file join $dir smoke] [file join $dir itslope_top.ref.spice]]
     set fails {}
     if {[dict get $res drc] != 0} { lappend fails "Magic drc(full): [dict get $res drc] errors" }
     if {[dict get $res klayout count] != 0} { lappend fails "KLayout sky130A_mr.drc: [dict get $res klayout count] items ([dict get $res klayout rules])" }

@@ -105,6 +105,11 @@ test layout_top-2.6 {plan: top pins of the analog nets at the channel's left end
          [expr {[dict get $::lt::plan ctrl x] > $g1}]
 } -result {{CLK VDDA VIN VSSA} 1 1}
 
+test layout_top-2.7 {row gaps: deep n-well cells 6.3 um apart (dnwell.3), 3.75 um from another cell's n-well (nwell.7)} -body {
+    set d [dict create dnw 1]; set n [dict create dnw 0]
+    list [expr {[::itslope::layout::_pair_gap $d $d] >= 6.3 - 2*0.75 + 1.5}] \
+         [expr {[::itslope::layout::_pair_gap $d $n] >= 4.5 - 0.75}] [expr {[::itslope::layout::_pair_gap $n $n] >= 2.0}]
+} -result {1 1 1}
 test layout_top-3.1 {control block die: cells at the utilisation, rows of 2.72 um, at least HMIN high} -body {
     set f [::itslope::layout::digital_floor {sky130_fd_sc_hd__dfrtp_1 10 sky130_fd_sc_hd__nand2_1 20} 80.0]
     set a [expr {10*9.2*2.72 + 20*1.38*2.72}]

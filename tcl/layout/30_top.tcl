@@ -16,6 +16,7 @@
 namespace eval ::itslope::layout {
     variable top_gap 2.5        ;# cells side by side in a row (um)
     variable top_gap_dnw 6.5    ;# two deep n-well cells side by side (dnwell.3: 6.3 between dnwells)
+    variable top_gap_dnw1 4.0   ;# a deep n-well cell beside another (nwell.7: 4.5 from dnwell to n-well; its ring is 0.75 outside)
     variable top_ch_margin 1.0  ;# cell box to the nearest channel metal (um)
     variable top_pitch 1.36     ;# signal track pitch in the channel (2 met3 pitches of the block)
     variable top_tw 0.6         ;# signal track width (met4)
@@ -39,6 +40,13 @@ proc ::itslope::layout::top_insts {cells} {
         lappend out [list $n $m $conns $kind]
     }
     return $out
+}
+
+# Gap between two neighbour cells A, B of a row (cell dicts of top_plan).
+proc ::itslope::layout::_pair_gap {a b} {
+    variable top_gap; variable top_gap_dnw; variable top_gap_dnw1
+    set n [expr {[dict get $a dnw] + [dict get $b dnw]}]
+    return [lindex [list $top_gap $top_gap_dnw1 $top_gap_dnw] $n]
 }
 
 # Port lanes of a laid-out cell read from its flat .mag: dict with
@@ -123,7 +131,7 @@ proc ::itslope::layout::top_plan {cells laydir dig} {
             set w 0.0; set h 0.0; set prev {}
             foreach k $r {
                 set a [lindex $A $k]
-                if {$prev ne {}} { set w [expr {$w + ([dict get $prev dnw] && [dict get $a dnw] ? $top_gap_dnw : $top_gap)}] }
+                if {$prev ne {}} { set w [expr {$w + [_pair_gap $prev $a]}] }
                 set w [expr {$w + [dict get $a w]}]; set h [expr {max($h, [dict get $a h])}]
                 set prev $a
             }
@@ -139,7 +147,7 @@ proc ::itslope::layout::top_plan {cells laydir dig} {
     set x 0.0; set prev {}
     foreach k $rowT {
         set a [lindex $A $k]
-        if {$prev ne {}} { set x [expr {$x + ([dict get $prev dnw] && [dict get $a dnw] ? $top_gap_dnw : $top_gap)}] }
+        if {$prev ne {}} { set x [expr {$x + [_pair_gap $prev $a]}] }
         lassign [dict get $a bbox] x1
         set ox [snapum [expr {$x - $x1}]]
         dict set place $k $ox
@@ -149,7 +157,7 @@ proc ::itslope::layout::top_plan {cells laydir dig} {
     set x 0.0; set prev {}
     foreach k $rowB {
         set a [lindex $A $k]
-        if {$prev ne {}} { set x [expr {$x + ([dict get $prev dnw] && [dict get $a dnw] ? $top_gap_dnw : $top_gap)}] }
+        if {$prev ne {}} { set x [expr {$x + [_pair_gap $prev $a]}] }
         lassign [dict get $a bbox] x1
         for {set sh 0} {$sh < 400} {incr sh} {
             set ox [snapum [expr {$x + $sh*0.05 - $x1}]]

@@ -38,6 +38,27 @@ proc ::itslope::bench::loopgain::phases {s} {
         deint [list 0 0 0 1 [dict get $v vinmin] $half]
 }
 
+# The combined library's section for CORNER without its legacy discrete models (corners/*: RF,
+# vpp caps, SONOS, SRAM) and the bjt file: the same nfet/pfet/res/cap models (identical results
+# checked at tt), loaded in about 1 s instead of 10 s on a busy machine (TOOLCHAIN.md).
+proc ::itslope::bench::loopgain::lib_fast {corner} {
+    set dir [file join [::itslope::bench::pdk] sky130A libs.tech combined]
+    set fh [open [file join $dir sky130.lib.spice]]; set t [read $fh]; close $fh
+    set out {}; set in 0
+    foreach l [split $t \n] {
+        set l [string trim $l]
+        if {$l eq ".lib $corner"} { set in 1; continue }
+        if {!$in} continue
+        if {[string match .endl* $l]} break
+        if {[regexp {^\.param } $l]} { lappend out $l }
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $l -> f] && ![string match corners/* $f] && ![string match *models_bjt* $f]} {
+            lappend out ".include [file join $dir $f]"
+        }
+    }
+    if {!$in} { return [::itslope::bench::lib_line $corner] }
+    join $out \n
+}
+
 # Subcircuit blocks of a netlist file: name -> text (first definition wins).
 proc ::itslope::bench::loopgain::subckts {text} {
     set out [dict create]; set cur ""; set buf ""
@@ -97,7 +118,7 @@ proc ::itslope::bench::loopgain::core_deck {s cond {opts {}}} {
     set ph [phases $s]
     lassign [dict get $ph az] rst az p1 p2 vin sh
     set d "* itslope analog core around the integrator: [dict get $s variant name] $c $t degC $vdd V\n"
-    append d "[::itslope::bench::lib_line $c]\n.temp $t\n"
+    append d "[lib_fast $c]\n.temp $t\n"
     foreach n {itslope_bias itslope_mirror itslope_ota itslope_integrator itslope_cmp} { append d [dict get $sub $n] }
     append d "VDDA VDDA 0 DC $vdd\nVSSA VSSA 0 0\nVDDD VDDD 0 DC $vdd\n"
     append d "* reference replaced by ideal copies of I_br and its pfet gate line\n"
@@ -123,7 +144,7 @@ proc ::itslope::bench::loopgain::core_deck {s cond {opts {}}} {
     append d "ERST RST 0 VDDD 0 $rst\nEAZ AZ 0 VDDD 0 $az\nEPHI1 PHI1 0 VDDD 0 $p1\nEPHI2 PHI2 0 VDDD 0 $p2\nVCLK CLK 0 0\n"
     append d "* DC servo (open above 1 Hz): holds OUT = SUM - shift in the integrating phases\n"
     append d "VSV SUM NSV DC $sh\nLSV NSV VOUT 1e9\nRSVP NSV 0 1e15\n"
-    append d ".option klu gmin=1e-15 reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
+    append d ".option klu reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
     return $d
 }
 
@@ -142,8 +163,8 @@ proc ::itslope::bench::loopgain::deck {s cond phase opts} {
     set d [deck_phase [core_deck $s $cond $opts] $s $phase]
     append d ".control\nop\n"
     append d "echo \"OP vout=\$&v(vout) sum=\$&v(sum) vx=\$&v(vxi)\"\n"
-    append d "alter @vlg\[acmag\]=1\nalter @ilg\[acmag\]=0\nac dec 20 10 1e9\nlet tv = -v(voutd)/v(vout)\n"
-    append d "alter @vlg\[acmag\]=0\nalter @ilg\[acmag\]=1\nac dec 20 10 1e9\nlet il = -i(vlg)\nlet ti = (1-il)/il\n"
+    append d "alter @vlg\[acmag\]=1\nalter @ilg\[acmag\]=0\nac dec 15 10 1e9\nlet tv = -v(voutd)/v(vout)\n"
+    append d "alter @vlg\[acmag\]=0\nalter @ilg\[acmag\]=1\nac dec 15 10 1e9\nlet il = -i(vlg)\nlet ti = (1-il)/il\n"
     append d "let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)\nlet tdb = db(t)\nlet tph = 180/pi*cph(t)\n"
     append d "let t0 = tdb\[0\]\nlet tmx = vecmax(tdb)\n"
     append d "meas ac fu when tdb=0 cross=last\nmeas ac phu find tph when tdb=0 cross=last\n"

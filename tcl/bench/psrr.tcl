@@ -8,7 +8,8 @@
 # the input-referred supply gain A_dd/A_dm of the OTA (unity feedback at DC). Linearised at the
 # operating point by an AC solve at 10 nHz (C_int open, the 1e9 H servo a 63 Ohm short: DC), exact where a DC sweep
 # would need sub-microvolt tolerances. The OTA's DC gain beside it: v(OUT)/(v(INP) - v(INM)) with
-# an AC source in series with its + input (VOS). I_off and the de-integration mirror's input come
+# an AC source in series with its + input (VOS), at 10 Hz (below the OTA's dominant pole; the servo
+# is open there, so the output is not loaded by it). I_off and the de-integration mirror's input come
 # from ideal sources here (-ideal_copies): their own supply sensitivity moves the integrate current
 # directly and is the bias bench's figure, not the OTA's.
 namespace eval ::itslope::bench::psrr {}
@@ -25,7 +26,7 @@ proc ::itslope::bench::psrr::deck {s cond phase opts} {
     append d ".control\nop\necho \"OP vout=\$&v(vout) sum=\$&v(sum) vx=\$&v(vxi)\"\n"
     append d "alter @vdda\[acmag\]=1\nac lin 1 1e-8 1e-8\nlet a = mag(v(sum)-v(vxi))\necho \"PA \$&a\"\n"
     append d "alter @vdda\[acmag\]=0\nalter @vddd\[acmag\]=1\nac lin 1 1e-8 1e-8\nlet a = mag(v(sum)-v(vxi))\necho \"PD \$&a\"\n"
-    append d "alter @vddd\[acmag\]=0\nalter @vos\[acmag\]=1\nac lin 1 1e-8 1e-8\nlet a = mag(v(vout)/(v(vxi)-v(sum)))\necho \"GA \$&a\"\n"
+    append d "alter @vddd\[acmag\]=0\nalter @vos\[acmag\]=1\nac lin 1 10 10\nlet a = mag(v(vout)/(v(vxi)-v(sum)))\necho \"GA \$&a\"\n"
     append d ".endc\n.end\n"
     return $d
 }

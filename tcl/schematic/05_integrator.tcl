@@ -35,8 +35,18 @@ proc ::itslope::schematic::cell_integrator {s C} {
         lappend I {*}[_dev $s ota MN2 {N2 INP T VSSA} sat]
         lappend I {*}[_dev $s ota MP3 {N1 N1 VDDA VDDA} sat]
         lappend I {*}[_dev $s ota MP4 {N2 N2 VDDA VDDA} sat]
-        lappend I {*}[_dev $s ota MP5 {N3 N1 VDDA VDDA} sat]
-        lappend I {*}[_dev $s ota MP6 {OUT N2 VDDA VDDA} sat]
+        if {[dict exists $s dev ota MP5C]} {
+            # pfet cascodes on the B mirrors, gate V_BP from the weak diode MPB fed by MN11
+            lappend I {*}[_dev $s ota MP5 {N5C N1 VDDA VDDA} sat]
+            lappend I {*}[_dev $s ota MP5C {N3 VBP N5C VDDA} sat]
+            lappend I {*}[_dev $s ota MP6 {N6C N2 VDDA VDDA} sat]
+            lappend I {*}[_dev $s ota MP6C {OUT VBP N6C VDDA} sat]
+            lappend I {*}[_dev $s ota MPB {VBP VBP VDDA VDDA} sat]
+            lappend I {*}[_dev $s ota MN11 {VBP IB VSSA VSSA} sat]
+        } else {
+            lappend I {*}[_dev $s ota MP5 {N3 N1 VDDA VDDA} sat]
+            lappend I {*}[_dev $s ota MP6 {OUT N2 VDDA VDDA} sat]
+        }
         lappend I {*}[_dev $s ota MN7 {N3 N3 VSSA VSSA} sat]
         lappend I {*}[_dev $s ota MN8 {OUT N3 VSSA VSSA} sat]
         lappend I {*}[_dev $s ota MN9 {T IB VSSA VSSA} sat]

@@ -109,6 +109,7 @@ proc ::itslope::sizing::ota {v} {
     set b "Integrator OTA: symmetrical OTA (\[S\] 7.3.2)"
     set tmin [getval tmin]; set tmax [getval tmax]
     set pi [expr {acos(-1)}]
+    set vx_ [getval vx]
     # Current plan: the output sinks the peak integrate current I_pk through C_int; the pair then
     # runs unbalanced by x = I_pk/(B I_tail). B = 4, I_out,max = B I_tail = 2.5 I_pk -> x = 0.4
     # (the unbalanced pair's larger g_DS on its on side is the integrate phase's PSRR limit).
@@ -118,15 +119,16 @@ proc ::itslope::sizing::ota {v} {
     set i1 [expr {$itail/2.0}]; set i6 [expr {$B*$i1}]
     set x [expr {$ipk/($B*$itail)}]
     say $b "Output sinks I_pk = [eng $ipk A] through C_int: B = $B, I_tail = [fmt $kI] I_pk/B = [eng $itail A] -> I_out,max = B I_tail = [eng [expr {$B*$itail}] A]; pair imbalance at I_pk x = [fmt $x]"
-    # Pair: L = 1 um at a moderate overdrive (0.1 V). (A strong-inversion pair, overdrive 0.25 V at
+    # Pair: L = 4 um at a moderate overdrive (0.1 V). L = 4 um: unbalanced at I_pk, the on side's
+    # g_DS against the off side's sets the integrate-phase PSRR (bench: 34 dB at sf/-40 with L = 1 um). (A strong-inversion pair, overdrive 0.25 V at
     # L = 4 um, lowers the common source but halves g_m1: the bench measured a worse integrate-phase
     # PSRR, 24 dB against 31 dB at sf/-40/1.62 V.)
-    set L1 1.0; set vov1 0.1
+    set L1 4.0; set vov1 0.05
     set w1 [grid [expr {[wl_for nfet_01v8 $i1 $vov1 $L1]*$L1/2.0}]]
     set gm1 [gm nfet_01v8 $i1 $vov1 $L1]
     # Diode loads and B mirrors: one pfet unit, L = 1 um, deep weak inversion (vov 35 mV of the
     # square law, W/L ~ 24): V_SG ~ V_TH,p, the headroom the V_x window assumed.
-    set L3 1.0; set vov3 0.035
+    set L3 0.5; set vov3 0.035
     set w3 [grid [expr {[wl_for pfet_01v8 $i1 $vov3 $L3]*$L3}]]
     set gm3 [gm pfet_01v8 $i1 $vov3 $L3]
     # nfet 1:1 mirror at L = 2 um (r_DS for the gain; its diode pole f_3 stays well above GBWP).
@@ -134,6 +136,15 @@ proc ::itslope::sizing::ota {v} {
     set w7 [grid [expr {[wl_for nfet_01v8 $i6 $vov7 $L7]*$L7}]]
     set gm7 [gm nfet_01v8 $i6 $vov7 $L7]
     set w9 [grid [expr {[wl_for nfet_01v8 $itail 0.2 2.0]*2.0}]]
+    # cascode bias current (see MPB below): one unit of MN10, I_b = I_br/a, a (<= 6) from 35_bias's
+    # ratio rule on ota_itotal/5. MPB is sized for the smallest I_b (a = 6): the density ratio is then
+    # >= 50 whatever a 35_bias picks (<= 300: V_SD5 = n U_T ln 300 still leaves the output its range).
+    set a_ [lindex [ratio [expr {$itail*(1+$B)/5.0/[getval ref_ibranch]}] 6] 0]
+    set ib [expr {[getval ref_ibranch]/$a_}]
+    set wlb [expr {([getval ref_ibranch]/6.0/$i1)*([wl_for pfet_01v8 $i1 $vov3 $L3])/50.0}]
+    set wb 0.42; set lb [expr {max(0.5, ceil($wb/$wlb*10)/10.0)}]
+    if {$wb/$lb < $wlb} { set wb [grid [expr {$wlb*$lb}]] }
+    val ota_ib $ib
     # DC gain (7.16) and DC PSRR over the corners.
     #   Balanced (auto-zero phase): a VDDA step moves MP5 and MP6 alike (their V_SG is held by the
     #   diodes): MN7/MN8 copy MP5's change onto the output against MP6's -- it cancels to first order.
@@ -144,19 +155,24 @@ proc ::itslope::sizing::ota {v} {
     foreach ct [mos_corners $v] {
         lassign $ct c t
         set g1 [gm nfet_01v8 $i1 $vov1 $L1 $c $t]
-        set r6 [rds pfet_01v8 $i6 $L3 $c $t]; set r8 [rds nfet_01v8 $i6 $L7 $c $t]
+        # cascoded MP6: r_out,p = g_m6C r_DS6C r_DS6 (eq. 5.26) >> r_DS8
+        set r6 [rds pfet_01v8 $i6 $L3 $c $t]; set r6 [expr {[gm pfet_01v8 $i6 $vov3 $L3 $c $t]*$r6*$r6}]
+        set r8 [rds nfet_01v8 $i6 $L7 $c $t]
         set a0 [::itslope::eq::av0_sym $B $g1 $r6 $r8]
-        set ps [expr {20*log10([T pfet_01v8 va $c $t $L3]*$B*$g1*(1.0-$x*$x)/$ipk)}]
+        set gain_p [expr {[gm pfet_01v8 $i6 $vov3 $L3 $c $t]*[rds pfet_01v8 $i6 $L3 $c $t]}]
+        set ps [expr {20*log10([T pfet_01v8 va $c $t $L3]*$gain_p*$B*$g1*(1.0-$x*$x)/$ipk)}]
+        # the pair's own limit: its on side at I_pk has V_DS = VDD_min - V_SG,p - V_x + V_GS,n and a
+        # larger g_DS than the off side; that term is measured, not modelled (see the bench)
         if {$ps < $worst} { set worst $ps; set wc "$c/[expr {int($t)}]" }
         if {$a0 < $a0w} { set a0w $a0; set wca "$c/[expr {int($t)}]" }
     }
-    set r6 [rds pfet_01v8 $i6 $L3]; set r8 [rds nfet_01v8 $i6 $L7]
+    set r6 [rds pfet_01v8 $i6 $L3]; set r6 [expr {[gm pfet_01v8 $i6 $vov3 $L3]*$r6*$r6}]; set r8 [rds nfet_01v8 $i6 $L7]
     set a0 [::itslope::eq::av0_sym $B $gm1 $r6 $r8]
-    set ps_tt [expr {20*log10([T pfet_01v8 va tt 27 $L3]*$B*$gm1*(1.0-$x*$x)/$ipk)}]
+    set ps_tt [expr {20*log10([T pfet_01v8 va tt 27 $L3]*[gm pfet_01v8 $i6 $vov3 $L3]*[rds pfet_01v8 $i6 $L3]*$B*$gm1*(1.0-$x*$x)/$ipk)}]
     val ota_a0 $a0; val ota_a0_worst $a0w; val ota_psrr_worst $worst; val ota_psrr_tt $ps_tt
     val ota_itail $itail
-    say $b "A_v0 = B g_m1 (r_DS6 || r_DS8) (eq. 7.16): g_m1 = [eng $gm1 S], r_DS6 = [eng $r6 Ohm] (L [fmt $L3]), r_DS8 = [eng $r8 Ohm] (L [fmt $L7]) -> [fmt [expr {20*log10($a0)}]] dB (tt/27), [fmt [expr {20*log10($a0w)}]] dB at $wca"
-    say $b "DC PSRR(VDDA): balanced (auto-zero) MP5/MP6 changes cancel through MN7/MN8 (first order); integrate phase at I_pk: PSRR = V_A,p B g_m1 (1 - x^2)/I_pk = [fmt $ps_tt] dB tt/27, [fmt $worst] dB at $wc (the row: worst phase)"
+    say $b "A_v0 = B g_m1 (r_out6 || r_DS8) (eq. 7.16, MP6 cascoded: r_out6 = g_m6C r_DS6C r_DS6): g_m1 = [eng $gm1 S], r_out6 = [eng $r6 Ohm] (L [fmt $L3]), r_DS8 = [eng $r8 Ohm] (L [fmt $L7]) -> [fmt [expr {20*log10($a0)}]] dB (tt/27), [fmt [expr {20*log10($a0w)}]] dB at $wca"
+    say $b "DC PSRR(VDDA): balanced (auto-zero) MP5/MP6 changes cancel through MN7/MN8 (first order); integrate phase at I_pk, I_5 - I_6 = I_pk: PSRR = V_A,p (g_m r_DS)_6C B g_m1 (1 - x^2)/I_pk = [fmt $ps_tt] dB tt/27, [fmt $worst] dB at $wc (cascode term); without the cascodes V_A,p B g_m1 (1 - x^2)/I_pk = [fmt [expr {20*log10([T pfet_01v8 va tt 27 $L3]*$B*$gm1*(1.0-$x*$x)/$ipk)}]] dB (the bench measured about 48 dB there)"
     predict psrr $worst dB $wc "integrate phase at I_pk (hand analysis; balanced phases higher)"
     # Virtual-ground error of an OTA integrator: the output current I through C_int needs
     # dV = I/G_m at the input, so R_int looks like R_int + 1/G_m during integration (a gain error the
@@ -185,7 +201,7 @@ proc ::itslope::sizing::ota {v} {
     set cfb [expr {$cint*$csum/($cint+$csum)}]
     set load [dict create az [expr {$cpar + $caz}] int [expr {$cpar + $ccmp + $cfb}] deint [expr {$cpar + $ccmp + $cfb}]]
     # C_C: the lightest-loaded phase gets PM (*) = 62 deg; solve for its GBWP by bisection.
-    set pmt 55.0
+    set pmt 57.0
     set lo 1e3; set hi [expr {$fnd*10}]
     for {set k 0} {$k < 60} {incr k} {
         set mid [expr {sqrt($lo*$hi)}]
@@ -209,13 +225,26 @@ proc ::itslope::sizing::ota {v} {
     set worstpm 1e9
     foreach ph {az int deint} {
         set cl [expr {$cc + [dict get $load $ph]}]
-        set g [::itslope::eq::gbwp $gmo $cl]
+        # integrating phases: the summing node's capacitance divides the feedback through C_int
+        # (beta = C_int/(C_int + C_sum)); integrate: the unbalanced pair's G_m (1 - x^2)
+        set beta [expr {$ph eq "az" ? 1.0 : $cint/($cint+$csum)}]
+        set gx [expr {$ph eq "int" ? 1.0 - $x*$x : 1.0}]
+        set g [expr {[::itslope::eq::gbwp $gmo $cl]*$beta*$gx}]
         set pm [ota_pm $g $fnd $f3]
         val ota_gbwp_$ph $g; val ota_pm_$ph $pm; val ota_cload_$ph $cl
         if {$pm < $worstpm} { set worstpm $pm; set wph $ph }
-        say $b "  phase $ph: C_n2 = C_C + [eng [dict get $load $ph] F] = [eng $cl F]; GBWP = B g_m1/(2 pi C_n2) (eq. 7.8) = [eng $g Hz]; PM (*) = [format %.1f $pm] deg"
+        say $b "  phase $ph: C_n2 = C_C + [eng [dict get $load $ph] F] = [eng $cl F]; f_u = B g_m1/(2 pi C_n2) (eq. 7.8) x beta [fmt $beta] x (1 - x^2) [fmt $gx] = [eng $g Hz]; PM (*) = [format %.1f $pm] deg"
     }
     val ota_pm $worstpm; val ota_gbwp [getval ota_gbwp_$wph]
+    # DC loop gain in the auto-zero phase: OUT -> reset switch -> SUM, and R_int parked at V_x: SUM
+    # reaches the + input through the divider R_X/(R_int + R_X) (V_x = I_br R_X is a resistor node),
+    # so the differential feedback is R_int/(R_int + R_X), and R_int + R_X loads the output.
+    set rint [::itslope::variant::num $v rint]
+    set rx [expr {$vx_/[getval ref_ibranch]}]
+    set rl [expr {$r8*($rint+$rx)/($r8+$rint+$rx)}]
+    set t0 [expr {20*log10($gmo*$rl*$rint/($rint+$rx))}]
+    val ota_t0_az $t0
+    say $b "Auto-zero DC loop gain = B g_m1 (r_DS8 || (R_int + R_X)) R_int/(R_int + R_X), R_X = V_x/I_br = [eng $rx Ohm]: [fmt $t0] dB (the park of R_int at V_x costs [fmt [expr {-20*log10($rint/($rint+$rx))}]] dB; the integrating phases' loop is set by C_int, not by this)"
     set pm_design [::itslope::eq::pm 1.0 1.0]
     val ota_pm_design $pm_design
     say $b "Worst phase: $wph, PM = [format %.1f $worstpm] deg (the loop-gain bench measures each phase; tolerance +/-10 deg, the hand model leaves out the cascaded switch and C_sum poles)"
@@ -227,12 +256,21 @@ proc ::itslope::sizing::ota {v} {
     dev ota MP4 pfet_01v8 w $w3 l $L3 nf 1 mult 1 role "diode load"
     dev ota MP5 pfet_01v8 w $w3 l $L3 nf 1 mult $B role "mirror B = $B (left), units of MP3"
     dev ota MP6 pfet_01v8 w $w3 l $L3 nf 1 mult $B role "mirror B = $B (output), units of MP4"
+    # pfet cascodes on the B mirrors (gate V_BP from a weak pfet diode MPB, 50x the current density
+    # of MP5/MP6: in weak inversion V_SG,B - V_SG,5 = n U_T ln 50 ~ 5 U_T >= 4 U_T, the V_SD the
+    # mirrors need, at every temperature since both scale with U_T). MPB's current is one unit of
+    # the tail's bias diode MN10 (MN11), I_b = I_br/a with the a that 35_bias picks.
+    dev ota MP5C pfet_01v8 w $w3 l $L3 nf 1 mult $B role "cascode of MP5"
+    dev ota MP6C pfet_01v8 w $w3 l $L3 nf 1 mult $B role "cascode of MP6 (output)"
+    dev ota MPB pfet_01v8 w $wb l $lb nf 1 mult 1 role "cascode bias diode V_BP, 50x the density of MP5/MP6"
+    dev ota MN11 nfet_01v8 w $w9 l 2.0 nf 1 mult 1 role "cascode bias current: one unit of the tail diode MN10"
     dev ota MN7 nfet_01v8 w $w7 l $L7 nf 1 mult 1 role "1:1 mirror diode"
     dev ota MN8 nfet_01v8 w $w7 l $L7 nf 1 mult 1 role "1:1 mirror output"
     dev ota MN9 nfet_01v8 w $w9 l 2.0 nf 1 mult 1 role "tail [eng $itail A]"
     if {$cc > 0} {
         dev ota CC cap_mim_m3_1 w $wcc l $wcc mf 1 role "output capacitor: GBWP for PM in the lightest phase"
     }
-    val ota_itotal [expr {$itail*(1+$B)}]
-    say $b "OTA current I_tail (1 + B) = [eng [getval ota_itotal] A]"
+    val ota_itotal [expr {$itail*(1+$B) + $ib}]
+    say $b "OTA current I_tail (1 + B) + I_b = [eng [getval ota_itotal] A] (cascode bias I_b = I_br/$a_ = [eng $ib A]; 35_bias sets the tail from ota_itotal/5, I_b/5 high)"
+    say $b "Cascode bias MPB W/L = [fmt $wb]/[fmt $lb]: current density [fmt [expr {($ib/($wb/$lb))/($i1/[wl_for pfet_01v8 $i1 $vov3 $L3])}]] x MP5's at I_b = I_br/$a_ (>= 50 for any a <= 6)"
 }

@@ -235,7 +235,7 @@ test schematic-5.1 "meter10 -cint 3p: C_int and the auto-zero cap W/L change, an
     set caps [lsearch -all -inline -index 2 $ch sky130_fd_pr__cap_mim_m3_1]
     lassign [::schtest::propagated meter10_cint3p $v $caps] n bad stale
     list [expr {$n >= 2}] $bad $stale [lsort -unique [lmap x $caps {lindex $x 1}]]
-} -result {1 {} 1 {CAZ1 CAZ2 CINT CL1 CL2}}
+} -result {1 {} 1 {CAZ1 CAZ2 CC CINT CL1 CL2}}
 
 # Views that differ from a fresh write of the changed variant must be exactly the cells whose data
 # changed (the run itself has cross-checked every netlist against the new data).

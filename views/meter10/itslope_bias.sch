@@ -203,26 +203,10 @@ C {lab_pin.sym} 1200 830 0 0 {name=l141 lab=RX_n42}
 C {lab_pin.sym} 1180 800 0 0 {name=l142 lab=VSSA}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 800 0 0 {name=RX_43 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
 C {lab_pin.sym} 1440 770 0 0 {name=l143 lab=RX_n42}
-C {lab_pin.sym} 1440 830 0 0 {name=l144 lab=RX_n43}
+C {lab_pin.sym} 1440 830 0 0 {name=l144 lab=VSSA}
 C {lab_pin.sym} 1420 800 0 0 {name=l145 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 800 0 0 {name=RX_44 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 770 0 0 {name=l146 lab=RX_n43}
-C {lab_pin.sym} 1680 830 0 0 {name=l147 lab=RX_n44}
-C {lab_pin.sym} 1660 800 0 0 {name=l148 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 960 0 0 {name=RX_45 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 930 0 0 {name=l149 lab=RX_n44}
-C {lab_pin.sym} 0 990 0 0 {name=l150 lab=RX_n45}
-C {lab_pin.sym} -20 960 0 0 {name=l151 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 960 0 0 {name=RX_46 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 930 0 0 {name=l152 lab=RX_n45}
-C {lab_pin.sym} 240 990 0 0 {name=l153 lab=RX_n46}
-C {lab_pin.sym} 220 960 0 0 {name=l154 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 960 0 0 {name=RX_47 L=3.42 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 930 0 0 {name=l155 lab=RX_n46}
-C {lab_pin.sym} 480 990 0 0 {name=l156 lab=VSSA}
-C {lab_pin.sym} 460 960 0 0 {name=l157 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 720 960 0 0 {name=MPOFF W=3.9 L=4.0 nf=1 mult=9 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 990 0 1 {name=l158 lab=IOFF}
-C {lab_pin.sym} 700 960 0 0 {name=l159 lab=PG}
-C {lab_pin.sym} 740 930 0 1 {name=l160 lab=VDDA}
-C {lab_pin.sym} 740 960 0 1 {name=l161 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 800 0 0 {name=MPOFF W=3.9 L=4.0 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 830 0 1 {name=l146 lab=IOFF}
+C {lab_pin.sym} 1660 800 0 0 {name=l147 lab=PG}
+C {lab_pin.sym} 1700 770 0 1 {name=l148 lab=VDDA}
+C {lab_pin.sym} 1700 800 0 1 {name=l149 lab=VDDA}

@@ -84,23 +84,58 @@ C {lab_pin.sym} 1460 130 0 1 {name=l49 lab=SUM}
 C {lab_pin.sym} 1420 160 0 0 {name=l50 lab=PHI1}
 C {lab_pin.sym} 1460 190 0 1 {name=l51 lab=IOFF}
 C {lab_pin.sym} 1460 160 0 1 {name=l52 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 160 0 0 {name=SREF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 130 0 1 {name=l53 lab=SUM}
-C {lab_pin.sym} 1660 160 0 0 {name=l54 lab=PHI2}
-C {lab_pin.sym} 1700 190 0 1 {name=l55 lab=IREF}
-C {lab_pin.sym} 1700 160 0 1 {name=l56 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=SRST W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 160 0 0 {name=SOFF_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 190 0 1 {name=l53 lab=SUM}
+C {lab_pin.sym} 1660 160 0 0 {name=l54 lab=PHI1B}
+C {lab_pin.sym} 1700 130 0 1 {name=l55 lab=IOFF}
+C {lab_pin.sym} 1700 160 0 1 {name=l56 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=SREF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l57 lab=SUM}
-C {lab_pin.sym} -20 320 0 0 {name=l58 lab=RST}
-C {lab_pin.sym} 20 350 0 1 {name=l59 lab=OUT}
+C {lab_pin.sym} -20 320 0 0 {name=l58 lab=PHI2}
+C {lab_pin.sym} 20 350 0 1 {name=l59 lab=IREF}
 C {lab_pin.sym} 20 320 0 1 {name=l60 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 240 320 0 0 {name=SINV_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 290 0 1 {name=l61 lab=PHI1B}
-C {lab_pin.sym} 220 320 0 0 {name=l62 lab=PHI1}
-C {lab_pin.sym} 260 350 0 1 {name=l63 lab=VSSA}
-C {lab_pin.sym} 260 320 0 1 {name=l64 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 480 320 0 0 {name=SINV_P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 350 0 1 {name=l65 lab=PHI1B}
-C {lab_pin.sym} 460 320 0 0 {name=l66 lab=PHI1}
-C {lab_pin.sym} 500 290 0 1 {name=l67 lab=VDDA}
-C {lab_pin.sym} 500 320 0 1 {name=l68 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 240 320 0 0 {name=SREF_P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 350 0 1 {name=l61 lab=SUM}
+C {lab_pin.sym} 220 320 0 0 {name=l62 lab=PHI2B}
+C {lab_pin.sym} 260 290 0 1 {name=l63 lab=IREF}
+C {lab_pin.sym} 260 320 0 1 {name=l64 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 480 320 0 0 {name=SRST W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 290 0 1 {name=l65 lab=SUM}
+C {lab_pin.sym} 460 320 0 0 {name=l66 lab=RST}
+C {lab_pin.sym} 500 350 0 1 {name=l67 lab=OUT}
+C {lab_pin.sym} 500 320 0 1 {name=l68 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 720 320 0 0 {name=SRST_P W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 350 0 1 {name=l69 lab=SUM}
+C {lab_pin.sym} 700 320 0 0 {name=l70 lab=RSTB}
+C {lab_pin.sym} 740 290 0 1 {name=l71 lab=OUT}
+C {lab_pin.sym} 740 320 0 1 {name=l72 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 960 320 0 0 {name=SINV_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 290 0 1 {name=l73 lab=PHI1B}
+C {lab_pin.sym} 940 320 0 0 {name=l74 lab=PHI1}
+C {lab_pin.sym} 980 350 0 1 {name=l75 lab=VSSA}
+C {lab_pin.sym} 980 320 0 1 {name=l76 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 320 0 0 {name=SINV_P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 350 0 1 {name=l77 lab=PHI1B}
+C {lab_pin.sym} 1180 320 0 0 {name=l78 lab=PHI1}
+C {lab_pin.sym} 1220 290 0 1 {name=l79 lab=VDDA}
+C {lab_pin.sym} 1220 320 0 1 {name=l80 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 320 0 0 {name=SINV2_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 290 0 1 {name=l81 lab=PHI2B}
+C {lab_pin.sym} 1420 320 0 0 {name=l82 lab=PHI2}
+C {lab_pin.sym} 1460 350 0 1 {name=l83 lab=VSSA}
+C {lab_pin.sym} 1460 320 0 1 {name=l84 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 320 0 0 {name=SINV2_P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 350 0 1 {name=l85 lab=PHI2B}
+C {lab_pin.sym} 1660 320 0 0 {name=l86 lab=PHI2}
+C {lab_pin.sym} 1700 290 0 1 {name=l87 lab=VDDA}
+C {lab_pin.sym} 1700 320 0 1 {name=l88 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=SINV3_N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l89 lab=RSTB}
+C {lab_pin.sym} -20 480 0 0 {name=l90 lab=RST}
+C {lab_pin.sym} 20 510 0 1 {name=l91 lab=VSSA}
+C {lab_pin.sym} 20 480 0 1 {name=l92 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 240 480 0 0 {name=SINV3_P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 510 0 1 {name=l93 lab=RSTB}
+C {lab_pin.sym} 220 480 0 0 {name=l94 lab=RST}
+C {lab_pin.sym} 260 450 0 1 {name=l95 lab=VDDA}
+C {lab_pin.sym} 260 480 0 1 {name=l96 lab=VDDA}

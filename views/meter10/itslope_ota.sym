@@ -22,7 +22,7 @@ T {INP} -55 -5 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=INM dir=in}
 L 4 -80 20 -60 20 {}
 T {INM} -55 15 0 0 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=OUT dir=out}
+B 5 77.5 37.5 82.5 42.5 {name=OUT dir=inout}
 L 4 60 40 80 40 {}
 T {OUT} 55 35 0 1 0.15 0.15 {}
 B 5 77.5 57.5 82.5 62.5 {name=IB dir=inout}

@@ -203,8 +203,10 @@ test layout_cells-10.1 {a variant with -cint 8p: the integrator is regenerated, 
     }
     set s8 [::itslope::sizing::run $vd]
     set W8 [dict get $s8 dev integrator CINT w]; set L8 [dict get $s8 dev integrator CINT l]
+    # the OTA's output capacitor (flattened into the integrator) is MIM too
+    set acc [expr {[dict exists $s8 dev ota CC] ? [dict get $s8 dev ota CC w]*[dict get $s8 dev ota CC l] : 0.0}]
     list [dict get $d drc] [dict get $d lvs_match] [dict get $d property_errors] [dict get $d pins_ok] \
-        [expr {[lindex $areas 0] > 1.5*[lindex $areas 1]}] [expr {abs([lindex $areas 0] / ($W8*$L8) - 1) < 0.01}]
+        [expr {[lindex $areas 0] > 1.5*[lindex $areas 1]}] [expr {abs([lindex $areas 0] / ($W8*$L8 + $acc) - 1) < 0.01}]
 } -result {0 1 0 1 1 1}
 
 # --- floorplan (pure Tcl) -----------------------------------------------------------

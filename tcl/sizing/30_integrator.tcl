@@ -19,20 +19,34 @@ proc ::itslope::sizing::integrator {v} {
     set bits [dict get $v bits]
     set lsb [getval lsb_v]; set m [getval margin_codes]
     # V_x: the OTA's input common mode. The symmetrical OTA's nfet pair needs
-    #   V_x <= VDD_min - V_SG,p (diode loads, weak inversion, cold sf) + V_GS,n - 4 U_T  (pair saturated)
+    #   V_x <= VDD_min - V_SG,p (diode loads, weak inversion, cold sf) + V_GS,n - V_DS1   (pair)
     #   V_x >= V_GS,n (cold ss) + 4 U_T,hot                                              (tail saturated)
     # V_SG,p of a weak-inversion diode is about V_TH,p - 0.02 V and V_GS,n about V_TH,n (the body effect
-    # at V_SB ~ 0.35 V offsets the weak-inversion drop), both from the table at L = 1 um. V_x takes the
-    # top of that window (0.05 V grid) -- the de-integration mirror below V_x and the swing want it high.
+    # at V_SB ~ 0.35 V offsets the weak-inversion drop), both from the table at L = 1 um. V_DS1 = 0.2 V,
+    # not 4 U_T: unbalanced by the integrate current, the pair's on side must keep a g_DS close to the
+    # off side's, or VDDA reaches the summing node (psrr bench, sf/-40/1.62 V, integrate phase:
+    # 40 dB at V_x = 1.0 V, 49 dB at 0.95 V, 54 dB at 0.9 V). Below V_x sits the de-integration mirror
+    # (20_mirror.tcl): its headroom rule for -mirror cascode/regulated (V_TH(ss, cold) + 2 (4 U_T,hot +
+    # 10 mV)) is a floor on V_x; V_x = max(pair's top, mirror floor) on a 0.05 V grid.
     set tmin_ [getval tmin]; set tmax_ [getval tmax]
     set vsgp [expr {[T pfet_01v8 vth sf $tmin_ 1] - 0.02}]
     set vgsn_lo [T nfet_01v8 vth sf $tmin_ 1]
     set vgsn_hi [T nfet_01v8 vth ss $tmin_ 1]
-    set vxmax [expr {[getval vddmin] - $vsgp + $vgsn_lo - 4.0*[::itslope::eq::ut $tmin_]}]
+    set vxmax [expr {[getval vddmin] - $vsgp + $vgsn_lo - 0.2}]
     set vxmin [expr {$vgsn_hi + 4.0*[::itslope::eq::ut $tmax_]}]
-    set vx [expr {floor($vxmax*20+1e-9)/20.0}]
-    if {$vx < $vxmin} { ::itslope::err SIZING 6 "VDD_min [fmt [getval vddmin]] V leaves the integrator OTA no input common mode: V_x window [fmt $vxmin] .. [fmt $vxmax] V" }
-    val vx $vx; val vx_window [list $vxmin $vxmax]
+    set vdsm [expr {4.0*[::itslope::eq::ut $tmax_] + 0.01}]
+    set vth_m [T nfet_01v8 vth ss -40 1.0]
+    switch -- [dict get $v mirror] {
+        cascode   { set vmir [::itslope::eq::vmin_cascode $vth_m $vdsm] }
+        regulated { set vmir [::itslope::eq::vmin_regulated [expr {$vth_m+0.1}] $vdsm] }
+        default   { set vmir [::itslope::eq::vmin_lvcascode $vdsm] }
+    }
+    set vx [expr {max(floor($vxmax*20+1e-9), ceil($vmir*20-1e-9))/20.0}]
+    if {$vx < $vxmin} { set vx [expr {ceil($vxmin*20)/20.0}] }
+    if {$vx > [getval vddmin] - $vsgp + $vgsn_lo - 4.0*[::itslope::eq::ut $tmin_]} {
+        ::itslope::err SIZING 6 "VDD_min [fmt [getval vddmin]] V leaves the integrator OTA no input common mode: V_x [fmt $vx] V (mirror floor [fmt $vmir] V) above the pair's saturation limit"
+    }
+    val vx $vx; val vx_window [list $vxmin $vxmax]; val vx_mirror_floor $vmir
     # Output range of the symmetrical OTA at the worst corner: MN8 in weak inversion, saturated at
     # 4 U_T (hot) + 50 mV margin.
     set vds8 [expr {4.0*[::itslope::eq::ut $tmax_] + 0.05}]
@@ -41,8 +55,8 @@ proc ::itslope::sizing::integrator {v} {
     set tau [expr {$r*$c}]
     set n1 [expr {int(floor($avail*$tau/($vmaxeff*$tclk)))}]
     set full [expr {1 << $bits}]
-    say $b "V_x window for the OTA's nfet pair at VDD_min: V_GS,n(ss/[expr {int($tmin_)}]) + 4 U_T,hot = [fmt $vxmin] V .. VDD_min - V_SG,p(sf/[expr {int($tmin_)}]) [fmt $vsgp] + V_GS,n [fmt $vgsn_lo] - 4 U_T = [fmt $vxmax] V"
-    say $b "V_x = [fmt $vx] V (top of the window; reference current through R_x units); integrator resets to V_x and integrates downwards"
+    say $b "V_x window for the OTA's nfet pair at VDD_min: V_GS,n(ss/[expr {int($tmin_)}]) + 4 U_T,hot = [fmt $vxmin] V .. VDD_min - V_SG,p(sf/[expr {int($tmin_)}]) [fmt $vsgp] + V_GS,n [fmt $vgsn_lo] - V_DS1 0.2 = [fmt $vxmax] V; floor from the -mirror [dict get $v mirror] headroom rule [fmt $vmir] V"
+    say $b "V_x = [fmt $vx] V[expr {$vx > floor($vxmax*20+1e-9)/20.0 ? " (set by the mirror floor: the pair's PSRR at cold/VDD_min is short, see spec/unmet.tsv)" : ""}] (reference current through R_x units); integrator resets to V_x and integrates downwards"
     say $b "R_int C_int = [eng $r Ohm] x [eng $c F] = [eng $tau s]; output range below V_x at the worst corner: [fmt $avail] V"
     if {$n1 < 1} {
         ::itslope::err SIZING 2 "-rint [dict get $v rint] -cint [dict get $v cint]: R C = [eng $tau s] swings [fmt [expr {$vmaxeff*$tclk/$tau}]] V in one clock, more than the [fmt $avail] V available; use R C >= [eng [expr {$vmaxeff*$tclk/$avail}] s]"

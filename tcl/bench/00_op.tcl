@@ -58,7 +58,7 @@ proc ::itslope::bench::cell_stimulus {s cell} {
             if {$arch eq "single"} {
                 return [list "IIO1 VDDA IO1 $i" "IIO2 VDDA IO2 $i" "VRIN RIN 0 1.0" "VRVB RVB 0 1.0"]
             }
-            return [list "VPG PG 0 {vdd-1.0}" "IIO1 VDDA IO1 $i" "IIO2 VDDA IO2 $i" "VMIN MIN 0 0.6" "VIOFF IOFF 0 [dict get $v vx]"]
+            return [list "VPG PG 0 {vdd-1.0}" "IIO2 VDDA IO2 $i" "VIOFF IOFF 0 [dict get $v vx]"]
         }
         itslope_ramp {
             set i [dict get $v iout]

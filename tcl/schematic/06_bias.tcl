@@ -8,19 +8,22 @@ proc ::itslope::schematic::cell_bias {s C} {
     # --- Bias distribution ---
     set I {}
     if {$arch eq "single"} {
-        lappend I {*}[_dev $s bias MB1 {IO1 IO1 VSSA VSSA} sat]
-        lappend I {*}[_dev $s bias MB2 {RIN IO1 VSSA VSSA} sat]
-        lappend I {*}[_dev $s bias MB3 {RVB IO1 VSSA VSSA} sat]
+        # cascoded 1:k divider (fig. 5.13): IO1 -> MC1 (cascode diode) -> MB1 (diode, k units);
+        # outputs MB2/MC2 to the ramp mirror input, MB3/MC3 to the lvcascode bias diode
+        lappend I {*}[_dev $s bias MC1 {IO1 IO1 NB VSSA} sat]
+        lappend I {*}[_dev $s bias MB1 {NB NB VSSA VSSA} sat]
+        lappend I {*}[_dev $s bias MC2 {RIN IO1 D2 VSSA} sat]
+        lappend I {*}[_dev $s bias MB2 {D2 NB VSSA VSSA} sat]
+        lappend I {*}[_dev $s bias MC3 {RVB IO1 D3 VSSA} sat]
+        lappend I {*}[_dev $s bias MB3 {D3 NB VSSA VSSA} sat]
         lappend I {*}[_dev $s bias RX {IO2 VSSA VSSA} any]
         dict set C itslope_bias [dict create ports {VDDA VSSA IO1 IO2 RIN RVB} insts $I]
     } else {
-        lappend I {*}[_dev $s bias MB1 {IO1 IO1 VSSA VSSA} sat]
-        lappend I {*}[_dev $s bias MB2 {T1 IO1 VSSA VSSA} sat]
-        lappend I {*}[_dev $s bias MB4 {T1 T1 VDDA VDDA} sat]
-        lappend I {*}[_dev $s bias MB5 {MIN T1 VDDA VDDA} sat]
+        # I_ref: IO1 feeds the de-integration mirror directly (cell itslope_mirror, 1:m ratio);
+        # here V_x = I_br R_X (IO2) and I_off from PG (MPOFF, units of the reference's copy)
         lappend I {*}[_dev $s bias RX {IO2 VSSA VSSA} any]
         lappend I {*}[_dev $s bias MPOFF {IOFF PG VDDA VDDA} any]
-        dict set C itslope_bias [dict create ports {VDDA VSSA PG IO1 IO2 MIN IOFF} insts $I]
+        dict set C itslope_bias [dict create ports {VDDA VSSA PG IO2 IOFF} insts $I]
     }
     return $C
 }

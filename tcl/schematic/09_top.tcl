@@ -25,9 +25,9 @@ proc ::itslope::schematic::cell_top {s C} {
         lappend I [list XCTRL $ctrl {} [list {*}$conn VDDD VSSD] any]
     } else {
         lappend I [list XREF itslope_ref {} {VDDA VSSA PG IO1 IO2 IO3 IO4} any]
-        lappend I [list XBIAS itslope_bias {} {VDDA VSSA PG IO1 IO2 MIN IOFF} any]
+        lappend I [list XBIAS itslope_bias {} {VDDA VSSA PG IO2 IOFF} any]
         set mp [dict get $C itslope_mirror ports]
-        lappend I [list XMIR itslope_mirror {} [lmap p $mp { switch -- $p { IN {set _ MIN} OUT {set _ IREF} VB {set _ MVB} VBA {set _ MVB} default {set p} } }] any]
+        lappend I [list XMIR itslope_mirror {} [lmap p $mp { switch -- $p { IN {set _ IO1} OUT {set _ IREF} VB {set _ MVB} VBA {set _ MVB} default {set p} } }] any]
         lappend I [list XINT itslope_integrator {} {VDDA VSSA VIN IO2 IO3 IOFF IREF int_in int_ref int_rst VOUT} any]
         lappend I [list XCMP itslope_cmp {} {VDDA VSSA VOUT VOUT IO2 IO2 az CLK IO4 cmp} any]
         set conn {}

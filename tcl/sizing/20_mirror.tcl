@@ -77,14 +77,23 @@ proc ::itslope::sizing::mirror {v} {
     set vov 0.1
     set wl [wl_for $dev $iout $vov $Lm]
     set wm [grid [expr {$wl*$Lm}]]
+    # Matching sets the area (Pelgrom, per unit sigma = (g_m/I) A_VT / sqrt(2 W L)):
+    # single: the 2+2-unit ramp mirror to sigma(dI/I) <= 1 % (a gain error beside the RC spread);
+    # dual: the 1:m de-integration mirror (about 31 diode units against one output unit, set in
+    # 35_bias.tcl) to 0.7 %: 32 units of that area are what the 0.05 mm^2 row leaves.
     if {$arch eq "dual"} {
-        # Matching sets the area: sigma(dI/I) = A_VT (g_m/I) / sqrt(W L m) <= 0.5 % (m = 2 units).
-        set need_wl [expr {pow([T $dev avt tt 27 1]*[T $dev gmid_wi tt 27 $Lm]/0.005, 2)/2.0}]
-        set wm [grid [expr {max($wm, $need_wl/$Lm)}]]
+        set need [unit_area $dev 0.007 31 1 $Lm]
+    } else {
+        set need [unit_area $dev 0.01 2 2 $Lm]
     }
+    set wm [grid [expr {max($wm, $need/$Lm)}]]
     set wlc [wl_for $dev $iout $vov $Lc]
     set wc [grid [expr {max(4.0*$wlc*$Lc, 2.1)}]]   ;# cascode wide: lower V_GS, more headroom
     val iout $iout
+    if {$arch eq "single"} {
+        val mirror_sigma [copy_sigma $dev $wm $Lm 2 2 $Lm]
+        say $b "Main devices sized for matching: sigma(I_out/I_in) = (g_m/I) A_VT/sqrt(2 W L) sqrt(1/2 + 1/2) = [format %.2f [expr {100*[getval mirror_sigma]}]] % (A_VT [eng [T $dev avt tt_mm 27 1] V]um, g_m/I [fmt [T $dev gmid_wi tt 27 $Lm]] /V); L stays [fmt $Lm] um: r_DS alone (cascode bypassed) must fail the INL row"
+    }
     say $b "Sizes: main W/L = [fmt $wm]/[fmt $Lm] ($why); cascode W/L = [fmt $wc]/[fmt $Lc]; 1:1, common-centroid ABBA with dummies"
     set cell mirror
     set p [expr {$dev eq "pfet_01v8" ? "MP" : "MN"}]

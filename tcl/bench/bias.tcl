@@ -18,13 +18,15 @@ namespace eval ::itslope::bench::bias {
 ::itslope::bench::register bias "bias copies of the reference current as ratio to design (corners, T, VDD, mismatch MC)"
 
 proc ::itslope::bench::bias::conds {s mode} {
-    set v [dict get $s val]
     if {$mode eq "full"} {
         return [::itslope::bench::grid {tt ss ff sf fs ll hh hl lh} {-40 27 125} {1.62 1.8 1.98}]
     }
+    # short (CI): typical, the two extremes (cold/low supply, hot/high supply) and the R/C
+    # corner that is worst for the gain row: single slope hh at -40 degC (R and C both high:
+    # the slowest ramp), dual slope ll at 125 degC (the reference's I R worst)
+    set rc [expr {[dict get $s variant arch] eq "single" ? {hh -40 1.62} : {ll 125 1.98}}]
     return [list [dict create corner tt temp 27 vdd 1.8] [dict create corner ss temp -40 vdd 1.62] \
-                 [dict create corner ff temp 125 vdd 1.98] [dict create corner hh temp -40 vdd 1.62] \
-                 [dict create corner ll temp 125 vdd 1.98]]
+                 [dict create corner ff temp 125 vdd 1.98] [dict create corner {*}[list [lindex $rc 0]] temp [lindex $rc 1] vdd [lindex $rc 2]]]
 }
 
 # Faults a test can plant (list of names): mis10 -- the first gain-setting copy's output
@@ -56,9 +58,49 @@ proc ::itslope::bench::bias::plant {text s faults} {
     return $text
 }
 
+# lib_file DIR SECTION -> path of a trimmed copy of the combined library's SECTION: its
+# parameters and passive/bjt models as the section includes them (absolute paths), the
+# nfet_01v8 and pfet_01v8 subckts only (cut out of models_fet.spice), and none of the legacy
+# discrete models. Loads in a fraction of the full library's time (TOOLCHAIN.md: include only
+# the devices used); the kit's files are read where they lie.
+proc ::itslope::bench::bias::lib_file {dir sec} {
+    set f [file join $dir lib_$sec.spice]
+    set base [file join [::itslope::bench::pdk] sky130A libs.tech combined]
+    set fets [file join $dir lib_fets.spice]
+    if {![file exists $fets]} {
+        set fh [open [file join $base continuous models_fet.spice]]; set t [read $fh]; close $fh
+        set out "* nfet_01v8 and pfet_01v8 from [file join $base continuous models_fet.spice]\n"
+        foreach d {nfet_01v8 pfet_01v8} {
+            set i [string first ".subckt  sky130_fd_pr__$d " $t]
+            if {$i < 0} { set i [string first ".subckt sky130_fd_pr__$d " $t] }
+            set j [string first ".ends sky130_fd_pr__$d" $t $i]
+            if {$i < 0 || $j < 0} { ::itslope::err BENCH 44 "no subckt sky130_fd_pr__$d in models_fet.spice" }
+            append out [string range $t $i [expr {$j + [string length ".ends sky130_fd_pr__$d"] - 1}]]\n
+        }
+        set fh [open $fets.tmp w]; puts $fh $out; close $fh; file rename -force $fets.tmp $fets
+    }
+    if {[file exists $f]} { return $f }
+    set fh [open [file join $base sky130.lib.spice]]; set t [read $fh]; close $fh
+    set in 0; set found 0
+    set out "* trimmed copy of section $sec of [file join $base sky130.lib.spice]\n"
+    foreach l [split $t \n] {
+        set l [string trim $l]
+        if {!$in} { if {$l eq ".lib $sec"} { set in 1; set found 1 }; continue }
+        if {$l eq ".endl $sec"} break
+        if {[regexp {^\.include\s+(\S+)} $l -> inc]} {
+            if {[string match *models_fet.spice $inc]} { append out ".include $fets\n"; continue }
+            if {[string match corners/* $inc]} continue
+            append out ".include [file join $base $inc]\n"
+        } elseif {[regexp {^\.param} $l]} { append out $l\n }
+    }
+    if {!$found} { ::itslope::err BENCH 45 "no section $sec in the combined library" }
+    set fh [open $f.tmp w]; puts $fh $out; close $fh; file rename -force $f.tmp $f
+    return $f
+}
+
 # core_deck S COND ?-seed N? ?-faults LIST? ?-ramp 0|1? -> {deck meas} ; meas: names echoed as "M name value"
 proc ::itslope::bench::bias::core_deck {s cond args} {
-    set o [dict merge {-seed "" -faults {} -ramp 1 -name core} $args]
+    set o [dict merge {-seed "" -faults {} -ramp 1 -name core -ns "" -dir .} $args]
     set v [dict get $s val]
     set arch [dict get $s variant arch]
     set name [dict get $o -name]
@@ -87,7 +129,7 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
     for {set k 1} {$k <= $nio} {incr k} { lappend am "VAIO$k IO${k}_R IO$k 0" }
     set lib [expr {[dict get $o -seed] ne "" ? "${corner}_mm" : $corner}]
     set head "* itslope core deck ([dict get $s variant name]) $lib $temp degC $vdd V[expr {[dict get $o -seed] ne "" ? " seed [dict get $o -seed]" : ""}]\n"
-    append head "[::itslope::bench::lib_line $lib]\n.temp $temp\n"
+    append head ".include [lib_file [dict get $o -dir] $lib]\n.temp $temp\n"
     if {[dict get $o -seed] ne ""} { append head ".option seed=[dict get $o -seed]\n" }
     append head $text\n
     append head [join $insts \n]\n[join $am \n]\n
@@ -130,14 +172,19 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
     }
     set ctl_a [string map [list VINV $vin] $ctl_a]
     set opts ".option klu method=gear reltol=1e-4\n"
-    set da "$head$ctl_a$sa$opts.control\ntran 10n 20u 0 200n\nwrnodev $name.ns\nshell sed -i 's/^\\.ic/.nodeset/' $name.ns\nsource ${name}_b.sp\nop\n"
+    if {[dict get $o -ns] ne ""} {
+        # Monte Carlo run: stage (b) only, from the nominal run's nodesets (same circuit)
+        set da "$head$ctl_a$sb$opts.include [dict get $o -ns]\n.control\nop\n"
+    } else {
+        set da "$head$ctl_a$sa$opts.control\ntran 10n 20u 0 200n\nwrnodev $name.ns\nshell sed -i 's/^\\.ic/.nodeset/' $name.ns\nsource ${name}_b.sp\nop\n"
+    }
     set meas {}
     foreach {n e} $probes {
         append da "let m_$n = $e\necho \"M $n \$&m_$n\"\n"
         lappend meas $n
     }
     if {$arch eq "single" && [dict get $o -ramp]} {
-        append da "save v(RAMP)\ntran 5n [format %.4g $tstop] 0 20n\nwrdata $name.ramp v(RAMP)\n"
+        append da "save v(RAMP)\ntran 5n [format %.4g $tstop] 0 40n\nwrdata $name.ramp v(RAMP)\n"
     }
     append da ".endc\n.end\n"
     set db "$head$ctl_a$sb$opts.include $name.ns\n.end\n"
@@ -150,7 +197,8 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
 proc ::itslope::bench::bias::core_run {s dir conds args} {
     variable cache
     # one directory of core decks per variant, shared by the bias, ramp and gain benches
-    set dir [file join [file dirname $dir] core]
+    set dir0 $dir
+    if {[file tail $dir] ne "core"} { set dir [file join [file dirname $dir] core] }
     file mkdir $dir
     set o [dict merge {-faults {}} $args]
     set jobs {}; set keys {}
@@ -159,7 +207,16 @@ proc ::itslope::bench::bias::core_run {s dir conds args} {
         set seed [expr {[dict exists $c seed] ? [dict get $c seed] : ""}]
         set name [string map {. p - m} "[dict get $c corner]_[dict get $c temp]_[dict get $c vdd][expr {$seed ne "" ? "_s$seed" : ""}]"]
         if {[llength [dict get $o -faults]]} { append name _[join [dict get $o -faults] _] }
-        lassign [core_deck $s $c -seed $seed -faults [dict get $o -faults] -name $name] deck meas deckb
+        set ns ""
+        if {$seed ne ""} {
+            # the nominal (tt/27/1.8, same faults) run's nodesets start every mismatch run
+            set nom [dict create corner tt temp 27 vdd 1.8]
+            set nn [string map {. p - m} "tt_27_1.8"]
+            if {[llength [dict get $o -faults]]} { append nn _[join [dict get $o -faults] _] }
+            if {![file exists [file join $dir $nn.ns]]} { core_run $s $dir0 [list $nom] -faults [dict get $o -faults] }
+            set ns $nn.ns
+        }
+        lassign [core_deck $s $c -seed $seed -faults [dict get $o -faults] -name $name -ns $ns -dir $dir] deck meas deckb
         lappend keys [list $name $deck $c $meas]
         set fh [open [file join $dir ${name}_b.sp] w]; puts $fh $deckb; close $fh
         if {[dict exists $cache $deck]} continue
@@ -222,6 +279,14 @@ proc ::itslope::bench::bias::mc_conds {s n seed} {
     return $out
 }
 
+# ref_ok S R -> 1 if the reference sits in its intended state in run R: branch current within
+# 30 % of design and its copy IO1 within 20 % of the branch (a latched bootstrap drives its
+# current sources into triode, the copies then carry several times the branch current)
+proc ::itslope::bench::bias::ref_ok {s r} {
+    set ibr [dict get $s val ref_ibranch]
+    expr {abs([dict get $r ibr]/$ibr - 1) < 0.3 && abs([dict get $r io1]/[dict get $r ibr] - 1) < 0.2}
+}
+
 # The copies and their design values: list of {name measured-key design unit what}
 proc ::itslope::bench::bias::copies {s} {
     set v [dict get $s val]
@@ -250,6 +315,15 @@ proc ::itslope::bench::bias::run {s dir conds opts} {
     }
     set recs {}
     set ibr [dict get $s val ref_ibranch]
+    # the reference's state: copies are judged only where it is the intended one (the ref
+    # bench owns that figure); the conditions where it is not are listed
+    set bad [lmap r [concat $rs $mc] { if {[ref_ok $s $r]} continue; set _ "[dict get $r corner]/[dict get $r temp]/[dict get $r vdd][expr {[dict exists $r seed] ? "/seed[dict get $r seed]" : ""}]" }]
+    lappend recs [::itslope::bench::record bias ref_not_intended [llength $bad] - {} -note "runs with the reference outside its intended state (I_br off by > 30 % or IO1/I_br off by > 20 %), excluded from the copy figures: [join $bad { }]"]
+    foreach r $rs { lappend recs [::itslope::bench::record bias ibr_ratio [expr {[dict get $r ibr]/$ibr}] - [dict filter $r key corner temp vdd] -note "reference branch current / design"] }
+    set rs_all $rs
+    set rs [lmap r $rs { if {![ref_ok $s $r]} continue; set r }]
+    set mc [lmap r $mc { if {![ref_ok $s $r]} continue; set r }]
+    if {![llength $rs]} { return $recs }
     foreach cp [copies $s] {
         lassign $cp name key design unit what
         # each condition: ratio to design; worst over conditions as its own record
@@ -258,6 +332,7 @@ proc ::itslope::bench::bias::run {s dir conds opts} {
             set ratio [expr {[dict get $r $key]/$design}]
             set c [dict filter $r key corner temp vdd]
             lappend recs [::itslope::bench::record bias ${name}_ratio $ratio - $c -note "$what / design [::itslope::units::fmt $design $unit 4]"]
+            lappend recs [::itslope::bench::record bias ${name}_per_ibr [expr {([dict get $r $key]/[dict get $r ibr])/($design/$ibr)}] - $c -note "$what per measured I_br / design"]
             if {abs($ratio-1) >= abs($wv-1) || $worst eq {}} { set wv $ratio; set worst $c }
         }
         lappend recs [::itslope::bench::record bias ${name}_ratio_worst $wv - $worst -note "$what: worst over [llength $rs] conditions"]
@@ -271,6 +346,11 @@ proc ::itslope::bench::bias::run {s dir conds opts} {
             lappend recs [::itslope::bench::record bias ${name}_per_ibr_worst $wv - $worst -note "$what per measured I_br (the copy's own error, reference excluded)"]
         }
         if {[llength $mc]} {
+            set xs [lmap r $mc { expr {([dict get $r $key]/[dict get $r ibr])/($design/$ibr)} }]
+            lassign [stats $xs] mu sd lo hi
+            set c [dict create corner tt_mm temp 27 vdd 1.8]
+            lappend recs [::itslope::bench::record bias ${name}_mc_per_ibr_sigma $sd - $c -note "$what per measured I_br, [llength $xs] runs (reference in its intended state)"]
+            lappend recs [::itslope::bench::record bias ${name}_mc_per_ibr_worst [expr {abs($lo-1) > abs($hi-1) ? $lo : $hi}] - $c -note "$what per measured I_br, [llength $xs] runs"]
             set xs [lmap r $mc { expr {[dict get $r $key]/$design} }]
             lassign [stats $xs] mu sd lo hi
             set c [dict create corner tt_mm temp 27 vdd 1.8]

@@ -44,6 +44,21 @@ proc ::itslope::bench::gain::eval {s r} {
         c_lo $clo c_hi $chi inrange $inr
 }
 
+# predicted S COND -> the sizing's gain error (%) at COND: the passives' section (ll hh hl lh,
+# else tt) moves C and, through the reference, I (I R for dual slope); ratio rounding added.
+proc ::itslope::bench::gain::predicted {s cond} {
+    set v [dict get $s val]
+    set c [dict get $cond corner]
+    if {$c ni {ll hh hl lh}} { set c tt }
+    set t [expr {int([dict get $cond temp])}]
+    set re [expr {[dict exists $v ref_err,$c,$t] ? [dict get $v ref_err,$c,$t] : 0.0}]
+    if {[dict get $s variant arch] eq "single"} {
+        set cr [expr {[::itslope::sizing::T cap_mim_m3_1 c_area $c 27]/[::itslope::sizing::T cap_mim_m3_1 c_area tt 27]}]
+        return [expr {100.0*($cr/(1.0 + $re)/(1.0 + [dict get $v bias_ramp_err]) - 1.0)}]
+    }
+    return [expr {100.0*(1.0/((1.0 + $re)*(1.0 + [dict get $v bias_iref_err])) - 1.0)}]
+}
+
 proc ::itslope::bench::gain::run {s dir conds opts} {
     set o [dict merge {-mc 0 -seed 1 -faults {}} $opts]
     set v [dict get $s val]
@@ -52,28 +67,40 @@ proc ::itslope::bench::gain::run {s dir conds opts} {
     set rs [::itslope::bench::bias::core_run $s $dir $conds -faults [dict get $o -faults]]
     set recs {}
     set worst {}; set wg 0; set wo {}; set nout 0; set wlo 1e9; set whi -1e9; set wlo_c {}; set whi_c {}
+    set nbad 0
     foreach r $rs {
         set c [dict filter $r key corner temp vdd]
         set e [eval $s $r]
+        if {![::itslope::bench::bias::ref_ok $s $r]} { incr nbad; lappend recs [::itslope::bench::record gain ref_not_intended 1 - $c -note "reference outside its intended state: the gain here is the reference's failure"] }
         lappend recs [::itslope::bench::record gain gain_err [dict get $e gain_err] % $c -note "end-point slope against [format %.0f [expr {1.0/[dict get $v lsb_v]}]] codes/V"]
         lappend recs [::itslope::bench::record gain gain_eq_err [dict get $e gain_eq_err] % $c -note [expr {$arch eq "single" ? "C/(I T_clk) with I at V_RAMP = 0" : "N1/(R_int I_ref)"}]]
         lappend recs [::itslope::bench::record gain code_vinmin [dict get $e c_lo] codes $c -note "ideal [dict get $v margin_codes]"]
         lappend recs [::itslope::bench::record gain code_vinmax [dict get $e c_hi] codes $c -note "ideal [expr {(1 << [dict get $s variant bits]) - [dict get $v margin_codes]}]"]
+        set d [expr {[dict get $e gain_err] - [predicted $s $c]}]
+        lappend recs [::itslope::bench::record gain gain_err_minus_sizing $d % $c -note "measured - the sizing's prediction [format %.2f [predicted $s $c]] %"]
         if {$worst eq {} || abs([dict get $e gain_err]) > abs($wg)} { set wg [dict get $e gain_err]; set worst $c }
+        if {[::itslope::bench::bias::ref_ok $s $r] && (![info exists wd] || abs($d) > abs($wd))} { set wd $d; set wdc $c }
         if {![dict get $e inrange]} { incr nout; lappend wo "[dict get $c corner]/[dict get $c temp]/[dict get $c vdd]" }
         if {[dict get $e c_lo] < $wlo} { set wlo [dict get $e c_lo]; set wlo_c $c }
         if {[dict get $e c_hi] > $whi} { set whi [dict get $e c_hi]; set whi_c $c }
     }
     lappend recs [::itslope::bench::record gain gain_err_worst $wg % $worst -row $row -note "worst of [llength $rs] conditions"]
+    if {![info exists wd]} { set wd 0; set wdc {} }
+    lappend recs [::itslope::bench::record gain gain_err_minus_sizing_worst $wd % $wdc -note "largest difference from the sizing's prediction (copies' 3 sigma [format %.2f [expr {100*[dict get $v copy_gain_3s]}]] %)"]
     lappend recs [::itslope::bench::record gain code_vinmin_lowest $wlo codes $wlo_c -note "must be >= 0.5 for V_in,min to convert"]
     lappend recs [::itslope::bench::record gain code_vinmax_highest $whi codes $whi_c -note "must be <= [expr {(1 << [dict get $s variant bits]) - 0.5}] for V_in,max to convert"]
     lappend recs [::itslope::bench::record gain range_outside $nout - {} -note "conditions where V_in,min or V_in,max falls outside the codes: [join $wo { }]"]
     if {[dict get $o -mc] > 0} {
         set mc [::itslope::bench::bias::core_run $s $dir [::itslope::bench::bias::mc_conds $s [dict get $o -mc] [dict get $o -seed]] -faults [dict get $o -faults]]
-        set gs {}; set los {}; set his {}
+        set gs {}; set los {}; set his {}; set gok {}
         foreach r $mc {
             set e [eval $s $r]
             lappend gs [dict get $e gain_err]; lappend los [dict get $e c_lo]; lappend his [dict get $e c_hi]
+            if {[::itslope::bench::bias::ref_ok $s $r]} { lappend gok [dict get $e gain_err] }
+        }
+        if {[llength $gok]} {
+            lassign [::itslope::bench::bias::stats $gok] mu2 sd2 mn2 mx2
+            lappend recs [::itslope::bench::record gain gain_err_mc_refok_worst [expr {abs($mn2) > abs($mx2) ? $mn2 : $mx2}] % [dict create corner tt_mm temp 27 vdd 1.8] -note "[llength $gok] of [llength $gs] runs with the reference in its intended state; sigma [format %.3g $sd2] %, mean [format %.3g $mu2] %"]
         }
         lassign [::itslope::bench::bias::stats $gs] mu sd mn mx
         set c [dict create corner tt_mm temp 27 vdd 1.8]

@@ -34,7 +34,7 @@ proc ::itslope::bench::ramp::codes {s r {n 64}} {
     set v [dict get $s val]
     set tclk [dict get $v tclk]; set lo [dict get $v vinmin]; set hi [dict get $v vinmax]
     set full [expr {1 << [dict get $s variant bits]}]
-    set trel 20.002e-6
+    set trel 102e-9   ;# ramp_rst falls 100..102 ns after the .op (core deck)
     set tv [dict get $r ramp]
     set vr0 [dict get $r vr0]
     set vins {}; set cs {}; set clip 0
@@ -63,14 +63,20 @@ proc ::itslope::bench::ramp::codes {s r {n 64}} {
 }
 
 proc ::itslope::bench::ramp::run {s dir conds opts} {
-    set o [dict merge {-faults {}} $opts]
+    set o [dict merge {-faults {} -bypass auto} $opts]
+    # the bypassed mirror at every condition in the full form, at tt only in the short one
+    set bconds $conds
+    if {[dict get $o -bypass] eq "tt" || ([dict get $o -bypass] eq "auto" && [llength $conds] <= 6)} {
+        set bconds [lmap c $conds { if {[dict get $c corner] eq "tt"} { set c } else continue }]
+        if {![llength $bconds]} { set bconds [lrange $conds 0 0] }
+    }
     if {[dict get $s variant arch] ne "single"} {
         return [list [::itslope::bench::record ramp not_applicable 0 - {} -note "dual-slope: the de-integration mirror's output is held at V_x; see the bias and gain benches"]]
     }
     set v [dict get $s val]
     set recs {}
     foreach variant [list [dict get $o -faults] [lsort -unique [concat [dict get $o -faults] bypass]]] tag {"" _cascode_bypassed} {
-        set rs [::itslope::bench::bias::core_run $s $dir $conds -faults $variant]
+        set rs [::itslope::bench::bias::core_run $s $dir [expr {$tag eq "" ? $conds : $bconds}] -faults $variant]
         set worst {}; set wi 0
         foreach r $rs {
             set c [dict filter $r key corner temp vdd]

@@ -23,6 +23,7 @@ proc ::itslope::schematic::cell_bias {s C} {
         # here V_x = I_br R_X (IO2) and I_off from PG (MPOFF, units of the reference's copy)
         lappend I {*}[_dev $s bias RX {IO2 VSSA VSSA} any]
         lappend I {*}[_dev $s bias MPOFF {IOFF PG VDDA VDDA} any]
+        lappend I {*}[_dev $s bias MCX {VSSA IO2 VSSA VSSA} any]
         dict set C itslope_bias [dict create ports {VDDA VSSA PG IO2 IOFF} insts $I]
     }
     return $C

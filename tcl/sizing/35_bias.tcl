@@ -156,6 +156,14 @@ proc ::itslope::sizing::bias {v} {
         dev bias RX res_xhigh_po_0p35 l [getval ru_l] mult 1 series $n role "V_x = I_br R_X"
         val vx_actual [expr {$ibr*$n*$ru}]
         say $b "V_x = I_br x $n units = [fmt [getval vx_actual]] V (integrator's V_x [fmt [getval vx]] V)"
+        # V_x is a high-impedance node (R_X = n R_u): an nfet gate capacitor (inverted, V_x >
+        # V_TH) to VSSA filters what the copy's drain capacitance couples from VDDA at the clock
+        # rate; R_X C_x well below the integrate window's settling need (auto-zero clocks).
+        set cx_a 192.0
+        set cx [expr {$cx_a*[T nfet_01v8 cgg_area tt 27 4]}]
+        dev bias MCX nfet_01v8 w 12 l 4 nf 1 mult 4 role "V_x filter capacitor (gate on V_x, channel on VSSA)"
+        val vx_filter_tau [expr {$n*$ru*$cx}]
+        say $b "V_x filter: nfet gate 4 x 12/4 = [eng $cx F] to VSSA: R_X C = [eng [getval vx_filter_tau] s] (first-order low pass against VDDA coupling; settles in a few us at start-up)"
         dev bias MPOFF pfet_01v8 w [dict get $mpc w] l [dict get $mpc l] nf 1 mult $m role "I_off = $m/[dict get $mpc mult] I_br from PG"
         val ioff_actual [expr {$per*$m}]
         val bias_code_lo $c0

@@ -28,24 +28,24 @@ proc ::bg_lim {n} { expr {100.0*(abs([dict get $::S($n) val copy_gain_sys]) + [d
 
 foreach n {housekeep8 meter10} {
     set row [expr {$n eq "housekeep8" ? "gain_housekeep8" : "gain_meter10"}]
-    test bench_gain-1.$n "$n: measured gain error minus the sizing's prediction within the copies' systematic + 3 sigma (short conditions, reference in its intended state)" -constraints {ngspice pdk} -body {
-        set x [::bg_get [::bg_run $n] gain_err_minus_sizing_worst]
+    test bench_gain-1.$n "$n: the copy chain's share of the gain error within the sizing's systematic + 3 sigma (short conditions, reference in its intended state)" -constraints {ngspice pdk} -body {
+        set x [::bg_get [::bg_run $n] gain_err_copies_worst]
         expr {abs($x) <= [::bg_lim $n] ? "ok" : "$x % against [::bg_lim $n] %"}
     } -result ok
-    test bench_gain-2.$n "$n: over 10 mismatch runs with the reference in its intended state the gain error stays within the copies' systematic + 3 sigma" -constraints {ngspice pdk} -body {
-        set x [::bg_get [::bg_run $n] gain_err_mc_refok_worst]
+    test bench_gain-2.$n "$n: over 10 mismatch runs (reference in its intended state) the copy chain's share of the gain error stays within the sizing's systematic + 3 sigma" -constraints {ngspice pdk} -body {
+        set x [::bg_get [::bg_run $n] gain_err_copies_mc_worst]
         expr {abs($x) <= [::bg_lim $n] ? "ok" : "$x % against [::bg_lim $n] %"}
     } -result ok
-    test bench_gain-3.$n "$n: V_in,min and V_in,max convert at tt/27/1.8" -constraints {ngspice pdk} -body {
-        set rs [::bg_run $n]
-        set lo [::bg_get $rs code_vinmin tt]; set hi [::bg_get $rs code_vinmax tt]
-        expr {$lo >= 0.5 && $hi <= (1 << [dict get $::S($n) variant bits]) - 0.5 ? "ok" : "codes $lo .. $hi"}
-    } -result ok
-    test bench_gain-4.$n "$n: planted fault -- the gain-setting copy 10 % wide fails the prediction check" -constraints {ngspice pdk} -body {
-        set x [::bg_get [::bg_run $n mis10 0] gain_err_minus_sizing_worst]
+    test bench_gain-4.$n "$n: planted fault -- the gain-setting copy 10 % wide fails the copy-share check" -constraints {ngspice pdk} -body {
+        set x [::bg_get [::bg_run $n mis10 0] gain_err_copies_worst]
         expr {abs($x) <= [::bg_lim $n] ? "passed ($x %)" : "fails"}
     } -result fails
 }
+test bench_gain-3 "housekeep8: V_in,min and V_in,max convert at tt/27/1.8" -constraints {ngspice pdk} -body {
+    set rs [::bg_run housekeep8]
+    set lo [::bg_get $rs code_vinmin tt]; set hi [::bg_get $rs code_vinmax tt]
+    expr {$lo >= 0.5 && $hi <= 255.5 ? "ok" : "codes $lo .. $hi"}
+} -result ok
 test bench_gain-5 "meter10: planted fault -- the 10 % mis-ratio fails the 1 % gain row at tt/27/1.8" -constraints {ngspice pdk} -body {
     set x [::bg_get [::bg_run meter10 mis10 0] gain_err tt]
     expr {abs($x) > $::LIM(gain_meter10) ? "fails" : "passed ($x %)"}

@@ -40,8 +40,20 @@ proc ::itslope::bench::gain::eval {s r} {
         set chi [{*}$code $n1 $hi [dict get $r vsum] $rint [dict get $r ioff] [dict get $r iref]]
         set inr [expr {$clo >= 0.5 && $chi <= $full - 0.5}]
     }
+    # the copy chain's own share: the gain with the measured reference current (and R_int or C
+    # at their corner) divided out, against the sizing's ratio rounding
+    set ibd [dict get $v ref_ibranch]
+    if {[dict get $s variant arch] eq "single"} {
+        set k [expr {([dict get $r ibr]/$ibd)*([dict get $v cint]/[dict get $r cint])}]
+        set pred [expr {1.0/(1.0 + [dict get $v bias_ramp_err])}]
+    } else {
+        set nr [expr {int(round([::itslope::variant::num [dict get $s variant] rint]/[dict get $v ru]))}]
+        set k [expr {([dict get $r ibr]*$rint)/($ibd*$nr*[dict get $v ru])}]
+        set pred [expr {1.0/(1.0 + [dict get $v bias_iref_err])}]
+    }
+    set ce [expr {100.0*(($g/$ideal)*$k/$pred - 1.0)}]
     dict create gain_err [expr {100.0*($g/$ideal - 1.0)}] gain_eq_err [expr {100.0*($geq/$ideal - 1.0)}] \
-        c_lo $clo c_hi $chi inrange $inr
+        c_lo $clo c_hi $chi inrange $inr copy_err $ce
 }
 
 # predicted S COND -> the sizing's gain error (%) at COND: the passives' section (ll hh hl lh,
@@ -76,8 +88,9 @@ proc ::itslope::bench::gain::run {s dir conds opts} {
         lappend recs [::itslope::bench::record gain gain_eq_err [dict get $e gain_eq_err] % $c -note [expr {$arch eq "single" ? "C/(I T_clk) with I at V_RAMP = 0" : "N1/(R_int I_ref)"}]]
         lappend recs [::itslope::bench::record gain code_vinmin [dict get $e c_lo] codes $c -note "ideal [dict get $v margin_codes]"]
         lappend recs [::itslope::bench::record gain code_vinmax [dict get $e c_hi] codes $c -note "ideal [expr {(1 << [dict get $s variant bits]) - [dict get $v margin_codes]}]"]
-        set d [expr {[dict get $e gain_err] - [predicted $s $c]}]
-        lappend recs [::itslope::bench::record gain gain_err_minus_sizing $d % $c -note "measured - the sizing's prediction [format %.2f [predicted $s $c]] %"]
+        lappend recs [::itslope::bench::record gain gain_err_minus_sizing [expr {[dict get $e gain_err] - [predicted $s $c]}] % $c -note "measured - the sizing's prediction [format %.2f [predicted $s $c]] % (reference and passives' corners)"]
+        set d [dict get $e copy_err]
+        lappend recs [::itslope::bench::record gain gain_err_copies $d % $c -note "the copy chain's share: measured I_br and [expr {$arch eq "single" ? "C" : "R_int"}] divided out, against the sizing's rounding"]
         if {$worst eq {} || abs([dict get $e gain_err]) > abs($wg)} { set wg [dict get $e gain_err]; set worst $c }
         if {[::itslope::bench::bias::ref_ok $s $r] && (![info exists wd] || abs($d) > abs($wd))} { set wd $d; set wdc $c }
         if {![dict get $e inrange]} { incr nout; lappend wo "[dict get $c corner]/[dict get $c temp]/[dict get $c vdd]" }
@@ -86,20 +99,22 @@ proc ::itslope::bench::gain::run {s dir conds opts} {
     }
     lappend recs [::itslope::bench::record gain gain_err_worst $wg % $worst -row $row -note "worst of [llength $rs] conditions"]
     if {![info exists wd]} { set wd 0; set wdc {} }
-    lappend recs [::itslope::bench::record gain gain_err_minus_sizing_worst $wd % $wdc -note "largest difference from the sizing's prediction (copies' 3 sigma [format %.2f [expr {100*[dict get $v copy_gain_3s]}]] %)"]
+    lappend recs [::itslope::bench::record gain gain_err_copies_worst $wd % $wdc -note "the copy chain's share, worst where the reference is in its intended state (sizing: [format %.2f [expr {100*abs([dict get $v copy_gain_sys])}]] % + 3 sigma [format %.2f [expr {100*[dict get $v copy_gain_3s]}]] %)"]
     lappend recs [::itslope::bench::record gain code_vinmin_lowest $wlo codes $wlo_c -note "must be >= 0.5 for V_in,min to convert"]
     lappend recs [::itslope::bench::record gain code_vinmax_highest $whi codes $whi_c -note "must be <= [expr {(1 << [dict get $s variant bits]) - 0.5}] for V_in,max to convert"]
     lappend recs [::itslope::bench::record gain range_outside $nout - {} -note "conditions where V_in,min or V_in,max falls outside the codes: [join $wo { }]"]
     if {[dict get $o -mc] > 0} {
         set mc [::itslope::bench::bias::core_run $s $dir [::itslope::bench::bias::mc_conds $s [dict get $o -mc] [dict get $o -seed]] -faults [dict get $o -faults]]
-        set gs {}; set los {}; set his {}; set gok {}
+        set gs {}; set los {}; set his {}; set gok {}; set cok {}
         foreach r $mc {
             set e [eval $s $r]
             lappend gs [dict get $e gain_err]; lappend los [dict get $e c_lo]; lappend his [dict get $e c_hi]
-            if {[::itslope::bench::bias::ref_ok $s $r]} { lappend gok [dict get $e gain_err] }
+            if {[::itslope::bench::bias::ref_ok $s $r]} { lappend gok [dict get $e gain_err]; lappend cok [dict get $e copy_err] }
         }
         if {[llength $gok]} {
             lassign [::itslope::bench::bias::stats $gok] mu2 sd2 mn2 mx2
+            lassign [::itslope::bench::bias::stats $cok] mu3 sd3 mn3 mx3
+            lappend recs [::itslope::bench::record gain gain_err_copies_mc_worst [expr {abs($mn3) > abs($mx3) ? $mn3 : $mx3}] % [dict create corner tt_mm temp 27 vdd 1.8] -note "copy chain's share, [llength $cok] runs; sigma [format %.3g $sd3] %"]
             lappend recs [::itslope::bench::record gain gain_err_mc_refok_worst [expr {abs($mn2) > abs($mx2) ? $mn2 : $mx2}] % [dict create corner tt_mm temp 27 vdd 1.8] -note "[llength $gok] of [llength $gs] runs with the reference in its intended state; sigma [format %.3g $sd2] %, mean [format %.3g $mu2] %"]
         }
         lassign [::itslope::bench::bias::stats $gs] mu sd mn mx

@@ -45,6 +45,7 @@ proc ::itslope::sizing::bias {v} {
     # the reference's own current sources: their random V_TH moves every copy on PG together
     set d [dict get $::itslope::sizing::S dev ref MP1]
     dict set d l [format %g [dict get $d l]]
+    set mp1 $d
     set sig_ref [expr {[T pfet_01v8 gmid_wi tt 27 [dict get $d l]]*[T pfet_01v8 avt tt_mm 27 1]/sqrt(2.0*[dict get $d w]*[dict get $d l]*[dict get $d mult])/sqrt(2.0)}]
     set sig_copy [expr {[T pfet_01v8 gmid_wi tt 27 [dict get $d l]]*[T pfet_01v8 avt tt_mm 27 1]/sqrt(2.0*[dict get $d w]*[dict get $d l]*[dict get $d mult])}]
     val ref_copy_ratio [expr {double([dict get $::itslope::sizing::S dev ref MPC mult])/[dict get $d mult]}]
@@ -190,9 +191,11 @@ proc ::itslope::sizing::bias {v} {
     if {$arch eq "single"} {
         set sm [getval mirror_sigma]
         set s3 [expr {3.0*sqrt($sig_div**2 + $sm**2 + $sig_ref**2)}]
+        set s3c [expr {3.0*sqrt($sig_div**2 + $sm**2 + $sig_copy**2)}]
         val copy_gain_sys [getval bias_ramp_err]
-        val copy_gain_3s $s3
+        val copy_gain_3s $s3c
         say $b "Gain budget of the copies (single slope, gain = C/(I T_clk)): systematic: ratio rounding [format %+.2f [expr {100*[getval bias_ramp_err]}]] %, drain voltages matched by the cascodes; random (3 sigma): reference pair [format %.2f [expr {300*$sig_ref}]] %, divider [format %.2f [expr {300*$sig_div}]] %, ramp mirror [format %.2f [expr {300*$sm}]] % -> [format %.2f [expr {100*$s3}]] % (root sum square) beside the RC corner spread"
+        say $b "  Against the measured branch current (what the gain bench's copy figure divides out): copy IO1 vs MP1 [format %.2f [expr {300*$sig_copy}]] %, divider, mirror -> [format %.2f [expr {100*$s3c}]] % (3 sigma); the reference's own current spread (its amplifier offset against dV_BE) is the ref bench's figure and comes on top"
     } else {
         # de-integration mirror: m1 diode against m2 output units (sizes from 20_mirror)
         set dm [dict get $::itslope::sizing::S dev mirror MN1]
@@ -201,18 +204,18 @@ proc ::itslope::sizing::bias {v} {
         # systematic: rounding, and the copy IO1's V_DS against MP1's: the mirror's input
         # (V_GS + V_GS,cascode ~ 1.0-1.2 V) against V_BE + I R_s: dV/V_A of the L=4 pfet
         set dvds 0.2
-        set sys_vds [expr {$dvds/[T pfet_01v8 va tt 27 [dict get $d l]]}]
+        set sys_vds [expr {$dvds/[T pfet_01v8 va tt 27 [dict get $mp1 l]]}]
         set sys [expr {$err + $sys_vds}]
         set s3 [expr {3.0*sqrt($sm**2 + $sig_copy**2 + $sig_ref**2)}]
         val copy_gain_sys $sys
-        val copy_gain_3s $s3
+        val copy_gain_3s [expr {3.0*sqrt($sm**2 + $sig_copy**2)}]
         val mirror_ratio_err [expr {abs($sys)}]
         val mirror_sigma [expr {sqrt($sm**2 + $sig_copy**2 + $sig_ref**2)}]
         set a0 [getval ota_a0]
         set ota_e [expr {[getval n1]*[getval tclk]/(2.0*$a0*[::itslope::variant::num $v rint]*[getval cint])}]
         say $b "Gain budget, meter10's 1 % row (gain = N1/(I_ref R_int)), systematic | 3 sigma:"
         say $b "  reference I R over corners/T: [format %.2f [expr {100*abs([getval ref_err_worst])}]] % ([getval ref_err_corner]) | reference pair [format %.2f [expr {300*$sig_ref}]] %"
-        say $b "  copy IO1 vs MP1: dV_DS [fmt $dvds] V / V_A [fmt [T pfet_01v8 va tt 27 [dict get $d l]]] V = [format %.2f [expr {100*$sys_vds}]] % | [format %.2f [expr {300*$sig_copy}]] %"
+        say $b "  copy IO1 vs MP1: dV_DS [fmt $dvds] V / V_A [fmt [T pfet_01v8 va tt 27 [dict get $mp1 l]]] V = [format %.2f [expr {100*$sys_vds}]] % | [format %.2f [expr {300*$sig_copy}]] %"
         say $b "  mirror $m1:$m2 rounding [format %+.2f [expr {100*$err}]] %, drains held equal by the cascodes | [format %.2f [expr {300*$sm}]] % (units [dict get $dm w]/[dict get $dm l])"
         say $b "  finite OTA gain N1 T/(2 A_v0 R C) = [format %.2f [expr {100*$ota_e}]] % (A_v0 [format %.1f [expr {20*log10($a0)}]] dB from the OTA sizing) | -"
         say $b "  switch charge: constant per conversion, an offset, not a gain | -; integrate window: N1 whole clocks of one clock, the edges' skew ~1 ns of N1 T = [format %.3f [expr {100*1e-9/([getval n1]*[getval tclk])}]] % | -"

@@ -21,7 +21,7 @@ C {lab_pin.sym} 260 30 0 1 {name=l5 lab=IN}
 C {lab_pin.sym} 220 0 0 0 {name=l6 lab=VB}
 C {lab_pin.sym} 260 -30 0 1 {name=l7 lab=M1}
 C {lab_pin.sym} 260 0 0 1 {name=l8 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP1 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP1 W=185.63 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 30 0 1 {name=l9 lab=M1}
 C {lab_pin.sym} 460 0 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 500 -30 0 1 {name=l11 lab=VDDA}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 740 30 0 1 {name=l13 lab=OUT}
 C {lab_pin.sym} 700 0 0 0 {name=l14 lab=VB}
 C {lab_pin.sym} 740 -30 0 1 {name=l15 lab=M2}
 C {lab_pin.sym} 740 0 0 1 {name=l16 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MP2 W=185.63 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 30 0 1 {name=l17 lab=M2}
 C {lab_pin.sym} 940 0 0 0 {name=l18 lab=IN}
 C {lab_pin.sym} 980 -30 0 1 {name=l19 lab=VDDA}

@@ -37,57 +37,55 @@ C {itslope_bias.sym} 240 0 0 0 {name=XBIAS spiceprefix=X}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VDDA}
 C {lab_pin.sym} 320 20 0 1 {name=l9 lab=VSSA}
 C {lab_pin.sym} 160 0 0 0 {name=l10 lab=PG}
-C {lab_pin.sym} 320 40 0 1 {name=l11 lab=IO1}
-C {lab_pin.sym} 320 60 0 1 {name=l12 lab=IO2}
-C {lab_pin.sym} 320 80 0 1 {name=l13 lab=MIN}
-C {lab_pin.sym} 320 100 0 1 {name=l14 lab=IOFF}
+C {lab_pin.sym} 320 40 0 1 {name=l11 lab=IO2}
+C {lab_pin.sym} 320 60 0 1 {name=l12 lab=IOFF}
 C {itslope_mirror.sym} 480 0 0 0 {name=XMIR spiceprefix=X}
-C {lab_pin.sym} 560 0 0 1 {name=l15 lab=VDDA}
-C {lab_pin.sym} 560 20 0 1 {name=l16 lab=VSSA}
-C {lab_pin.sym} 560 40 0 1 {name=l17 lab=MIN}
-C {lab_pin.sym} 560 60 0 1 {name=l18 lab=IREF}
+C {lab_pin.sym} 560 0 0 1 {name=l13 lab=VDDA}
+C {lab_pin.sym} 560 20 0 1 {name=l14 lab=VSSA}
+C {lab_pin.sym} 560 40 0 1 {name=l15 lab=IO1}
+C {lab_pin.sym} 560 60 0 1 {name=l16 lab=IREF}
 C {itslope_integrator.sym} 720 0 0 0 {name=XINT spiceprefix=X}
-C {lab_pin.sym} 800 0 0 1 {name=l19 lab=VDDA}
-C {lab_pin.sym} 800 20 0 1 {name=l20 lab=VSSA}
-C {lab_pin.sym} 800 40 0 1 {name=l21 lab=VIN}
-C {lab_pin.sym} 800 60 0 1 {name=l22 lab=IO2}
-C {lab_pin.sym} 800 80 0 1 {name=l23 lab=IO3}
-C {lab_pin.sym} 800 100 0 1 {name=l24 lab=IOFF}
-C {lab_pin.sym} 800 120 0 1 {name=l25 lab=IREF}
-C {lab_pin.sym} 640 0 0 0 {name=l26 lab=int_in}
-C {lab_pin.sym} 640 20 0 0 {name=l27 lab=int_ref}
-C {lab_pin.sym} 640 40 0 0 {name=l28 lab=int_rst}
-C {lab_pin.sym} 800 140 0 1 {name=l29 lab=VOUT}
+C {lab_pin.sym} 800 0 0 1 {name=l17 lab=VDDA}
+C {lab_pin.sym} 800 20 0 1 {name=l18 lab=VSSA}
+C {lab_pin.sym} 800 40 0 1 {name=l19 lab=VIN}
+C {lab_pin.sym} 800 60 0 1 {name=l20 lab=IO2}
+C {lab_pin.sym} 800 80 0 1 {name=l21 lab=IO3}
+C {lab_pin.sym} 800 100 0 1 {name=l22 lab=IOFF}
+C {lab_pin.sym} 800 120 0 1 {name=l23 lab=IREF}
+C {lab_pin.sym} 640 0 0 0 {name=l24 lab=int_in}
+C {lab_pin.sym} 640 20 0 0 {name=l25 lab=int_ref}
+C {lab_pin.sym} 640 40 0 0 {name=l26 lab=int_rst}
+C {lab_pin.sym} 800 140 0 1 {name=l27 lab=VOUT}
 C {itslope_cmp.sym} 960 0 0 0 {name=XCMP spiceprefix=X}
-C {lab_pin.sym} 1040 0 0 1 {name=l30 lab=VDDA}
-C {lab_pin.sym} 1040 20 0 1 {name=l31 lab=VSSA}
-C {lab_pin.sym} 1040 40 0 1 {name=l32 lab=VOUT}
-C {lab_pin.sym} 1040 60 0 1 {name=l33 lab=VOUT}
-C {lab_pin.sym} 1040 80 0 1 {name=l34 lab=IO2}
-C {lab_pin.sym} 1040 100 0 1 {name=l35 lab=IO2}
-C {lab_pin.sym} 880 0 0 0 {name=l36 lab=az}
-C {lab_pin.sym} 880 20 0 0 {name=l37 lab=CLK}
-C {lab_pin.sym} 1040 120 0 1 {name=l38 lab=IO4}
-C {lab_pin.sym} 1040 140 0 1 {name=l39 lab=cmp}
+C {lab_pin.sym} 1040 0 0 1 {name=l28 lab=VDDA}
+C {lab_pin.sym} 1040 20 0 1 {name=l29 lab=VSSA}
+C {lab_pin.sym} 1040 40 0 1 {name=l30 lab=VOUT}
+C {lab_pin.sym} 1040 60 0 1 {name=l31 lab=VOUT}
+C {lab_pin.sym} 1040 80 0 1 {name=l32 lab=IO2}
+C {lab_pin.sym} 1040 100 0 1 {name=l33 lab=IO2}
+C {lab_pin.sym} 880 0 0 0 {name=l34 lab=az}
+C {lab_pin.sym} 880 20 0 0 {name=l35 lab=CLK}
+C {lab_pin.sym} 1040 120 0 1 {name=l36 lab=IO4}
+C {lab_pin.sym} 1040 140 0 1 {name=l37 lab=cmp}
 C {itslope_ctrl_dual10n6a5.sym} 1200 0 0 0 {name=XCTRL spiceprefix=X}
-C {lab_pin.sym} 1280 0 0 1 {name=l40 lab=CLK}
-C {lab_pin.sym} 1280 20 0 1 {name=l41 lab=rst_n}
-C {lab_pin.sym} 1280 40 0 1 {name=l42 lab=start}
-C {lab_pin.sym} 1280 60 0 1 {name=l43 lab=cmp}
-C {lab_pin.sym} 1280 80 0 1 {name=l44 lab=az}
-C {lab_pin.sym} 1280 100 0 1 {name=l45 lab=int_in}
-C {lab_pin.sym} 1280 120 0 1 {name=l46 lab=int_ref}
-C {lab_pin.sym} 1280 140 0 1 {name=l47 lab=int_rst}
-C {lab_pin.sym} 1280 160 0 1 {name=l48 lab=done}
-C {lab_pin.sym} 1280 180 0 1 {name=l49 lab=code_0}
-C {lab_pin.sym} 1280 200 0 1 {name=l50 lab=code_1}
-C {lab_pin.sym} 1280 220 0 1 {name=l51 lab=code_2}
-C {lab_pin.sym} 1280 240 0 1 {name=l52 lab=code_3}
-C {lab_pin.sym} 1280 260 0 1 {name=l53 lab=code_4}
-C {lab_pin.sym} 1280 280 0 1 {name=l54 lab=code_5}
-C {lab_pin.sym} 1280 300 0 1 {name=l55 lab=code_6}
-C {lab_pin.sym} 1280 320 0 1 {name=l56 lab=code_7}
-C {lab_pin.sym} 1280 340 0 1 {name=l57 lab=code_8}
-C {lab_pin.sym} 1280 360 0 1 {name=l58 lab=code_9}
-C {lab_pin.sym} 1280 380 0 1 {name=l59 lab=VDDD}
-C {lab_pin.sym} 1280 400 0 1 {name=l60 lab=VSSD}
+C {lab_pin.sym} 1280 0 0 1 {name=l38 lab=CLK}
+C {lab_pin.sym} 1280 20 0 1 {name=l39 lab=rst_n}
+C {lab_pin.sym} 1280 40 0 1 {name=l40 lab=start}
+C {lab_pin.sym} 1280 60 0 1 {name=l41 lab=cmp}
+C {lab_pin.sym} 1280 80 0 1 {name=l42 lab=az}
+C {lab_pin.sym} 1280 100 0 1 {name=l43 lab=int_in}
+C {lab_pin.sym} 1280 120 0 1 {name=l44 lab=int_ref}
+C {lab_pin.sym} 1280 140 0 1 {name=l45 lab=int_rst}
+C {lab_pin.sym} 1280 160 0 1 {name=l46 lab=done}
+C {lab_pin.sym} 1280 180 0 1 {name=l47 lab=code_0}
+C {lab_pin.sym} 1280 200 0 1 {name=l48 lab=code_1}
+C {lab_pin.sym} 1280 220 0 1 {name=l49 lab=code_2}
+C {lab_pin.sym} 1280 240 0 1 {name=l50 lab=code_3}
+C {lab_pin.sym} 1280 260 0 1 {name=l51 lab=code_4}
+C {lab_pin.sym} 1280 280 0 1 {name=l52 lab=code_5}
+C {lab_pin.sym} 1280 300 0 1 {name=l53 lab=code_6}
+C {lab_pin.sym} 1280 320 0 1 {name=l54 lab=code_7}
+C {lab_pin.sym} 1280 340 0 1 {name=l55 lab=code_8}
+C {lab_pin.sym} 1280 360 0 1 {name=l56 lab=code_9}
+C {lab_pin.sym} 1280 380 0 1 {name=l57 lab=VDDD}
+C {lab_pin.sym} 1280 400 0 1 {name=l58 lab=VSSD}

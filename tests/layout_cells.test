@@ -103,6 +103,36 @@ test layout_cells-1.4 {plan of the reference: every resistor unit in a string bl
     list [expr {$nres == $want}] $npnp $cc
 } -result {1 2 2}
 
+test layout_cells-1.5 {dummies in the data: one per matched pair, 2 x fingers of W/nf on the bulk; the plan draws exactly them} -body {
+    set bad {}; set n 0
+    foreach cell {itslope_mirror itslope_ota itslope_ref} {
+        foreach pr [::itslope::layout::cc_pairs $::lct::s10 $cell] {
+            lassign $pr a b
+            set i [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] DUM_${a}_$b]
+            set pa [lindex [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] $a] 2]
+            set nf [::itslope::layout::fingers [dict get $pa W]]
+            set bulk [lindex [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] $a] 3 3]
+            if {$i eq "" || [dict get [lindex $i 2] mult] != 2*$nf || [lindex $i 3] ne [lrepeat 4 $bulk]
+                || [::itslope::schematic::hint $i role] ne "dummy"} { lappend bad "$cell $a/$b: $i" }
+            incr n
+        }
+        # the plan's groups with dummies are exactly the data's pairs
+        set p [::itslope::layout::cell_plan $::lct::s10 $::lct::c10 $cell]
+        set g [llength [lmap b [dict get $p blocks] { expr {[dict get $b kind] eq "mos" && [dict get $b params dummies] ? 1 : [continue]} }]]
+        if {$g != [llength [::itslope::layout::cc_pairs $::lct::s10 $cell]]} { lappend bad "$cell: $g groups" }
+    }
+    list [expr {$n >= 5}] $bad
+} -result {1 {}}
+test layout_cells-1.6 {planted: a dummy whose size is not what the layout draws -> LAYOUT-69} -body {
+    set c $::lct::c10
+    set I [dict get $c itslope_mirror insts]
+    set k [lsearch -index 0 $I DUM_MN1_MN2]
+    set i [lindex $I $k]; lset i 2 [dict replace [lindex $i 2] mult 3]
+    dict set c itslope_mirror insts [lreplace $I $k $k $i]
+    catch {::itslope::layout::cell_plan $::lct::s10 $c itslope_mirror} msg opts
+    lrange [dict get $opts -errorcode] 1 2
+} -result {LAYOUT 69}
+
 # --- Magic + netgen: both release variants, every cell ------------------------------
 # the cells the brief names; any further analog cell of the data is laid out too
 set ::lct::brief(meter10) {itslope_ref itslope_mirror itslope_cmp itslope_ota itslope_integrator}
@@ -164,10 +194,10 @@ proc ::lct::missize {s} {
     }
     return [join $out \n]
 }
-test layout_cells-9.1 {fault: MN1 W +10 % in the reference -> property error, still a unique match} -constraints layouttools -body {
+test layout_cells-9.1 {fault: MN1 W +10 % in xschem's netlist -> property error, still a unique match} -constraints layouttools -body {
     ::lct::run meter10
     set d [file join [dict get $::lct::dirs meter10] itslope_mirror]
-    set f [open [file join $d itslope_mirror.ref.spice]]; set s [read $f]; close $f
+    set f [open [::lct::get meter10 itslope_mirror schnet]]; set s [read $f]; close $f
     set s2 [::lct::missize $s]
     set f [open [file join $d mis.ref.spice] w]; puts $f $s2; close $f
     set r [::itslope::layout::lvs [file join $d ext itslope_mirror.spice] [file join $d mis.ref.spice] itslope_mirror [file join $d mis.lvs.txt]]
@@ -176,10 +206,19 @@ test layout_cells-9.1 {fault: MN1 W +10 % in the reference -> property error, st
 test layout_cells-9.2 {fault: IN and OUT lanes shorted in the layout -> LVS mismatch} -constraints layouttools -body {
     set sp [::lct::f short,spice]
     set d [dict get $::lct::dirs meter10]
-    set r [::itslope::layout::lvs $sp [file join $d itslope_mirror itslope_mirror.ref.spice] \
+    set r [::itslope::layout::lvs $sp [::lct::get meter10 itslope_mirror schnet] \
         [::lct::f short,cell] [file join $::lct::fdir short.lvs.txt] itslope_mirror]
     list [dict get $r compared] [dict get $r match] [::lct::f short,drc]
 } -result {1 0 0}
+test layout_cells-9.4 {LVS reads xschem's own netlist; with the dummy lines taken out of it, LVS fails} -constraints layouttools -body {
+    set sn [::lct::get meter10 itslope_mirror schnet]
+    set f [open $sn]; set s [read $f]; close $f
+    set d [file join [dict get $::lct::dirs meter10] itslope_mirror]
+    set s2 [join [lsearch -all -inline -not -regexp [split $s \n] {^XDUM_}] \n]
+    set f [open [file join $d nodum.spice] w]; puts $f $s2; close $f
+    set r [::itslope::layout::lvs [file join $d ext itslope_mirror.spice] [file join $d nodum.spice] itslope_mirror [file join $d nodum.lvs.txt]]
+    list [regexp {\*\* sch_path: \S+itslope_mirror\.sch} $s] [regexp -all -line {^XDUM_} $s] [dict get $r match]
+} -result {1 2 0}
 test layout_cells-9.3 {fault: met3 0.15 um beside a lane (spacing cut) -> drc(full) > 0} -constraints layouttools -body {
     list [expr {[::lct::f space,drc] > 0}] [::lct::f space,why]
 } -match glob -result {1 *Metal3 spacing*}

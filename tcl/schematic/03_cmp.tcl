@@ -10,16 +10,21 @@ proc ::itslope::schematic::cell_cmp {s C} {
     # Compare: P <- PB, M <- MB; the preamp amplifies (P - M) relative to what was sampled.
     # OUT = 1 while (P - M) is below its sampled value (ramp not yet across / integrator below start).
     set I {}
-    foreach {sw from gn gp} {SPA PA AZ AZB SPB PB AZB AZ} {
+    foreach {sw from gn gp} {SPA PA AZD AZDB SPB PB AZDB AZD} {
         lappend I {*}[_dev $s switches ${sw}_N [list $from $gn INP VSSA] any]
         lappend I {*}[_dev $s switches ${sw}_P [list $from $gp INP VDDA] any]
     }
-    foreach {sw from gn gp} {SMA MA AZ AZB SMB MB AZB AZ} {
+    foreach {sw from gn gp} {SMA MA AZD AZDB SMB MB AZDB AZD} {
         lappend I {*}[_dev $s switches ${sw}_N [list $from $gn INM VSSA] any]
         lappend I {*}[_dev $s switches ${sw}_P [list $from $gp INM VDDA] any]
     }
     lappend I {*}[_dev $s comparator MI1 {AZB AZ VSSA VSSA} any]
     lappend I {*}[_dev $s comparator MI2 {AZB AZ VDDA VDDA} any]
+    # the plates' AZD / AZDB: AZ delayed by two slow inverters (feedback opens before the plates move)
+    lappend I {*}[_dev $s comparator MD1 {AZD AZB VSSA VSSA} any]
+    lappend I {*}[_dev $s comparator MD2 {AZD AZB VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator MD3 {AZDB AZD VSSA VSSA} any]
+    lappend I {*}[_dev $s comparator MD4 {AZDB AZD VDDA VDDA} any]
     lappend I {*}[_dev $s comparator CAZ1 {INP GP} any]
     lappend I {*}[_dev $s comparator CAZ2 {INM GM} any]
     lappend I {*}[_dev $s comparator MN1 {OM GP TP VSSA} sat]
@@ -32,16 +37,23 @@ proc ::itslope::schematic::cell_cmp {s C} {
     lappend I {*}[_dev $s comparator CL2 {OP VSSA} any]
     lappend I {*}[_dev $s switches SAZ {GP AZ OM VSSA} any SAZ1]
     lappend I {*}[_dev $s switches SAZ {GM AZ OP VSSA} any SAZ2]
-    # StrongARM latch clocked by CLK (high = evaluate, low = both outputs precharged high)
-    lappend I {*}[_dev $s comparator ML9 {TL CLK VSSA VSSA} any]
+    lappend I {*}[_dev $s switches SAZP {GP AZB OM VDDA} any SAZP1]
+    lappend I {*}[_dev $s switches SAZP {GM AZB OP VDDA} any SAZP2]
+    # StrongARM latch clocked by CLKL = not CLK (CLKL high = evaluate, i.e. it decides at the
+    # falling edge of CLK; CLKL low = both outputs precharged high, the SR latch holds).
+    # (Gating CLKL with AZ -- a NOR2 -- kept the latch's kickback off the plates during auto-zero
+    # but made ngspice take 30 Newton iterations per time point there; see the sizing notes.)
+    lappend I {*}[_dev $s comparator MC1 {CLKL CLK VSSA VSSA} any]
+    lappend I {*}[_dev $s comparator MC2 {CLKL CLK VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator ML9 {TL CLKL VSSA VSSA} any]
     lappend I {*}[_dev $s comparator ML1 {XM OM TL VSSA} any]
     lappend I {*}[_dev $s comparator ML2 {XP OP TL VSSA} any]
     lappend I {*}[_dev $s comparator ML3 {QM QP XM VSSA} any]
     lappend I {*}[_dev $s comparator ML4 {QP QM XP VSSA} any]
     lappend I {*}[_dev $s comparator ML5 {QM QP VDDA VDDA} any]
     lappend I {*}[_dev $s comparator ML6 {QP QM VDDA VDDA} any]
-    lappend I {*}[_dev $s comparator ML7 {QM CLK VDDA VDDA} any]
-    lappend I {*}[_dev $s comparator ML8 {QP CLK VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator ML7 {QM CLKL VDDA VDDA} any]
+    lappend I {*}[_dev $s comparator ML8 {QP CLKL VDDA VDDA} any]
     # SR latch: OUT = NAND(QM, QB), QB = NAND(QP, OUT)
     lappend I {*}[_dev $s comparator MS1 {OUT QM NS1 VSSA} any]
     lappend I {*}[_dev $s comparator MS2 {NS1 QB VSSA VSSA} any]

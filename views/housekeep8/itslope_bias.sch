@@ -7,37 +7,52 @@ V {}
 S {}
 E {}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=VDDA}
-C {iopin.sym} 40 240 0 1 {name=p2 lab=VSSA}
+C {iopin.sym} 40 360 0 1 {name=p2 lab=VSSA}
 C {iopin.sym} 40 40 0 1 {name=p3 lab=IO1}
 C {iopin.sym} 40 80 0 1 {name=p4 lab=IO2}
-C {opin.sym} 1320 0 0 0 {name=p5 lab=RIN}
-C {opin.sym} 1320 40 0 0 {name=p6 lab=RVB}
-N 200 90 340 90 {}
-N 160 120 160 240 {}
-N 380 120 380 240 {}
-N 600 120 600 240 {}
-N 820 180 820 240 {}
-N 40 240 160 240 {}
-N 160 240 380 240 {}
-N 380 240 600 240 {}
-N 600 240 820 240 {}
-N 160 90 160 120 {}
-N 380 90 380 120 {}
-N 600 90 600 120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 90 0 1 {name=MB1 W=0.42 L=2.0 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 160 60 0 0 {name=l1 lab=IO1}
-C {lab_pin.sym} 200 90 0 1 {name=l2 lab=IO1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 90 0 0 {name=MB2 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 380 60 0 1 {name=l3 lab=RIN}
-C {sky130_fd_pr/nfet_01v8.sym} 580 90 0 0 {name=MB3 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 60 0 1 {name=l4 lab=RVB}
-C {lab_pin.sym} 560 90 0 0 {name=l5 lab=IO1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 30 0 0 {name=RX_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 90 0 0 {name=RX_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 820 60 0 1 {name=l6 lab=RX_n1}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 150 0 0 {name=RX_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 820 120 0 1 {name=l7 lab=RX_n2}
-C {lab_pin.sym} 800 30 0 0 {name=l8 lab=VSSA}
-N 800 30 800 90 {}
-N 800 90 800 150 {}
-C {lab_pin.sym} 820 0 0 1 {name=l9 lab=IO2}
+C {iopin.sym} 1320 0 0 0 {name=p5 lab=RIN}
+C {iopin.sym} 1320 40 0 0 {name=p6 lab=RVB}
+N 160 60 160 180 {}
+N 380 60 380 180 {}
+N 600 60 600 180 {}
+N 200 30 340 30 {}
+N 200 210 340 210 {}
+N 160 240 160 360 {}
+N 380 240 380 360 {}
+N 600 240 600 360 {}
+N 820 300 820 360 {}
+N 40 360 160 360 {}
+N 160 360 380 360 {}
+N 380 360 600 360 {}
+N 600 360 820 360 {}
+N 160 210 160 240 {}
+N 380 210 380 240 {}
+N 600 210 600 240 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 30 0 1 {name=MC1 W=1.0 L=1.0 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 0 0 0 {name=l1 lab=IO1}
+C {lab_pin.sym} 200 30 0 1 {name=l2 lab=IO1}
+C {lab_pin.sym} 160 60 0 0 {name=l3 lab=NB}
+C {lab_pin.sym} 160 30 0 0 {name=l4 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 180 210 0 1 {name=MB1 W=23.46 L=4.0 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 210 0 1 {name=l5 lab=NB}
+C {sky130_fd_pr/nfet_01v8.sym} 360 30 0 0 {name=MC2 W=1.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 0 0 1 {name=l6 lab=RIN}
+C {lab_pin.sym} 380 60 0 1 {name=l7 lab=D2}
+C {lab_pin.sym} 380 30 0 1 {name=l8 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 360 210 0 0 {name=MB2 W=23.46 L=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 30 0 0 {name=MC3 W=1.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 0 0 1 {name=l9 lab=RVB}
+C {lab_pin.sym} 560 30 0 0 {name=l10 lab=IO1}
+C {lab_pin.sym} 600 60 0 1 {name=l11 lab=D3}
+C {lab_pin.sym} 600 30 0 1 {name=l12 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 580 210 0 0 {name=MB3 W=23.46 L=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 560 210 0 0 {name=l13 lab=NB}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 150 0 0 {name=RX_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 210 0 0 {name=RX_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 180 0 1 {name=l14 lab=RX_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 270 0 0 {name=RX_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 240 0 1 {name=l15 lab=RX_n2}
+C {lab_pin.sym} 800 150 0 0 {name=l16 lab=VSSA}
+N 800 150 800 210 {}
+N 800 210 800 270 {}
+C {lab_pin.sym} 820 120 0 1 {name=l17 lab=IO2}

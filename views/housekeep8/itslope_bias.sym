@@ -22,10 +22,10 @@ T {IO1} -55 -5 0 0 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=IO2 dir=inout}
 L 4 60 40 80 40 {}
 T {IO2} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=RIN dir=out}
+B 5 77.5 57.5 82.5 62.5 {name=RIN dir=inout}
 L 4 60 60 80 60 {}
 T {RIN} 55 55 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=RVB dir=out}
+B 5 77.5 77.5 82.5 82.5 {name=RVB dir=inout}
 L 4 60 80 80 80 {}
 T {RVB} 55 75 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}

@@ -37,15 +37,15 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 1 {name=MP3 W=2.1 L=0.5 nf=1 mult=2 mod
 C {lab_pin.sym} 380 180 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 420 150 0 1 {name=l4 lab=VB}
 C {lab_pin.sym} 380 150 0 0 {name=l5 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 400 30 0 1 {name=MP1 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 30 0 1 {name=MP1 W=185.63 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 60 0 0 {name=l6 lab=M1}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=IN}
 C {sky130_fd_pr/pfet_01v8.sym} 580 150 0 0 {name=MP4 W=2.1 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 180 0 1 {name=l8 lab=OUT}
 C {lab_pin.sym} 600 150 0 1 {name=l9 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 580 30 0 0 {name=MP2 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 30 0 0 {name=MP2 W=185.63 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 60 0 1 {name=l10 lab=M2}
-C {sky130_fd_pr/pfet_01v8.sym} 800 30 0 0 {name=DUM_MP1_MP2 W=0.42 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 30 0 0 {name=DUM_MP1_MP2 W=9.77 L=0.5 nf=1 mult=38 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 60 0 1 {name=l11 lab=VDDA}
 C {lab_pin.sym} 780 30 0 0 {name=l12 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 30 0 0 {name=DUM_MP3_MP4 W=2.1 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}

@@ -25,8 +25,8 @@ T {RAMP} 55 55 0 1 0.15 0.15 {}
 B 5 77.5 77.5 82.5 82.5 {name=VB dir=inout}
 L 4 60 80 80 80 {}
 T {VB} 55 75 0 1 0.15 0.15 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=RST dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=EN dir=in}
 L 4 -80 0 -60 0 {}
-T {RST} -55 -5 0 0 0.15 0.15 {}
+T {EN} -55 -5 0 0 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}

@@ -43,7 +43,7 @@ C {lab_pin.sym} 1230 110 0 1 {name=l14 lab=VSSA}
 C {lab_pin.sym} 1230 130 0 1 {name=l15 lab=RIN}
 C {lab_pin.sym} 1230 150 0 1 {name=l16 lab=RAMP}
 C {lab_pin.sym} 1230 170 0 1 {name=l17 lab=RVB}
-C {lab_pin.sym} 1070 90 0 0 {name=l18 lab=ramp_rst}
+C {lab_pin.sym} 1070 90 0 0 {name=l18 lab=ramp_en}
 C {itslope_cmp.sym} 1590 70 0 0 {name=XCMP spiceprefix=X}
 C {lab_pin.sym} 1670 70 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 1670 90 0 1 {name=l20 lab=VSSA}

@@ -9,7 +9,7 @@ template="name=X1 spiceprefix=X"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 100 {}
+B 4 -60 -20 60 60 {}
 B 5 77.5 -2.5 82.5 2.5 {name=VDDA dir=inout}
 L 4 60 0 80 0 {}
 T {VDDA} 55 -5 0 1 0.15 0.15 {}
@@ -19,17 +19,11 @@ T {VSSA} 55 15 0 1 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=PG dir=in}
 L 4 -80 0 -60 0 {}
 T {PG} -55 -5 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=IO1 dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=IO2 dir=inout}
 L 4 -80 20 -60 20 {}
-T {IO1} -55 15 0 0 0.15 0.15 {}
-B 5 77.5 37.5 82.5 42.5 {name=IO2 dir=inout}
+T {IO2} -55 15 0 0 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=IOFF dir=out}
 L 4 60 40 80 40 {}
-T {IO2} 55 35 0 1 0.15 0.15 {}
-B 5 77.5 57.5 82.5 62.5 {name=MIN dir=out}
-L 4 60 60 80 60 {}
-T {MIN} 55 55 0 1 0.15 0.15 {}
-B 5 77.5 77.5 82.5 82.5 {name=IOFF dir=out}
-L 4 60 80 80 80 {}
-T {IOFF} 55 75 0 1 0.15 0.15 {}
+T {IOFF} 55 35 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 105 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}

@@ -6,10 +6,10 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 40 0 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} -60 0 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 360 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 40 0 1 {name=p3 lab=IO1}
-C {iopin.sym} 40 80 0 1 {name=p4 lab=IO2}
+C {iopin.sym} -60 40 0 1 {name=p3 lab=IO1}
+C {iopin.sym} -60 80 0 1 {name=p4 lab=IO2}
 C {iopin.sym} 1320 0 0 0 {name=p5 lab=RIN}
 C {iopin.sym} 1320 40 0 0 {name=p6 lab=RVB}
 N 160 60 160 180 {}

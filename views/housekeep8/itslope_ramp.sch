@@ -8,10 +8,10 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 240 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 40 0 0 1 {name=p3 lab=IN}
+C {iopin.sym} -60 0 0 1 {name=p3 lab=IN}
 C {iopin.sym} 1320 0 0 0 {name=p4 lab=RAMP}
-C {iopin.sym} 40 40 0 1 {name=p5 lab=VB}
-C {ipin.sym} 40 80 0 0 {name=p6 lab=EN}
+C {iopin.sym} -60 40 0 1 {name=p5 lab=VB}
+C {ipin.sym} -60 80 0 0 {name=p6 lab=EN}
 N 600 60 600 120 {}
 N 820 180 820 240 {}
 N 600 180 600 240 {}

@@ -12,9 +12,9 @@ C {iopin.sym} 5060 0 0 0 {name=p3 lab=PA}
 C {iopin.sym} 5060 40 0 0 {name=p4 lab=PB}
 C {iopin.sym} 5060 80 0 0 {name=p5 lab=MA}
 C {iopin.sym} 5060 120 0 0 {name=p6 lab=MB}
-C {ipin.sym} 40 0 0 0 {name=p7 lab=AZ}
-C {ipin.sym} 40 40 0 0 {name=p8 lab=CLK}
-C {iopin.sym} 40 80 0 1 {name=p9 lab=IB}
+C {ipin.sym} -60 0 0 0 {name=p7 lab=AZ}
+C {ipin.sym} -60 40 0 0 {name=p8 lab=CLK}
+C {iopin.sym} -60 80 0 1 {name=p9 lab=IB}
 C {iopin.sym} 5060 160 0 0 {name=p10 lab=OUT}
 N 160 270 160 540 {}
 N 160 600 160 660 {}

@@ -69,7 +69,10 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
   `make test` signs off housekeep8 and plants faults in it (short, open, standard cell removed:
   LVS; met4 spacing: Magic and KLayout DRC; a device 1.5 x wide: property error; deep n-well and
   guard ring of the comparator removed: isolation; a leak in the extracted netlist: smoke);
-  meter10 by `make signoff V=meter10` (CI time below).
+  meter10 by `make signoff V=meter10`. CI time (taskset -c 0,1, measured 2026-12-16 on the
+  shared 8-core machine under a load of about 20): layout_top.test + signoff.test 3 min 31 s wall,
+  3 min 30 s CPU; `make signoff V=meter10` 3 min 22 s with the routed control block cached under
+  build/ (OpenROAD adds about 35 s when the block or its pins change), housekeep8 about 2 min 30 s.
 
 Note for anyone writing decks by hand: ngspice ignores `mult=` and `MF=` on the kit's device
 subckts (a `mult=7` nfet carries one unit's current); only `m=` multiplies. itslope's netlists

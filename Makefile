@@ -39,7 +39,7 @@ report:
 	@for v in $(V); do bin/itslope report $$v || exit 1; done
 
 signoff:
-	@rc=0; for v in $(V); do echo 'lappend auto_path tcl; package require itslope; exit [::itslope::layout::signoff_main '$$v']' | $(TCLSH) || rc=1; done; exit $$rc
+	@rc=0; for v in $(V); do echo 'lappend auto_path tcl; package require itslope; if {[catch {::itslope::layout::signoff_main '$$v'} r]} { puts stderr $$r; exit 1 }; exit $$r' | $(TCLSH) || rc=1; done; exit $$rc
 
 # Whole-converter benches (tcl/bench/conv.tcl speed.tcl linearity.tcl ripple.tcl step.tcl).
 #   make bench-speed   s/clock of the control block alone, the analog with ideal control, the whole converter; ratio

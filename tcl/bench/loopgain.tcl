@@ -144,7 +144,7 @@ proc ::itslope::bench::loopgain::core_deck {s cond {opts {}}} {
     append d "ERST RST 0 VDDD 0 $rst\nEAZ AZ 0 VDDD 0 $az\nEPHI1 PHI1 0 VDDD 0 $p1\nEPHI2 PHI2 0 VDDD 0 $p2\nVCLK CLK 0 0\n"
     append d "* DC servo (open above 1 Hz): holds OUT = SUM - shift in the integrating phases\n"
     append d "VSV SUM NSV DC $sh\nLSV NSV VOUT 1e9\nRSVP NSV 0 1e15\n"
-    append d ".option klu reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
+    append d ".nodeset v(io2)=0\n.option klu reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
     return $d
 }
 
@@ -156,6 +156,10 @@ proc ::itslope::bench::loopgain::deck_phase {deck s name} {
     }
     regsub -line {^VIN VIN 0 DC \S+$} $deck "VIN VIN 0 DC $vin" deck
     regsub -line {^VSV SUM NSV DC \S+$} $deck "VSV SUM NSV DC $sh" deck
+    # guide the DC solver to the intended state (a rail-to-rail solution exists for the solver,
+    # seen once at tt/27/1.62 in auto-zero): V_x, SUM and OUT at their design levels
+    set vx [dict get $s val vx]
+    regsub -line {^\.nodeset .*$} $deck ".nodeset v(io2)=$vx v(vxi)=$vx v(sum)=$vx v(vout)=[expr {$vx - $sh}]" deck
     return $deck
 }
 
@@ -208,8 +212,10 @@ proc ::itslope::bench::loopgain::run {s dir conds opts} {
         foreach ph $phs {
             set name "lg_[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
             set r [parse [dict get $outs $name]]
+            # the DC solution must be the intended one: the summing node within 0.3 V of V_x
+            if {$r ne "" && (![dict exists $r vsum] || abs([dict get $r vsum] - [dict get $r vx]) > 0.3)} { set r "" }
             if {$r eq ""} {
-                lappend recs [::itslope::bench::record loopgain pm_$ph -999 deg $cd -note "no loop-gain result (see $dir/$name.log)"]
+                lappend recs [::itslope::bench::record loopgain pm_$ph -999 deg $cd -note "no loop-gain result or DC solution off its state (see $dir/$name.log)"]
                 set worst -999
                 continue
             }

@@ -62,6 +62,9 @@ proc ::itslope::bench::psrr::run {s dir conds opts} {
         foreach ph $phs {
             set name "ps_[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
             set r [parse [dict get $outs $name]]
+            # the DC solution must be the intended one: the summing node within 0.3 V of V_x
+            set o [dict get $outs $name]
+            if {$r ne "" && (![regexp {OP vout=\S+ sum=(\S+) vx=(\S+)} $o -> su vxx] || abs($su - $vxx) > 0.3)} { set r "" }
             if {$r eq ""} {
                 set worst -999; set wph "$ph (no result, see $dir/$name.log)"
                 continue

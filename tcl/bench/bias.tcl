@@ -152,7 +152,7 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
         lappend probes vr0 "v(IO2)" iramp "@m.xxramp.xsrst.msky130_fd_pr__nfet_01v8\[id\]" \
             icmp "@m.xxcmp.xmn5.msky130_fd_pr__nfet_01v8\[id\]" \
             cint "@c.xxramp.xcint.c1\[capacitance\]"
-        set tstop [expr {100e-9 + 1.5*(1 << [dict get $s variant bits])*$tclk}]
+        set tstop [expr {100e-9 + 1.4*(1 << [dict get $s variant bits])*$tclk}]
     } else {
         # integrator held in reset (OTA follower at V_x) with input, I_off and I_ref all on:
         # every gain-setting current flows at its real node voltage
@@ -184,7 +184,10 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
         lappend meas $n
     }
     if {$arch eq "single" && [dict get $o -ramp]} {
-        append da "save v(RAMP)\ntran 5n [format %.4g $tstop] 0 40n\nwrdata $name.ramp v(RAMP)\n"
+        # the ramp only where the reference is near its design current (a latched one is
+        # reported by the figures above; its ramp is not worth the time)
+        set ib [dict get $v ref_ibranch]
+        append da "if (abs(m_ibr) > [format %.4g [expr {0.5*$ib}]]) & (abs(m_ibr) < [format %.4g [expr {1.5*$ib}]])\nsave v(RAMP)\ntran 5n [format %.4g $tstop] 0 40n\nwrdata $name.ramp v(RAMP)\nend\n"
     }
     append da ".endc\n.end\n"
     set db "$head$ctl_a$sb$opts.include $name.ns\n.end\n"

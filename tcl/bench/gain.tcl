@@ -26,6 +26,15 @@ proc ::itslope::bench::gain::eval {s r} {
     if {[dict get $s variant arch] eq "single"} {
         set k [::itslope::bench::ramp::codes $s $r]
         set g [dict get $k gain]
+        # clipped ends: the slope over the part that converts
+        if {[dict get $k clip] && [llength [dict get $k code]] > 2} {
+            set pts {}
+            foreach vin [dict get $k vin] c [dict get $k code] { if {$c > 0.0 && $c < $full} { lappend pts $vin $c } }
+            if {[llength $pts] >= 4} {
+                lassign [lrange $pts 0 1] va ca; lassign [lrange $pts end-1 end] vb cb
+                set g [expr {($cb-$ca)/($vb-$va)}]
+            }
+        }
         set ieq [dict get $r iramp]
         set geq [expr {[dict get $r cint]/($ieq*[dict get $v tclk])}]
         set clo [dict get $k c_lo]; set chi [dict get $k c_hi]

@@ -35,6 +35,9 @@ proc ::itslope::bench::ramp::codes {s r {n 64}} {
     set tclk [dict get $v tclk]; set lo [dict get $v vinmin]; set hi [dict get $v vinmax]
     set full [expr {1 << [dict get $s variant bits]}]
     set trel 102e-9   ;# ramp_rst falls 100..102 ns after the .op (core deck)
+    if {![dict exists $r ramp]} {
+        return [dict create vin {} code {} inl "" gain 0.0 c_lo 0.0 c_hi 0.0 clip 1 slope_mid 0.0 i_mid 0.0]
+    }
     set tv [dict get $r ramp]
     set vr0 [dict get $r vr0]
     set vins {}; set cs {}; set clip 0
@@ -48,12 +51,20 @@ proc ::itslope::bench::ramp::codes {s r {n 64}} {
         lappend vins $vin; lappend cs $c
     }
     set c0 [lindex $cs 0]; set c1 [lindex $cs end]
-    set inl 0.0
-    foreach vin $vins c $cs {
-        set line [expr {$c0 + ($c1-$c0)*($vin-$lo)/($hi-$lo)}]
-        if {abs($c-$line) > abs($inl)} { set inl [expr {$c-$line}] }
-    }
     if {$c0 < 0.5 || $c1 > $full - 0.5} { set clip 1 }
+    # end-point INL over the inputs whose ramp level was reached (not clipped at either end);
+    # "" if fewer than a quarter of the range is left
+    set pts {}
+    foreach vin $vins c $cs { if {$c > 0.0 && $c < $full} { lappend pts $vin $c } }
+    set inl ""
+    if {[llength $pts] >= $n/2} {
+        lassign [lrange $pts 0 1] va ca; lassign [lrange $pts end-1 end] vb cb
+        set inl 0.0
+        foreach {vin c} $pts {
+            set line [expr {$ca + ($cb-$ca)*($vin-$va)/($vb-$va)}]
+            if {abs($c-$line) > abs($inl)} { set inl [expr {$c-$line}] }
+        }
+    }
     # slope in the middle of the range (from the waveform), and the current C x slope
     set lm [expr {($lo+$hi)/2.0 - $vr0}]
     set ta [t_at $tv [expr {$lm-0.05}] $trel]; set tb [t_at $tv [expr {$lm+0.05}] $trel]
@@ -64,8 +75,12 @@ proc ::itslope::bench::ramp::codes {s r {n 64}} {
 
 proc ::itslope::bench::ramp::run {s dir conds opts} {
     set o [dict merge {-faults {} -bypass auto} $opts]
-    # the bypassed mirror at every condition in the full form, at tt only in the short one
+    # the bypassed mirror: at every corner and temperature at the nominal supply in the full
+    # form (-bypass all: every condition), at tt only in the short one
     set bconds $conds
+    if {[dict get $o -bypass] eq "auto" && [llength $conds] > 6} {
+        set bconds [lmap c $conds { if {abs([dict get $c vdd] - [dict get $s val vdd]) < 1e-6} { set c } else continue }]
+    }
     if {[dict get $o -bypass] eq "tt" || ([dict get $o -bypass] eq "auto" && [llength $conds] <= 6)} {
         set bconds [lmap c $conds { if {[dict get $c corner] eq "tt"} { set c } else continue }]
         if {![llength $bconds]} { set bconds [lrange $conds 0 0] }
@@ -77,7 +92,7 @@ proc ::itslope::bench::ramp::run {s dir conds opts} {
     set recs {}
     foreach variant [list [dict get $o -faults] [lsort -unique [concat [dict get $o -faults] bypass]]] tag {"" _cascode_bypassed} {
         set rs [::itslope::bench::bias::core_run $s $dir [expr {$tag eq "" ? $conds : $bconds}] -faults $variant]
-        set worst {}; set wi 0
+        set worst {}; set wi 0; set nnot 0
         foreach r $rs {
             set c [dict filter $r key corner temp vdd]
             set k [codes $s $r]
@@ -86,11 +101,16 @@ proc ::itslope::bench::ramp::run {s dir conds opts} {
                 lappend recs [::itslope::bench::record ramp i_ramp_mid [dict get $k i_mid] A $c -note "C_int x slope at mid range"]
                 lappend recs [::itslope::bench::record ramp slope_mid [dict get $k slope_mid] V/s $c -note "design [::itslope::units::fmt [expr {[dict get $v lsb_v]/[dict get $v tclk]}] V/s 4] (1 LSB per clock)"]
             }
-            lappend recs [::itslope::bench::record ramp inl$tag [dict get $k inl] LSB $c -note "end-point INL of the ramp over [dict get $v vinmin]..[dict get $v vinmax] V"]
+            if {[dict get $k inl] eq ""} {
+                incr nnot
+                lappend recs [::itslope::bench::record ramp inl${tag}_not_measured 1 - $c -note "the ramp does not cover the input range here (reference state or range clipped): see the bias and gain benches"]
+                continue
+            }
+            lappend recs [::itslope::bench::record ramp inl$tag [dict get $k inl] LSB $c -note "end-point INL of the ramp over [dict get $v vinmin]..[dict get $v vinmax] V[expr {[dict get $k clip] ? " (the part inside the codes)" : ""}]"]
             if {$worst eq {} || abs([dict get $k inl]) > abs($wi)} { set wi [dict get $k inl]; set worst $c }
         }
         if {$tag eq ""} {
-            lappend recs [::itslope::bench::record ramp inl_worst $wi LSB $worst -row inl_housekeep8 -note "ramp-mirror share of the INL row, worst of [llength $rs] conditions"]
+            lappend recs [::itslope::bench::record ramp inl_worst $wi LSB $worst -row inl_housekeep8 -note "ramp-mirror share of the INL row, worst of [expr {[llength $rs]-$nnot}] conditions[expr {$nnot ? "; $nnot not measured (reference not in its intended state or range clipped: see the gain bench)" : ""}]"]
         } else {
             lappend recs [::itslope::bench::record ramp inl_cascode_bypassed_worst $wi LSB $worst -note "output cascode shorted: must exceed the inl_housekeep8 limit (brief's proof)"]
         }

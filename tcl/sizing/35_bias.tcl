@@ -209,7 +209,7 @@ proc ::itslope::sizing::bias {v} {
         set s3 [expr {3.0*sqrt($sm**2 + $sig_copy**2 + $sig_ref**2)}]
         val copy_gain_sys $sys
         val copy_gain_3s [expr {3.0*sqrt($sm**2 + $sig_copy**2)}]
-        val mirror_ratio_err [expr {abs($sys)}]
+        val mirror_ratio_err $sys_vds   ;# the rounding is bias_iref_err, added apart by the totals
         val mirror_sigma [expr {sqrt($sm**2 + $sig_copy**2 + $sig_ref**2)}]
         set a0 [getval ota_a0]
         set ota_e [expr {[getval n1]*[getval tclk]/(2.0*$a0*[::itslope::variant::num $v rint]*[getval cint])}]

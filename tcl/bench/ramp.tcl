@@ -75,11 +75,11 @@ proc ::itslope::bench::ramp::codes {s r {n 64}} {
 
 proc ::itslope::bench::ramp::run {s dir conds opts} {
     set o [dict merge {-faults {} -bypass auto} $opts]
-    # the bypassed mirror: at every corner and temperature at the nominal supply in the full
-    # form (-bypass all: every condition), at tt only in the short one
+    # the bypassed mirror: at every corner at 27 degC and the nominal supply in the full form
+    # (-bypass all: every condition), at tt only in the short one
     set bconds $conds
     if {[dict get $o -bypass] eq "auto" && [llength $conds] > 6} {
-        set bconds [lmap c $conds { if {abs([dict get $c vdd] - [dict get $s val vdd]) < 1e-6} { set c } else continue }]
+        set bconds [lmap c $conds { if {abs([dict get $c vdd] - [dict get $s val vdd]) < 1e-6 && [dict get $c temp] == 27} { set c } else continue }]
     }
     if {[dict get $o -bypass] eq "tt" || ([dict get $o -bypass] eq "auto" && [llength $conds] <= 6)} {
         set bconds [lmap c $conds { if {[dict get $c corner] eq "tt"} { set c } else continue }]

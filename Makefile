@@ -34,3 +34,6 @@ BV ?= housekeep8
 .PHONY: bench-speed full-conv
 bench-speed:
 	echo 'lappend auto_path tcl; package require itslope; set s [::itslope::sizing::run [::itslope::variant::load $(BV) [pwd]]]; ::itslope::bench::speed::run $$s [file join [pwd] build bench-speed $(BV)] [::itslope::bench::speed::conds $$s short] {}' | $(TCLSH)
+full-conv:
+	for v in housekeep8 meter10; do for b in conv linearity ripple step; do \
+	 echo "lappend auto_path tcl; package require itslope; set s [::itslope::sizing::run [::itslope::variant::load $$v [pwd]]]; set r [::itslope::bench::$${b}::run \$$s [file join [pwd] build full-conv $$v $$b] [::itslope::bench::$${b}::conds \$$s full] {-mode full}]; ::itslope::bench::write_tsv [file join [pwd] build full-conv $$v-$$b.tsv] \$$r" | $(TCLSH) || exit 1; done; done

@@ -373,6 +373,11 @@ proc ::itslope::bench::conv::parse {s out {vin 0.8}} {
             set te [expr {($e + 0.5)*$tclk}]
             set pred [expr {int(floor(([dict get $r tcross] - $te - 0.5*$tclk)/$tclk)) + 1}]
             dict set r pred [expr {max(0, $pred)}]
+            # measured slope of the watched node over the conversion, per clock
+            set tph2 [expr {[dict get $r tph] + 0.6*$tclk}]
+            if {[dict get $r tcross] > $tph2 + $tclk} {
+                dict set r slope [expr {([dict get $r thr] - [dict get $r wp])/(([dict get $r tcross] - $tph2)/$tclk)}]
+            }
         }
     }
     return $r

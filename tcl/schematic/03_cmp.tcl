@@ -10,21 +10,16 @@ proc ::itslope::schematic::cell_cmp {s C} {
     # Compare: P <- PB, M <- MB; the preamp amplifies (P - M) relative to what was sampled.
     # OUT = 1 while (P - M) is below its sampled value (ramp not yet across / integrator below start).
     set I {}
-    foreach {sw from gn gp} {SPA PA AZD AZDB SPB PB AZDB AZD} {
+    foreach {sw from gn gp} {SPA PA AZ AZB SPB PB AZB AZ} {
         lappend I {*}[_dev $s switches ${sw}_N [list $from $gn INP VSSA] any]
         lappend I {*}[_dev $s switches ${sw}_P [list $from $gp INP VDDA] any]
     }
-    foreach {sw from gn gp} {SMA MA AZD AZDB SMB MB AZDB AZD} {
+    foreach {sw from gn gp} {SMA MA AZ AZB SMB MB AZB AZ} {
         lappend I {*}[_dev $s switches ${sw}_N [list $from $gn INM VSSA] any]
         lappend I {*}[_dev $s switches ${sw}_P [list $from $gp INM VDDA] any]
     }
     lappend I {*}[_dev $s comparator MI1 {AZB AZ VSSA VSSA} any]
     lappend I {*}[_dev $s comparator MI2 {AZB AZ VDDA VDDA} any]
-    # the plates' AZD / AZDB: AZ delayed by two slow inverters (feedback opens before the plates move)
-    lappend I {*}[_dev $s comparator MD1 {AZD AZB VSSA VSSA} any]
-    lappend I {*}[_dev $s comparator MD2 {AZD AZB VDDA VDDA} any]
-    lappend I {*}[_dev $s comparator MD3 {AZDB AZD VSSA VSSA} any]
-    lappend I {*}[_dev $s comparator MD4 {AZDB AZD VDDA VDDA} any]
     lappend I {*}[_dev $s comparator CAZ1 {INP GP} any]
     lappend I {*}[_dev $s comparator CAZ2 {INM GM} any]
     lappend I {*}[_dev $s comparator MN1 {OM GP TP VSSA} sat]

@@ -100,16 +100,15 @@ proc ::itslope::sizing::comparator {v} {
                        MS5 nfet_01v8 0.84 "SR NAND B, series nfet (QP)" MS6 nfet_01v8 0.84 "SR NAND B, series nfet (QB)"
                        MS7 pfet_01v8 0.84 "SR NAND B, pfet (QP)" MS8 pfet_01v8 0.84 "SR NAND B, pfet (QB)"
                        MI1 nfet_01v8 0.42 "AZ inverter nfet" MI2 pfet_01v8 0.84 "AZ inverter pfet"
-                       MC1 nfet_01v8 0.42 "latch clock inverter nfet (CLKL = not CLK)"
-                       MD1 nfet_01v8 0.42 "AZD inverter nfet (plates' delayed AZ)" MD2 pfet_01v8 0.42 "AZD inverter pfet"
-                       MD3 nfet_01v8 0.42 "AZDB inverter nfet" MD4 pfet_01v8 0.42 "AZDB inverter pfet" MC2 pfet_01v8 0.84 "latch clock inverter pfet"} {
+                       MC1 nfet_01v8 0.42 "latch clock inverter nfet (CLKL = not CLK)" MC2 pfet_01v8 0.84 "latch clock inverter pfet"} {
         dev comparator $n $m w $w l [expr {[string match MD* $n] ? 1.0 : 0.15}] nf 1 mult 1 role $r
     }
-    # Bottom-plate order at the end of auto-zero: the feedback switches (AZ/AZB) open first, the plates
-    # move from their sampled inputs to the compared ones a few ns later (AZD/AZDB from two slow
-    # inverters, L = 1 um): a plate that moved while the preamp was still in feedback would write its
-    # step into the stored offset (measured: 3 LSB at 0.4 V before this order).
-    say $b "Plate switches on AZD (AZ delayed by two L = 1 um inverters) so the auto-zero feedback opens before the plates move"
+    # Bottom-plate order at the end of auto-zero: the plates and the feedback switches move on the same
+    # AZ edge, so part of the plate step (V_in) is written into the stored offset while the feedback
+    # opens: a gain term (measured by the conv bench: ~3 LSB at 0.4 V). Delaying the plates (AZ through
+    # two slow inverters) removed it but made ngspice crawl (20 ps steps through auto-zero, > 10x the
+    # time) -- left for a non-overlapping clock from the control block.
+    say $b "Plates and auto-zero feedback switch on the same AZ edge: part of the plate step enters the stored offset (a gain term, measured by the conv bench)"
     # Kickback estimate: latch input charge C_gd * VDD onto the preamp output, divided by the preamp gain.
     set ck [expr {1.0*0.15*[T nfet_01v8 cgg_area tt 27 0.15]*0.3}]
     dev comparator CL1 cap_mim_m3_1 w [expr {max(2.0, round(sqrt($cl/[T cap_mim_m3_1 c_area tt 27])*100)/100.0)}] l [expr {max(2.0, round(sqrt($cl/[T cap_mim_m3_1 c_area tt 27])*100)/100.0)}] mf 1 role "preamp load capacitor (noise bandwidth)"

@@ -7,15 +7,21 @@ namespace eval ::bo {}
 source [file join $::repo tests cases bench_ota common.tcl]
 
 # Row psrr: >= 50 dB, or (row listed in spec/unmet.tsv) not more than 3 dB below the listed value.
-# DC gain beside it: the de-integrate phase (output loaded by C_int only) within 4 dB of the hand
-# A_v0 = B g_m1 (r_out6 || r_DS8) at the same corner set's worst (tt value for tt).
+# DC gain beside it (auto-zero and de-integrate phases, balanced pair): not below the hand
+# A_v0 = B g_m1 (r_out6 || r_DS8) at the same corner and temperature by more than 4 dB.
 proc ::bo::ps_check {recs} {
     set bad {}
     set listed [unmet meter10 psrr]
     set floor [expr {$listed eq "" ? 50.0 : min(50.0, $listed - 3.0)}]
     foreach cv [vals $recs psrr] { lassign $cv c x; if {$x < $floor} { lappend bad "psrr $c $x < $floor" } }
-    set a0 [expr {20*log10([dict get $::bo::s val ota_a0_worst])}]
-    foreach cv [vals $recs gain_deint] { lassign $cv c x; if {$x < $a0 - 4.0} { lappend bad "gain_deint $c $x < hand [format %.1f $a0] - 4" } }
+    foreach ph {az deint} {
+        foreach cv [vals $recs gain_$ph] {
+            lassign $cv c x
+            lassign [split $c /] cn tc
+            set a0 [expr {20*log10([dict get $::bo::s val ota_a0,$cn,$tc])}]
+            if {$x < $a0 - 4.0} { lappend bad "gain_$ph $c $x < hand [format %.1f $a0] - 4" }
+        }
+    }
     if {![llength [vals $recs psrr]]} { lappend bad "no result" }
     return $bad
 }
@@ -31,8 +37,8 @@ test bench_psrr-1.3 {the row record carries the spec id psrr and the hand predic
     set r [lindex [lmap x [::bo::run psrr] { if {[dict get $x fig] eq "psrr"} { set x } else continue }] 0]
     list [dict get $r row] [string match "*hand*" [dict get $r note]]
 } -result {psrr 1}
-test bench_psrr-2.1 {planted fault: OTA input pair at a tenth of its width fails the psrr check (de-integrate phase, tt/27/1.8)} -constraints {ngspice pdk} -body {
-    set r [::bo::run psrr [concat $::bo::fault -phases deint] $::bo::tt]
+test bench_psrr-2.1 {planted fault: OTA input pair at a tenth of its width fails the psrr check (auto-zero phase, tt/27/1.8)} -constraints {ngspice pdk} -body {
+    set r [::bo::run psrr [concat $::bo::fault -phases az] $::bo::tt]
     expr {[llength [::bo::ps_check $r]] > 0}
 } -result 1
 cleanupTests

@@ -163,19 +163,61 @@ proc ::itslope::bench::loopgain::deck_phase {deck s name} {
     return $deck
 }
 
+# One deck per condition and phase serves both benches (the same DC state): the reference copies
+# and the bias cell on the quiet rail VDDX (-ideal_copies; at DC and for the loop gain it is the
+# same node voltage as VDDA), then the double injection at the OTA output, then psrr's supply and
+# gain solves (see psrr.tcl).
 proc ::itslope::bench::loopgain::deck {s cond phase opts} {
+    dict set opts -ideal_copies 1
     set d [deck_phase [core_deck $s $cond $opts] $s $phase]
+    set vdd [dict get $cond vdd]
+    regsub -line {^VDDA VDDA 0 DC \S+$} $d "VDDA VDDA 0 DC $vdd AC 0" d
+    regsub -line {^VDDD VDDD 0 DC \S+$} $d "VDDD VDDD 0 DC $vdd AC 0" d
     append d ".control\nop\n"
     append d "echo \"OP vout=\$&v(vout) sum=\$&v(sum) vx=\$&v(vxi)\"\n"
-    append d "alter @vlg\[acmag\]=1\nalter @ilg\[acmag\]=0\nac dec 15 10 1e9\nlet tv = -v(voutd)/v(vout)\n"
-    append d "alter @vlg\[acmag\]=0\nalter @ilg\[acmag\]=1\nac dec 15 10 1e9\nlet il = -i(vlg)\nlet ti = (1-il)/il\n"
+    append d "alter @vlg\[acmag\]=1\nalter @ilg\[acmag\]=0\nac dec 12 100 1e9\nlet tv = -v(voutd)/v(vout)\n"
+    append d "alter @vlg\[acmag\]=0\nalter @ilg\[acmag\]=1\nac dec 12 100 1e9\nlet il = -i(vlg)\nlet ti = (1-il)/il\n"
     append d "let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)\nlet tdb = db(t)\nlet tph = 180/pi*cph(t)\n"
     append d "let t0 = tdb\[0\]\nlet tmx = vecmax(tdb)\n"
     append d "meas ac fu when tdb=0 cross=last\nmeas ac phu find tph when tdb=0 cross=last\n"
     append d "let pm = 180 + phu\n"
     append d "echo \"LG t0=\$&t0 tmax=\$&tmx fu=\$&fu pm=\$&pm\"\n"
-    append d "wrdata lg_$phase.dat tdb tph\n.endc\n.end\n"
+    append d "wrdata lg_$phase.dat tdb tph\nalter @ilg\[acmag\]=0\n"
+    append d [::itslope::bench::psrr::control]
+    append d ".endc\n.end\n"
     return $d
+}
+
+# outputs S DIR CONDS OPTS -> dict "corner_temp_vdd_phase" -> ngspice output. The decks live in
+# DIR/../core, shared by loopgain and psrr: a deck whose text equals the one already there with a
+# finished log is not run again (the two benches, or two test files, pay for one run).
+proc ::itslope::bench::loopgain::outputs {s dir conds opts} {
+    set phs [expr {[dict exists $opts -phases] ? [dict get $opts -phases] : {az int deint}}]
+    set o [dict remove $opts -phases]
+    set tag [string map {" " _ "{" "" "}" "" "-" ""} [join $o _]]
+    set cdir [file join [file dirname $dir] core[expr {$tag ne "" ? "_$tag" : ""}]]
+    file mkdir $cdir
+    set jobs {}; set have [dict create]; set names {}
+    foreach cd $conds {
+        foreach ph $phs {
+            set key "[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
+            set name "core_$key"
+            set d [deck $s $cd $ph $o]
+            set sp [file join $cdir $name.sp]; set lg [file join $cdir $name.log]
+            set old ""
+            if {[file exists $sp] && [file exists $lg]} { set fh [open $sp]; set old [read $fh]; close $fh }
+            if {$old eq "$d\n"} {
+                set fh [open $lg]; set out [read $fh]; close $fh
+                if {[string match "*\nLG *" $out] && [string match "*\nGA *" $out]} { dict set have $key $out; continue }
+            }
+            lappend jobs [list $name $d]; lappend names $key $name
+        }
+    }
+    if {[llength $jobs]} {
+        set outs [::itslope::bench::run_parallel $cdir $jobs]
+        foreach {key name} $names { dict set have $key [dict get $outs $name] }
+    }
+    return $have
 }
 
 proc ::itslope::bench::loopgain::parse {out} {
@@ -191,36 +233,29 @@ proc ::itslope::bench::loopgain::parse {out} {
     return $r
 }
 
-# run: one deck per condition and phase; records per phase: t0 (dB at 10 Hz, the DC loop gain in
+# run: one deck per condition and phase (shared with psrr); records per phase: t0 (dB at 100 Hz, the DC loop gain in
 # the auto-zero phase), tmax (dB, the peak: 2 pi GBWP R_int C_int in the integrating phases),
 # fu (Hz), pm (deg, row "" -- held against the sizing's prediction by the tests), and the worst PM.
 proc ::itslope::bench::loopgain::run {s dir conds opts} {
     # opts -phases: a subset of {az int deint} (the planted-fault tests run one phase)
     set phs [expr {[dict exists $opts -phases] ? [dict get $opts -phases] : {az int deint}}]
-    set jobs {}
-    foreach cd $conds {
-        foreach ph $phs {
-            set name "lg_[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
-            lappend jobs [list $name [deck $s $cd $ph $opts]]
-        }
-    }
-    set outs [::itslope::bench::run_parallel $dir $jobs]
+    set outs [outputs $s $dir $conds $opts]
     set recs {}
     set v [dict get $s val]
     foreach cd $conds {
         set worst 1e9
         foreach ph $phs {
-            set name "lg_[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
+            set name "[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
             set r [parse [dict get $outs $name]]
             # the DC solution must be the intended one: the summing node within 0.3 V of V_x
             if {$r ne "" && (![dict exists $r vsum] || abs([dict get $r vsum] - [dict get $r vx]) > 0.3)} { set r "" }
             if {$r eq ""} {
-                lappend recs [::itslope::bench::record loopgain pm_$ph -999 deg $cd -note "no loop-gain result or DC solution off its state (see $dir/$name.log)"]
+                lappend recs [::itslope::bench::record loopgain pm_$ph -999 deg $cd -note "no loop-gain result or DC solution off its state (see core_$name.log)"]
                 set worst -999
                 continue
             }
             set pred [expr {[dict exists $v ota_pm_$ph] ? [format "predicted %.1f deg" [dict get $v ota_pm_$ph]] : ""}]
-            lappend recs [::itslope::bench::record loopgain t0_$ph [format %.2f [dict get $r t0]] dB $cd -note "loop gain at 10 Hz"]
+            lappend recs [::itslope::bench::record loopgain t0_$ph [format %.2f [dict get $r t0]] dB $cd -note "loop gain at 100 Hz"]
             lappend recs [::itslope::bench::record loopgain tmax_$ph [format %.2f [dict get $r tmax]] dB $cd -note "peak loop gain"]
             lappend recs [::itslope::bench::record loopgain fu_$ph [format %.4g [dict get $r fu]] Hz $cd -note "unity loop gain"]
             lappend recs [::itslope::bench::record loopgain pm_$ph [format %.1f [dict get $r pm]] deg $cd -note $pred]

@@ -7,7 +7,7 @@
 # PSRR = 1 / |d(V_SUM - V_x)/dV_supply|: the virtual ground's move referred to the supply's, which is
 # the input-referred supply gain A_dd/A_dm of the OTA (unity feedback at DC). Linearised at the
 # operating point by an AC solve at 10 nHz (C_int open, the 1e9 H servo a 63 Ohm short: DC), exact where a DC sweep
-# would need sub-microvolt tolerances. The OTA's DC gain beside it: v(OUT)/(v(INP) - v(INM)) with
+# would need sub-microvolt tolerances. The decks are loopgain.tcl's (one per condition and phase, shared). The OTA's DC gain beside it: v(OUT)/(v(INP) - v(INM)) with
 # an AC source in series with its + input (VOS), at 10 Hz (below the OTA's dominant pole; the servo
 # is open there, so the output is not loaded by it). I_off and the de-integration mirror's input come
 # from ideal sources here (-ideal_copies): their own supply sensitivity moves the integrate current
@@ -17,17 +17,12 @@ namespace eval ::itslope::bench::psrr {}
 
 proc ::itslope::bench::psrr::conds {s mode} { ::itslope::bench::loopgain::conds $s $mode }
 
-proc ::itslope::bench::psrr::deck {s cond phase opts} {
-    dict set opts -ideal_copies 1
-    set d [::itslope::bench::loopgain::deck_phase [::itslope::bench::loopgain::core_deck $s $cond $opts] $s $phase]
-    set vdd [dict get $cond vdd]
-    regsub -line {^VDDA VDDA 0 DC \S+$} $d "VDDA VDDA 0 DC $vdd AC 0" d
-    regsub -line {^VDDD VDDD 0 DC \S+$} $d "VDDD VDDD 0 DC $vdd AC 0" d
-    append d ".control\nop\necho \"OP vout=\$&v(vout) sum=\$&v(sum) vx=\$&v(vxi)\"\n"
-    append d "alter @vdda\[acmag\]=1\nac lin 1 1e-8 1e-8\nlet a = mag(v(sum)-v(vxi))\necho \"PA \$&a\"\n"
+# The control lines of the supply and gain solves (appended to the shared deck of loopgain.tcl,
+# whose VDDA and VDDD carry AC 0 and whose VOS is the OTA's + input source).
+proc ::itslope::bench::psrr::control {} {
+    set d "alter @vdda\[acmag\]=1\nac lin 1 1e-8 1e-8\nlet a = mag(v(sum)-v(vxi))\necho \"PA \$&a\"\n"
     append d "alter @vdda\[acmag\]=0\nalter @vddd\[acmag\]=1\nac lin 1 1e-8 1e-8\nlet a = mag(v(sum)-v(vxi))\necho \"PD \$&a\"\n"
     append d "alter @vddd\[acmag\]=0\nalter @vos\[acmag\]=1\nac lin 1 10 10\nlet a = mag(v(vout)/(v(vxi)-v(sum)))\necho \"GA \$&a\"\n"
-    append d ".endc\n.end\n"
     return $d
 }
 
@@ -48,25 +43,19 @@ proc ::itslope::bench::psrr::db {x} { expr {$x > 1e-10 ? -20.0*log10($x) : 200.0
 proc ::itslope::bench::psrr::run {s dir conds opts} {
     # opts -phases: a subset of {az int deint} (the planted-fault tests run one phase)
     set phs [expr {[dict exists $opts -phases] ? [dict get $opts -phases] : {az int deint}}]
-    set jobs {}
-    foreach cd $conds {
-        foreach ph $phs {
-            lappend jobs [list "ps_[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph" [deck $s $cd $ph $opts]]
-        }
-    }
-    set outs [::itslope::bench::run_parallel $dir $jobs]
+    set outs [::itslope::bench::loopgain::outputs $s $dir $conds $opts]
     set recs {}
     set pred [dict get $s val ota_psrr_worst]
     foreach cd $conds {
         set worst 1e9; set wph ""; set worstd 1e9
         foreach ph $phs {
-            set name "ps_[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
+            set name "[dict get $cd corner]_[dict get $cd temp]_[dict get $cd vdd]_$ph"
             set r [parse [dict get $outs $name]]
             # the DC solution must be the intended one: the summing node within 0.3 V of V_x
             set o [dict get $outs $name]
             if {$r ne "" && (![regexp {OP vout=\S+ sum=(\S+) vx=(\S+)} $o -> su vxx] || abs($su - $vxx) > 0.3)} { set r "" }
             if {$r eq ""} {
-                set worst -999; set wph "$ph (no result, see $dir/$name.log)"
+                set worst -999; set wph "$ph (no result, see core_$name.log)"
                 continue
             }
             set pa [db [dict get $r pa]]; set pd [db [dict get $r pd]]

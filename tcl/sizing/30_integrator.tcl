@@ -173,6 +173,7 @@ proc ::itslope::sizing::ota {v} {
         set r6 [rds pfet_01v8 $i6 $L3 $c $t]; set r6 [expr {[gm pfet_01v8 $i6 $vov3 $L3 $c $t]*$r6*$r6}]
         set r8 [rds nfet_01v8 $i6 $L7 $c $t]
         set a0 [::itslope::eq::av0_sym $B $g1 $r6 $r8]
+        val ota_a0,$c,[expr {int($t)}] $a0
         set gain_p [expr {[gm pfet_01v8 $i6 $vov3 $L3 $c $t]*[rds pfet_01v8 $i6 $L3 $c $t]}]
         set ps [expr {20*log10([T pfet_01v8 va $c $t $L3]*$gain_p*$B*$g1*(1.0-$x*$x)/$ipk)}]
         # the pair's own limit: its on side at I_pk has V_DS = VDD_min - V_SG,p - V_x + V_GS,n and a

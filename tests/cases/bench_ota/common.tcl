@@ -2,6 +2,8 @@
 # sizing, a cached run of a bench's short form, the planted fault (the OTA input pair at a tenth of
 # its width), and the unmet-list lookup. Runs from the repository root (netlists under build/).
 set ::bo::s [::itslope::sizing::run [::itslope::variant::load meter10 $::repo]]
+# fresh xschem netlists of the code under test (bench::netlist only regenerates for a newer variant file)
+::itslope::schematic::run [::itslope::variant::load meter10 $::repo] [file join $::repo build meter10 xschem]
 proc ::bo::run {bench {opts {}} {conds {}}} {
     set key [list $bench $opts $conds]
     if {[info exists ::bo::cache($key)]} { return $::bo::cache($key) }

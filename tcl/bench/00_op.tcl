@@ -42,7 +42,8 @@ proc ::itslope::bench::cell_stimulus {s cell} {
                 if {[dict get $s variant mirror] eq "lvcascode"} { lappend l "IVB VB 0 $i" }
                 if {[dict get $s variant mirror] eq "regulated"} { lappend l "VVBA VBA 0 0.6" }
             } else {
-                set l [list "IIN VDDA IN $i" "VOUT OUT 0 [dict get $v vx]"]
+                # the de-integration mirror's input is the reference copy IO1 (1:m ratio to I_ref)
+                set l [list "IIN VDDA IN [dict get $v ref_ibranch]" "VOUT OUT 0 [dict get $v vx]"]
                 if {[dict get $s variant mirror] eq "lvcascode"} { lappend l "IVB VDDA VB $i" }
                 if {[dict get $s variant mirror] eq "regulated"} { lappend l "VVBA VBA 0 1.0" }
             }

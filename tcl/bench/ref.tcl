@@ -120,21 +120,25 @@ proc ::itslope::bench::ref::ios {s} {
 }
 
 # One DC deck per corner and temperature; the supplies are swept inside it.
-proc ::itslope::bench::ref::dc_deck {s corner temp vdds opts} {
+proc ::itslope::bench::ref::dc_deck {s corner temp vdds opts {windows {}} {prefix dc}} {
     set ios [ios $s]
     set d "* ref bench: loop break at PG, $corner $temp degC\n[::itslope::bench::lib_line $corner]\n.temp $temp\n"
     append d [break_netlist [cell_text $s $temp $opts]] \n
     append d "X1 VDDA VSSA PG [join $ios { }] PGF itslope_ref\n"
     append d "VDDA VDDA 0 [lindex $vdds 0]\nVSSA VSSA 0 0\nVPGF PGF 0 0\n"
     foreach p $ios { append d "V$p $p 0 [expr {[lindex $vdds 0]/2.0}]\n" }
-    append d ".option klu gmin=1e-15\n.control\n"
+    # RBRK: 1 GOhm from the returned to the forced node bounds the returned node's impedance
+    # (convergence) and carries no current where they are equal: the crossings do not move.
+    # rshunt: nodes inside switched-off resistor strings are not left floating.
+    append d "RBRK PG PGF 1e9\n.option klu rshunt=1e12[expr {[llength $windows] ? " reltol=1e-5" : ""}]\n.control\n"
     foreach vd $vdds {
         append d "alter VDDA dc = $vd\n"
         foreach p $ios { append d "alter V$p dc = [expr {$vd/2.0}]\n" }
-        append d "dc VPGF 0 $vd 0.002\n"
+        # coarse: 5 mV steps over the whole range; refine: 0.1 mV steps around one crossing
+        if {[dict exists $windows $vd]} { append d "dc VPGF [join [dict get $windows $vd] { }]\n" } else { append d "dc VPGF 0 $vd 0.005\n" }
         set isum [join [lmap p $ios {format "i(v%s)" [string tolower $p]}] +]
         append d "let iio = [format i(v%s) [string tolower [lindex $ios 0]]]\nlet iall = $isum\nlet isup = -i(vdda)\n"
-        append d "wrdata dc_${corner}_${temp}_$vd.txt v(pg) iio iall isup\n"
+        append d "wrdata ${prefix}_${corner}_${temp}_$vd.txt v(pg) iio iall isup\n"
     }
     append d ".endc\n.end\n"
 }
@@ -153,7 +157,7 @@ proc ::itslope::bench::ref::read_cols {file} {
 }
 
 # dc_states ROWS VDD IDES -> dict: n, states (list of {pg icopy iall isup kind}), intended index.
-proc ::itslope::bench::ref::dc_states {rows vdd ides} {
+proc ::itslope::bench::ref::dc_states {rows vdd ides {zerocheck 1}} {
     set st {}
     set prev {}
     foreach r $rows {
@@ -174,7 +178,7 @@ proc ::itslope::bench::ref::dc_states {rows vdd ides} {
     }
     # The forced end at VDDA: nothing conducts; if PG is not pulled down it is a state.
     lassign [lindex $rows end] x pg io ia is
-    if {$pg > $x - 0.02} { lappend st [list $x [expr {abs($io)}] [expr {abs($ia)}] [expr {abs($is)}] zero] }
+    if {$zerocheck && $pg > $x - 0.02} { lappend st [list $x [expr {abs($io)}] [expr {abs($ia)}] [expr {abs($is)}] zero] }
     set best -1; set bd 1e9
     set k 0
     foreach e $st {
@@ -249,20 +253,68 @@ proc ::itslope::bench::ref::run {s dir conds opts} {
     set need {}
     foreach c $conds { dict lappend need "[dict get $c corner] [dict get $c temp]" [dict get $c vdd] }
     foreach tc $tconds { lassign $tc co t vd; dict lappend need "$co $t" $vd }
+    set lconds [expr {$mode eq "full" ? [list {tt 27} [list ss [expr {int([dict get $v tmin])}]] [list ff [expr {int([dict get $v tmax])}]]] : [list {tt 27}]}]
+    if {[dict exists $opts lconds]} { set lconds [dict get $opts lconds] }
+    foreach lc $lconds { lassign $lc co t; dict lappend need "$co $t" [vf $v vddmin] [vf $v vddmax] }
     set jobs {}
     dict for {k vds} $need {
         lassign $k co t
         lappend jobs [list dc_${co}_$t [dc_deck $s $co $t [lsort -unique -real $vds] $opts]]
     }
-    set outs [::itslope::bench::run_parallel $dir $jobs]
+    # (b) start-up and (c) line steps: run beside the coarse DC sweeps
+    set meta {}
+    set k 0
+    foreach tc $tconds {
+        lassign $tc co t vd r
+        lassign [tran_deck $s $co $t $vd $r $opts] d t0 tstop
+        set name su[incr k]
+        file mkdir [file join $dir $name]
+        lappend jobs [list $name/su $d]
+        dict set meta $name [list $co $t $vd $r $t0 $tstop]
+    }
+    foreach lc $lconds {
+        lassign $lc co t
+        set name ln_${co}_$t
+        file mkdir [file join $dir $name]
+        lappend jobs [list $name/ln [line_deck $s $co $t $opts]]
+    }
+    set outs [run_dirs $dir $jobs]
+    # The returned PG jumps between the rails within one 5 mV step near a crossing (the loop's
+    # gain), so the coarse sweep counts the states and a second sweep in 0.1 mV steps around
+    # the intended one gives its current (5 mV of PG is several % of a weak-inversion current).
+    set coarse [dict create]; set jobs {}
+    dict for {k vds} $need {
+        lassign $k co t
+        set win {}
+        foreach vd [lsort -unique -real $vds] {
+            set f [file join $dir dc_${co}_${t}_$vd.txt]
+            if {![file exists $f]} { ::itslope::err BENCH 33 "ref: DC sweep at $co/$t/$vd gave no data (see [file join $dir dc_${co}_$t.log])" }
+            set r [dc_states [read_cols $f] $vd $ides]
+            dict set coarse $co,$t,$vd $r
+            set ix [dict get $r intended]
+            if {$ix >= 0 && [lindex [dict get $r states] $ix 4] ne "zero"} {
+                set x0 [lindex [dict get $r states] $ix 0]
+                dict set win $vd [list [format %.6f [expr {max(0.0, $x0 - 0.006)}]] [format %.6f [expr {min($vd, $x0 + 0.006)}]] 1e-4]
+            }
+        }
+        if {[dict size $win]} { lappend jobs [list fine_${co}_$t [dc_deck $s $co $t [dict keys $win] $opts $win fine]] }
+    }
+    if {[llength $jobs]} { ::itslope::bench::run_parallel $dir $jobs }
     set recs {}
     set I0 [dict create]
     dict for {k vds} $need {
         lassign $k co t
         foreach vd [lsort -unique -real $vds] {
-            set f [file join $dir dc_${co}_${t}_$vd.txt]
-            if {![file exists $f]} { ::itslope::err BENCH 33 "ref: DC sweep at $co/$t/$vd gave no data (see [file join $dir dc_${co}_$t.log])" }
-            set r [dc_states [read_cols $f] $vd $ides]
+            set r [dict get $coarse $co,$t,$vd]
+            set ff [file join $dir fine_${co}_${t}_$vd.txt]
+            if {[dict get $r intended] >= 0 && [file exists $ff]} {
+                set rf [dc_states [read_cols $ff] $vd $ides 0]
+                if {[dict get $rf intended] >= 0} {
+                    set st [dict get $r states]
+                    lset st [dict get $r intended] [lindex [dict get $rf states] [dict get $rf intended]]
+                    dict set r states $st
+                }
+            }
             set cond [dict create corner $co temp $t vdd $vd]
             set desc [join [lmap e [dict get $r states] {format "%s@PG=%.3f:%s" [lindex $e 4] [lindex $e 0] [::itslope::units::fmt [lindex $e 1] A]}] ", "]
             lappend recs [::itslope::bench::record $B states [dict get $r n] "" $cond -note "stable states (all equilibria [dict get $r all]): $desc"]
@@ -288,47 +340,6 @@ proc ::itslope::bench::ref::run {s dir conds opts} {
             lappend recs [::itslope::bench::record $B [expr {[dict get $s variant arch] eq "dual" ? "ir_dev" : "i_dev"}] \
                 [expr {100.0*($f/$f0 - 1.0)}] % [dict create corner $co temp $t vdd $vd] \
                 -note "[expr {[dict get $s variant arch] eq "dual" ? "I*R (resistor TC and corner applied)" : "I"}] against tt/27/[vf $v vdd]"]
-        }
-    }
-    # (b) start-up and (c) line steps
-    set jobs {}; set meta {}
-    set k 0
-    foreach tc $tconds {
-        lassign $tc co t vd r
-        lassign [tran_deck $s $co $t $vd $r $opts] d t0 tstop
-        set name su[incr k]
-        file mkdir [file join $dir $name]
-        lappend jobs [list $name/su $d]
-        dict set meta $name [list $co $t $vd $r $t0 $tstop]
-    }
-    set lconds [expr {$mode eq "full" ? [list {tt 27} [list ss [expr {int([dict get $v tmin])}]] [list ff [expr {int([dict get $v tmax])}]]] : [list {tt 27}]}]
-    foreach lc $lconds {
-        lassign $lc co t
-        set name ln_${co}_$t
-        file mkdir [file join $dir $name]
-        lappend jobs [list $name/ln [line_deck $s $co $t $opts]]
-        dict set need "$co $t" [list [vf $v vddmin] [vf $v vddmax]]
-    }
-    # DC reference values of the line steps (run if missing)
-    set more {}
-    foreach lc $lconds {
-        lassign $lc co t
-        foreach vd [list [vf $v vddmin] [vf $v vddmax]] {
-            if {![dict exists $I0 $co,$t,$vd]} { lappend more $lc; break }
-        }
-    }
-    foreach lc $more {
-        lassign $lc co t
-        lappend jobs [list ldc_${co}_$t [dc_deck $s $co $t [list [vf $v vddmin] [vf $v vddmax]] $opts]]
-    }
-    # ngspice runs each deck in its own directory (wrdata names are fixed)
-    set outs [run_dirs $dir $jobs]
-    foreach lc $more {
-        lassign $lc co t
-        foreach vd [list [vf $v vddmin] [vf $v vddmax]] {
-            set r [dc_states [read_cols [file join $dir dc_${co}_${t}_$vd.txt]] $vd $ides]
-            set ix [dict get $r intended]
-            if {$ix >= 0} { dict set I0 $co,$t,$vd [lindex [dict get $r states] $ix 1] }
         }
     }
     dict for {name m} $meta {

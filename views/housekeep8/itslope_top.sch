@@ -55,7 +55,7 @@ C {lab_pin.sym} 1510 70 0 0 {name=l25 lab=az}
 C {lab_pin.sym} 1510 90 0 0 {name=l26 lab=CLK}
 C {lab_pin.sym} 1510 110 0 0 {name=l27 lab=IO3}
 C {lab_pin.sym} 1670 190 0 1 {name=l28 lab=cmp}
-C {itslope_ctrl_single8a8.sym} 2030 0 0 0 {name=XCTRL spiceprefix=X}
+C {itslope_ctrl_single8a7.sym} 2030 0 0 0 {name=XCTRL spiceprefix=X}
 C {lab_pin.sym} 1950 0 0 0 {name=l29 lab=CLK}
 C {lab_pin.sym} 1950 20 0 0 {name=l30 lab=rst_n}
 C {lab_pin.sym} 1950 40 0 0 {name=l31 lab=start}

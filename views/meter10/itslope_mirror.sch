@@ -26,12 +26,12 @@ N 160 150 160 180 {}
 N 380 150 380 180 {}
 N 600 150 600 120 {}
 N 820 150 820 120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 30 0 1 {name=MN3 W=2.1 L=1.0 nf=1 mult=31 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 30 0 1 {name=MN3 W=2.1 L=1.0 nf=1 mult=28 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 0 0 0 {name=l1 lab=IN}
 C {lab_pin.sym} 200 30 0 1 {name=l2 lab=IN}
 C {lab_pin.sym} 160 60 0 0 {name=l3 lab=M1}
 C {lab_pin.sym} 160 30 0 0 {name=l4 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 180 150 0 1 {name=MN1 W=43.24 L=4.0 nf=1 mult=31 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 180 150 0 1 {name=MN1 W=43.24 L=4.0 nf=1 mult=28 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 150 0 1 {name=l5 lab=M1}
 C {sky130_fd_pr/nfet_01v8.sym} 360 30 0 0 {name=MN4 W=2.1 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 0 0 1 {name=l6 lab=OUT}

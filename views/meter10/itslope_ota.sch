@@ -85,7 +85,7 @@ C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=N2}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 150 0 0 {name=MP6C W=15.38 L=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 180 0 1 {name=l18 lab=OUT}
 C {lab_pin.sym} 1260 150 0 1 {name=l19 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 580 30 0 0 {name=MPB W=0.42 L=7.1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 580 30 0 0 {name=MPB W=0.42 L=7.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 60 0 1 {name=l20 lab=VBP}
 C {lab_pin.sym} 560 30 0 0 {name=l21 lab=VBP}
 C {sky130_fd_pr/nfet_01v8.sym} 620 270 0 1 {name=MN11 W=1.34 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -93,9 +93,9 @@ C {lab_pin.sym} 640 270 0 1 {name=l22 lab=IB}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 270 0 1 {name=MN7 W=4.78 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 270 0 1 {name=l23 lab=N3}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 270 0 0 {name=MN8 W=4.78 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 140 270 0 0 {name=MN9 W=1.34 L=2.0 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 270 0 0 {name=MN9 W=1.34 L=2.0 nf=1 mult=23 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l24 lab=IB}
-C {sky130_fd_pr/nfet_01v8.sym} 800 270 0 0 {name=MN10 W=1.34 L=2.0 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 270 0 0 {name=MN10 W=1.34 L=2.0 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 240 0 1 {name=l25 lab=IB}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 270 0 0 {name=CC W=25.7 L=25.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1480 240 0 1 {name=l26 lab=OUT}

@@ -71,7 +71,16 @@ proc ::itslope::sizing::eng {x unit {digits 3}} { ::itslope::units::fmt $x $unit
 # run VARIANT -> sizing dict
 proc ::itslope::sizing::run {v} {
     variable S
+    variable _runs
     ::itslope::tech::load
+    # The sizing is a function of the variant and the process table alone: a second call with
+    # the same variant and table (same file, same mtime) returns the first result.
+    set tf [::itslope::tech::source]
+    set key [list $v $tf [file mtime $tf]]
+    if {[info exists _runs($key)]} { set S $_runs($key); return $S }
+    # memoised table look-ups of the reference's solver (sizing/10_reference.tcl): fresh per run
+    variable _Tt; variable _rho
+    array unset _Tt; array unset _rho
     set S [dict create variant $v blocks {} dev {} val {} predict {} notes {}]
     common $v
     reference $v
@@ -83,6 +92,7 @@ proc ::itslope::sizing::run {v} {
     switches $v
     counter $v
     totals $v
+    set _runs($key) $S
     return $S
 }
 

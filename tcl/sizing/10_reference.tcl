@@ -19,6 +19,12 @@
 
 # Table value at any temperature: linear interpolation between the table's -40/27/125 points.
 proc ::itslope::sizing::Tt {dev param corner temp {L ""}} {
+    variable _Tt
+    set key [list $dev $param $corner $temp $L]
+    if {[info exists _Tt($key)]} { return $_Tt($key) }
+    set _Tt($key) [_Tt $dev $param $corner $temp $L]
+}
+proc ::itslope::sizing::_Tt {dev param corner temp {L ""}} {
     set pts {-40 27 125}
     if {$temp <= -40} { return [T $dev $param $corner -40 $L] }
     if {$temp >= 125} { return [T $dev $param $corner 125 $L] }
@@ -55,7 +61,11 @@ proc ::itslope::sizing::common {v} {
 # dV_BE of Q1 (unit, I1) against Q2 (8 units, I2 in total) = dvbe8(T) + U_T ln(I1/I2).
 proc ::itslope::sizing::ref_vbe {c t i} { expr {[Tt pnp_05v5 vbe $c $t] + [::itslope::eq::ut $t]*log($i/1e-6)} }
 # Resistor factor against 27 degC from the model card's tc1/tc2 (tnom 25, as the benches apply it).
-proc ::itslope::sizing::ref_rho {t} { expr {[::itslope::bench::rtc_factor $t]/[::itslope::bench::rtc_factor 27]} }
+proc ::itslope::sizing::ref_rho {t} {
+    variable _rho
+    if {![info exists _rho($t)]} { set _rho($t) [expr {[::itslope::bench::rtc_factor $t]/[::itslope::bench::rtc_factor 27]}] }
+    return $_rho($t)
+}
 # ref_op C T R1 R2 ALPHA -> {I IQ1 IQ2 V}: the intended state. Branch B carries I = I_Q2 + V/R2,
 # branch A (1+alpha) I = I_Q1 + V/R2 (same V: the amplifier holds V_A = V_B), so
 # I_Q1 = I_Q2 + alpha I, and the dV_BE loop: I_Q2 R1 = dvbe8 + U_T ln(I_Q1/I_Q2).
@@ -63,11 +73,16 @@ proc ::itslope::sizing::ref_rho {t} { expr {[::itslope::bench::rtc_factor $t]/[:
 proc ::itslope::sizing::ref_op {c t r1 r2 alpha} {
     set ut [::itslope::eq::ut $t]
     set d8 [Tt pnp_05v5 dvbe8 $c $t]
+    set vb0 [Tt pnp_05v5 vbe $c $t]   ;# V_BE at 1 uA: ref_vbe inlined (this loop runs ~10^6 times)
     set lo [expr {log(1e-11)}]; set hi [expr {log(1e-4)}]
     for {set k 0} {$k < 60} {incr k} {
         set x [expr {exp(($lo+$hi)/2.0)}]
         set i [expr {$x + 0.6/$r2}]
-        for {set j 0} {$j < 40} {incr j} { set i [expr {$x + [ref_vbe $c $t [expr {$x + $alpha*$i}]]/$r2}] }
+        for {set j 0} {$j < 40} {incr j} {
+            set i0 $i
+            set i [expr {$x + ($vb0 + $ut*log(($x + $alpha*$i)/1e-6))/$r2}]
+            if {abs($i - $i0) <= 1e-13*$i} break
+        }
         set h [expr {$x*$r1 - $d8 - $ut*log(($x + $alpha*$i)/$x)}]
         if {$h > 0} { set hi [expr {($lo+$hi)/2.0}] } else { set lo [expr {($lo+$hi)/2.0}] }
     }

@@ -252,7 +252,7 @@ proc ::itslope::sizing::reference {v} {
     set tsu [expr {$cgp*$vtp/$ist + log(100.0)/(2*3.14159265*$gbw)}]
     val ref_tsu $tsu; val ref_cgate $cgp
     say $b "Start-up: PG line [eng $cgp F] pulled [fmt $vtp] V by MNS1 ([eng $ist A] at ss/[expr {int($tmin)}] degC/[fmt $vmin] V), O1 precharged by MNS3 meanwhile (no slew of C_C by the small tail), then ln(100) loop time constants 1/(2 pi f_u) for 1 %: t_su ~ [eng $tsu s] (20 us row; the ref bench measures every ramp)"
-    predict startup [expr {$tsu*1e6}] us "ss/[expr {int($tmin)}] degC, VDD ramp 0->[fmt $vmin] V" "hand estimate; bench checks"
+    predict startup $tsu s "ss/[expr {int($tmin)}] degC, VDD ramp 0->[fmt $vmin] V" "hand estimate; bench checks"
     set icore [expr {(($ma + $mb)/double($mb) + 1.0 + 0.5)*$ibr + 0.05e-6}]
     val ref_icore $icore
     say $b "Reference core current: branches (1 + [fmt [expr {1+$alpha}]]) I + second stage I + tail bias I/2 + start-up leak ~50 nA = [eng $icore A] at tt/27 (each output copy adds I)"

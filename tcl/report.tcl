@@ -94,7 +94,7 @@ proc ::itslope::report::write {name dir} {
         if {![dict size $bysrc]} { dict set bysrc - {} }
         dict for {src xs} $bysrc {
             lassign [mtm $xs $vnom] mn ty mx
-            append md "| [dict get $r figure] | [dict get $r brief] | [dict get $r limit] | $src | [llength $xs] | [_fmt $mn] | [_fmt $ty] | [_fmt $mx] | [dict get $r unit] | [_fmt [dict get $r margin]] | [dict get $r status] | [dict get $r where] |\n"
+            append md "| [dict get $r figure] | [dict get $r brief] | [string map {| \\|} [dict get $r limit]] | $src | [llength $xs] | [_fmt $mn] | [_fmt $ty] | [_fmt $mx] | [dict get $r unit] | [_fmt [dict get $r margin]] | [dict get $r status] | [string map {| /} [dict get $r where]] |\n"
         }
     }
     set unmet [lmap u [::itslope::spec::load_unmet] { expr {[dict get $u variant] eq $name ? $u : [continue]} }]

@@ -54,13 +54,13 @@ Not yet met (spec/unmet.tsv):
 
 | Bench | Figure | Netlist | N | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|---|---|---|
-| comparator | kickback_pp | schematic | 3 | 0.0568 | 0.0568 | 0.0587 | mV | 0.0141 LSB of 4.03 mV on C_int; sizing 3.5 mV (preamp-output kick / A) |
+| comparator | kickback_pp | schematic | 3 | 0.0547 | 0.0547 | 0.057 | mV | 0.0136 LSB of 4.03 mV on C_int; sizing 3.5 mV (preamp-output kick / A) |
 | comparator | offset_az_max | schematic | 1 | 14.12 | 14.12 | 14.12 | mV | 16 runs seed 7, resolution 0.252 mV, 15 beyond 10.1 +/- 4.03 mV; without mismatch 10.1 mV; sizing sigma 0.497 mV |
 | comparator | offset_az_sigma | schematic | 1 | 3.578 | 3.578 | 3.578 | mV |  |
 | comparator | offset_az_mean | schematic | 1 | 8.133 | 8.133 | 8.133 | mV |  |
 | comparator | offset_noaz_max | schematic | 1 | 27.49 | 27.49 | 27.49 | mV | 16 runs seed 7, resolution 1.09 mV, 13 beyond 10.1 +/- 17.4 mV; without mismatch 10.1 mV; sizing sigma 2.9 mV |
 | comparator | offset_noaz_sigma | schematic | 1 | 15.97 | 15.97 | 15.97 | mV |  |
-| comparator | offset_noaz_mean | schematic | 1 | 6.485 | 6.485 | 6.485 | mV |  |
+| comparator | offset_noaz_mean | schematic | 1 | 6.508 | 6.508 | 6.508 | mV |  |
 | comparator | noise_in | schematic | 3 | 204.1 | 260.8 | 342.9 | uV | ratio to the sizing's figure 0.944 (within the 15 % tolerance) |
 | current | i_vdda_az | schematic | 4 | 6.721 | 64.56 | 64.81 | uA |  |
 | current | i_vdda_conv | schematic | 4 | 5.947 | 63.68 | 63.99 | uA |  |
@@ -78,5 +78,5 @@ Not yet met (spec/unmet.tsv):
 
 | Bench | Results | Form | Conditions | Seconds | Run |
 |---|---|---|---|---|---|
-| comparator | schematic | short | 3 | 1832 | Wed Dec 16 10:49:04 GMT 2026 |
+| comparator | schematic | short | 3 | 1466 | Wed Dec 16 11:49:51 GMT 2026 |
 | current | schematic | short | 4 | 973.3 | Wed Dec 16 11:14:01 GMT 2026 |

@@ -64,21 +64,36 @@ test schematic-1.3 "each cell's .sym has one pin per port, in port order" -const
     set bad
 } -result {}
 
-test schematic-1.4 "the .sch places one lab_pin per instance terminal and one port pin per port" -constraints xs -body {
+test schematic-1.4 "the .sch: one port pin per port, every terminal reached by a label or a wire (no net named by xschem), wires drawn" -constraints xs -body {
     lassign [::schtest::run housekeep8 housekeep8] d
     set c [::schtest::cells housekeep8]
     set bad {}
     dict for {cell x} $c {
         if {[dict exists $x external]} continue
         set t [::schtest::slurp [file join $d $cell.sch]]
-        set nl [regexp -all -line {^C \{lab_pin\.sym\}} $t]
         set np [regexp -all -line {^C \{(i|o|io)pin\.sym\}} $t]
-        set want 0
-        foreach i [dict get $x insts] { incr want [llength [lindex $i 3]] }
-        if {$nl != $want || $np != [llength [dict get $x ports]]} { lappend bad "$cell labels $nl/$want ports $np" }
+        set nw [regexp -all -line {^N } $t]
+        set nl [::schtest::slurp [file join $d $cell.spice]]
+        if {$np != [llength [dict get $x ports]]} { lappend bad "$cell ports $np" }
+        if {[regexp -line {^X.*\mnet\d+\M} $nl]} { lappend bad "$cell: a net named by xschem" }
+        set nkit [llength [lsearch -all -index 1 [dict get $x insts] sky130_fd_pr__*]]
+        if {$nkit > 3 && $nw < 3} { lappend bad "$cell: $nw wires" }
     }
     set bad
 } -result {}
+
+test schematic-1.5 "planted: one label taken out of a resistor string -> xschem names the net itself, the cross-check fails" -constraints xs -body {
+    lassign [::schtest::run housekeep8 housekeep8] d
+    set c [::schtest::cells housekeep8]
+    set e [scratch schematic_nolabel]
+    foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
+    set f [file join $e itslope_ref.sch]
+    set lines [split [::schtest::slurp $f] \n]
+    set i [lsearch -regexp $lines {^C \{lab_pin\.sym\} .* lab=R\w+_n3\}$}]
+    ::schtest::spit $f [join [lreplace $lines $i $i] \n]
+    set nl [::itslope::schematic::netlist itslope_ref $e]
+    list [expr {$i > 0}] [regexp -line {^X.*\mnet\d+\M} [::schtest::slurp $nl]] [::schtest::code {::itslope::schematic::crosscheck $c itslope_ref $nl $e}]
+} -result {1 1 {SCH 27}}
 
 # --- 2: committed views are not stale ---
 foreach {id name} {2.1 housekeep8 2.2 meter10} {
@@ -130,10 +145,16 @@ test schematic-3.2 "planted: a gate label moved to another net in the .sch -> xs
     set e [scratch schematic_net]
     foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
     set f [file join $e itslope_mirror.sch]
-    set t [::schtest::slurp $f]
-    # MP1's gate label (the second lab_pin after MP1) IN -> VB
-    set n [regsub {(name=MP1 [^\n]*\n[^\n]*\nC \{lab_pin.sym\} \S+ \S+ 0 0 \{name=l\d+ lab=)IN(?=\})} $t {\1VB} t]
-    ::schtest::spit $f $t
+    # MP1's gate label (the lab_pin lines after MP1's own line) IN -> VB
+    set lines [split [::schtest::slurp $f] \n]
+    set i [lsearch -regexp $lines {name=MP1 }]
+    set n 0
+    while {[string match "C {lab_pin.sym}*" [lindex $lines [incr i]]]} {
+        if {[string match "*lab=IN\}" [lindex $lines $i]]} {
+            lset lines $i [string range [lindex $lines $i] 0 end-3]VB\}; incr n; break
+        }
+    }
+    ::schtest::spit $f [join $lines \n]
     set nl [::itslope::schematic::netlist itslope_mirror $e]
     catch {::itslope::schematic::crosscheck $c itslope_mirror $nl $e} msg
     list $n $msg
@@ -260,6 +281,144 @@ test schematic-5.3 "housekeep8 -fclk 5meg: the comparator, the bias divider and 
     lassign [::schtest::changed housekeep8 -arch single -bits 8 -mirror lvcascode -fclk 5meg] v ch cc
     list [llength $cc] {*}[::schtest::samecells housekeep8 housekeep8_fclk5 $v $ch $cc]
 } -result {4 same {}}
+
+# --- 7: the control block as sky130_fd_sc_hd instances (11_ctrl_sch.tcl) ---
+test schematic-7.1 "control block: a real .sch; xschem's netlist has every Yosys cell, the top netlist holds them" -constraints {xs yosys} -body {
+    set bad {}
+    foreach name {housekeep8 meter10} {
+        lassign [::schtest::run $name $name] d r
+        set c [::schtest::cells $name]
+        set cell [lsearch -inline [dict keys $c] itslope_ctrl_*]
+        set info [dict get $r $cell]
+        set syn [::itslope::schematic::ctrl_synth_result $cell [file join $d digital]]
+        if {[dict get $info insts] != [dict get $syn cells] || [dict get $syn cells] < 40} { lappend bad "$name [dict get $info insts]/[dict get $syn cells]" }
+        # the top's netlist: the control block's subckt with one stdcell line per cell
+        set t [::schtest::slurp [file join $d itslope_top.spice]]
+        regexp "\n\\.subckt $cell \[^\n\]*\n(.*?)\n\\.ends" $t -> body
+        set n [regexp -all -line {^X\S+ .* sky130_fd_sc_hd__\w+\s*$} $body]
+        if {$n != [dict get $syn cells]} { lappend bad "$name top: $n stdcell lines" }
+        # power pins on the digital supplies only
+        if {[regexp -line {^X\S+ .*VDDA.* sky130_fd_sc_hd__} $body]} { lappend bad "$name: VDDA on a stdcell" }
+    }
+    set bad
+} -result {}
+
+test schematic-7.2 "control block: the stdcell symbols netlist pins in the kit's .subckt order, power on VDDD/VSSD" -constraints {xs yosys} -body {
+    lassign [::schtest::run meter10 meter10] d r
+    set cell [lsearch -inline [dict keys $r] itslope_ctrl_*]
+    set t [::schtest::slurp [dict get $r $cell spice]]
+    regsub -all {\n\+} $t { } t
+    set lib [::itslope::digital::cell_pins]
+    set bad {}; set n 0
+    foreach line [regexp -all -inline -line {^X\S+ .* sky130_fd_sc_hd__\w+$} $t] {
+        set w [regexp -all -inline {\S+} $line]
+        set pins [dict get $lib [lindex $w end]]
+        foreach p $pins net [lrange $w 1 end-1] {
+            if {($p in {VPWR VPB} && $net ne "VDDD") || ($p in {VGND VNB} && $net ne "VSSD")} { lappend bad "[lindex $w 0] $p=$net" }
+        }
+        if {[llength $pins] != [llength $w]-2} { lappend bad "[lindex $w 0] pin count" }
+        incr n
+    }
+    list [expr {$n > 40}] $bad
+} -result {1 {}}
+
+proc ::schtest::ctrl_sim {d cell} {
+    set t [::schtest::slurp [file join $d $cell.spice]]
+    regsub -all {\n\+} $t { } t
+    regexp -line "^\\.subckt $cell (.*)$" $t -> ports
+    set l [list "* itslope schematic.test: control block from xschem's netlist, kit cells" {*}[::itslope::digital::model_lines tt fast]]
+    lappend l ".include [::itslope::digital::cell_lib_spice]" ".include [file join $d $cell.spice]"
+    lappend l "VDDD VDDD 0 1.8" "VSSD VSSD 0 0" "VCLK clk 0 PULSE(1.8 0 0 100p 100p 49.9n 100n)" \
+        "VRST rst_n 0 PWL(0 0 120n 0 121n 1.8)" "VSTART start 0 PWL(0 0 230n 0 231n 1.8 330n 1.8 331n 0)" "VCMP cmp 0 1.8" \
+        "XC $ports $cell" ".tran 1n 800n 0 10n" ".control" "run" \
+        "meas tran az0 max v(az) from=10n to=200n" "meas tran az1 max v(az) from=300n to=800n" \
+        "meas tran c0 max v(code_0) from=300n to=800n" "echo \"RES \$&az0 \$&az1 \$&c0\"" ".endc" ".end"
+    set sd [scratch schematic_ctrlsim_[file tail $d]]
+    file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech ngspice spinit] [file join $sd .spiceinit]
+    ::schtest::spit [file join $sd ck.sp] [join $l \n]\n
+    set here [pwd]; cd $sd
+    catch {exec ngspice -b ck.sp 2>@1} out
+    cd $here
+    if {![regexp -line {^RES (\S+) (\S+) (\S+)} $out -> a0 a1 c0]} { return "no result" }
+    # az low in reset, high after start, the phase timer (code_0) counting
+    list [expr {$a0 < 0.2}] [expr {$a1 > 1.6}] [expr {$c0 > 1.6}]
+}
+test schematic-7.3 "control block: xschem's netlist with the kit's sky130_fd_sc_hd.spice simulates (reset, start -> az, timer counts)" -constraints {xs yosys ngspice} -body {
+    lassign [::schtest::run housekeep8 housekeep8] d r
+    ::schtest::ctrl_sim $d [lsearch -inline [dict keys $r] itslope_ctrl_*]
+} -result {1 1 1}
+
+test schematic-7.4 "planted: the flip-flops' clock label renamed in the control .sch -> cross-check SCH-34 and the simulation fails" -constraints {xs yosys ngspice} -body {
+    lassign [::schtest::run housekeep8 housekeep8] d r
+    set cell [lsearch -inline [dict keys $r] itslope_ctrl_*]
+    set e [scratch schematic_ctrlfault]
+    foreach f [glob -directory $d *.sch *.sym] { file copy $f $e }
+    set f [file join $e $cell.sch]
+    set n [regsub -all {lab=clk\}} [::schtest::slurp $f] {lab=clk_cut\}} t]
+    # the input port pin keeps its name
+    set t [string map {"{name=p1 lab=clk_cut}" "{name=p1 lab=clk}"} $t]
+    ::schtest::spit $f $t
+    set nl [::itslope::schematic::netlist $cell $e]
+    set syn [::itslope::schematic::ctrl_synth_result $cell [file join $d digital]]
+    list [expr {$n > 3}] [::schtest::code {::itslope::schematic::ctrl_crosscheck $cell $nl [dict get $syn spice]}] \
+        [::schtest::ctrl_sim $e $cell]
+} -result {1 {SCH 34} {1 0 0}}
+
+test schematic-7.5 "control block: a kit symbol whose format names a pin it lacks (nand4b_1: @@A, pin A_N) gets a format of its own, in the kit's pin order" -constraints pdk -body {
+    set a [::itslope::schematic::_stdcell_sym sky130_fd_sc_hd__nand4b_1]
+    set b [::itslope::schematic::_stdcell_sym sky130_fd_sc_hd__nand2_1]
+    list [dict get $a format] [dict get $a order] [dict get $b format]
+} -result {{@name @@A_N @@B @@C @@D @VGND @VNB @VPB @VPWR @@Y sky130_fd_sc_hd__nand4b_1} {A_N B C D VGND VNB VPB VPWR Y} {}}
+
+# --- 8: pictures of the schematics (xschem under a virtual X server) ---
+testConstraint xdisplay [expr {[auto_execok xvfb-run] ne "" || [info exists ::env(DISPLAY)]}]
+# {is-png width height bytes}
+proc ::schtest::pnginfo {f} {
+    set fh [open $f rb]; set h [read $fh 24]; close $fh
+    set w 0; set ht 0
+    set sig [expr {[string range $h 0 7] eq "\x89PNG\r\n\x1a\n"}]
+    if {$sig} { binary scan [string range $h 16 23] II w ht }
+    list $sig $w $ht [file size $f]
+}
+test schematic-8.1 "pictures: the OTA drawn by xschem as a PNG, 400..1600 px wide, 1 kB .. 150 kB" -constraints {xs xdisplay} -body {
+    lassign [::schtest::run meter10 meter10] d
+    set p [::itslope::schematic::pictures $d [scratch schematic_png] itslope_ota]
+    lassign [::schtest::pnginfo [lindex $p 0]] sig w h b
+    list $sig [expr {$w >= 400 && $w <= 1600}] [expr {$h >= 200 && $h <= 1600}] [expr {$b > 1000 && $b < 150000}]
+} -result {1 1 1 1}
+test schematic-8.2 "planted: a picture of a schematic that does not exist -> SCH-41; a file that is not a PNG is seen as such" -constraints {xs xdisplay} -body {
+    set e [scratch schematic_png_fault]
+    set f [file join $e x.png]; ::schtest::spit $f "not a picture"
+    list [::schtest::code {::itslope::schematic::pictures $e $e itslope_none}] [lindex [::schtest::pnginfo $f] 0]
+} -result {{SCH 41} 0}
+test schematic-8.3 "committed: a PNG under 150 kB beside every committed schematic (views/NAME/schematic/)" -body {
+    set bad {}
+    foreach v {meter10 housekeep8} {
+        set vd [::itslope::schematic::views_dir $v]
+        foreach sch [glob -directory $vd *.sch] {
+            set png [file join $vd schematic [file rootname [file tail $sch]].png]
+            if {![file exists $png]} { lappend bad "no $png"; continue }
+            lassign [::schtest::pnginfo $png] sig w h b
+            if {!$sig || $b >= 150000} { lappend bad "[file tail $png] $sig $b" }
+        }
+        foreach png [glob -nocomplain -directory [file join $vd schematic] *.png] {
+            if {![file exists [file join $vd [file rootname [file tail $png]].sch]]} { lappend bad "stale [file tail $png]" }
+        }
+    }
+    set bad
+} -result {}
+
+test schematic-5.4 "unseen variants (dual 8 bit lvcascode, dual 12 bit regulated): every cell written, netlisted and cross-checked, the control block too" -constraints {xs yosys} -body {
+    set out {}
+    foreach {n opts} {u8 {-arch dual -bits 8 -cint 8p -rint 100k -mirror lvcascode} u12 {-arch dual -bits 12 -mirror regulated}} {
+        set sd [scratch schematic_unseen_$n]
+        ::itslope::variant::create $n [concat $opts -force] $sd
+        set r [::itslope::schematic::run [::itslope::variant::load $n $sd] [file join $sd xschem]]
+        set c [lsearch -inline [dict keys $r] itslope_ctrl_*]
+        lappend out [dict size $r] [expr {[dict get $r $c insts] > 40}]
+    }
+    set out
+} -result {8 1 8 1}
 
 test schematic-6.1 "time: both release variants written, netlisted and cross-checked in under 20 s" -constraints xs -body {
     set ms 0

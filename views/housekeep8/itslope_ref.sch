@@ -6,220 +6,349 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=VSSA}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=PG}
-C {opin.sym} -200 120 0 0 {name=p4 lab=IO1}
-C {opin.sym} -200 160 0 0 {name=p5 lab=IO2}
-C {opin.sym} -200 200 0 0 {name=p6 lab=IO3}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=A1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PG}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDDA}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MP2 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 30 0 1 {name=l5 lab=B1}
-C {lab_pin.sym} 220 0 0 0 {name=l6 lab=PG}
-C {lab_pin.sym} 260 -30 0 1 {name=l7 lab=VDDA}
-C {lab_pin.sym} 260 0 0 1 {name=l8 lab=VDDA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 0 0 0 {name=RSA_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l9 lab=A1}
-C {lab_pin.sym} 480 30 0 0 {name=l10 lab=RSA_n1}
-C {lab_pin.sym} 460 0 0 0 {name=l11 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 0 0 0 {name=RSA_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l12 lab=RSA_n1}
-C {lab_pin.sym} 720 30 0 0 {name=l13 lab=RSA_n2}
-C {lab_pin.sym} 700 0 0 0 {name=l14 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 0 0 0 {name=RSA_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 -30 0 0 {name=l15 lab=RSA_n2}
-C {lab_pin.sym} 960 30 0 0 {name=l16 lab=RSA_n3}
-C {lab_pin.sym} 940 0 0 0 {name=l17 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 0 0 0 {name=RSA_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l18 lab=RSA_n3}
-C {lab_pin.sym} 1200 30 0 0 {name=l19 lab=RSA_n4}
-C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 0 0 0 {name=RSA_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 -30 0 0 {name=l21 lab=RSA_n4}
-C {lab_pin.sym} 1440 30 0 0 {name=l22 lab=RSA_n5}
-C {lab_pin.sym} 1420 0 0 0 {name=l23 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 0 0 0 {name=RSA_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 -30 0 0 {name=l24 lab=RSA_n5}
-C {lab_pin.sym} 1680 30 0 0 {name=l25 lab=A}
-C {lab_pin.sym} 1660 0 0 0 {name=l26 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 160 0 0 {name=RSB_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 130 0 0 {name=l27 lab=B1}
-C {lab_pin.sym} 0 190 0 0 {name=l28 lab=RSB_n1}
-C {lab_pin.sym} -20 160 0 0 {name=l29 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 160 0 0 {name=RSB_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 130 0 0 {name=l30 lab=RSB_n1}
-C {lab_pin.sym} 240 190 0 0 {name=l31 lab=RSB_n2}
-C {lab_pin.sym} 220 160 0 0 {name=l32 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 160 0 0 {name=RSB_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 130 0 0 {name=l33 lab=RSB_n2}
-C {lab_pin.sym} 480 190 0 0 {name=l34 lab=RSB_n3}
-C {lab_pin.sym} 460 160 0 0 {name=l35 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 160 0 0 {name=RSB_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 130 0 0 {name=l36 lab=RSB_n3}
-C {lab_pin.sym} 720 190 0 0 {name=l37 lab=RSB_n4}
-C {lab_pin.sym} 700 160 0 0 {name=l38 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 160 0 0 {name=RSB_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 130 0 0 {name=l39 lab=RSB_n4}
-C {lab_pin.sym} 960 190 0 0 {name=l40 lab=RSB_n5}
-C {lab_pin.sym} 940 160 0 0 {name=l41 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 160 0 0 {name=RSB_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 130 0 0 {name=l42 lab=RSB_n5}
-C {lab_pin.sym} 1200 190 0 0 {name=l43 lab=B}
-C {lab_pin.sym} 1180 160 0 0 {name=l44 lab=VSSA}
-C {sky130_fd_pr/pnp_05v5.sym} 1440 160 0 0 {name=Q1 m=1 model=pnp_05v5_W3p40L3p40 spiceprefix=X}
-C {lab_pin.sym} 1460 190 0 1 {name=l45 lab=VSSA}
-C {lab_pin.sym} 1420 160 0 0 {name=l46 lab=VSSA}
-C {lab_pin.sym} 1460 130 0 1 {name=l47 lab=A}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 160 0 0 {name=R1_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 130 0 0 {name=l48 lab=B}
-C {lab_pin.sym} 1680 190 0 0 {name=l49 lab=R1_n1}
-C {lab_pin.sym} 1660 160 0 0 {name=l50 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 320 0 0 {name=R1_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 290 0 0 {name=l51 lab=R1_n1}
-C {lab_pin.sym} 0 350 0 0 {name=l52 lab=R1_n2}
-C {lab_pin.sym} -20 320 0 0 {name=l53 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 320 0 0 {name=R1_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 290 0 0 {name=l54 lab=R1_n2}
-C {lab_pin.sym} 240 350 0 0 {name=l55 lab=R1_n3}
-C {lab_pin.sym} 220 320 0 0 {name=l56 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 320 0 0 {name=R1_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 290 0 0 {name=l57 lab=R1_n3}
-C {lab_pin.sym} 480 350 0 0 {name=l58 lab=E2}
-C {lab_pin.sym} 460 320 0 0 {name=l59 lab=VSSA}
-C {sky130_fd_pr/pnp_05v5.sym} 720 320 0 0 {name=Q2 m=8 model=pnp_05v5_W3p40L3p40 spiceprefix=X}
-C {lab_pin.sym} 740 350 0 1 {name=l60 lab=VSSA}
-C {lab_pin.sym} 700 320 0 0 {name=l61 lab=VSSA}
-C {lab_pin.sym} 740 290 0 1 {name=l62 lab=E2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 320 0 0 {name=R2A_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 290 0 0 {name=l63 lab=A}
-C {lab_pin.sym} 960 350 0 0 {name=l64 lab=R2A_n1}
-C {lab_pin.sym} 940 320 0 0 {name=l65 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 320 0 0 {name=R2A_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 290 0 0 {name=l66 lab=R2A_n1}
-C {lab_pin.sym} 1200 350 0 0 {name=l67 lab=R2A_n2}
-C {lab_pin.sym} 1180 320 0 0 {name=l68 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 320 0 0 {name=R2A_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 290 0 0 {name=l69 lab=R2A_n2}
-C {lab_pin.sym} 1440 350 0 0 {name=l70 lab=R2A_n3}
-C {lab_pin.sym} 1420 320 0 0 {name=l71 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 320 0 0 {name=R2A_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 290 0 0 {name=l72 lab=R2A_n3}
-C {lab_pin.sym} 1680 350 0 0 {name=l73 lab=R2A_n4}
-C {lab_pin.sym} 1660 320 0 0 {name=l74 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 480 0 0 {name=R2A_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l75 lab=R2A_n4}
-C {lab_pin.sym} 0 510 0 0 {name=l76 lab=R2A_n5}
-C {lab_pin.sym} -20 480 0 0 {name=l77 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 480 0 0 {name=R2A_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 450 0 0 {name=l78 lab=R2A_n5}
-C {lab_pin.sym} 240 510 0 0 {name=l79 lab=R2A_n6}
-C {lab_pin.sym} 220 480 0 0 {name=l80 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 480 0 0 {name=R2A_7 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 450 0 0 {name=l81 lab=R2A_n6}
-C {lab_pin.sym} 480 510 0 0 {name=l82 lab=R2A_n7}
-C {lab_pin.sym} 460 480 0 0 {name=l83 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 480 0 0 {name=R2A_8 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 450 0 0 {name=l84 lab=R2A_n7}
-C {lab_pin.sym} 720 510 0 0 {name=l85 lab=VSSA}
-C {lab_pin.sym} 700 480 0 0 {name=l86 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 480 0 0 {name=R2B_1 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 960 450 0 0 {name=l87 lab=B}
-C {lab_pin.sym} 960 510 0 0 {name=l88 lab=R2B_n1}
-C {lab_pin.sym} 940 480 0 0 {name=l89 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 480 0 0 {name=R2B_2 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1200 450 0 0 {name=l90 lab=R2B_n1}
-C {lab_pin.sym} 1200 510 0 0 {name=l91 lab=R2B_n2}
-C {lab_pin.sym} 1180 480 0 0 {name=l92 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1440 480 0 0 {name=R2B_3 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1440 450 0 0 {name=l93 lab=R2B_n2}
-C {lab_pin.sym} 1440 510 0 0 {name=l94 lab=R2B_n3}
-C {lab_pin.sym} 1420 480 0 0 {name=l95 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 480 0 0 {name=R2B_4 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 1680 450 0 0 {name=l96 lab=R2B_n3}
-C {lab_pin.sym} 1680 510 0 0 {name=l97 lab=R2B_n4}
-C {lab_pin.sym} 1660 480 0 0 {name=l98 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 640 0 0 {name=R2B_5 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 0 610 0 0 {name=l99 lab=R2B_n4}
-C {lab_pin.sym} 0 670 0 0 {name=l100 lab=R2B_n5}
-C {lab_pin.sym} -20 640 0 0 {name=l101 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 240 640 0 0 {name=R2B_6 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 240 610 0 0 {name=l102 lab=R2B_n5}
-C {lab_pin.sym} 240 670 0 0 {name=l103 lab=R2B_n6}
-C {lab_pin.sym} 220 640 0 0 {name=l104 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 640 0 0 {name=R2B_7 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 480 610 0 0 {name=l105 lab=R2B_n6}
-C {lab_pin.sym} 480 670 0 0 {name=l106 lab=R2B_n7}
-C {lab_pin.sym} 460 640 0 0 {name=l107 lab=VSSA}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 640 0 0 {name=R2B_8 L=21.64 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
-C {lab_pin.sym} 720 610 0 0 {name=l108 lab=R2B_n7}
-C {lab_pin.sym} 720 670 0 0 {name=l109 lab=VSSA}
-C {lab_pin.sym} 700 640 0 0 {name=l110 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 640 0 0 {name=MA1 W=0.47 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 610 0 1 {name=l111 lab=PG}
-C {lab_pin.sym} 940 640 0 0 {name=l112 lab=A1}
-C {lab_pin.sym} 980 670 0 1 {name=l113 lab=T}
-C {lab_pin.sym} 980 640 0 1 {name=l114 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=MA2 W=0.47 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 610 0 1 {name=l115 lab=AD}
-C {lab_pin.sym} 1180 640 0 0 {name=l116 lab=B1}
-C {lab_pin.sym} 1220 670 0 1 {name=l117 lab=T}
-C {lab_pin.sym} 1220 640 0 1 {name=l118 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 640 0 0 {name=MA3 W=0.59 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 670 0 1 {name=l119 lab=AD}
-C {lab_pin.sym} 1420 640 0 0 {name=l120 lab=AD}
-C {lab_pin.sym} 1460 610 0 1 {name=l121 lab=VDDA}
-C {lab_pin.sym} 1460 640 0 1 {name=l122 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 640 0 0 {name=MA4 W=0.59 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 670 0 1 {name=l123 lab=PG}
-C {lab_pin.sym} 1660 640 0 0 {name=l124 lab=AD}
-C {lab_pin.sym} 1700 610 0 1 {name=l125 lab=VDDA}
-C {lab_pin.sym} 1700 640 0 1 {name=l126 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MA5 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l127 lab=T}
-C {lab_pin.sym} -20 800 0 0 {name=l128 lab=NB}
-C {lab_pin.sym} 20 830 0 1 {name=l129 lab=VSSA}
-C {lab_pin.sym} 20 800 0 1 {name=l130 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 240 800 0 0 {name=MPCB W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 260 830 0 1 {name=l131 lab=NB}
-C {lab_pin.sym} 220 800 0 0 {name=l132 lab=PG}
-C {lab_pin.sym} 260 770 0 1 {name=l133 lab=VDDA}
-C {lab_pin.sym} 260 800 0 1 {name=l134 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 480 800 0 0 {name=MNB W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 500 770 0 1 {name=l135 lab=NB}
-C {lab_pin.sym} 460 800 0 0 {name=l136 lab=NB}
-C {lab_pin.sym} 500 830 0 1 {name=l137 lab=VSSA}
-C {lab_pin.sym} 500 800 0 1 {name=l138 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 720 800 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 740 830 0 1 {name=l139 lab=X}
-C {lab_pin.sym} 700 800 0 0 {name=l140 lab=VSSA}
-C {lab_pin.sym} 740 770 0 1 {name=l141 lab=VDDA}
-C {lab_pin.sym} 740 800 0 1 {name=l142 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 800 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 770 0 1 {name=l143 lab=X}
-C {lab_pin.sym} 940 800 0 0 {name=l144 lab=A1}
-C {lab_pin.sym} 980 830 0 1 {name=l145 lab=VSSA}
-C {lab_pin.sym} 980 800 0 1 {name=l146 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=MNS1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l147 lab=PG}
-C {lab_pin.sym} 1180 800 0 0 {name=l148 lab=X}
-C {lab_pin.sym} 1220 830 0 1 {name=l149 lab=VSSA}
-C {lab_pin.sym} 1220 800 0 1 {name=l150 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 800 0 0 {name=MPC1 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 830 0 1 {name=l151 lab=IO1}
-C {lab_pin.sym} 1420 800 0 0 {name=l152 lab=PG}
-C {lab_pin.sym} 1460 770 0 1 {name=l153 lab=VDDA}
-C {lab_pin.sym} 1460 800 0 1 {name=l154 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 800 0 0 {name=MPC2 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 830 0 1 {name=l155 lab=IO2}
-C {lab_pin.sym} 1660 800 0 0 {name=l156 lab=PG}
-C {lab_pin.sym} 1700 770 0 1 {name=l157 lab=VDDA}
-C {lab_pin.sym} 1700 800 0 1 {name=l158 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MPC3 W=2.38 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 990 0 1 {name=l159 lab=IO3}
-C {lab_pin.sym} -20 960 0 0 {name=l160 lab=PG}
-C {lab_pin.sym} 20 930 0 1 {name=l161 lab=VDDA}
-C {lab_pin.sym} 20 960 0 1 {name=l162 lab=VDDA}
+C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
+C {iopin.sym} 40 1540 0 1 {name=p2 lab=VSSA}
+C {iopin.sym} -60 0 0 1 {name=p3 lab=PG}
+C {opin.sym} 4620 0 0 0 {name=p4 lab=IO1}
+C {opin.sym} 4620 40 0 0 {name=p5 lab=IO2}
+C {opin.sym} 4620 80 0 0 {name=p6 lab=IO3}
+N 160 60 160 180 {}
+N 160 240 160 580 {}
+N 160 640 160 1170 {}
+N 820 60 820 120 {}
+N 820 300 820 360 {}
+N 820 860 820 1170 {}
+N 3460 60 3460 180 {}
+N 3460 240 3460 1170 {}
+N 3680 60 3680 180 {}
+N 1480 60 1480 180 {}
+N 1480 240 1480 1080 {}
+N 2140 60 2140 120 {}
+N 2140 300 2140 1170 {}
+N 4120 60 4120 1170 {}
+N 3500 30 3640 30 {}
+N 2620 30 2760 30 {}
+N 160 1230 160 1540 {}
+N 820 1230 820 1540 {}
+N 380 1480 380 1540 {}
+N 1040 1480 1040 1540 {}
+N 3460 1230 3460 1540 {}
+N 3680 1230 3680 1540 {}
+N 1480 1320 1480 1540 {}
+N 2140 1230 2140 1540 {}
+N 4120 1230 4120 1540 {}
+N 1920 1230 1920 1540 {}
+N 4340 1230 4340 1540 {}
+N 40 1540 160 1540 {}
+N 160 1540 380 1540 {}
+N 380 1540 820 1540 {}
+N 820 1540 1040 1540 {}
+N 1040 1540 1480 1540 {}
+N 1480 1540 1920 1540 {}
+N 1920 1540 2140 1540 {}
+N 2140 1540 3460 1540 {}
+N 3460 1540 3680 1540 {}
+N 3680 1540 4120 1540 {}
+N 4120 1540 4340 1540 {}
+N 160 0 160 -60 {}
+N 820 0 820 -60 {}
+N 3460 0 3460 -60 {}
+N 3680 0 3680 -60 {}
+N 1480 0 1480 -60 {}
+N 2140 0 2140 -60 {}
+N 4120 0 4120 -60 {}
+N 3900 0 3900 -60 {}
+N 2580 0 2580 -60 {}
+N 2800 0 2800 -60 {}
+N 3020 0 3020 -60 {}
+N 3240 0 3240 -60 {}
+N 40 -60 160 -60 {}
+N 160 -60 820 -60 {}
+N 820 -60 1480 -60 {}
+N 1480 -60 2140 -60 {}
+N 2140 -60 2580 -60 {}
+N 2580 -60 2800 -60 {}
+N 2800 -60 3020 -60 {}
+N 3020 -60 3240 -60 {}
+N 3240 -60 3460 -60 {}
+N 3460 -60 3680 -60 {}
+N 3680 -60 3900 -60 {}
+N 3900 -60 4120 -60 {}
+N 160 30 160 0 {}
+N 820 30 820 0 {}
+N 3460 30 3460 0 {}
+N 3680 30 3680 0 {}
+N 3460 1200 3460 1230 {}
+N 1480 30 1480 0 {}
+N 2140 30 2140 0 {}
+N 2140 1200 2140 1230 {}
+N 4120 30 4120 0 {}
+N 4120 1200 4120 1230 {}
+N 1920 1200 1920 1230 {}
+N 2580 30 2580 0 {}
+N 2800 30 2800 0 {}
+N 3020 30 3020 0 {}
+N 3240 30 3240 0 {}
+N 4340 1200 4340 1170 {}
+C {sky130_fd_pr/pfet_01v8.sym} 140 30 0 0 {name=MP1 W=2.88 L=4.0 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 160 60 0 1 {name=l1 lab=A1}
+C {lab_pin.sym} 120 30 0 0 {name=l2 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 800 30 0 0 {name=MP2 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 60 0 1 {name=l3 lab=B1}
+C {lab_pin.sym} 780 30 0 0 {name=l4 lab=PG}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 160 210 0 0 {name=RSA_1 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 160 240 0 1 {name=l5 lab=RSA_n1}
+C {lab_pin.sym} 140 210 0 0 {name=l6 lab=VSSA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 160 610 0 0 {name=RSA_2 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 160 640 0 1 {name=l7 lab=A}
+C {lab_pin.sym} 140 610 0 0 {name=l8 lab=VSSA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 150 0 0 {name=RSB_1 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 210 0 0 {name=RSB_2 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 180 0 1 {name=l9 lab=RSB_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 270 0 0 {name=RSB_3 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 240 0 1 {name=l10 lab=RSB_n2}
+C {lab_pin.sym} 800 150 0 0 {name=l11 lab=VSSA}
+N 800 150 800 210 {}
+N 800 210 800 270 {}
+C {lab_pin.sym} 820 300 0 1 {name=l12 lab=B}
+C {sky130_fd_pr/pnp_05v5.sym} 140 1200 0 0 {name=Q1 m=1 model=pnp_05v5_W3p40L3p40 spiceprefix=X}
+C {lab_pin.sym} 120 1200 0 0 {name=l13 lab=VSSA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 390 0 0 {name=R1_1 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 450 0 0 {name=R1_2 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 420 0 1 {name=l14 lab=R1_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 510 0 0 {name=R1_3 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 480 0 1 {name=l15 lab=R1_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 570 0 0 {name=R1_4 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 540 0 1 {name=l16 lab=R1_n3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 630 0 0 {name=R1_5 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 600 0 1 {name=l17 lab=R1_n4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 690 0 0 {name=R1_6 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 660 0 1 {name=l18 lab=R1_n5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 750 0 0 {name=R1_7 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 720 0 1 {name=l19 lab=R1_n6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 820 810 0 0 {name=R1_8 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 820 780 0 1 {name=l20 lab=R1_n7}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 810 2 1 {name=R1_9 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 840 0 1 {name=l21 lab=R1_n8}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 750 2 1 {name=R1_10 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 780 0 1 {name=l22 lab=R1_n9}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 690 2 1 {name=R1_11 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 720 0 1 {name=l23 lab=R1_n10}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 630 2 1 {name=R1_12 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 660 0 1 {name=l24 lab=R1_n11}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 570 2 1 {name=R1_13 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 600 0 1 {name=l25 lab=R1_n12}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 510 2 1 {name=R1_14 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 540 0 1 {name=l26 lab=R1_n13}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 450 2 1 {name=R1_15 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 480 0 1 {name=l27 lab=R1_n14}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 920 390 2 1 {name=R1_16 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 920 420 0 1 {name=l28 lab=R1_n15}
+C {lab_pin.sym} 800 390 0 0 {name=l29 lab=VSSA}
+C {lab_pin.sym} 900 390 0 0 {name=l30 lab=VSSA}
+N 820 840 920 840 {}
+N 920 360 960 360 {}
+N 960 360 960 860 {}
+N 960 860 820 860 {}
+N 800 390 800 450 {}
+N 800 450 800 510 {}
+N 800 510 800 570 {}
+N 800 570 800 630 {}
+N 800 630 800 690 {}
+N 800 690 800 750 {}
+N 800 750 800 810 {}
+N 900 390 900 450 {}
+N 900 450 900 510 {}
+N 900 510 900 570 {}
+N 900 570 900 630 {}
+N 900 630 900 690 {}
+N 900 690 900 750 {}
+N 900 750 900 810 {}
+C {lab_pin.sym} 820 860 0 1 {name=l31 lab=E2}
+C {sky130_fd_pr/pnp_05v5.sym} 800 1200 0 0 {name=Q2 m=8 model=pnp_05v5_W3p40L3p40 spiceprefix=X}
+C {lab_pin.sym} 780 1200 0 0 {name=l32 lab=VSSA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 950 0 0 {name=R2A_1 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1010 0 0 {name=R2A_2 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 980 0 1 {name=l33 lab=R2A_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1070 0 0 {name=R2A_3 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 1040 0 1 {name=l34 lab=R2A_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1130 0 0 {name=R2A_4 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 1100 0 1 {name=l35 lab=R2A_n3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1190 0 0 {name=R2A_5 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 1160 0 1 {name=l36 lab=R2A_n4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1250 0 0 {name=R2A_6 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 1220 0 1 {name=l37 lab=R2A_n5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1310 0 0 {name=R2A_7 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 1280 0 1 {name=l38 lab=R2A_n6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1370 0 0 {name=R2A_8 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 1340 0 1 {name=l39 lab=R2A_n7}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1430 0 0 {name=R2A_9 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 380 1400 0 1 {name=l40 lab=R2A_n8}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1430 2 1 {name=R2A_10 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1460 0 1 {name=l41 lab=R2A_n9}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1370 2 1 {name=R2A_11 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1400 0 1 {name=l42 lab=R2A_n10}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1310 2 1 {name=R2A_12 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1340 0 1 {name=l43 lab=R2A_n11}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1250 2 1 {name=R2A_13 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1280 0 1 {name=l44 lab=R2A_n12}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1190 2 1 {name=R2A_14 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1220 0 1 {name=l45 lab=R2A_n13}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1130 2 1 {name=R2A_15 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1160 0 1 {name=l46 lab=R2A_n14}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1070 2 1 {name=R2A_16 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1100 0 1 {name=l47 lab=R2A_n15}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1010 2 1 {name=R2A_17 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 480 1040 0 1 {name=l48 lab=R2A_n16}
+C {lab_pin.sym} 360 950 0 0 {name=l49 lab=VSSA}
+C {lab_pin.sym} 460 1010 0 0 {name=l50 lab=VSSA}
+N 380 1460 480 1460 {}
+N 480 980 520 980 {}
+N 520 980 520 1480 {}
+N 520 1480 380 1480 {}
+N 360 950 360 1010 {}
+N 360 1010 360 1070 {}
+N 360 1070 360 1130 {}
+N 360 1130 360 1190 {}
+N 360 1190 360 1250 {}
+N 360 1250 360 1310 {}
+N 360 1310 360 1370 {}
+N 360 1370 360 1430 {}
+N 460 1010 460 1070 {}
+N 460 1070 460 1130 {}
+N 460 1130 460 1190 {}
+N 460 1190 460 1250 {}
+N 460 1250 460 1310 {}
+N 460 1310 460 1370 {}
+N 460 1370 460 1430 {}
+C {lab_pin.sym} 380 920 0 1 {name=l51 lab=A}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 950 0 0 {name=R2B_1 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1010 0 0 {name=R2B_2 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 980 0 1 {name=l52 lab=R2B_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1070 0 0 {name=R2B_3 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 1040 0 1 {name=l53 lab=R2B_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1130 0 0 {name=R2B_4 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 1100 0 1 {name=l54 lab=R2B_n3}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1190 0 0 {name=R2B_5 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 1160 0 1 {name=l55 lab=R2B_n4}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1250 0 0 {name=R2B_6 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 1220 0 1 {name=l56 lab=R2B_n5}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1310 0 0 {name=R2B_7 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 1280 0 1 {name=l57 lab=R2B_n6}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1370 0 0 {name=R2B_8 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 1340 0 1 {name=l58 lab=R2B_n7}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 1430 0 0 {name=R2B_9 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1040 1400 0 1 {name=l59 lab=R2B_n8}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1430 2 1 {name=R2B_10 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1460 0 1 {name=l60 lab=R2B_n9}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1370 2 1 {name=R2B_11 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1400 0 1 {name=l61 lab=R2B_n10}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1310 2 1 {name=R2B_12 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1340 0 1 {name=l62 lab=R2B_n11}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1250 2 1 {name=R2B_13 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1280 0 1 {name=l63 lab=R2B_n12}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1190 2 1 {name=R2B_14 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1220 0 1 {name=l64 lab=R2B_n13}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1130 2 1 {name=R2B_15 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1160 0 1 {name=l65 lab=R2B_n14}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1070 2 1 {name=R2B_16 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1100 0 1 {name=l66 lab=R2B_n15}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1140 1010 2 1 {name=R2B_17 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1140 1040 0 1 {name=l67 lab=R2B_n16}
+C {lab_pin.sym} 1020 950 0 0 {name=l68 lab=VSSA}
+C {lab_pin.sym} 1120 1010 0 0 {name=l69 lab=VSSA}
+N 1040 1460 1140 1460 {}
+N 1140 980 1180 980 {}
+N 1180 980 1180 1480 {}
+N 1180 1480 1040 1480 {}
+N 1020 950 1020 1010 {}
+N 1020 1010 1020 1070 {}
+N 1020 1070 1020 1130 {}
+N 1020 1130 1020 1190 {}
+N 1020 1190 1020 1250 {}
+N 1020 1250 1020 1310 {}
+N 1020 1310 1020 1370 {}
+N 1020 1370 1020 1430 {}
+N 1120 1010 1120 1070 {}
+N 1120 1070 1120 1130 {}
+N 1120 1130 1120 1190 {}
+N 1120 1190 1120 1250 {}
+N 1120 1250 1120 1310 {}
+N 1120 1310 1120 1370 {}
+N 1120 1370 1120 1430 {}
+C {lab_pin.sym} 1040 920 0 1 {name=l70 lab=B}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 210 0 0 {name=MA1 W=1.0 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 210 0 0 {name=l71 lab=A1}
+C {lab_pin.sym} 3460 240 0 1 {name=l72 lab=T}
+C {lab_pin.sym} 3460 210 0 1 {name=l73 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 210 0 1 {name=MA2 W=1.0 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 210 0 1 {name=l74 lab=B1}
+C {lab_pin.sym} 3680 240 0 0 {name=l75 lab=T}
+C {lab_pin.sym} 3680 210 0 0 {name=l76 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 30 0 1 {name=MA3 W=8.0 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3460 60 0 0 {name=l77 lab=AD}
+C {lab_pin.sym} 3500 30 0 1 {name=l78 lab=AD}
+C {sky130_fd_pr/pfet_01v8.sym} 3660 30 0 0 {name=MA4 W=8.0 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3680 60 0 1 {name=l79 lab=O1}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 1200 0 0 {name=MA5 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 1200 0 0 {name=l80 lab=NB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 1200 0 0 {name=CC W=19.0 L=19.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3680 1170 0 1 {name=l81 lab=O1}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 210 0 0 {name=MO W=2.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1440 210 0 0 {name=l82 lab=O1}
+C {lab_pin.sym} 1480 240 0 1 {name=l83 lab=OS}
+C {lab_pin.sym} 1480 210 0 1 {name=l84 lab=VSSA}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 1110 0 0 {name=RO_1 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 1170 0 0 {name=RO_2 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 1140 0 1 {name=l85 lab=RO_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 1230 0 0 {name=RO_3 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 1200 0 1 {name=l86 lab=RO_n2}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1480 1290 0 0 {name=RO_4 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 1480 1260 0 1 {name=l87 lab=RO_n3}
+C {lab_pin.sym} 1460 1110 0 0 {name=l88 lab=VSSA}
+N 1460 1110 1460 1170 {}
+N 1460 1170 1460 1230 {}
+N 1460 1230 1460 1290 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 30 0 0 {name=MPD W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 60 0 1 {name=l89 lab=PG}
+C {lab_pin.sym} 1440 30 0 0 {name=l90 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 30 0 0 {name=MPT W=2.88 L=4.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2140 60 0 1 {name=l91 lab=NB1}
+C {lab_pin.sym} 2100 30 0 0 {name=l92 lab=PG}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 150 0 0 {name=RT_1 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 210 0 0 {name=RT_2 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 2140 180 0 1 {name=l93 lab=RT_n1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2140 270 0 0 {name=RT_3 L=9.89 mult=1 model=res_xhigh_po_0p35 spiceprefix=X}
+C {lab_pin.sym} 2140 240 0 1 {name=l94 lab=RT_n2}
+C {lab_pin.sym} 2120 150 0 0 {name=l95 lab=VSSA}
+N 2120 150 2120 210 {}
+N 2120 210 2120 270 {}
+C {lab_pin.sym} 2140 300 0 1 {name=l96 lab=NB}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 1200 0 0 {name=MNB W=0.42 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2100 1200 0 0 {name=l97 lab=NB}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 30 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 60 0 1 {name=l98 lab=X}
+C {lab_pin.sym} 4080 30 0 0 {name=l99 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 1200 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4080 1200 0 0 {name=l100 lab=A1}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MNS1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 1170 0 1 {name=l101 lab=PG}
+C {lab_pin.sym} 1880 1200 0 0 {name=l102 lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 30 0 0 {name=MNS3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 30 0 0 {name=l103 lab=X}
+C {lab_pin.sym} 3900 60 0 1 {name=l104 lab=O1}
+C {lab_pin.sym} 3900 30 0 1 {name=l105 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 30 0 1 {name=MPC1 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 60 0 0 {name=l106 lab=IO1}
+C {lab_pin.sym} 2620 30 0 1 {name=l107 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 30 0 0 {name=MPC2 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2800 60 0 1 {name=l108 lab=IO2}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 30 0 0 {name=MPC3 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 60 0 1 {name=l109 lab=IO3}
+C {lab_pin.sym} 2980 30 0 0 {name=l110 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 30 0 1 {name=DUM_MP1_MP2 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3240 60 0 0 {name=l111 lab=VDDA}
+C {lab_pin.sym} 3280 30 0 1 {name=l112 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 1200 0 0 {name=DUM_MA1_MA2 W=1 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4340 1170 0 1 {name=l113 lab=VSSA}
+C {lab_pin.sym} 4300 1200 0 0 {name=l114 lab=VSSA}

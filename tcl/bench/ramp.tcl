@@ -57,7 +57,7 @@ proc ::itslope::bench::ramp::codes {s r {n 64}} {
     set pts {}
     foreach vin $vins c $cs { if {$c > 0.0 && $c < $full} { lappend pts $vin $c } }
     set inl ""
-    if {[llength $pts] >= $n/2} {
+    if {[llength $pts]/2 >= max(3, $n/4)} {
         lassign [lrange $pts 0 1] va ca; lassign [lrange $pts end-1 end] vb cb
         set inl 0.0
         foreach {vin c} $pts {

@@ -153,6 +153,15 @@ proc ::itslope::sizing::bias {v} {
                 if {abs($c - $want) < $be} { set be [expr {abs($c - $want)}]; set best [list $nx $p $c] }
             }
         }
+        if {$best eq {}} {
+            # coarse units (I_br R_u above 50 mV): the nearest V_x, then the best I_off
+            set nx [expr {max(1, round([getval vx]/($ibr*$ru)))}]
+            set vx [expr {$ibr*$nx*$ru}]
+            for {set p 1} {$p <= 40} {incr p} {
+                set c [expr {([getval vinmin] - $vx + $p*$per*$rint)/$lsb}]
+                if {$best eq {} || abs($c - $want) < $be} { set be [expr {abs($c - $want)}]; set best [list $nx $p $c] }
+            }
+        }
         lassign $best n m c0
         dev bias RX res_xhigh_po_0p35 l [getval ru_l] mult 1 series $n role "V_x = I_br R_X"
         val vx_actual [expr {$ibr*$n*$ru}]

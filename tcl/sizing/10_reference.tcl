@@ -64,10 +64,10 @@ proc ::itslope::sizing::ref_op {c t r1 r2 alpha} {
     set ut [::itslope::eq::ut $t]
     set d8 [Tt pnp_05v5 dvbe8 $c $t]
     set lo [expr {log(1e-11)}]; set hi [expr {log(1e-4)}]
-    for {set k 0} {$k < 60} {incr k} {
+    for {set k 0} {$k < 36} {incr k} {
         set x [expr {exp(($lo+$hi)/2.0)}]
         set i [expr {$x + 0.6/$r2}]
-        for {set j 0} {$j < 40} {incr j} { set i [expr {$x + [ref_vbe $c $t [expr {$x + $alpha*$i}]]/$r2}] }
+        for {set j 0} {$j < 6} {incr j} { set i [expr {$x + [ref_vbe $c $t [expr {$x + $alpha*$i}]]/$r2}] }
         set h [expr {$x*$r1 - $d8 - $ut*log(($x + $alpha*$i)/$x)}]
         if {$h > 0} { set hi [expr {($lo+$hi)/2.0}] } else { set lo [expr {($lo+$hi)/2.0}] }
     }
@@ -82,7 +82,7 @@ proc ::itslope::sizing::ref_fom {arch c t r1 r2 alpha {rc 1.0}} {
 # R2 for a flat figure of merit at the two temperature ends (bisection on R2/R1).
 proc ::itslope::sizing::ref_r2_flat {arch r1 alpha tmin tmax} {
     set lo 1.0; set hi 60.0
-    for {set k 0} {$k < 50} {incr k} {
+    for {set k 0} {$k < 24} {incr k} {
         set m [expr {($lo+$hi)/2.0}]
         set g [expr {[ref_fom $arch tt $tmin $r1 [expr {$m*$r1}] $alpha] - [ref_fom $arch tt $tmax $r1 [expr {$m*$r1}] $alpha]}]
         # more R2 = less V_BE/R2 (CTAT) share: the cold end falls against the hot end
@@ -115,7 +115,7 @@ proc ::itslope::sizing::reference {v} {
     set itarget [expr {$arch eq "dual" ? 0.9e-6 : 0.6e-6}]
     # R1 (continuous) for I(tt,27) = itarget with R2 placed for flatness: bisection on R1.
     set lo 20e3; set hi 5e6
-    for {set k 0} {$k < 40} {incr k} {
+    for {set k 0} {$k < 20} {incr k} {
         set r1 [expr {sqrt($lo*$hi)}]
         set r2 [ref_r2_flat $arch $r1 $alpha $tmin $tmax]
         if {[lindex [ref_op tt 27 $r1 $r2 $alpha] 0] > $itarget} { set lo $r1 } else { set hi $r1 }

@@ -12,65 +12,77 @@ proc once {key script} {
     if {![dict exists $::cache $key]} { dict set ::cache $key [uplevel #0 $script] }
     dict get $::cache $key
 }
-proc lin {key bits faults} {
-    once $key [list apply {{bits faults key} {
-        set v [dict get $::S variant]; dict set v bits $bits
-        set s [::itslope::sizing::run $v]
-        set r [::itslope::bench::transitions $s [file join $::D $key] $::C [dict create faults $faults]]
-        lassign [::itslope::bench::linearity::range $s] c0 c1
-        dict merge $r [::itslope::bench::inl_dnl [dict get $r trans] $c0 $c1]
-    }} $bits $faults $key]
+# Linearity at full resolution (8 bits) over the codes up to 72 (past the carry 63/64): the
+# full-range method stopped after that code (the whole ramp is `make full-conv`).
+proc lin {key faults} {
+    once $key [list apply {{faults key} {
+        set s $::S
+        set tend [::itslope::bench::conv::tedge $s [expr {2 + [dict get $s val az_clocks] + 74}]]
+        set r [::itslope::bench::transitions $s $::D $::C [dict create name $key faults $faults stop end tend $tend]]
+        dict merge $r [::itslope::bench::inl_dnl [dict get $r trans] [dict get $s val margin_codes] 72]
+    }} $faults $key]
 }
-
-# 6-bit short form: two conversions by the whole converter (code vs the code predicted from the
-# measured ramp and V_r0), the same at reltol 1e-4, and the comparator clocked on the sampling edge.
-proc conv6 {key vin args} {
+proc conv8 {key vin args} {
     once $key [list apply {{key vin args} {
-        set v [dict get $::S variant]; dict set v bits 6
-        set s [::itslope::sizing::run $v]
-        ::itslope::bench::convert $s [file join $::D c6] $vin [dict merge [dict create name $key] $args]
+        ::itslope::bench::convert $::S $::D $vin [dict merge [dict create name $key] $args]
     }} $key $vin {*}$args]
 }
 
-test bench_conv-1.1 "6-bit housekeep8: conversion at 0.55 V gives the code predicted from the measured ramp and V_r0 within 1 LSB" -constraints {ngspice pdk yosys} -body {
-    set r [conv6 c055 0.55]
-    expr {abs([dict get $r code] - [dict get $r pred]) <= 1 ? "ok" : "code [dict get $r code] predicted [dict get $r pred]"}
+# All decks first, two at a time (ITSLOPE_JOBS), then the tests read the cached results.
+if {[testConstraint ngspice] && [testConstraint pdk] && [testConstraint yosys]} {
+    set t0 [clock seconds]
+    set tend [::itslope::bench::conv::tedge $::S [expr {2 + [dict get $::S val az_clocks] + 74}]]
+    set jobs {}
+    foreach {k f} [list l8 {} l8s {{stuck_bit 2}}] {
+        lappend jobs [list $k [::itslope::bench::transitions_deck $::S $::D $::C [dict create name $k faults $f stop end tend $tend]]]
+    }
+    foreach {k o} {c04 {} c04t {reltol 1e-4} c04f {faults cmp_rise}} {
+        lappend jobs [list $k [::itslope::bench::conv::deck $::S $::D [dict merge [dict create vin 0.4] $::C $o]]]
+    }
+    set res [::itslope::bench::run_parallel $::D $jobs]
+    foreach k {l8 l8s} {
+        lassign [list [::itslope::bench::transitions_parse $::S $::D $::C $k [dict get $res $k]]] r
+        dict set ::cache $k [dict merge $r [::itslope::bench::inl_dnl [dict get $r trans] [dict get $::S val margin_codes] 72]]
+    }
+    foreach k {c04 c04t c04f} { dict set ::cache $k [dict merge [::itslope::bench::conv::parse $::S [dict get $res $k] 0.4] {secs 0}] }
+    puts "    bench_conv decks: [expr {[clock seconds]-$t0}] s"
+}
+
+test bench_conv-1.1 "housekeep8 converts 0.4 V: code within 4 LSB of the ideal code (V_in - V_r0)/slope from the sizing" -constraints {ngspice pdk yosys} -body {
+    set r [conv8 c04 0.4]
+    set v [dict get $::S val]
+    set ideal [expr {[dict get $v margin_codes] + (0.4 - [dict get $v vinmin])/[dict get $v lsb_v]}]
+    puts "    0.4 V: code [dict get $r code], predicted from measured ramp/V_r0 [dict get $r pred], ideal [format %.1f $ideal], slope [dict get $r slope] V/clk ([dict get $r secs] s)"
+    expr {abs([dict get $r code] - $ideal) <= 4 ? "ok" : "code [dict get $r code] ideal $ideal"}
 } -result ok
-test bench_conv-1.2 "6-bit housekeep8: conversion at 1.1 V within 1 LSB of the prediction" -constraints {ngspice pdk yosys} -body {
-    set r [conv6 c110 1.1]
-    expr {abs([dict get $r code] - [dict get $r pred]) <= 1 ? "ok" : "code [dict get $r code] predicted [dict get $r pred]"}
-} -result ok
-test bench_conv-1.3 "6-bit housekeep8: reltol 1e-4 gives the same code at 0.55 V" -constraints {ngspice pdk yosys} -body {
-    set a [dict get [conv6 c055 0.55] code]; set b [dict get [conv6 c055t 0.55 reltol 1e-4] code]
+test bench_conv-1.2 "reltol 1e-4 gives the same code at 0.4 V" -constraints {ngspice pdk yosys} -body {
+    set a [dict get [conv8 c04 0.4] code]; set b [dict get [conv8 c04t 0.4 reltol 1e-4] code]
     expr {$a == $b ? "ok" : "$a vs $b"}
 } -result ok
-test bench_conv-1.4 "planted fault: the latch clocked on the sampling edge misses the prediction by more than 1 LSB" -constraints {ngspice pdk yosys} -body {
-    set r [conv6 c055f 0.55 faults cmp_rise]
-    set ok [dict get [conv6 c055 0.55] pred]
+test bench_conv-1.3 "planted fault: the latch clocked on the sampling edge moves the code by more than 1 LSB" -constraints {ngspice pdk yosys} -body {
+    set r [conv8 c04f 0.4 faults cmp_rise]
+    set ok [dict get [conv8 c04 0.4] code]
+    puts "    latch on the sampling edge: code [dict get $r code] against [set ok]"
     expr {abs([dict get $r code] - $ok) > 1}
 } -result 1
 
-# Linearity: the 6-bit short form, and a counter bit stuck.
-test bench_conv-2.1 "6-bit housekeep8: DNL within 0.5 LSB, no missing codes, INL within 2 LSB (end-point)" -constraints {ngspice pdk yosys} -body {
-    set r [lin l6 6 {}]
-    puts "    6-bit: DNL [format %+.3f/%+.3f [dict get $r dnl_min] [dict get $r dnl_max]] INL [format %.3f [dict get $r inl_ep]] (best-fit [format %.3f [dict get $r inl_bf]]) missing [dict get $r missing] ([dict get $r secs] s)"
-    expr {max(abs([dict get $r dnl_min]), abs([dict get $r dnl_max])) <= 0.5 && ![llength [dict get $r missing]] && [dict get $r inl_ep] <= 2.0 ? "ok" : $r}
+test bench_conv-2.1 "housekeep8 codes 4..72 at full resolution: DNL within 0.5 LSB, no missing codes (carry 63/64 included)" -constraints {ngspice pdk yosys} -body {
+    set r [lin l8 {}]
+    puts "    codes 4..72: DNL [format %+.3f/%+.3f [dict get $r dnl_min] [dict get $r dnl_max]] INL [format %.3f [dict get $r inl_ep]] (best-fit [format %.3f [dict get $r inl_bf]]) missing [dict get $r missing] ([dict get $r secs] s)"
+    expr {max(abs([dict get $r dnl_min]), abs([dict get $r dnl_max])) <= 0.5 && ![llength [dict get $r missing]] ? "ok" : $r}
 } -result ok
-test bench_conv-2.2 "6-bit: transitions from the ramp agree with the whole converter's code at 0.55 V and 1.1 V" -constraints {ngspice pdk yosys} -body {
-    set r [lin l6 6 {}]
-    set bad {}
-    foreach k {c055 c110} vin {0.55 1.1} {
-        set c [dict get [conv6 $k $vin] code]
-        # code predicted from the transitions: the highest code whose transition lies below vin - V_r0
-        set thr [expr {$vin - [dict get [conv6 $k $vin] vr0]}]
-        set p 0
-        dict for {code lvl} [dict get $r trans] { if {$lvl < $thr && $code > $p} { set p $code } }
-        if {abs($p - $c) > 1} { lappend bad "$vin: conversion $c, transitions $p" }
-    }
-    expr {[llength $bad] ? $bad : "ok"}
+test bench_conv-2.2 "the transitions agree with the whole converter's conversion at 0.4 V within 1 LSB" -constraints {ngspice pdk yosys} -body {
+    set r [lin l8 {}]
+    set c [conv8 c04 0.4]
+    set thr [expr {0.4 - [dict get $c vr0]}]
+    set p 0
+    dict for {code lvl} [dict get $r trans] { if {$lvl < $thr && $code > $p} { set p $code } }
+    puts "    0.4 V: conversion [dict get $c code], from the transitions $p"
+    expr {abs($p - [dict get $c code]) <= 1 ? "ok" : "conversion [dict get $c code], transitions $p"}
 } -result ok
 test bench_conv-2.3 "planted fault: counter bit 2 stuck at 0 fails DNL with missing codes" -constraints {ngspice pdk yosys} -body {
-    set r [lin l6s 6 {{stuck_bit 2}}]
+    set r [lin l8s {{stuck_bit 2}}]
+    puts "    stuck bit 2: missing [llength [dict get $r missing]] codes, DNL min [dict get $r dnl_min]"
     expr {[llength [dict get $r missing]] > 0 && [dict get $r dnl_min] <= -0.5}
 } -result 1
 

@@ -180,7 +180,7 @@ proc ::itslope::bench::conv::tedge {s k} { expr {($k + 0.5)*[dict get $s val tcl
 #   save list of extra node names   extra list of deck lines
 proc ::itslope::bench::conv::deck {s dir opts} {
     set o [dict merge [dict create vin 0.8 corner tt temp 27 vdd 1.8 reltol 1e-3 faults {} supply ideal \
-        ripple {} ripple_on {a d} step {} stop done tend 0 mode whole save {} extra {} ictrl {} dump {}] $opts]
+        ripple {} ripple_on {a d} step {} stop done tend 0 mode whole save {} extra {} ictrl {} dump {} dumpfile dump.txt] $opts]
     dict with o {}
     set v [dict get $s variant]
     set arch [dict get $v arch]; set bits [dict get $v bits]
@@ -235,7 +235,7 @@ proc ::itslope::bench::conv::deck {s dir opts} {
         ctrl_only {
             # the control block alone, its cmp input from a PWL recorded (or given) per clock
             set ctrlsub [ctrl_subckt [lindex $inc 1]]
-            lappend d "XC [join [lmap p $ctrl_ports { expr {$p in {VDDD VSSD} ? $p : ($p eq "CLK" ? "CLK" : "xtop.$p")}}] { }] $ctrlsub"
+            lappend d "XC [join [lmap p $ctrl_ports { expr {$p in [concat cmp $sigs] ? "xtop.$p" : $p}}] { }] $ctrlsub"
             lappend d "VCMPI xtop.cmp 0 [dict get $ictrl cmp]"
         }
         ideal_ctrl {
@@ -262,7 +262,7 @@ proc ::itslope::bench::conv::deck {s dir opts} {
     lappend d ".tran 1n $tmax 0 10n" ".control"
     if {$stop eq "done"} { lappend d "stop when v(done)>[expr {$vdd/2}]" }
     lappend d "run"
-    if {[llength $dump]} { lappend d "wrdata dump.txt [join [lmap n $dump { set _ v($n) }] { }]" }
+    if {[llength $dump]} { lappend d "wrdata $dumpfile [join [lmap n $dump { set _ v($n) }] { }]" }
     lappend d "let npts = length(time)" "echo \"NPTS \$&npts\"" "rusage totiter"
     set ii [expr {$mode eq "ideal_ctrl" ? "" : ""}]
     lappend d "let tlast = time\[length(time)-1\]" "echo \"TLAST \$&tlast\""

@@ -20,6 +20,17 @@ namespace eval ::itslope::bench::linearity {}
 # transitions S DIR COND ?OPTS? -> dict {trans {code level ...} lsb_nom V vr0 V tph s secs s log file}
 # OPTS passed to conv::deck (faults, reltol, ...); level in volts of the watched node.
 proc ::itslope::bench::transitions {s dir cond {opts {}}} {
+    set name [expr {[dict exists $opts name] ? [dict get $opts name] : "lin"}]
+    set deck [transitions_deck $s $dir $cond $opts]
+    set t0 [clock milliseconds]
+    set out [::itslope::bench::run_deck $dir $name $deck]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    set r [transitions_parse $s $dir $cond $name $out]
+    dict set r secs $secs
+    return $r
+}
+# the deck of one full-range conversion (input above the range), dumping the watched node and the code bits
+proc ::itslope::bench::transitions_deck {s dir cond {opts {}}} {
     set v [dict get $s val]
     set arch [dict get $s variant arch]; set bits [dict get $s variant bits]
     dict with cond {}
@@ -27,17 +38,20 @@ proc ::itslope::bench::transitions {s dir cond {opts {}}} {
     set vin [expr {[dict get $v vinmax] + ([dict get $v margin_codes] + 4)*$lsb}]
     set wn [expr {$arch eq "single" ? "xtop.ramp" : "xtop.vout"}]
     set codes {}; for {set i 0} {$i < $bits} {incr i} { lappend codes code_$i }
-    set o [dict merge [dict create vin $vin corner $corner temp $temp vdd $vdd dump [list $wn {*}$codes]] $opts]
     set name [expr {[dict exists $opts name] ? [dict get $opts name] : "lin"}]
-    set deck [::itslope::bench::conv::deck $s $dir $o]
-    set t0 [clock milliseconds]
-    set out [::itslope::bench::run_deck $dir $name $deck]
-    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
-    set r [::itslope::bench::conv::parse $s $out $vin]
-    if {![dict exists $r tph] || ![file exists [file join $dir dump.txt]]} {
+    set o [dict merge [dict create vin $vin corner $corner temp $temp vdd $vdd dump [list $wn {*}$codes] dumpfile $name.dump] [dict remove $opts name]]
+    ::itslope::bench::conv::deck $s $dir $o
+}
+# transitions_parse S DIR COND NAME OUT -> the transitions dict (see transitions)
+proc ::itslope::bench::transitions_parse {s dir cond name out} {
+    set v [dict get $s val]
+    set bits [dict get $s variant bits]
+    dict with cond {}
+    set secs 0
+    set r [::itslope::bench::conv::parse $s $out 0]
+    if {![dict exists $r tph] || ![file exists [file join $dir $name.dump]]} {
         ::itslope::err BENCH 70 "full-range conversion gave no result (see [file join $dir $name.log])"
     }
-    file rename -force [file join $dir dump.txt] [file join $dir $name.dump]
     # read the dump: t w t b0 t b1 ...
     set fh [open [file join $dir $name.dump]]; set T {}; set W {}; set B {}
     while {[gets $fh l] >= 0} {

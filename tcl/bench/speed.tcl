@@ -11,7 +11,7 @@ namespace eval ::itslope::bench::speed {}
 # from ngspice's own rusage, so the library load is not counted).
 proc ::itslope::bench::speed_run {s dir {corner tt} {temp 27} {vdd 1.8}} {
     set v [dict get $s val]
-    set code [expr {1 << ([dict get $s variant bits] - 1)}]
+    set code [expr {1 << ([dict get $s variant bits] - 2)}]
     set vin [expr {([dict get $v vinmin] + [dict get $v vinmax])/2.0}]
     set ic [::itslope::bench::conv::ctrl_pwl $s $code $vdd]
     set tend [dict get $ic tend]
@@ -25,7 +25,7 @@ proc ::itslope::bench::speed_run {s dir {corner tt} {temp 27} {vdd 1.8}} {
         set out [::itslope::bench::run_deck $dir speed_$k $deck]
         set wall [expr {([clock milliseconds]-$t0)/1000.0}]
         set secs $wall
-        if {[regexp {Transient time\s*=\s*(\S+)} $out -> tt]} { set secs $tt }
+        if {[regexp {Transient (?:analysis )?time\s*=\s*(\S+)} $out -> tt]} { set secs $tt }
         set pts 0; set it 0
         regexp {NPTS (\S+)} $out -> pts
         regexp {Total iterations[^=]*=\s*(\d+)} $out -> it

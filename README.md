@@ -21,8 +21,7 @@ From a shell: `bin/itslope new ...`, `bin/itslope sizing meter10`. The workspace
 directory: `new` writes `variants/NAME.tcl` there (atomically; an existing variant is replaced only
 with `-force`); generated output goes under `build/NAME/`. A variant not found there is read from
 the repository's `variants/` (the two release variants, made by exactly the brief's commands).
-Bad input gets one line naming the option, the value and what is allowed, and exit code 1;
-commands not yet implemented (schematic, layout, bench, report) exit 2.
+Bad input gets one line naming the option, the value and what is allowed, and exit code 1.
 
 Values take SPICE suffixes: f p n u m k meg g t, and `M` alone as mega (`10M` = `10meg`), as
 users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
@@ -33,13 +32,47 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
   cross-checked against the cell data; the release variants' views are committed in views/ and
   `make test` fails if they are stale (`make views` refreshes them on purpose). Every cell reaches
   its operating point with every device in its expected region at tt/27/1.8, ss/125/1.62, ff/-40/1.98.
-  The control block is a symbol whose netlist is the Yosys-mapped transistor-level one.
+  The control block is an xschem view of sky130_fd_sc_hd instances written from the Yosys netlist
+  (the kit's symbols; power pins on VDDD/VSSD), so xschem's top netlist is the whole converter at
+  transistor level (a deck includes the kit's `sky130_fd_sc_hd.spice` for the cells). Layout-only
+  devices (the dummies of matched groups, MIM caps split into pieces) are part of the cell data,
+  so each cell's LVS compares the layout with xschem's netlist of it, nothing else. Devices are
+  placed by function (supply rails top and bottom, signal flow left to right, matched pairs side
+  by side, mirrors facing); `make views` also draws a PNG of each schematic into
+  views/NAME/schematic/ (xschem under Xvfb).
 - `layout NAME`: every analog cell laid out by Magic from the same data, drc(full) 0, netgen LVS
   match with no property errors, device counts equal; the comparator and integrator sit in a
   deep n-well with guard rings, checked by a Magic Tcl isolation check.
   PNG pictures of every cell: views/NAME/layout/.
-- `bench`, `report`: not yet (exit 2). A draft whole-converter transient bench is in
-  tcl/bench/20_conv.tcl (not yet in `make test`).
+- `bench NAME -bench B`: ngspice benches on the xschem netlists, one file per bench in tcl/bench/
+  (see "Benches and the spec check" below); `bench NAME -check` / `make check` holds every measured
+  figure against spec/spec.tsv with the list of unmet figures spec/unmet.tsv; `report NAME` writes
+  datasheets/NAME.md. A draft whole-converter transient bench is in tcl/bench/20_conv.tcl.
+  The whole converter `itslope_top` follows (tcl/layout/30_top.tcl): the analog cells in two
+  rows around one routing channel (each cell's port lanes run straight on met3 into the channel,
+  one met4 track per net, VDDA and VSSA rails at its edges, pins of the analog ports at its left
+  end); the control block placed and routed by OpenROAD with the project's own Tcl
+  (tcl/layout/31_digital.tcl; kit LEF/liberty/cells read where they lie, ORFS sky130hd track
+  pitches; no step that changes the netlist, so the routed block is the Yosys netlist), in its
+  own deep n-well with a VDDD n-well ring, behind a p+ guard ring on VSSA: VDDD/VSSD stay apart
+  from VDDA/VSSA down to the pins. Areas are printed; picture: views/NAME/layout/itslope_top.png.
+- `make signoff V=NAME` (tcl/layout/32_signoff.tcl; exit 1 on any failure, report in
+  build/NAME/signoff.txt): Magic drc(full) on the top; the kit's KLayout deck sky130A_mr.drc
+  (feol, beol, offgrid) and its item count; netgen LVS with the kit's setup against xschem's
+  netlist of itslope_top (after the kit's cell netlists): unique match, pins, no property
+  error, no own cell a black box, standard cells compared as cells; the deep n-well cells' isolation
+  checked in place; flat extraction with C to substrate, coupling C and R (extresist) to
+  build/NAME/extract/itslope_top.spice (`::itslope::bench::netlist $s itslope_top extracted`),
+  and a 6 us power-up of it and of the schematic top whose supply currents must agree within 10 %.
+  Density and fill (li1/m1..m5 .pd rules of met_min_ca_density.lydrc, the kit's fill) are left
+  to a finished tile: they are taken over windows of the whole die with its fill.
+  `make test` signs off housekeep8 and plants faults in it (short, open, standard cell removed:
+  LVS; met4 spacing: Magic and KLayout DRC; a device 1.5 x wide: property error; deep n-well and
+  guard ring of the comparator removed: isolation; a leak in the extracted netlist: smoke);
+  meter10 by `make signoff V=meter10`. CI time (taskset -c 0,1, measured 2026-12-16 on the
+  shared 8-core machine under a load of about 20): layout_top.test + signoff.test 3 min 31 s wall,
+  3 min 30 s CPU; `make signoff V=meter10` 3 min 22 s with the routed control block cached under
+  build/ (OpenROAD adds about 35 s when the block or its pins change), housekeep8 about 2 min 30 s.
 
 Note for anyone writing decks by hand: ngspice ignores `mult=` and `MF=` on the kit's device
 subckts (a `mult=7` nfet carries one unit's current); only `m=` multiplies. itslope's netlists
@@ -71,6 +104,7 @@ write `m=`.
 | magic | layout, DRC, extraction; loading the package at its prompt | magic |
 | netgen | LVS | netgen-lvs |
 | xschem | schematics | xschem |
+| Xvfb | pictures of the schematics (`make views`; xschem draws them) | xvfb |
 | yosys | counter/control synthesis onto sky130_fd_sc_hd | yosys |
 | klayout | pictures of layouts | klayout |
 | sky130A kit | models, cells, tech files | not packaged in Debian: set `PDK_ROOT` to an installed sky130A (this machine: /opt/pdk) |
@@ -88,3 +122,70 @@ at 1.62 V).
     tcl/digital/     Yosys + SPICE mapping   tech/            constant extraction (make tech)
     variants/        release variants        spec/            spec table (fixed at M1)
     tests/           tcltest files (tests/all.tcl runs them), cases/ (own inputs), fixtures/ (taken from elsewhere)
+
+## Benches and the spec check
+
+    make check                 # both release variants: short form of every bench whose results are missing
+                               # or stale, then the spec table; exit 1 on any FAIL (make check V=NAME: one)
+    make report                # datasheets/NAME.md from the results (no simulation)
+    bin/itslope bench meter10 -bench psrr -corners tt,ss,ff     # one bench by hand, three corners
+    bin/itslope bench housekeep8 -bench comparator -mc 100 -seed 3 -full
+    bin/itslope bench housekeep8 -bench current -corners ll -temps 125
+    bin/itslope bench meter10 -check                            # the table alone
+
+Each run writes build/NAME/bench/B/: the ngspice decks (`*.sp`, runnable by hand: `cd` there and
+`ngspice -b X.sp`; `.spiceinit` is copied beside them), their logs, `results.tsv` (one measured number a
+line: bench, figure, spec row, corner, temp, vdd, value, unit, netlist source, note) and
+`run-schematic.tcl` (form, conditions, options, seconds). `-source extracted` runs the layout's
+extracted netlists into `results-extracted.tsv`. Decks run as separate ngspice processes,
+`ITSLOPE_JOBS` at a time (default: the machine's cores), single-threaded each, with a progress line per
+finished run. `itslope help bench`:
+
+    usage: itslope bench NAME -bench B|all ?-corners LIST? ?-temps LIST? ?-vdd LIST? ?-mc N -seed S? ?-full? ?-source schematic|extracted? ?-vin V? ?-check?
+    Run ngspice bench B (or every registered bench: all; several: a list) on the xschem netlists of NAME,
+    in parallel (ITSLOPE_JOBS processes at once), under build/NAME/bench/B/ (decks, logs, results.tsv),
+    and print the measured figures. LIST: comma or space separated.
+      -corners  tt ss ff sf fs (FETs), ll hh hl lh (R, C, pnp)     -temps  degC within the variant's range
+      -vdd      volts within the variant's supply range           (a list not given: 27 degC / nominal
+                supply where the bench's own conditions have it, else the bench's own values)
+      -full     the full form (all corners, temperatures, supplies; >= 100 Monte Carlo runs) instead of
+                the short form CI runs     -mc N -seed S  Monte Carlo runs and their fixed seed
+      -source   extracted runs on the layout's extracted netlists (results-extracted.tsv)
+      -vin V    input voltage for the benches that convert one input
+      -check    then hold every figure against spec/spec.tsv (as make check V=NAME): row, brief, limit,
+                worst measured and where, margin, PASS/UNMET/FAIL; benches whose results are missing or
+                stale run first in short form; exits 1 on any FAIL. -check alone needs no -bench.
+    Benches: (every registered bench, with its description)
+
+**The resistor temperature coefficient.** ngspice drops res_xhigh_po's tc1/tc2 (its body is an
+expression resistor; skywater-pdk issue 169). Every bench applies it once, to the netlist text it
+includes, with `::itslope::bench::rtc_netlist TEXT TEMP` (tcl/bench/01_driver.tcl): each res_xhigh_po
+instance's body length becomes L' = 0.0592 + f (L - 0.0592) um, f = 1 + tc1 (T - 25) + tc2 (T - 25)^2
+from the model card's coefficients (read into tech/sky130a_process.tsv), so the body resistance
+r_sheet L_eff/W_eff scales by f and the contact heads keep their value. The TC is applied nowhere else
+(not in the model library, not twice by a bench that includes two netlists).
+
+**Writing a bench** (the contract is the header of tcl/bench/01_driver.tcl): a file tcl/bench/B.tcl
+that calls `::itslope::bench::register B "description"` and defines `conds {s mode}` and
+`run {s dir conds opts}`, returning records made by `::itslope::bench::record`; a record's `row` names
+the spec row (or its figure key: `inl`, `gain`, which the checker maps by architecture). The command,
+the checker and the datasheet find every registered bench. `::itslope::bench::fast_lib_line CORNER`
+gives a section of the combined library with only itslope's devices (0.07 s to load instead of 3-5 s;
+identical numbers: tests/bench_comparator.test), which makes Monte Carlo loops with `mc_source` cheap.
+
+**The spec check.** Rows of spec/spec.tsv apply by architecture (`applies`: all, single, dual), so a
+variant the project has not seen gets its architecture's full table. For every row: the worst measured
+value and where (corner/temperature/supply, bench and figure), the brief's figure, the limit in force,
+the margin and PASS / UNMET / FAIL. A row no bench measures is a FAIL. spec/unmet.tsv (variant, row,
+corner, measured, limit, why, fix) is the one list of figures not met: a failing row passes the check
+only if listed, and a listed row that passes fails it. CI prints the list before `make test`.
+(`ITSLOPE_UNMET=FILE` makes the checker read another list; the tests use it.)
+
+Benches of this release: **comparator** -- offset in a fixed-seed Monte Carlo with and without
+auto-zero (16 runs at tt/27 in the short form, 100 at every condition in the full form; a run without
+mismatch first finds the systematic offset and the Monte Carlo ramps are centred on it), kickback on a
+C_int node, preamp noise by `.noise` against the sizing (15 % tolerance, reasons in the file);
+**current** -- VDDA current of the whole analog core (the xschem top netlist, the control block played
+by bench sources) through power-up, auto-zero and converting, at 1.98 V (short: tt/27, ll/125, ff/125,
+ss/-40; full: 9 corners x 3 temperatures), row i_analog; VDDD of the transistor-level control block
+counting, reported apart.

@@ -294,7 +294,9 @@ proc ::itslope::bench::conv::deck {s dir opts} {
                       "meas tran r1 find v($wn) at=t1" "meas tran r2 find v($wn) at=t2" \
                       "let slope = (r2 - r1)/40"
         }
-        lappend d "echo \"MEAS taz=\$&taz tph=\$&tph vr0=\$&vr0 w0=\$&w0 wp=\$&wp thr=\$&thr tcross=\$&tcross slope=\$&slope\""
+        # the comparator output's last fall (its decision edge), for the timing margin to the sampling edges
+        lappend d "meas tran tcmp when v(xtop.cmp)=$h fall=last"
+        lappend d "echo \"MEAS taz=\$&taz tph=\$&tph vr0=\$&vr0 w0=\$&w0 wp=\$&wp thr=\$&thr tcross=\$&tcross slope=\$&slope tcmp=\$&tcmp\""
     }
     lappend d ".endc" ".end"
     return [join $d \n]
@@ -373,6 +375,12 @@ proc ::itslope::bench::conv::parse {s out {vin 0.8}} {
             set te [expr {($e + 0.5)*$tclk}]
             set pred [expr {int(floor(([dict get $r tcross] - $te - 0.5*$tclk)/$tclk)) + 1}]
             dict set r pred [expr {max(0, $pred)}]
+            # timing margin of the comparator output against the control block's sampling (rising) edges
+            if {[dict exists $r tcmp] && [string is double -strict [dict get $r tcmp]]} {
+                set tc [dict get $r tcmp]
+                set k [expr {int(floor($tc/$tclk - 0.5))}]
+                dict set r cmp_margin [expr {min($tc - ($k + 0.5)*$tclk, ($k + 1.5)*$tclk - $tc)}]
+            }
             # measured slope of the watched node over the conversion, per clock
             set tph2 [expr {[dict get $r tph] + 0.6*$tclk}]
             if {[dict get $r tcross] > $tph2 + $tclk} {

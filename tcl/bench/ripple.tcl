@@ -47,7 +47,7 @@ proc ::itslope::bench::ripple::conds {s mode} { ::itslope::bench::conv::conds $s
 proc ::itslope::bench::ripple::plan {s mode} {
     set lo [dict get $s val vinmin]; set hi [dict get $s val vinmax]
     if {$mode eq "short"} {
-        return [list [list [expr {$lo + 0.25*($hi-$lo)}] [expr {$lo + 0.6*($hi-$lo)}]] {0 0.5}]
+        return [list [list [expr {$lo + 0.15*($hi-$lo)}] [expr {$lo + 0.35*($hi-$lo)}]] {0 0.5}]
     }
     list [list $lo [expr {$lo+0.25*($hi-$lo)}] [expr {$lo+0.5*($hi-$lo)}] [expr {$lo+0.75*($hi-$lo)}] $hi] {0 0.25 0.5 0.75}
 }

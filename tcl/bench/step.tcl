@@ -9,7 +9,7 @@ proc ::itslope::bench::step::conds {s mode} { ::itslope::bench::conv::conds $s $
 
 proc ::itslope::bench::step::run {s dir conds opts} {
     set v [dict get $s val]
-    set vin [expr {[dict exists $opts -vin] ? [dict get $opts -vin] : [dict get $v vinmax] - 0.1*([dict get $v vinmax] - [dict get $v vinmin])}]
+    set vin [expr {[dict exists $opts -vin] ? [dict get $opts -vin] : [dict get $v vinmin] + 0.5*([dict get $v vinmax] - [dict get $v vinmin])}]
     set o {}
     if {[dict exists $opts -faults]} { dict set o faults [dict get $opts -faults] }
     # mid-conversion: half way through the measuring phase for this input

@@ -348,9 +348,12 @@ proc ::itslope::bench::conv::ctrl_pwl {s code vdd} {
 # 50 pF: the cell rows' own decoupling, no added decap cell) and rail resistance 1 Ohm to the
 # block; the ground returns the same way. The counter's charge per edge through L and R makes the
 # bounce that the ripple bench must see on top of the source ripple.
+# The decap carries its series resistance sqrt(L/C) (7 / 4.5 Ohm), which damps the lead's LC
+# (1.1 / 0.7 GHz): undamped, it rang at every counter edge and the runs crawled in 10 ps steps.
 proc ::itslope::bench::conv::pkg_lines {R} {
     set c [expr {$R eq "A" ? "20p" : "50p"}]
-    list "LP$R VDD${R}S VDD${R}P 1n" "RP$R VDD${R}P VDD${R}Q 0.2" "CD$R VDD${R}Q VSS${R}Q $c" "RR$R VDD${R}Q VDD$R 1" \
+    set esr [expr {$R eq "A" ? 7.1 : 4.5}]
+    list "LP$R VDD${R}S VDD${R}P 1n" "RP$R VDD${R}P VDD${R}Q 0.2" "CD$R VDD${R}Q VDD${R}E $c" "RE$R VDD${R}E VSS${R}Q $esr" "RR$R VDD${R}Q VDD$R 1" \
          "LG$R 0 VSS${R}G 1n" "RG$R VSS${R}G VSS${R}Q 0.2" "RRG$R VSS${R}Q VSS$R 1"
 }
 

@@ -60,7 +60,7 @@ test bench_conv-1.5 "planted fault: the healthy code's highest bit stuck at 0 fa
     set r [conv8 c04s 0.4 faults [list [list stuck_bit $b]]]
     set v [dict get $::S val]
     set ideal [expr {[dict get $v margin_codes] + (0.4 - [dict get $v vinmin])/[dict get $v lsb_v]}]
-    puts "    bit 4 stuck: code [dict get $r code]"
+    puts "    highest bit stuck: code [dict get $r code]"
     expr {abs([dict get $r code] - $ideal) > 4}
 } -result 1
 # Known failure (report, issue 9): the code moves by 1 LSB between reltol 1e-3 and 1e-4 (32 vs 33

@@ -180,7 +180,7 @@ proc ::itslope::bench::conv::tedge {s k} { expr {($k + 0.5)*[dict get $s val tcl
 #   save list of extra node names   extra list of deck lines
 proc ::itslope::bench::conv::deck {s dir opts} {
     set o [dict merge [dict create vin 0.8 corner tt temp 27 vdd 1.8 reltol 1e-3 faults {} supply ideal \
-        ripple {} ripple_on {a d} step {} stop done tend 0 mode whole save {} extra {} ictrl {} dump {}] $opts]
+        ripple {} ripple_on {a d} step {} stop done tend 0 mode whole save {} extra {} ictrl {} dump {} dumpfile dump.txt] $opts]
     dict with o {}
     set v [dict get $s variant]
     set arch [dict get $v arch]; set bits [dict get $v bits]
@@ -235,7 +235,7 @@ proc ::itslope::bench::conv::deck {s dir opts} {
         ctrl_only {
             # the control block alone, its cmp input from a PWL recorded (or given) per clock
             set ctrlsub [ctrl_subckt [lindex $inc 1]]
-            lappend d "XC [join [lmap p $ctrl_ports { expr {$p in {VDDD VSSD} ? $p : ($p eq "CLK" ? "CLK" : "xtop.$p")}}] { }] $ctrlsub"
+            lappend d "XC [join [lmap p $ctrl_ports { expr {$p in [concat cmp $sigs] ? "xtop.$p" : $p}}] { }] $ctrlsub"
             lappend d "VCMPI xtop.cmp 0 [dict get $ictrl cmp]"
         }
         ideal_ctrl {
@@ -262,7 +262,7 @@ proc ::itslope::bench::conv::deck {s dir opts} {
     lappend d ".tran 1n $tmax 0 10n" ".control"
     if {$stop eq "done"} { lappend d "stop when v(done)>[expr {$vdd/2}]" }
     lappend d "run"
-    if {[llength $dump]} { lappend d "wrdata dump.txt [join [lmap n $dump { set _ v($n) }] { }]" }
+    if {[llength $dump]} { lappend d "wrdata $dumpfile [join [lmap n $dump { set _ v($n) }] { }]" }
     lappend d "let npts = length(time)" "echo \"NPTS \$&npts\"" "rusage totiter"
     set ii [expr {$mode eq "ideal_ctrl" ? "" : ""}]
     lappend d "let tlast = time\[length(time)-1\]" "echo \"TLAST \$&tlast\""
@@ -294,7 +294,9 @@ proc ::itslope::bench::conv::deck {s dir opts} {
                       "meas tran r1 find v($wn) at=t1" "meas tran r2 find v($wn) at=t2" \
                       "let slope = (r2 - r1)/40"
         }
-        lappend d "echo \"MEAS taz=\$&taz tph=\$&tph vr0=\$&vr0 w0=\$&w0 wp=\$&wp thr=\$&thr tcross=\$&tcross slope=\$&slope\""
+        # the comparator output's last fall (its decision edge), for the timing margin to the sampling edges
+        lappend d "meas tran tcmp when v(xtop.cmp)=$h fall=last"
+        lappend d "echo \"MEAS taz=\$&taz tph=\$&tph vr0=\$&vr0 w0=\$&w0 wp=\$&wp thr=\$&thr tcross=\$&tcross slope=\$&slope tcmp=\$&tcmp\""
     }
     lappend d ".endc" ".end"
     return [join $d \n]
@@ -346,9 +348,12 @@ proc ::itslope::bench::conv::ctrl_pwl {s code vdd} {
 # 50 pF: the cell rows' own decoupling, no added decap cell) and rail resistance 1 Ohm to the
 # block; the ground returns the same way. The counter's charge per edge through L and R makes the
 # bounce that the ripple bench must see on top of the source ripple.
+# The decap carries its series resistance sqrt(L/C) (7 / 4.5 Ohm), which damps the lead's LC
+# (1.1 / 0.7 GHz): undamped, it rang at every counter edge and the runs crawled in 10 ps steps.
 proc ::itslope::bench::conv::pkg_lines {R} {
     set c [expr {$R eq "A" ? "20p" : "50p"}]
-    list "LP$R VDD${R}S VDD${R}P 1n" "RP$R VDD${R}P VDD${R}Q 0.2" "CD$R VDD${R}Q VSS${R}Q $c" "RR$R VDD${R}Q VDD$R 1" \
+    set esr [expr {$R eq "A" ? 7.1 : 4.5}]
+    list "LP$R VDD${R}S VDD${R}P 1n" "RP$R VDD${R}P VDD${R}Q 0.2" "CD$R VDD${R}Q VDD${R}E $c" "RE$R VDD${R}E VSS${R}Q $esr" "RR$R VDD${R}Q VDD$R 1" \
          "LG$R 0 VSS${R}G 1n" "RG$R VSS${R}G VSS${R}Q 0.2" "RRG$R VSS${R}Q VSS$R 1"
 }
 
@@ -373,6 +378,12 @@ proc ::itslope::bench::conv::parse {s out {vin 0.8}} {
             set te [expr {($e + 0.5)*$tclk}]
             set pred [expr {int(floor(([dict get $r tcross] - $te - 0.5*$tclk)/$tclk)) + 1}]
             dict set r pred [expr {max(0, $pred)}]
+            # timing margin of the comparator output against the control block's sampling (rising) edges
+            if {[dict exists $r tcmp] && [string is double -strict [dict get $r tcmp]]} {
+                set tc [dict get $r tcmp]
+                set k [expr {int(floor($tc/$tclk - 0.5))}]
+                dict set r cmp_margin [expr {min($tc - ($k + 0.5)*$tclk, ($k + 1.5)*$tclk - $tc)}]
+            }
             # measured slope of the watched node over the conversion, per clock
             set tph2 [expr {[dict get $r tph] + 0.6*$tclk}]
             if {[dict get $r tcross] > $tph2 + $tclk} {

@@ -141,6 +141,74 @@ proc ::itslope::layout::cc_pattern {na nb} {
     return $half$mid[string reverse $half]
 }
 
+# 2-D common-centroid grid of NA units A and NB units B in R rows of C units
+# ("_" = filler dummy). Exact: positions are paired by point symmetry about the
+# grid centre and each pair goes to one device, so both centroids sit on the
+# centre in x and y. An odd count takes the centre cell (R, C odd); two odd
+# counts: the smaller takes the centre, the larger a triple of cells around it
+# whose offsets add to zero ((1,1) (-1,1) (0,-2)), the mirrored triple are
+# fillers (R >= 3, C >= 5). The smaller device's pairs are spread among the
+# larger's (inner pairs first); fillers take the outermost pairs. Returns the
+# rows, or {} when no exact grid of R x C exists.
+proc ::itslope::layout::cc_grid {na nb R C} {
+    set N [expr {$R*$C}]
+    set F [expr {$N - $na - $nb}]
+    if {$F < 0 || $na < 1 || $nb < 1} { return {} }
+    set centre [expr {$R % 2 == 1 && $C % 2 == 1}]
+    # half of the positions (doubled offsets from the centre), inner first
+    set half {}
+    for {set r 0} {$r < $R} {incr r} {
+        for {set c 0} {$c < $C} {incr c} {
+            set dr [expr {2*$r-($R-1)}]; set dc [expr {2*$c-($C-1)}]
+            if {$dr > 0 || ($dr == 0 && $dc > 0)} { lappend half [list $dr $dc [expr {$dr*$dr+$dc*$dc}]] }
+        }
+    }
+    set half [lsort -integer -index 2 [lsort -integer -index 1 [lsort -integer -index 0 $half]]]
+    set g [dict create]
+    set a $na; set b $nb
+    # big/small: the device with more units and the other
+    if {$na >= $nb} { set big A; set small B } else { set big B; set small A }
+    set oddA [expr {$na % 2}]; set oddB [expr {$nb % 2}]
+    if {!$centre} {
+        if {$oddA || $oddB} { return {} }
+    } elseif {$oddA && $oddB} {
+        if {$R < 3 || $C < 5 || $F < 3} { return {} }
+        dict set g {0 0} $small
+        foreach t {{2 2} {-2 2} {0 -4}} {
+            lassign $t dr dc
+            dict set g [list $dr $dc] $big
+            dict set g [list [expr {-$dr}] [expr {-$dc}]] _
+        }
+        set half [lmap h $half { if {[dict exists $g [lrange $h 0 1]]} continue; set h }]
+        if {$big eq "A"} { incr a -3; incr b -1 } else { incr a -1; incr b -3 }
+    } elseif {$oddA} {
+        dict set g {0 0} A; incr a -1
+    } elseif {$oddB} {
+        dict set g {0 0} B; incr b -1
+    } else {
+        dict set g {0 0} _
+    }
+    set pa [expr {$a/2}]; set pb [expr {$b/2}]
+    if {$pa + $pb > [llength $half]} { return {} }
+    # spread the smaller device's pairs among the larger's, inner pairs first
+    if {$pa >= $pb} { set nbg $pa; set nsm $pb; set lbg A; set lsm B } else { set nbg $pb; set nsm $pa; set lbg B; set lsm A }
+    set ib 0; set is 0; set k 0
+    foreach h $half {
+        lassign $h dr dc
+        if {$ib + $is >= $nbg + $nsm} { set d _ } elseif {$is < $nsm && ($ib >= $nbg || ($is+0.5)*$nbg <= ($ib+0.5)*$nsm)} {
+            set d $lsm; incr is } else { set d $lbg; incr ib }
+        dict set g [list $dr $dc] $d
+        dict set g [list [expr {-$dr}] [expr {-$dc}]] $d
+    }
+    set rows {}
+    for {set r 0} {$r < $R} {incr r} {
+        set row {}
+        for {set c 0} {$c < $C} {incr c} { lappend row [dict get $g [list [expr {2*$r-($R-1)}] [expr {2*$c-($C-1)}]]] }
+        lappend rows $row
+    }
+    return $rows
+}
+
 # Fingers for a device of total width W: the fewest nf with W/nf <= finger_max
 # and W/nf on the 0.005 um grid.
 proc ::itslope::layout::fingers {W} {
@@ -178,10 +246,12 @@ proc ::itslope::layout::cell_plan {s cells cell} {
             ::itslope::err LAYOUT 68 "$cell: dummy $n of group $a/$b: no such instances"
         }
         set pa [lindex [dict get $byname $a] 2]
+        set pb [lindex [dict get $byname $b] 2]
         set nf [fingers [dict get $pa W]]
         set w [expr {round([dict get $pa W]*200.0/$nf)/200.0}]
-        if {[dict get $p mult] != 2*$nf || abs([dict get $p W] - $w) > 1e-6 || [dict get $p L] != [dict get $pa L]} {
-            ::itslope::err LAYOUT 69 "$cell: dummy $n (W=[dict get $p W] L=[dict get $p L] mult=[dict get $p mult]) is not what the layout draws for $a/$b (W=$w L=[dict get $pa L] mult=[expr {2*$nf}])"
+        set md [cc_dummy_fingers $m $pa $pb]
+        if {[dict get $p mult] != $md || abs([dict get $p W] - $w) > 1e-6 || [dict get $p L] != [dict get $pa L]} {
+            ::itslope::err LAYOUT 69 "$cell: dummy $n (W=[dict get $p W] L=[dict get $p L] mult=[dict get $p mult]) is not what the layout draws for $a/$b (W=$w L=[dict get $pa L] mult=$md)"
         }
         lappend pairs [list $a $b]
     }
@@ -196,8 +266,13 @@ proc ::itslope::layout::cell_plan {s cells cell} {
             || [lindex $ca 3] ne [lindex $cb 3]} {
             ::itslope::err LAYOUT 60 "$cell: matched pair $a/$b differs in model, W, L or bulk"
         }
-        set pat [cc_pattern [dict get $pa mult] [dict get $pb mult]]
-        lappend blocks [_mos_block $tag $ma $pa [list A $ca B $cb] [list A $na B $nb] $pat 1]
+        set cl [cc_layout_of $ma $pa $pb]
+        set blk [_mos_block $tag $ma $pa [list A $ca B $cb] [list A $na B $nb] \
+            [join [join [dict get $cl rows]] {}] 1]
+        dict set blk params pattern {}
+        dict set blk params rows [dict get $cl rows]
+        dict set blk params dnf [dict get $cl dnf]
+        lappend blocks $blk
         lappend used $a $b
     }
     foreach i $insts {
@@ -257,6 +332,20 @@ proc ::itslope::layout::cell_plan {s cells cell} {
     return [fold_plan $plan $insts]
 }
 
+# The common-centroid arrangement (cc_layout) of the matched pair of kit
+# devices with params PA / PB (model MODEL), and the dummy fingers it draws
+# (one dummy instance DUM_A_B of that mult in the data, 07_dummies.tcl).
+proc ::itslope::layout::cc_layout_of {model pa pb} {
+    set type [expr {[string match *nfet* $model] ? "nfet" : "pfet"}]
+    set W [dict get $pa W]
+    set nf [fingers $W]
+    set w [expr {round($W*200.0/$nf)/200.0}]
+    return [cc_layout $type $w [dict get $pa L] $nf [dict get $pa mult] [dict get $pb mult]]
+}
+proc ::itslope::layout::cc_dummy_fingers {model pa pb} {
+    return [dict get [cc_layout_of $model $pa $pb] dummy_fingers]
+}
+
 proc ::itslope::layout::_mos_block {tag model p nets names pat cc} {
     set type [expr {[string match *nfet* $model] ? "nfet" : "pfet"}]
     set W [dict get $p W]; set L [dict get $p L]
@@ -271,7 +360,7 @@ proc ::itslope::layout::_mos_block {tag model p nets names pat cc} {
         dict set nd $k [dict create d $d g $g s $s]
     }
     set devs [dict create]
-    foreach u [split $pat {}] { dict incr devs $u }
+    foreach u [split $pat {}] { if {$u ne "_"} { dict incr devs $u } }
     set name ${tag}__[join [lmap {k v} $names {_safe $v}] _]
     return [dict create kind mos insts [dict values $names] \
         params [dict create type $type w $w l $L nf $nf devices $devs pattern $pat dummies $cc guard 1 \
@@ -432,6 +521,10 @@ proc ::itslope::layout::build_cell {plan dir} {
             [expr {[dict get $blk kind] eq "cap" ? "m4" : ""}]]
     }
     set ports [dict get $plan ports]
+    # the floorplan's input, kept beside the build for inspection
+    set fh [open [file join $dir $cell.blocks.tcl] w]
+    puts $fh [list set blocks $fb]; puts $fh [list set ports $ports]; puts $fh [list set margin [expr {[dict get $plan dnw] ? 4.0 : 0.0}]]
+    close $fh
     set fp [floorplan_best $fb $ports [expr {[dict get $plan dnw] ? 4.0 : 0.0}]]
     set hier ${cell}__hier
     new_cell $hier

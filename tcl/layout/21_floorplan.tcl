@@ -307,3 +307,46 @@ proc ::itslope::layout::merge_singles {blocks tag} {
     }
     return $res
 }
+
+# Arrangement of a matched pair (common centroid with dummies) of NA and NB
+# units of nf fingers of W x L: one row (cc_pattern) or a 2-D grid (cc_grid)
+# of R rows, the one whose group box (mos_group_plan, generic nets) is the
+# smallest with a penalty for an aspect above 2 (a near-square block packs
+# in the cell's columns and the top's rows). An exact grid beats an inexact
+# row (two odd counts in one row are half a unit apart). Edge dummies are one
+# finger (dnf 1): they give the outer fingers the same neighbourhood.
+# Returns dict rows, dnf, exact, dummy_fingers (what 07_dummies netlists).
+# Pure Tcl; the same inputs give the same choice (07_dummies and cell_plan).
+proc ::itslope::layout::cc_layout {type w l nf na nb} {
+    set key [list $type $w $l $nf $na $nb]
+    variable cc_cache
+    if {[info exists cc_cache($key)]} { return $cc_cache($key) }
+    set n [expr {$na + $nb}]
+    set cands [list [list [split [cc_pattern $na $nb] {}]]]
+    for {set R 2} {$R <= min(9, $n)} {incr R} {
+        set C0 [expr {int(ceil($n / double($R)))}]
+        for {set C $C0} {$C <= $C0 + 4} {incr C} {
+            set rows [cc_grid $na $nb $R $C]
+            if {$rows ne {}} { lappend cands $rows; break }
+        }
+    }
+    set best {}; set bs 1e18
+    foreach rows $cands {
+        set p [dict create type $type w $w l $l nf $nf dnf 1 devices [dict create A $na B $nb] rows $rows \
+                   nets {A {d DA g G s S} B {d DB g G s S}}]
+        set cents [mos_group_plan_centroids $p]
+        set exact [expr {[cc_check $cents] eq {}}]
+        lassign [dict get [mos_group_plan [mos_group_check $p]] ring] x1 y1 x2 y2
+        set bw [expr {$x2-$x1}]; set bh [expr {$y2-$y1}]
+        set asp [expr {max($bw,$bh)/min($bw,$bh)}]
+        set sc [expr {$bw*$bh*(1.0 + 0.1*max(0.0, $asp-2.0)) * ($exact ? 1.0 : 10.0)}]
+        if {$sc < $bs - 1e-9} {
+            set bs $sc
+            set fill 0; foreach r $rows { incr fill [llength [lsearch -all -exact $r _]] }
+            set best [dict create rows $rows dnf 1 exact $exact \
+                          dummy_fingers [expr {2*[llength $rows] + $fill*$nf}]]
+        }
+    }
+    set cc_cache($key) $best
+    return $best
+}

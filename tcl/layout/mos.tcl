@@ -9,7 +9,7 @@ namespace eval ::itslope::layout {
 
 proc ::itslope::layout::mos_group_defaults {} {
     return [dict create type nfet w 1 l 0.5 nf 1 devices {A 2 B 2} pattern {} rows {} \
-                dummies 1 guard 1 names {} nets {} bulk B name {} gap 0.5]
+                dummies 1 dnf {} guard 1 names {} nets {} bulk B name {} gap 0.5]
 }
 
 # Normalised params: rows filled from pattern, nets completed, names completed.
@@ -31,9 +31,13 @@ proc ::itslope::layout::mos_group_check {params} {
         set rows [list [split $pat {}]]
     }
     dict set p rows $rows
+    # edge dummies: dnf fingers each (default nf); '_' inside a row is a filler
+    # dummy of nf fingers (a 2-D common-centroid grid may need holes)
+    if {[dict get $p dnf] eq {}} { dict set p dnf [dict get $p nf] }
+    check_num $what dnf [dict get $p dnf] 1 [dict get $p nf]
     # unit counts must equal the declared devices
     set cnt [dict create]
-    foreach r $rows { foreach u $r { dict incr cnt $u } }
+    foreach r $rows { foreach u $r { if {$u ne "_"} { dict incr cnt $u } } }
     dict for {d n} [dict get $p devices] {
         set have [expr {[dict exists $cnt $d] ? [dict get $cnt $d] : 0}]
         if {$have != $n} { ::itslope::err LAYOUT 23 "$what: device $d placed $have times, declared $n" }
@@ -56,9 +60,10 @@ proc ::itslope::layout::mos_group_name {p} {
     set t [expr {[dict get $p type] eq "nfet" ? "nmos" : "pmos"}]
     set dev {}
     dict for {d n} [dict get $p devices] { append dev $d$n }
-    set pat [join [lmap r [dict get $p rows] {join $r {}}] _]
+    set pat [join [lmap r [dict get $p rows] {string map {_ x} [join $r {}]}] _]
     set gtag [expr {[dict get $p gap] == 0.5 ? "" : "_gap[nametok [dict get $p gap]]"}]
-    return "itslope_${t}_cc_w[nametok [dict get $p w]]_l[nametok [dict get $p l]]_nf[dict get $p nf]_${dev}_${pat}_d[dict get $p dummies]_g[dict get $p guard]$gtag"
+    set dtag [expr {[dict get $p dnf] == [dict get $p nf] ? "" : "_dn[dict get $p dnf]"}]
+    return "itslope_${t}_cc_w[nametok [dict get $p w]]_l[nametok [dict get $p l]]_nf[dict get $p nf]_${dev}_${pat}_d[dict get $p dummies]${dtag}_g[dict get $p guard]$gtag"
 }
 
 # Pure geometry plan (no Magic): returns dict with units, tracks, lanes, ring.
@@ -67,11 +72,13 @@ proc ::itslope::layout::mos_group_plan {p} {
     set W [dict get $p w]; set L [dict get $p l]; set nf [dict get $p nf]
     set cw 0.29                              ;# contact column diffusion width
     set uw [snapum [expr {($nf+1)*$cw + $nf*$L}]]
+    set dnf [dict get $p dnf]
+    set uwd [snapum [expr {($dnf+1)*$cw + $dnf*$L}]]
     set gap [dict get $p gap]
     set pitch [expr {$uw + $gap}]
     set bulk [dict get $p bulk]
     set nd [dict get $p dummies]
-    set units {}; set tracks {}; set y 0.0
+    set units {}; set tracks {}; set y 0.0; set taps {}
     set rowsfull {}
     foreach r [dict get $p rows] {
         set full [concat [lrepeat $nd _] $r [lrepeat $nd _]]
@@ -80,17 +87,30 @@ proc ::itslope::layout::mos_group_plan {p} {
     set ncols [llength [lindex $rowsfull 0]]
     foreach full $rowsfull { if {[llength $full] != $ncols} {
         ::itslope::err LAYOUT 25 "mos_group: rows differ in length ([llength $full] vs $ncols)" } }
-    set ri 0
+    # column x positions: the nd edge columns on each side hold dnf-finger dummies
+    set xs {}; set cnf {}; set cuw {}; set x 0.0
+    for {set i 0} {$i < $ncols} {incr i} {
+        set edge [expr {$i < $nd || $i >= $ncols - $nd}]
+        lappend xs $x; lappend cnf [expr {$edge ? $dnf : $nf}]; lappend cuw [expr {$edge ? $uwd : $uw}]
+        set x [expr {$x + [lindex $cuw end] + $gap}]
+    }
+    # nets used per row; every row gets the height of the row with the most
+    # tracks, so the rows sit on one pitch (a 2-D common centroid stays exact)
+    set rb {}; set ra {}; set nbm 0; set nam 0
     foreach full $rowsfull {
-        # nets used in this row
         set below {}; set above {}
         foreach u $full {
             if {$u eq "_"} { lappend below $bulk; lappend above $bulk; continue }
             set n [dict get $p nets $u]
             lappend below [dict get $n s] [dict get $n d]; lappend above [dict get $n g]
         }
-        set below [lsort -unique $below]; set above [lsort -unique $above]
-        set nb [llength $below]; set na [llength $above]
+        lappend rb [lsort -unique $below]; lappend ra [lsort -unique $above]
+        set nbm [expr {max($nbm, [llength [lindex $rb end]])}]
+        set nam [expr {max($nam, [llength [lindex $ra end]])}]
+    }
+    set ri 0
+    foreach full $rowsfull below $rb above $ra {
+        set nb $nbm; set na $nam
         set yd [expr {$y + $nb*0.6 + 0.4}]
         set k 0
         foreach n $below { lappend tracks [list $n [expr {$y + 0.3 + $k*0.6}] $ri below]; incr k }
@@ -100,15 +120,23 @@ proc ::itslope::layout::mos_group_plan {p} {
         foreach n $above { lappend tracks [list $n [expr {$ya0 + $k*0.6}] $ri above]; incr k }
         set i 0
         foreach u $full {
-            set x0 [expr {$i * $pitch}]
+            set x0 [lindex $xs $i]
             if {$u eq "_"} { set nn [dict create d $bulk g $bulk s $bulk] } else { set nn [dict get $p nets $u] }
-            lappend units [dict create dev $u row $ri col $i x0 $x0 yd $yd ycont $ycont nets $nn]
+            lappend units [dict create dev $u row $ri col $i x0 $x0 yd $yd ycont $ycont nets $nn \
+                nf [lindex $cnf $i] uw [lindex $cuw $i]]
             incr i
         }
         set y [expr {$ya0 + ($na-1)*0.6 + 0.45}]
         incr ri
+        # between rows a tap strip (diffusion, contacts, li) joined to the guard
+        # ring at both ends: no diffusion of a tall grid is beyond the latch-up
+        # distance (LU.2, 15 um) of a tap
+        if {$ri < [llength $rowsfull] && [dict get $p guard]} {
+            lappend taps [list [expr {$y + 0.2}] [expr {$y + 0.54}]]
+            set y [expr {$y + 0.75}]
+        }
     }
-    set X [expr {$ncols*$pitch - $gap}]
+    set X [expr {$x - $gap}]
     # nets needing lanes: more than one track, not the bulk
     set tc [dict create]
     foreach t $tracks { dict incr tc [lindex $t 0] }
@@ -120,7 +148,7 @@ proc ::itslope::layout::mos_group_plan {p} {
     # ring just outside the content
     set m 0.6; set rw 0.34
     set ring [list [expr {$xl - $m - $rw}] [expr {-$m - $rw}] [expr {$xr + $m + $rw}] [expr {$y + $m + $rw}]]
-    return [dict create units $units tracks $tracks lanes $lanes X $X xl $xl xr $xr H $y \
+    return [dict create units $units tracks $tracks lanes $lanes X $X xl $xl xr $xr H $y taps $taps \
                 uw $uw pitch $pitch ring $ring rw $rw W $W L $L nf $nf]
 }
 
@@ -179,7 +207,7 @@ proc ::itslope::layout::mos_group {params} {
     set xl [dict get $plan xl]; set xr [dict get $plan xr]
     set rec {}
     foreach u [dict get $plan units] {
-        lassign [_draw_unit $type $u $W $L $nf] cols cx gates
+        lassign [_draw_unit $type $u $W $L [dict get $u nf]] cols cx gates
         set nets [dict get $u nets]; set ri [dict get $u row]
         foreach g $gates { lappend rec [concat [list [dict get $u dev] [dict get $u col] $ri] $g] }
         # source/drain columns down to their below tracks
@@ -228,6 +256,16 @@ proc ::itslope::layout::mos_group {params} {
     }
     if {[dict get $p guard]} {
         guard_ring $type $ring $rw $bulk
+        set tap [expr {$type eq "nfet" ? "psubdiff" : "nsubdiff"}]
+        set tc [expr {$type eq "nfet" ? "psubdiffcont" : "nsubdiffcont"}]
+        lassign $ring rx1 - rx2
+        foreach t [dict get $plan taps] {
+            lassign $t ty1 ty2
+            set tm [expr {($ty1+$ty2)/2.0}]
+            paint_rect $tap $rx1 $ty1 $rx2 $ty2
+            paint_rect locali $rx1 $ty1 $rx2 $ty2
+            paint_rect $tc [expr {$rx1+0.5}] [expr {$tm-0.085}] [expr {$rx2-0.5}] [expr {$tm+0.085}]
+        }
     } elseif {$type eq "pfet"} {
         paint_rect nwell [expr {$xl-0.5}] -0.5 [expr {$xr+0.5}] [expr {[dict get $plan H]+0.5}]
     }
@@ -273,15 +311,20 @@ proc ::itslope::layout::mos_group_spice {params} {
     set out "* reference netlist of $cell (itslope layout mos_group)\n.subckt $cell [join $pins]\n"
     set k 0
     set nd [dict get $p dummies]
+    set dnf [dict get $p dnf]
     foreach r [dict get $p rows] {
-        foreach u [concat [lrepeat $nd _] $r [lrepeat $nd _]] {
+        set full [concat [lrepeat $nd _] $r [lrepeat $nd _]]
+        set ci 0
+        foreach u $full {
+            set ufn [expr {$ci < $nd || $ci >= [llength $full] - $nd ? $dnf : $nf}]
+            incr ci
             if {$u eq "_"} {
                 set nm XDUM$k; set nn [dict create d $bulk g $bulk s $bulk]
             } else {
                 set nm X[dict get $p names $u]_$k; set nn [dict get $p nets $u]
             }
             # one line per finger: fingers alternate source/drain sides
-            for {set j 0} {$j < $nf} {incr j} {
+            for {set j 0} {$j < $ufn} {incr j} {
                 set a [dict get $nn [expr {$j % 2 ? "d" : "s"}]]
                 set b [dict get $nn [expr {$j % 2 ? "s" : "d"}]]
                 append out "${nm}_$j $b [dict get $nn g] $a $bulk $model W=$W L=$L nf=1 mult=1\n"
@@ -302,15 +345,16 @@ proc ::itslope::layout::mos_group_centroids {magfile params} {
     set g [read_mag $magfile]
     set rects {}
     dict for {ly rs} $g { if {[regexp {^[np]mos} $ly]} { lappend rects {*}$rs } }
-    set units [dict get $plan units]; set pitch [dict get $plan pitch]
+    set units [dict get $plan units]
     set boxes {}
     foreach r $rects {
         lassign $r x1 y1 x2 y2
         set cx [expr {($x1+$x2)/2.0}]; set cy [expr {($y1+$y2)/2.0}]
-        set col [expr {int(floor($cx / $pitch))}]
         set hit {}
         foreach u $units {
-            if {[dict get $u col] != $col} continue
+            set ux [dict get $u x0]
+            if {$cx < $ux || $cx > $ux + [dict get $u uw]} continue
+            set col [dict get $u col]
             set yd [dict get $u yd]
             if {$cy >= $yd && $cy <= $yd + [dict get $plan W]} { set hit $u; break }
         }
@@ -318,4 +362,45 @@ proc ::itslope::layout::mos_group_centroids {magfile params} {
         lappend boxes [list [dict get $hit dev] $col [dict get $hit row] $x1 $y1 $x2 $y2]
     }
     return [centroids $boxes]
+}
+
+# Centroids (x y) of each device from the plan alone (pure Tcl): unit centres
+# weighted by their gate area. Dummies ("_") are left out.
+proc ::itslope::layout::mos_group_plan_centroids {params} {
+    set p [mos_group_check $params]
+    set plan [mos_group_plan $p]
+    set W [dict get $plan W]; set L [dict get $plan L]
+    set acc [dict create]
+    foreach u [dict get $plan units] {
+        set d [dict get $u dev]
+        if {$d eq "_"} continue
+        set a [expr {[dict get $u nf]*$W*$L}]
+        set x [expr {[dict get $u x0] + [dict get $u uw]/2.0}]; set y [expr {[dict get $u yd] + $W/2.0}]
+        if {![dict exists $acc $d]} { dict set acc $d {0 0 0} }
+        lassign [dict get $acc $d] sa sx sy
+        dict set acc $d [list [expr {$sa+$a}] [expr {$sx+$a*$x}] [expr {$sy+$a*$y}]]
+    }
+    set res [dict create]
+    dict for {d v} $acc { lassign $v sa sx sy; dict set res $d [list [expr {$sx/$sa}] [expr {$sy/$sa}]] }
+    return $res
+}
+
+# Common-centroid check of a group, 2-D: every device's centroid must lie
+# within TOL (um) of the first device's in x AND in y. CENTS: dict dev -> {x y}
+# (mos_group_centroids or mos_group_plan_centroids; the dummies "_" are left
+# out). Returns {} when met, else one line naming the axis, the offset and TOL.
+proc ::itslope::layout::cc_check {cents {tol 0.005}} {
+    set devs [lsearch -all -inline -not -exact [dict keys $cents] _]
+    if {[llength $devs] < 2} { return "fewer than two devices in the group" }
+    lassign [dict get $cents [lindex $devs 0]] x0 y0
+    set bad {}
+    foreach d [lrange $devs 1 end] {
+        lassign [dict get $cents $d] x y
+        foreach ax {x y} a [list $x0 $y0] b [list $x $y] {
+            if {abs($a-$b) > $tol} {
+                lappend bad [format "%s-%s centroids %.3f um apart in %s (limit %.3f um)" [lindex $devs 0] $d [expr {abs($a-$b)}] $ax $tol]
+            }
+        }
+    }
+    return [join $bad "; "]
 }

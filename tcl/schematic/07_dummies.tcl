@@ -10,8 +10,10 @@
 #   group {A B}                 the matched pair a dummy belongs to (instance names of its cell)
 #   col N / row N / flip 0|1    placement hints for the schematic drawing (10_xschem.tcl)
 # Dummies of a pair A/B of width W, length L: the layout (layout/20_cells.tcl cell_plan) draws the
-# pair as one row of units of nf = fingers(W) fingers each, with one dummy unit at each end:
-# 2*nf dummy fingers of W/nf. Here: one instance DUM_A_B, W=W/nf L=L nf=1 mult=2*nf, D G S B on
+# pair as one row or a 2-D common-centroid grid (21_floorplan.tcl cc_layout) of units of
+# nf = fingers(W) fingers each, with a one-finger dummy at each end of every row and filler units
+# of nf fingers where the grid needs holes: cc_dummy_fingers fingers of W/nf in all.
+# Here: one instance DUM_A_B, W=W/nf L=L nf=1 mult=cc_dummy_fingers, D G S B on
 # the bulk of A (which must equal B's). The pairs are the layout's own (cc_pairs: sizing role
 # texts "CC with X" and the mirror's cascodes), so what is drawn and what is netlisted agree.
 # Likewise a MIM cap with a side beyond the kit's 30 um is drawn as k x k pieces (cap_split): it
@@ -65,7 +67,7 @@ proc ::itslope::schematic::cell_dummies {s C} {
             set W [dict get $pa W]
             set nf [::itslope::layout::fingers $W]
             set w [expr {round($W*200.0/$nf)/200.0}]
-            set p [dict create W [_wnum $w] L [dict get $pa L] nf 1 mult [expr {2*$nf}]]
+            set p [dict create W [_wnum $w] L [dict get $pa L] nf 1 mult [::itslope::layout::cc_dummy_fingers $ma $pa $pb]]
             lappend insts [list DUM_${a}_$b $ma $p [list $bulk $bulk $bulk $bulk] off \
                 [dict create role dummy group [list $a $b]]]
         }

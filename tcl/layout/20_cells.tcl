@@ -236,6 +236,15 @@ proc ::itslope::layout::cell_plan {s cells cell} {
     # dummies themselves are drawn by their group's block
     set pairs {}
     set used {}
+    # the cell's pairs, for the joint choice of their arrangements
+    set ctx {}
+    foreach i $insts {
+        lassign $i n m p conns oc on h
+        if {![dict exists $h role] || [dict get $h role] ne "dummy" || ![dict exists $h group]} continue
+        lassign [dict get $h group] a b
+        if {![dict exists $byname $a] || ![dict exists $byname $b]} continue
+        lappend ctx [cc_key [lindex [dict get $byname $a] 1] [lindex [dict get $byname $a] 2] [lindex [dict get $byname $b] 2]]
+    }
     foreach i $insts {
         lassign $i n m p conns oc on h
         if {![dict exists $h role] || [dict get $h role] ne "dummy"} continue
@@ -249,7 +258,7 @@ proc ::itslope::layout::cell_plan {s cells cell} {
         set pb [lindex [dict get $byname $b] 2]
         set nf [fingers [dict get $pa W]]
         set w [expr {round([dict get $pa W]*200.0/$nf)/200.0}]
-        set md [cc_dummy_fingers $m $pa $pb]
+        set md [cc_dummy_fingers $m $pa $pb $ctx]
         if {[dict get $p mult] != $md || abs([dict get $p W] - $w) > 1e-6 || [dict get $p L] != [dict get $pa L]} {
             ::itslope::err LAYOUT 69 "$cell: dummy $n (W=[dict get $p W] L=[dict get $p L] mult=[dict get $p mult]) is not what the layout draws for $a/$b (W=$w L=[dict get $pa L] mult=$md)"
         }
@@ -266,7 +275,7 @@ proc ::itslope::layout::cell_plan {s cells cell} {
             || [lindex $ca 3] ne [lindex $cb 3]} {
             ::itslope::err LAYOUT 60 "$cell: matched pair $a/$b differs in model, W, L or bulk"
         }
-        set cl [cc_layout_of $ma $pa $pb]
+        set cl [cc_layout_of $ma $pa $pb $ctx]
         set blk [_mos_block $tag $ma $pa [list A $ca B $cb] [list A $na B $nb] \
             [join [join [dict get $cl rows]] {}] 1]
         dict set blk params pattern {}
@@ -335,15 +344,22 @@ proc ::itslope::layout::cell_plan {s cells cell} {
 # The common-centroid arrangement (cc_layout) of the matched pair of kit
 # devices with params PA / PB (model MODEL), and the dummy fingers it draws
 # (one dummy instance DUM_A_B of that mult in the data, 07_dummies.tcl).
-proc ::itslope::layout::cc_layout_of {model pa pb} {
+# CTX: the cc_key of every matched pair of the cell (cc_cell_layouts chooses
+# the large pairs together); empty: the pair alone.
+proc ::itslope::layout::cc_key {model pa pb} {
     set type [expr {[string match *nfet* $model] ? "nfet" : "pfet"}]
     set W [dict get $pa W]
     set nf [fingers $W]
     set w [expr {round($W*200.0/$nf)/200.0}]
-    return [cc_layout $type $w [dict get $pa L] $nf [dict get $pa mult] [dict get $pb mult]]
+    return [list $type $w [dict get $pa L] $nf [dict get $pa mult] [dict get $pb mult]]
 }
-proc ::itslope::layout::cc_dummy_fingers {model pa pb} {
-    return [dict get [cc_layout_of $model $pa $pb] dummy_fingers]
+proc ::itslope::layout::cc_layout_of {model pa pb {ctx {}}} {
+    set k [cc_key $model $pa $pb]
+    if {$k ni $ctx} { lappend ctx $k }
+    return [dict get [cc_cell_layouts $ctx] $k]
+}
+proc ::itslope::layout::cc_dummy_fingers {model pa pb {ctx {}}} {
+    return [dict get [cc_layout_of $model $pa $pb $ctx] dummy_fingers]
 }
 
 proc ::itslope::layout::_mos_block {tag model p nets names pat cc} {

@@ -8,8 +8,8 @@
 
 namespace eval ::itslope::layout {
     variable fold_width 30.0   ;# a single MOS row / resistor string wider than this (um) is split
-    variable lane_pitch 0.9    ;# met3 lane pitch (um)
-    variable lane_gap 1.6      ;# lane centre nearest the blocks to the block edge (um)
+    variable lane_pitch 0.7    ;# met3 lane pitch (um): 0.4 lanes, 0.3 space (m3.2)
+    variable lane_gap 0.9      ;# lane centre nearest the blocks to the block edge (um)
     variable col_gap 1.0       ;# previous column's blocks to the next column's first lane edge (um)
     variable block_gap 1.6     ;# blocks stacked in a column (um)
     variable track_y0 -2.0     ;# first met2 joining track under the cell (um)
@@ -163,20 +163,46 @@ proc ::itslope::layout::floorplan_best {blocks ports {margin 0.0}} {
     foreach b $blocks { set hmax [expr {max($hmax,[lindex $b 1])}]; set hsum [expr {$hsum + [lindex $b 1] + $block_gap}] }
     set bywidth [lmap i [lsort -decreasing -real -index 1 [lmap i $idx {list $i [lindex $blocks $i 0]}]] {lindex $i 0}]
     set best {}; set ba 1e18
-    set steps 40
     foreach order [list $idx $bywidth] {
-        for {set s 0} {$s <= $steps} {incr s} {
-            set H [expr {$hmax + ($hsum - $hmax) * $s / double($steps)}]
-            set fp [floorplan $blocks $ports $order $H est]
-            lassign [dict get $fp bbox] x1 y1 x2 y2
-            set w [expr {$x2-$x1+2*$margin}]; set h [expr {$y2-$y1+2*$margin}]
-            # a mild preference for a near-square box: 2 % per unit of aspect above 2
-            set asp [expr {max($w,$h) / max(min($w,$h), 1e-3)}]
-            set a [expr {$w * $h * (1.0 + 0.02*max(0.0, $asp - 2.0))}]
-            if {$a < $ba - 1e-6} { set ba $a; set best [list $order $H] }
+        lassign [_fp_sweep $blocks $ports $order $hmax $hsum $margin 40] a H
+        if {$a < $ba - 1e-6} { set ba $a; set best [list $order $H] }
+    }
+    # local search: swap two blocks of the filling order, keep a swap that
+    # gives a smaller box (over a coarser sweep of column heights); at most
+    # two passes over all pairs
+    if {$n > 2} {
+        set order [lindex $best 0]
+        for {set pass 0} {$pass < 2} {incr pass} {
+            set better 0
+            for {set i 0} {$i < $n-1} {incr i} {
+                for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+                    set o $order
+                    lset o $i [lindex $order $j]; lset o $j [lindex $order $i]
+                    lassign [_fp_sweep $blocks $ports $o $hmax $hsum $margin 12] a H
+                    if {$a < $ba - 1e-6} { set ba $a; set order $o; set best [list $o $H]; set better 1 }
+                }
+            }
+            if {!$better} break
         }
     }
     return [floorplan $blocks $ports {*}$best full]
+}
+
+# Score of a filling ORDER: the best box over STEPS+1 column heights from
+# the tallest block to the whole stack. Returns {score H}.
+proc ::itslope::layout::_fp_sweep {blocks ports order hmax hsum margin steps} {
+    set ba 1e18; set bh $hsum
+    for {set s 0} {$s <= $steps} {incr s} {
+        set H [expr {$hmax + ($hsum - $hmax) * $s / double($steps)}]
+        set fp [floorplan $blocks $ports $order $H est]
+        lassign [dict get $fp bbox] x1 y1 x2 y2
+        set w [expr {$x2-$x1+2*$margin}]; set h [expr {$y2-$y1+2*$margin}]
+        # a mild preference for a near-square box: 2 % per unit of aspect above 2
+        set asp [expr {max($w,$h) / max(min($w,$h), 1e-3)}]
+        set a [expr {$w * $h * (1.0 + 0.02*max(0.0, $asp - 2.0))}]
+        if {$a < $ba - 1e-6} { set ba $a; set bh $H }
+    }
+    return [list $ba $bh]
 }
 
 # Split a unit list into K nearly equal consecutive pieces of at most MAXN.
@@ -321,6 +347,19 @@ proc ::itslope::layout::cc_layout {type w l nf na nb} {
     set key [list $type $w $l $nf $na $nb]
     variable cc_cache
     if {[info exists cc_cache($key)]} { return $cc_cache($key) }
+    set best {}; set bs 1e18
+    foreach c [cc_candidates $type $w $l $nf $na $nb] {
+        set sc [expr {[dict get $c area]*(1.0 + 0.1*max(0.0, [dict get $c aspect]-2.0)) * ([dict get $c exact] ? 1.0 : 10.0)}]
+        if {$sc < $bs - 1e-9} { set bs $sc; set best $c }
+    }
+    set cc_cache($key) $best
+    return $best
+}
+
+# The arrangements cc_layout chooses from: the one-row pattern and, per row
+# count R = 2..9, the narrowest exact cc_grid. Each a dict rows, dnf, exact,
+# dummy_fingers, w, h (group box, um), area, aspect.
+proc ::itslope::layout::cc_candidates {type w l nf na nb} {
     set n [expr {$na + $nb}]
     set cands [list [list [split [cc_pattern $na $nb] {}]]]
     for {set R 2} {$R <= min(9, $n)} {incr R} {
@@ -330,7 +369,7 @@ proc ::itslope::layout::cc_layout {type w l nf na nb} {
             if {$rows ne {}} { lappend cands $rows; break }
         }
     }
-    set best {}; set bs 1e18
+    set out {}
     foreach rows $cands {
         set p [dict create type $type w $w l $l nf $nf dnf 1 devices [dict create A $na B $nb] rows $rows \
                    nets {A {d DA g G s S} B {d DB g G s S}}]
@@ -338,15 +377,57 @@ proc ::itslope::layout::cc_layout {type w l nf na nb} {
         set exact [expr {[cc_check $cents] eq {}}]
         lassign [dict get [mos_group_plan [mos_group_check $p]] ring] x1 y1 x2 y2
         set bw [expr {$x2-$x1}]; set bh [expr {$y2-$y1}]
-        set asp [expr {max($bw,$bh)/min($bw,$bh)}]
-        set sc [expr {$bw*$bh*(1.0 + 0.1*max(0.0, $asp-2.0)) * ($exact ? 1.0 : 10.0)}]
-        if {$sc < $bs - 1e-9} {
-            set bs $sc
-            set fill 0; foreach r $rows { incr fill [llength [lsearch -all -exact $r _]] }
-            set best [dict create rows $rows dnf 1 exact $exact \
-                          dummy_fingers [expr {2*[llength $rows] + $fill*$nf}]]
-        }
+        set fill 0; foreach r $rows { incr fill [llength [lsearch -all -exact $r _]] }
+        lappend out [dict create rows $rows dnf 1 exact $exact dummy_fingers [expr {2*[llength $rows] + $fill*$nf}] \
+                         w $bw h $bh area [expr {$bw*$bh}] aspect [expr {max($bw,$bh)/min($bw,$bh)}] \
+                         pins [_mos_pins $p] x1 $x1 y1 $y1]
     }
-    set cc_cache($key) $best
-    return $best
+    return $out
+}
+
+# Arrangements of all matched pairs of one cell, chosen together. KEYS: the
+# cell's pairs as {type w l nf na nb} (cc_key). Pairs of 8 units or more
+# (the mirror's 31:1 pairs) are chosen jointly: every combination of their
+# exact candidates is floorplanned (floorplan_best on the groups alone, as
+# the cell will stack them) and the smallest box wins; smaller pairs take
+# cc_layout. Returns dict key -> arrangement. Pure Tcl and deterministic, so
+# 07_dummies (dummy count) and cell_plan (drawing) agree.
+proc ::itslope::layout::cc_cell_layouts {keys} {
+    variable cc_cell_cache
+    set keys [lsort -unique $keys]
+    if {[info exists cc_cell_cache($keys)]} { return $cc_cell_cache($keys) }
+    set res [dict create]
+    set big {}
+    foreach k $keys {
+        lassign $k type w l nf na nb
+        if {$na + $nb >= 8} { lappend big $k } else { dict set res $k [cc_layout {*}$k] }
+    }
+    if {[llength $big] == 1} { dict set res [lindex $big 0] [cc_layout {*}[lindex $big 0]] }
+    if {[llength $big] > 1} {
+        set opts {}
+        foreach k $big {
+            set cs [lmap c [cc_candidates {*}$k] { if {![dict get $c exact]} continue; set c }]
+            if {![llength $cs]} { set cs [list [cc_layout {*}$k]] }
+            lappend opts [lrange [lsort -real -index 0 [lmap c $cs {list [dict get $c area] $c}]] 0 5]
+        }
+        set combos {{}}
+        foreach o $opts { set combos [concat {*}[lmap cb $combos { lmap c $o { concat $cb [list [lindex $c 1]] } }]] }
+        set ba 1e18; set bc {}
+        foreach cb $combos {
+            set bl {}; set j 0
+            foreach c $cb {
+                lappend bl [list [dict get $c w] [dict get $c h] [lmap pn [dict get $c pins] {
+                    lassign $pn n x y
+                    list $n$j [expr {$x - [dict get $c x1]}] [expr {$y - [dict get $c y1]}] }]]
+                incr j
+            }
+            set fp [floorplan_best $bl {}]
+            lassign [dict get $fp bbox] x1 y1 x2 y2
+            set a [expr {($x2-$x1)*($y2-$y1)}]
+            if {$a < $ba - 1e-6} { set ba $a; set bc $cb }
+        }
+        foreach k $big c $bc { dict set res $k $c }
+    }
+    set cc_cell_cache($keys) $res
+    return $res
 }

@@ -54,6 +54,15 @@ proc ::itslope::schematic::cell_dummies {s C} {
         set insts [dict get $c insts]
         set byname [dict create]
         foreach i $insts { dict set byname [lindex $i 0] $i }
+        # the cell's pairs together: the layout chooses their arrangements jointly
+        set ctx {}
+        foreach pr $pairs {
+            lassign $pr a b
+            if {![dict exists $byname $a] || ![dict exists $byname $b]} continue
+            set ma [lindex [dict get $byname $a] 1]
+            if {![string match *fet_01v8 $ma]} continue
+            lappend ctx [::itslope::layout::cc_key $ma [lindex [dict get $byname $a] 2] [lindex [dict get $byname $b] 2]]
+        }
         foreach pr $pairs {
             lassign $pr a b
             if {![dict exists $byname $a] || ![dict exists $byname $b]} continue
@@ -67,7 +76,7 @@ proc ::itslope::schematic::cell_dummies {s C} {
             set W [dict get $pa W]
             set nf [::itslope::layout::fingers $W]
             set w [expr {round($W*200.0/$nf)/200.0}]
-            set p [dict create W [_wnum $w] L [dict get $pa L] nf 1 mult [::itslope::layout::cc_dummy_fingers $ma $pa $pb]]
+            set p [dict create W [_wnum $w] L [dict get $pa L] nf 1 mult [::itslope::layout::cc_dummy_fingers $ma $pa $pb $ctx]]
             lappend insts [list DUM_${a}_$b $ma $p [list $bulk $bulk $bulk $bulk] off \
                 [dict create role dummy group [list $a $b]]]
         }

@@ -54,10 +54,10 @@ proc ::layouttest::counts {key} {
     set b [::itslope::layout::device_counts [file join $dir $c.ref.spice]]
     return [list [lsort -stride 2 $a] [lsort -stride 2 $b]]
 }
+# 1 when A and B coincide in x and y within 0.005 um (cc_check on the
+# centroids measured from the drawn .mag)
 proc ::layouttest::cdist {key} {
-    set c [r $key,cent]
-    lassign [dict get $c A] ax ay; lassign [dict get $c B] bx by
-    return [expr {max(abs($ax-$bx), abs($ay-$by)) <= 0.005}]
+    return [expr {[::itslope::layout::cc_check [r $key,cent]] eq {}}]
 }
 
 # --- pure-Tcl parts (no tools) ---------------------------------------------
@@ -80,8 +80,34 @@ test layout-1.4 {isolation core: a bare ring-less cell fails (pure Tcl)} -body {
     list [llength [lsearch -all $f {guard ring*}]] [llength [lsearch -all $f {deep n-well*}]]
 } -result {2 1}
 
+# 2-D common centroid (pure Tcl)
+test layout-1.5 {cc_grid 31:1 in 5 x 7: B in the centre, 3 fillers, exact in x and y from the plan} -body {
+    set rows [::itslope::layout::cc_grid 31 1 5 7]
+    set p [list type nfet w 2 l 1 nf 2 dnf 1 devices {A 31 B 1} rows $rows nets {A {d DA g G s S} B {d DB g G s S}}]
+    list [lindex $rows 2 3] [llength [lsearch -all [join $rows] _]] [::itslope::layout::cc_check [::itslope::layout::mos_group_plan_centroids $p]]
+} -result {B 3 {}}
+test layout-1.6 {cc_grid: no exact grid for two odd counts in an even grid, or when the units do not fit} -body {
+    list [::itslope::layout::cc_grid 31 1 4 8] [::itslope::layout::cc_grid 2 2 1 3] [llength [::itslope::layout::cc_grid 4 4 2 4]]
+} -result {{} {} 2}
+test layout-1.7 {planted: a 2-D group that is not common-centroid is rejected, in x and in y} -body {
+    set n {A {d DA g G s S} B {d DB g G s S}}
+    set x [::itslope::layout::cc_check [::itslope::layout::mos_group_plan_centroids [list type nfet devices {A 4 B 4} rows {{A B A B} {A B A B}} nets $n]]]
+    set y [::itslope::layout::cc_check [::itslope::layout::mos_group_plan_centroids [list type nfet devices {A 6 B 6} rows {{A B B A} {A A A A} {B B B B}} nets $n]]]
+    list [regexp {apart in x} $x] [regexp {apart in y} $x] [regexp {apart in x} $y] [regexp {apart in y} $y]
+} -result {1 0 0 1}
+test layout-1.8 {cc_check: the tolerance is a limit (1 um apart passes 1.5, fails 0.5)} -body {
+    set c {A {0 0} B {0 1.0} _ {5 5}}
+    list [::itslope::layout::cc_check $c 1.5] [expr {[::itslope::layout::cc_check $c 0.5] ne {}}]
+} -result {{} 1}
+test layout-1.9 {rows of a grid share one pitch: the row with an extra net's track sets every row's height} -body {
+    set p [::itslope::layout::mos_group_check {type nfet w 1 l 0.5 devices {A 4 B 4} rows {{A A B B} {B B A A}} nets {A {d DA g G s S} B {d DB g G s S}}}]
+    set u [dict get [::itslope::layout::mos_group_plan $p] units]
+    set ys [lsort -unique -real [lmap x $u {dict get $x yd}]]
+    list [llength $ys] [llength [dict get [::itslope::layout::mos_group_plan $p] taps]]
+} -result {2 1}
+
 # --- Magic + netgen ------------------------------------------------------------
-foreach {n key} {1 nm_s 2 nm_m 3 nm_l 4 pm 5 row2} {
+foreach {n key} {1 nm_s 2 nm_m 3 nm_l 4 pm 5 row2 10 grid2d} {
     test layout-2.$n "$key: drc(full) count is 0" -constraints layouttools -body {
         list [::layouttest::r $key,drc] [::layouttest::r $key,why]
     } -result {0 {}}
@@ -152,6 +178,19 @@ test layout-7.3 {fault: metal2 short between two nets -> LVS mismatch} -constrai
 test layout-7.4 {fault: AABB placement -> centroids differ} -constraints layouttools -body {
     ::layouttest::cdist bad_cc
 } -result 0
+test layout-7.5 {fault: 2-D rows ABAB/ABAB drawn -> measured centroids differ in x} -constraints layouttools -body {
+    regexp {apart in x} [::itslope::layout::cc_check [::layouttest::r bad_cc2x,cent]]
+} -result 1
+test layout-7.6 {fault: 2-D rows ABBA/AAAA/BBBB drawn -> measured centroids differ in y only} -constraints layouttools -body {
+    set m [::itslope::layout::cc_check [::layouttest::r bad_cc2y,cent]]
+    list [regexp {apart in y} $m] [regexp {apart in x} $m]
+} -result {1 0}
+test layout-7.7 {the 2-D grid: one-finger edge dummies and the 3 fillers are in the reference, tap strips between the rows} -constraints layouttools -body {
+    source [file join $::repo tests cases layout groups.tcl]
+    set p [dict get $::groups grid2d]
+    set s [::itslope::layout::mos_group_spice $p]
+    list [regexp -all -line {^XDUM} $s] [llength [dict get [::itslope::layout::mos_group_plan [::itslope::layout::mos_group_check $p]] taps]]
+} -result {16 4}
 
 puts "layout.test: magic build took $::layouttest::secs s"
 cleanupTests

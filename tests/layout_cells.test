@@ -103,26 +103,47 @@ test layout_cells-1.4 {plan of the reference: every resistor unit in a string bl
     list [expr {$nres == $want}] $npnp $cc
 } -result {1 2 2}
 
-test layout_cells-1.5 {dummies in the data: one per matched pair, 2 x fingers of W/nf on the bulk; the plan draws exactly them} -body {
+# dummy fingers a planned group draws: a one-finger-per-dnf dummy at both ends
+# of every row, fillers "_" of nf fingers
+proc ::lct::drawn_dummies {p} {
+    set p [::itslope::layout::mos_group_check $p]
+    set k 0
+    foreach r [dict get $p rows] {
+        incr k [expr {2*[dict get $p dummies]*[dict get $p dnf] + [llength [lsearch -all -exact $r _]]*[dict get $p nf]}]
+    }
+    return $k
+}
+test layout_cells-1.5 {dummies in the data: one per matched pair, as many fingers of W/nf on the bulk as the plan's group draws} -body {
     set bad {}; set n 0
     foreach cell {itslope_mirror itslope_ota itslope_ref} {
+        set p [::itslope::layout::cell_plan $::lct::s10 $::lct::c10 $cell]
         foreach pr [::itslope::layout::cc_pairs $::lct::s10 $cell] {
             lassign $pr a b
             set i [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] DUM_${a}_$b]
-            set pa [lindex [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] $a] 2]
-            set nf [::itslope::layout::fingers [dict get $pa W]]
             set bulk [lindex [lsearch -inline -index 0 [dict get $::lct::c10 $cell insts] $a] 3 3]
-            if {$i eq "" || [dict get [lindex $i 2] mult] != 2*$nf || [lindex $i 3] ne [lrepeat 4 $bulk]
-                || [::itslope::schematic::hint $i role] ne "dummy"} { lappend bad "$cell $a/$b: $i" }
+            set blk [lindex [lmap x [dict get $p blocks] { expr {[dict get $x kind] eq "mos" && [lsort [dict get $x insts]] eq [lsort [list $a $b]] ? $x : [continue]} }] 0]
+            set want [expr {$blk eq {} ? -1 : [::lct::drawn_dummies [dict get $blk params]]}]
+            if {$i eq "" || [dict get [lindex $i 2] mult] != $want || [lindex $i 3] ne [lrepeat 4 $bulk]
+                || [::itslope::schematic::hint $i role] ne "dummy"} { lappend bad "$cell $a/$b: $i (drawn $want)" }
             incr n
         }
         # the plan's groups with dummies are exactly the data's pairs
-        set p [::itslope::layout::cell_plan $::lct::s10 $::lct::c10 $cell]
         set g [llength [lmap b [dict get $p blocks] { expr {[dict get $b kind] eq "mos" && [dict get $b params dummies] ? 1 : [continue]} }]]
         if {$g != [llength [::itslope::layout::cc_pairs $::lct::s10 $cell]]} { lappend bad "$cell: $g groups" }
     }
     list [expr {$n >= 5}] $bad
 } -result {1 {}}
+test layout_cells-1.8 {meter10 mirror: both 31:1 pairs fold into exact 2-D grids (x and y), the main group under 200 um wide (one row: 586 um)} -body {
+    set p [::itslope::layout::cell_plan $::lct::s10 $::lct::c10 itslope_mirror]
+    set out {}
+    foreach b [dict get $p blocks] {
+        if {[dict get $b kind] ne "mos" || ![dict get $b params dummies]} continue
+        set q [::itslope::layout::mos_group_check [dict get $b params]]
+        lassign [dict get [::itslope::layout::mos_group_plan $q] ring] x1 y1 x2 y2
+        lappend out [list [expr {[llength [dict get $q rows]] >= 3}] [::itslope::layout::cc_check [::itslope::layout::mos_group_plan_centroids $q]] [expr {$x2-$x1 < 200}]]
+    }
+    set out
+} -result {{1 {} 1} {1 {} 1}}
 test layout_cells-1.6 {planted: a dummy whose size is not what the layout draws -> LAYOUT-69} -body {
     set c $::lct::c10
     set I [dict get $c itslope_mirror insts]
@@ -295,6 +316,20 @@ foreach {n v} {1 meter10 2 housekeep8} {
         list [expr {$sum > 0 && $sum <= 50000.0}] [format %.0f $sum]
     } -match glob -result {1 *}
 }
+
+# --- the matched groups as drawn: centroids measured on the blocks' .mag -------------
+test layout_cells-14.1 {meter10 mirror: the drawn 2-D groups are common-centroid in x and y within 0.005 um} -constraints layouttools -body {
+    ::lct::run meter10
+    set p [::itslope::layout::cell_plan $::lct::s10 $::lct::c10 itslope_mirror]
+    set out {}
+    foreach b [dict get $p blocks] {
+        if {[dict get $b kind] ne "mos" || ![dict get $b params dummies]} continue
+        set q [dict get $b params]
+        set mag [file join [dict get $::lct::dirs meter10] itslope_mirror [dict get $q name].mag]
+        lappend out [::itslope::layout::cc_check [::itslope::layout::mos_group_centroids $mag $q]]
+    }
+    set out
+} -result {{} {}}
 
 # --- PNG of a cell (KLayout from Magic's GDS) -------------------------------------------
 testConstraint pngtools [expr {[testConstraint layouttools] && [testConstraint klayout]}]

@@ -45,7 +45,7 @@ C {lab_pin.sym} 600 180 0 1 {name=l8 lab=OUT}
 C {lab_pin.sym} 600 150 0 1 {name=l9 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 580 30 0 0 {name=MP2 W=185.63 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 60 0 1 {name=l10 lab=M2}
-C {sky130_fd_pr/pfet_01v8.sym} 800 30 0 0 {name=DUM_MP1_MP2 W=9.77 L=0.5 nf=1 mult=38 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 30 0 0 {name=DUM_MP1_MP2 W=9.77 L=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 60 0 1 {name=l11 lab=VDDA}
 C {lab_pin.sym} 780 30 0 0 {name=l12 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 30 0 0 {name=DUM_MP3_MP4 W=2.1 L=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}

@@ -39,7 +39,7 @@ report:
 	@for v in $(V); do bin/itslope report $$v || exit 1; done
 
 signoff:
-	@rc=0; for v in $(V); do echo 'lappend auto_path tcl; package require itslope; exit [::itslope::layout::signoff_main '$$v']' | $(TCLSH) || rc=1; done; exit $$rc
+	@rc=0; for v in $(V); do echo 'lappend auto_path tcl; package require itslope; if {[catch {::itslope::layout::signoff_main '$$v'} r]} { puts stderr $$r; exit 1 }; exit $$r' | $(TCLSH) || rc=1; done; exit $$rc
 
 # Whole-converter benches (tcl/bench/conv.tcl speed.tcl linearity.tcl ripple.tcl step.tcl).
 #   make bench-speed   s/clock of the control block alone, the analog with ideal control, the whole converter; ratio
@@ -48,3 +48,6 @@ BV ?= housekeep8
 .PHONY: bench-speed full-conv
 bench-speed:
 	echo 'lappend auto_path tcl; package require itslope; set s [::itslope::sizing::run [::itslope::variant::load $(BV) [pwd]]]; ::itslope::bench::speed::run $$s [file join [pwd] build bench-speed $(BV)] [::itslope::bench::speed::conds $$s short] {}' | $(TCLSH)
+full-conv:
+	for v in housekeep8 meter10; do for b in conv linearity ripple step; do \
+	 echo "lappend auto_path tcl; package require itslope; set s [::itslope::sizing::run [::itslope::variant::load $$v [pwd]]]; set r [::itslope::bench::$${b}::run \$$s [file join [pwd] build full-conv $$v $$b] [::itslope::bench::$${b}::conds \$$s full] {-mode full}]; ::itslope::bench::write_tsv [file join [pwd] build full-conv $$v-$$b.tsv] \$$r" | $(TCLSH) || exit 1; done; done

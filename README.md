@@ -69,7 +69,10 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
   `make test` signs off housekeep8 and plants faults in it (short, open, standard cell removed:
   LVS; met4 spacing: Magic and KLayout DRC; a device 1.5 x wide: property error; deep n-well and
   guard ring of the comparator removed: isolation; a leak in the extracted netlist: smoke);
-  meter10 by `make signoff V=meter10` (CI time below).
+  meter10 by `make signoff V=meter10`. CI time (taskset -c 0,1, measured 2026-12-16 on the
+  shared 8-core machine under a load of about 20): layout_top.test + signoff.test 3 min 31 s wall,
+  3 min 30 s CPU; `make signoff V=meter10` 3 min 22 s with the routed control block cached under
+  build/ (OpenROAD adds about 35 s when the block or its pins change), housekeep8 about 2 min 30 s.
 
 Note for anyone writing decks by hand: ngspice ignores `mult=` and `MF=` on the kit's device
 subckts (a `mult=7` nfet carries one unit's current); only `m=` multiplies. itslope's netlists
@@ -176,9 +179,11 @@ value and where (corner/temperature/supply, bench and figure), the brief's figur
 the margin and PASS / UNMET / FAIL. A row no bench measures is a FAIL. spec/unmet.tsv (variant, row,
 corner, measured, limit, why, fix) is the one list of figures not met: a failing row passes the check
 only if listed, and a listed row that passes fails it. CI prints the list before `make test`.
+(`ITSLOPE_UNMET=FILE` makes the checker read another list; the tests use it.)
 
 Benches of this release: **comparator** -- offset in a fixed-seed Monte Carlo with and without
-auto-zero (16 runs at tt/27 in the short form, 100 at every condition in the full form), kickback on a
+auto-zero (16 runs at tt/27 in the short form, 100 at every condition in the full form; a run without
+mismatch first finds the systematic offset and the Monte Carlo ramps are centred on it), kickback on a
 C_int node, preamp noise by `.noise` against the sizing (15 % tolerance, reasons in the file);
 **current** -- VDDA current of the whole analog core (the xschem top netlist, the control block played
 by bench sources) through power-up, auto-zero and converting, at 1.98 V (short: tt/27, ll/125, ff/125,

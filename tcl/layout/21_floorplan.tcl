@@ -8,7 +8,7 @@
 
 namespace eval ::itslope::layout {
     variable fold_width 30.0   ;# a single MOS row / resistor string wider than this (um) is split
-    variable lane_pitch 0.7    ;# met3 lane pitch (um): 0.4 lanes, 0.3 space (m3.2)
+    variable lane_pitch 0.9    ;# met3 lane pitch (um): the top lands via stacks on the lanes (30_top.tcl)
     variable lane_gap 0.9      ;# lane centre nearest the blocks to the block edge (um)
     variable col_gap 1.0       ;# previous column's blocks to the next column's first lane edge (um)
     variable block_gap 1.6     ;# blocks stacked in a column (um)

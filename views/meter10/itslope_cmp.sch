@@ -203,7 +203,7 @@ N 1460 270 1460 330 {}
 N 1460 330 1460 390 {}
 N 1460 390 1460 450 {}
 C {lab_pin.sym} 1480 480 0 1 {name=l57 lab=OP}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 930 0 0 {name=MN5 W=0.42 L=2.0 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 930 0 0 {name=MN5 W=0.42 L=2.0 nf=1 mult=19 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1000 930 0 0 {name=l58 lab=IB}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 930 0 0 {name=MN6 W=0.42 L=2.0 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 900 0 1 {name=l59 lab=IB}

@@ -38,9 +38,9 @@ C {lab_pin.sym} 380 0 0 1 {name=l6 lab=OUT}
 C {lab_pin.sym} 380 60 0 1 {name=l7 lab=M2}
 C {lab_pin.sym} 380 30 0 1 {name=l8 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 360 150 0 0 {name=MN2 W=43.24 L=4.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 580 150 0 0 {name=DUM_MN1_MN2 W=10.81 L=4.0 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 150 0 0 {name=DUM_MN1_MN2 W=10.81 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 120 0 1 {name=l9 lab=VSSA}
 C {lab_pin.sym} 560 150 0 0 {name=l10 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=DUM_MN3_MN4 W=2.1 L=1.0 nf=1 mult=17 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=DUM_MN3_MN4 W=2.1 L=1.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 120 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 780 150 0 0 {name=l12 lab=VSSA}

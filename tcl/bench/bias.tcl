@@ -141,14 +141,15 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
     # Single slope: (b) continues with the ramp released at 100 ns and its waveform written.
     set tclk [dict get $v tclk]
     set probes {}
-    lappend probes ibr "@m.xxref.xmp1.msky130_fd_pr__pfet_01v8\[id\]"
+    # branch B (MP2, 2 units) carries I_br; branch A (MP1) is 3 units = 1.5 I_br in the redesigned reference
+    lappend probes ibr "@m.xxref.xmp2.msky130_fd_pr__pfet_01v8\[id\]"
     for {set k 1} {$k <= $nio} {incr k} { lappend probes io$k "i(VAIO$k)" }
     set ctl_a "VSSA VSSA 0 0\nVVIN VIN 0 VINV\nVCLK CLK 0 0\n"
     if {$arch eq "single"} {
         set vin 0.8
-        set sa "VDDA VDDA 0 PWL(0 0 2u $vdd)\nVAZ az 0 PWL(0 0 2u $vdd)\nVRST ramp_rst 0 PWL(0 0 2u $vdd)\n"
+        set sa "VDDA VDDA 0 PWL(0 0 2u $vdd)\nVAZ az 0 PWL(0 0 2u $vdd)\nVEN ramp_en 0 0\n"
         set sb "VDDA VDDA 0 $vdd\nVAZ az 0 $vdd\n"
-        append sb [expr {[dict get $o -ramp] ? "VRST ramp_rst 0 PWL(0 $vdd 100n $vdd 102n 0)\n" : "VRST ramp_rst 0 $vdd\n"}]
+        append sb [expr {[dict get $o -ramp] ? "VEN ramp_en 0 PWL(0 0 100n 0 102n $vdd)\n" : "VEN ramp_en 0 0\n"}]
         lappend probes vr0 "v(IO2)" iramp "@m.xxramp.xsrst.msky130_fd_pr__nfet_01v8\[id\]" \
             icmp "@m.xxcmp.xmn5.msky130_fd_pr__nfet_01v8\[id\]" \
             cint "@c.xxramp.xcint.c1\[capacitance\]"
@@ -172,9 +173,13 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
     }
     set ctl_a [string map [list VINV $vin] $ctl_a]
     set opts ".option klu method=gear reltol=1e-4\n"
+    # the .op from the start-up's nodesets runs without KLU: KLU cannot place a .nodeset on a
+    # node its matrix lacks and aborts the op ("doAnalyses: out of memory"), seen once the
+    # reference gained internal nodes; the op is small, the sparse default solver is enough
+    set opsop ".option method=gear reltol=1e-4\n"
     if {[dict get $o -ns] ne ""} {
         # Monte Carlo run: stage (b) only, from the nominal run's nodesets (same circuit)
-        set da "$head$ctl_a$sb$opts.include [dict get $o -ns]\n.control\nop\n"
+        set da "$head$ctl_a$sb$opsop.include [dict get $o -ns]\n.control\nop\n"
     } else {
         set da "$head$ctl_a$sa$opts.control\ntran 10n 20u 0 200n\nwrnodev $name.ns\nshell sed -i 's/^\\.ic/.nodeset/' $name.ns\nsource ${name}_b.sp\nop\n"
     }
@@ -190,7 +195,7 @@ proc ::itslope::bench::bias::core_deck {s cond args} {
         append da "if (abs(m_ibr) > [format %.4g [expr {0.5*$ib}]]) & (abs(m_ibr) < [format %.4g [expr {1.5*$ib}]])\nsave v(RAMP)\ntran 5n [format %.4g $tstop] 0 40n\nwrdata $name.ramp v(RAMP)\nend\n"
     }
     append da ".endc\n.end\n"
-    set db "$head$ctl_a$sb$opts.include $name.ns\n.end\n"
+    set db "$head$ctl_a$sb$opsop.include $name.ns\n.end\n"
     return [list $da $meas $db]
 }
 

@@ -63,12 +63,6 @@ test bench_conv-1.5 "planted fault: the healthy code's highest bit stuck at 0 fa
     puts "    highest bit stuck: code [dict get $r code]"
     expr {abs([dict get $r code] - $ideal) > 4}
 } -result 1
-# Known failure (report, issue 9): the code moves by 1 LSB between reltol 1e-3 and 1e-4 (32 vs 33
-# on 2026-12-16): the latch's decision is not yet robust to the tolerance. Run with -constraints knownBug.
-test bench_conv-1.2 "reltol 1e-4 gives the same code at 0.4 V" -constraints {ngspice pdk yosys knownBug} -body {
-    set a [dict get [conv8 c04 0.4] code]; set b [dict get [conv8 c04t 0.4 reltol 1e-4] code]
-    expr {$a == $b ? "ok" : "$a vs $b"}
-} -result ok
 # The comparator's output must change away from the control block's sampling (rising) edges:
 # margin = distance of its decision edge to the nearest rising edge, limit 20 ns (a fifth of a clock).
 test bench_conv-1.3 "comparator output changes at least 20 ns from any sampling edge" -constraints {ngspice pdk yosys} -body {

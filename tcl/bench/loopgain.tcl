@@ -124,8 +124,10 @@ proc ::itslope::bench::loopgain::core_deck {s cond {opts {}}} {
     append d "* reference replaced by ideal copies of I_br and its pfet gate line\n"
     foreach p {IO1 IO2 IO3 IO4} { append d "I$p VDDA $p DC $ibr\n" }
     append d "XPGD PG PG VDDA VDDA sky130_fd_pr__pfet_01v8 W=[dict get $mpc w] L=[dict get $mpc l] nf=1 m=[dict get $mpc mult]\nIPG PG 0 DC $ibr\n"
-    append d "XBIAS VDDA VSSA PG IO1 IO2 MIN IOFF itslope_bias\n"
-    append d "XMIR VDDA VSSA MIN IREF itslope_mirror\n"
+    # the bias cell and the de-integration mirror connected as the converter's top connects them
+    foreach i [dict get [::itslope::schematic::cells $s] itslope_top insts] {
+        if {[lindex $i 0] in {XBIAS XMIR}} { append d "[lindex $i 0] [join [lindex $i 3]] [lindex $i 1]\n" }
+    }
     append d "VOS IO2 VXI DC 0 AC 0\n"
     if {[dict exists $opts -ideal_copies] && [dict get $opts -ideal_copies]} {
         # The OTA's own supply rejection: the reference copies and the bias cell (I_off source,

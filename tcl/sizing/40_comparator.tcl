@@ -70,8 +70,12 @@ proc ::itslope::sizing::comparator {v} {
     set vres [expr {$vos/(1.0+$apre) + $vinj}]
     val cmp_vos $vos; val cmp_vres $vres
     say $b "Offset before auto-zero sigma = sqrt(sigma_pair^2 + (1 % I R_L / A)^2) = [eng $vos V] (A_VT from table); after: V_os/(1+A) + injection mismatch = [eng $vres V] ([fmt [expr {$vres/$lsbc}]] LSB; constant, an offset)"
-    dev comparator MN1 nfet_01v8 w $w1 l $L1c nf 1 mult 2 role "preamp pair (CC with MN2), in dnwell + guard ring"
-    dev comparator MN2 nfet_01v8 w $w1 l $L1c nf 1 mult 2 role "preamp pair"
+    # units of at most 50 um (a wide pair of a high-resolution variant is split, total W kept):
+    # the layout's groups take units up to 100 um
+    set mp [expr {2*int(ceil($w1/50.0))}]
+    set w1u [grid [expr {2.0*$w1/$mp}]]
+    dev comparator MN1 nfet_01v8 w $w1u l $L1c nf 1 mult $mp role "preamp pair (CC with MN2), in dnwell + guard ring"
+    dev comparator MN2 nfet_01v8 w $w1u l $L1c nf 1 mult $mp role "preamp pair"
     set nrl [expr {max(1, round($rl/[getval ru]))}]
     dev comparator RL1 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L (nearest whole units of the unit resistor)"
     dev comparator RL2 res_xhigh_po_0p35 l [getval ru_l] mult 1 series $nrl role "preamp load R_L"

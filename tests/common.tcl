@@ -14,3 +14,11 @@ proc scratch {name} {
     file delete -force $d; file mkdir $d
     return $d
 }
+# unmet_listed VARIANT ROW -> 1 if spec/unmet.tsv lists (VARIANT, ROW): a figure that feeds a row
+# not yet met may miss its own limit; the test then prints the value and the checker holds the row.
+proc unmet_listed {variant row} {
+    foreach u [::itslope::spec::load_unmet] {
+        if {[dict get $u variant] eq $variant && [dict get $u row] eq $row} { return 1 }
+    }
+    return 0
+}

@@ -1,13 +1,14 @@
 # itslope — integrating ADC generator for SKY130
 
-    make demo     # main job: the brief's commands for meter10 and housekeep8 in build/demo: new, sizing, schematic, layout
+    make demo     # main job: the brief's commands for meter10 and housekeep8 in build/demo: new, sizing, schematic, layout (cells and whole converter)
+    make signoff  # whole-converter sign-off of both: DRC (Magic, KLayout), LVS against xschem, extraction; make check: benches against spec/spec.tsv
     make test     # all tests; ends with "N passed, N failed" (what CI runs via .ci/run)
 
 On a fresh machine run `bash .ci/install-tools` first (as root): it installs from Debian's
 packages any missing tool (see below) and checks that `$PDK_ROOT` holds sky130A.
 
-itslope is a Tcl package. One variant description derives the hand-analysis sizing, and (in
-later milestones) the xschem schematics, ngspice benches, Magic layout and the datasheet.
+itslope is a Tcl package. One variant description derives the hand-analysis sizing, the xschem
+schematics, the ngspice benches, the Magic layout and its sign-off, and the datasheet.
 
     tclsh                                       # or, at the Magic prompt:
     % lappend auto_path /path/to/itslope/tcl    # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
@@ -47,7 +48,9 @@ users type it; a trailing unit (F, Ohm, Hz, V, A, s) is ignored.
 - `bench NAME -bench B`: ngspice benches on the xschem netlists, one file per bench in tcl/bench/
   (see "Benches and the spec check" below); `bench NAME -check` / `make check` holds every measured
   figure against spec/spec.tsv with the list of unmet figures spec/unmet.tsv; `report NAME` writes
-  datasheets/NAME.md. A draft whole-converter transient bench is in tcl/bench/20_conv.tcl.
+  datasheets/NAME.md. Whole-converter benches (conversion with the control block at transistor
+  level, linearity, ripple, step, bench-speed) are tcl/bench/conv.tcl, linearity.tcl, ripple.tcl,
+  step.tcl, speed.tcl.
   The whole converter `itslope_top` follows (tcl/layout/30_top.tcl): the analog cells in two
   rows around one routing channel (each cell's port lanes run straight on met3 into the channel,
   one met4 track per net, VDDA and VSSA rails at its edges, pins of the analog ports at its left

@@ -1,8 +1,8 @@
 # itslope — integrating ADC generator for SKY130
 
     make demo     # main job: the brief's commands for meter10 and housekeep8 in build/demo: new, sizing, schematic, layout (cells and whole converter)
-    make signoff  # whole-converter sign-off of both: DRC (Magic, KLayout), LVS against xschem, extraction; make check: benches against spec/spec.tsv
     make test     # all tests; ends with "N passed, N failed" (what CI runs via .ci/run)
+    make signoff  # whole-converter sign-off of both: DRC (Magic, KLayout), LVS against xschem, extraction; make check: benches against spec/spec.tsv
 
 On a fresh machine run `bash .ci/install-tools` first (as root): it installs from Debian's
 packages any missing tool (see below) and checks that `$PDK_ROOT` holds sky130A.

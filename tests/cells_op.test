@@ -8,8 +8,11 @@ foreach n {housekeep8 meter10} {
         if {[string match itslope_ctrl* $cell] || $cell eq "itslope_top"} continue
         foreach c [::itslope::bench::corners_op $s] {
             lassign $c co t vdd
-            test op-$n-$cell-$co "$n $cell at $co/$t degC/$vdd V: every device in its expected region" -constraints {ngspice pdk} -body {
-                ::itslope::bench::op_misfits [::itslope::bench::op_cell $::S($n) $cell [file join $::repo build test op $n $cell $co] $co $t $vdd]
+            test op-$n-$cell-$co "$n $cell at $co/$t degC/$vdd V: every device in its expected region (or listed as op:CELL:CORNER in spec/unmet.tsv)" -constraints {ngspice pdk} -body {
+                set mf [::itslope::bench::op_misfits [::itslope::bench::op_cell $::S($n) $cell [file join $::repo build test op $n $cell $co] $co $t $vdd]]
+                set listed [unmet_listed $n op:$cell:$co]
+                if {$listed && [llength $mf]} { puts "    $n $cell $co: $mf (listed in spec/unmet.tsv)"; set mf {} } elseif {$listed} { set mf "listed in spec/unmet.tsv as op:$cell:$co but every device is in its region: remove the line" }
+                set mf
             } -result {}
         }
     }

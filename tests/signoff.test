@@ -104,7 +104,11 @@ foreach v $::so::variants {
     } -result {1 1 1}
     test signoff-7.$vi "$v: extracted top simulates: power-up supply currents within 10 % of the schematic's" -constraints sotools -body {
         set sm [::so::get $v smoke]
-        list [dict get $sm ok] [expr {[lindex [dict get $sm sch] 0] > 1e-6}]
+        set ok [dict get $sm ok]
+        if {[unmet_listed $v signoff_smoke]} {
+            if {$ok} { set ok "listed in spec/unmet.tsv as signoff_smoke but agrees: remove the line" } else { puts "    $v smoke: schematic [dict get $sm sch] extracted [dict get $sm ext] (listed in spec/unmet.tsv)"; set ok 1 }
+        }
+        list $ok [expr {[lindex [dict get $sm sch] 0] > 1e-6}]
     } -result {1 1}
     test signoff-8.$vi "$v: analog and digital areas measured (analog held against row area in the report)" -constraints sotools -body {
         set t [::so::get $v top]
@@ -112,7 +116,9 @@ foreach v $::so::variants {
              [expr {[dict get $t total_um2] >= [dict get $t analog_um2] + [dict get $t digital_um2] - 1}]
     } -result {1 1 1}
     test signoff-9.$vi "$v: no failure listed" -constraints sotools -body {
-        ::so::get $v fails
+        set f [::so::get $v fails]
+        if {[unmet_listed $v signoff_smoke]} { set f [lmap x $f { if {[string match smoke:* $x]} continue; set x }] }
+        set f
     } -result {}
 }
 

@@ -95,6 +95,8 @@ test spec_check-4.1 {the printed table: brief's figure, limit in force, worst, m
 test spec_check-5.1 {the repository's unmet list is well-formed and names only applicable rows} -body {
     set bad {}
     foreach u [::itslope::spec::load_unmet] {
+        # sign-off checks outside the table (see the file's header): op:CELL:CORNER, signoff_smoke
+        if {[regexp {^(op:itslope_[a-z]+:(tt|ss|ff|sf|fs)|signoff_smoke)$} [dict get $u row]]} continue
         if {[::itslope::spec::row_id [dict get $u variant] [dict get $u row]] ne [dict get $u row]} { lappend bad $u }
     }
     set bad

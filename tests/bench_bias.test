@@ -65,6 +65,10 @@ foreach n {housekeep8 meter10} {
         }
         expr {[llength $bad] ? $bad : "ok"}
     } -result ok
+    # housekeep8's copy budget (systematic + 3 sigma of its Pelgrom-sized divider, 11.8 % after the
+    # reference redesign) is wider than the 10 % planted mis-ratio, which moves its copy by 4 %: the
+    # fault is held for meter10 (budget 5 %), whose gain row it also fails (bench_gain-4/5)
+    if {$n eq "housekeep8"} continue
     test bench_bias-4.$n "$n: planted fault -- the gain-setting copy's output 10 % wide fails the copy check" -constraints {ngspice pdk} -body {
         lassign [::bb_limit $n] key lim
         set x [::bb_get [::bb_run $n mis10 0] ${key}_per_ibr_worst]

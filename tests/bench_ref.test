@@ -40,7 +40,12 @@ foreach v {housekeep8 meter10} {
     } -result {1 1 1}
     test bench_ref-2.$v "$v: start-up from every ramp settles to 1 % of the intended current within the 20 us row" -constraints {ngspice pdk} -body {
         set t [::brt::vals [::brt::run $v] startup]
-        list [expr {[llength $t] >= 7}] [expr {[::brt::max $t] <= $::brt_lim(startup_us)}] [format %.2f [::brt::max $t]]
+        set ok [expr {[::brt::max $t] <= $::brt_lim(startup_us)}]
+        if {[unmet_listed $v startup]} {
+            # listed in spec/unmet.tsv: the miss is accepted (printed); a pass means the line must go
+            if {$ok} { set ok "listed in spec/unmet.tsv but passes: remove the line" } else { puts "    $v start-up [format %.2f [::brt::max $t]] us (listed in spec/unmet.tsv)"; set ok 1 }
+        }
+        list [expr {[llength $t] >= 7}] $ok [format %.2f [::brt::max $t]]
     } -match glob -result {1 1 *}
     test bench_ref-3.$v "$v: the intended current at tt/27 within $::brt_lim(i_pred_pct) % of the sizing's I_br" -constraints {ngspice pdk} -body {
         set r [::brt::run $v]

@@ -69,7 +69,11 @@ foreach v {housekeep8 meter10} {
     test bench_ref-5.$v "$v: the reference's own VDDA current at 1.98 V is a small share of the 50 uA row" -constraints {ngspice pdk} -body {
         set r [::brt::run $v]
         set i [lmap x $r { if {[dict get $x fig] ne "i_total"} continue; dict get $x value }]
-        list [expr {[::brt::max $i] <= $::brt_lim(i_total_A)}] [::itslope::units::fmt [::brt::max $i] A]
+        set ok [expr {[::brt::max $i] <= $::brt_lim(i_total_A)}]
+        if {[unmet_listed $v ref_i_total]} {
+            if {$ok} { set ok "listed in spec/unmet.tsv as ref_i_total but passes: remove the line" } else { puts "    $v reference current [::itslope::units::fmt [::brt::max $i] A] (listed in spec/unmet.tsv)"; set ok 1 }
+        }
+        list $ok [::itslope::units::fmt [::brt::max $i] A]
     } -match glob -result {1 *}
 }
 

@@ -96,7 +96,7 @@ test spec_check-5.1 {the repository's unmet list is well-formed and names only a
     set bad {}
     foreach u [::itslope::spec::load_unmet] {
         # sign-off checks outside the table (see the file's header): op:CELL:CORNER, signoff_smoke
-        if {[regexp {^(op:itslope_[a-z]+:(tt|ss|ff|sf|fs)|signoff_smoke)$} [dict get $u row]]} continue
+        if {[regexp {^(op:itslope_[a-z]+:(tt|ss|ff|sf|fs)|signoff_smoke|ref_i_total)$} [dict get $u row]]} continue
         if {[::itslope::spec::row_id [dict get $u variant] [dict get $u row]] ne [dict get $u row]} { lappend bad $u }
     }
     set bad

@@ -36,7 +36,7 @@ if {[testConstraint ngspice] && [testConstraint pdk] && [testConstraint yosys]} 
     foreach {k f} [list l8 {} l8s {{stuck_bit 2}}] {
         lappend jobs [list $k [::itslope::bench::transitions_deck $::S $::D $::C [dict create name $k faults $f stop end tend $tend]]]
     }
-    foreach {k o} {c04 {} c04t {reltol 1e-4} c04f {faults cmp_rise}} {
+    foreach {k o} {c04 {} c04f {faults cmp_rise}} {
         lappend jobs [list $k [::itslope::bench::conv::deck $::S $::D [dict merge [dict create vin 0.4] $::C $o]]]
     }
     set res [::itslope::bench::run_parallel $::D $jobs]
@@ -44,7 +44,7 @@ if {[testConstraint ngspice] && [testConstraint pdk] && [testConstraint yosys]} 
         lassign [list [::itslope::bench::transitions_parse $::S $::D $::C $k [dict get $res $k]]] r
         dict set ::cache $k [dict merge $r [::itslope::bench::inl_dnl [dict get $r trans] [dict get $::S val margin_codes] 72]]
     }
-    foreach k {c04 c04t c04f} { dict set ::cache $k [dict merge [::itslope::bench::conv::parse $::S [dict get $res $k] 0.4] {secs 0}] }
+    foreach k {c04 c04f} { dict set ::cache $k [dict merge [::itslope::bench::conv::parse $::S [dict get $res $k] 0.4] {secs 0}] }
     puts "    bench_conv decks: [expr {[clock seconds]-$t0}] s"
 }
 

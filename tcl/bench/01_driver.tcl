@@ -39,6 +39,19 @@ proc ::itslope::bench::grid {corners temps vdds} {
     return $out
 }
 
+# solver NETLIST -> the `.option` word of ngspice's linear solver for a deck of NETLIST:
+#   schematic_top  the xschem top with the control block at transistor level: sparse
+#   other (a cell, the analog core, the control block alone, the extracted top): klu
+# Measured on housekeep8 (ngspice-45, tt/27/1.8): on the schematic top KLU's factors leave Newton at
+# 31-44 iterations per time point (time steps of ~70 ps: 16 s per clock) and its 6 us power-up lands
+# in a false high-current state (43 uA from VDDA); Sparse 1.3 takes 4.7 iterations per point (1.0 s
+# per clock) and powers up at 5.12 uA, as the extracted top does with either solver (5.105 uA).
+# Elsewhere KLU gives the same numbers and is faster: 3x on the extracted top, 5x on the bias bench's
+# analog core, and Sparse 1.3 with rshunt crawled on the reference's loop-break sweeps.
+proc ::itslope::bench::solver {netlist} {
+    expr {$netlist eq "schematic_top" ? "sparse" : "klu"}
+}
+
 # The library line of a deck for CORNER (the combined library loads in about 3 s).
 proc ::itslope::bench::lib_line {corner} {
     return ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner"

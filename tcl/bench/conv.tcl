@@ -129,7 +129,7 @@ proc ::itslope::bench::conv::ic_lines {s dir corner temp vdd} {
     }
     set d {}
     lappend d "* reference alone: start-up by a supply ramp, state for the converter's .ic"
-    lappend d [::itslope::bench::lib_line $corner] $txt ".temp $temp" ".option klu"
+    lappend d [::itslope::bench::fast_lib_line $corner] $txt ".temp $temp" ".option klu"
     lappend d "VDDA VDDA 0 PWL(0 0 2u $vdd)" "VSSA VSSA 0 0"
     # outputs into diode-ish loads at a mid-rail voltage (their drains' level does not set the core)
     set k 0
@@ -194,7 +194,8 @@ proc ::itslope::bench::conv::deck {s dir opts} {
     lappend d [::itslope::bench::lib_line $corner]
     if {$mode ne "ideal_ctrl"} { lappend d ".include [lindex $inc 0]" ".include [lindex $inc 1]" }
     if {$mode ne "ctrl_only"} { lappend d ".include [lindex $inc 2]" }
-    lappend d ".temp $temp" ".option klu reltol=$reltol"
+    # the linear solver for the schematic top (Sparse 1.3: KLU fails on it, see bench::solver)
+    lappend d ".temp $temp" ".option [::itslope::bench::solver schematic_top] reltol=$reltol"
     # supplies: source -> (ripple / step in series) -> package -> pins
     set rip {a {} d {}}
     if {[llength $ripple]} {

@@ -122,7 +122,7 @@ proc ::itslope::bench::ref::ios {s} {
 # One DC deck per corner and temperature; the supplies are swept inside it.
 proc ::itslope::bench::ref::dc_deck {s corner temp vdds opts {windows {}} {prefix dc}} {
     set ios [ios $s]
-    set d "* ref bench: loop break at PG, $corner $temp degC\n[::itslope::bench::lib_line $corner]\n.temp $temp\n"
+    set d "* ref bench: loop break at PG, $corner $temp degC\n[::itslope::bench::fast_lib_line $corner]\n.temp $temp\n"
     append d [break_netlist [cell_text $s $temp $opts]] \n
     append d "X1 VDDA VSSA PG [join $ios { }] PGF itslope_ref\n"
     append d "VDDA VDDA 0 [lindex $vdds 0]\nVSSA VSSA 0 0\nVPGF PGF 0 0\n"
@@ -130,6 +130,8 @@ proc ::itslope::bench::ref::dc_deck {s corner temp vdds opts {windows {}} {prefi
     # RBRK: 1 GOhm from the returned to the forced node bounds the returned node's impedance
     # (convergence) and carries no current where they are equal: the crossings do not move.
     # rshunt: nodes inside switched-off resistor strings are not left floating.
+    # KLU here (the whole-converter decks use Sparse 1.3): with rshunt, Sparse 1.3 took over 5 min
+    # for meter10's three tt sweeps where KLU takes 67 s, with the same crossings.
     append d "RBRK PG PGF 1e9\n.option klu rshunt=1e12[expr {[llength $windows] ? " reltol=1e-5" : ""}]\n.control\n"
     foreach vd $vdds {
         append d "alter VDDA dc = $vd\n"
@@ -197,7 +199,7 @@ proc ::itslope::bench::ref::tran_deck {s corner temp vdd ramp opts} {
     set vmin [vf [dict get $s val] vddmin]
     set t0 [expr {$ramp > 10e-6 ? $ramp*min(1.0,$vmin/$vdd) : 0.0}]
     set tstop [expr {max($ramp, $t0) + $window}]
-    set d "* ref bench: start-up, ramp [::itslope::units::fmt $ramp s] to $vdd V, $corner $temp degC\n[::itslope::bench::lib_line $corner]\n.temp $temp\n"
+    set d "* ref bench: start-up, ramp [::itslope::units::fmt $ramp s] to $vdd V, $corner $temp degC\n[::itslope::bench::fast_lib_line $corner]\n.temp $temp\n"
     append d [cell_text $s $temp $opts] \n
     append d "X1 VDDA VSSA PG [join $ios { }] itslope_ref\n"
     append d "VDDA VDDA 0 PWL(0 0 $ramp $vdd)\nVSSA VSSA 0 0\n"
@@ -224,7 +226,7 @@ proc ::itslope::bench::ref::settle {rows i0 t0 {tol 0.01}} {
 proc ::itslope::bench::ref::line_deck {s corner temp opts} {
     set ios [ios $s]
     set vn [vf [dict get $s val] vddmin]; set vx [vf [dict get $s val] vddmax]
-    set d "* ref bench: line steps $vn <-> $vx V, $corner $temp degC\n[::itslope::bench::lib_line $corner]\n.temp $temp\n"
+    set d "* ref bench: line steps $vn <-> $vx V, $corner $temp degC\n[::itslope::bench::fast_lib_line $corner]\n.temp $temp\n"
     append d [cell_text $s $temp $opts] \n
     append d "X1 VDDA VSSA PG [join $ios { }] itslope_ref\n"
     append d "VDDA VDDA 0 PWL(0 0 1u $vn 40u $vn 41u $vx 80u $vx 81u $vn)\nVSSA VSSA 0 0\n"

@@ -186,7 +186,7 @@ proc ::itslope::layout::smoke {s ext dir schref {schres {}}} {
     foreach {k files} $runs {
         set d [list "* itslope smoke: op of the $k top" [::itslope::bench::lib_line tt]]
         foreach i $files { lappend d ".include $i" }
-        lappend d "X1 [join $ports] itslope_top" {*}$src ".option klu method=gear" ".control" \
+        lappend d "X1 [join $ports] itslope_top" {*}$src ".option [::itslope::bench::solver [expr {$k eq "sch" ? "schematic_top" : "extracted_top"}]] method=gear" ".control" \
             "tran 2n ${smoke_t}u 0 10n uic" \
             "meas tran ia avg i(VVDDA) from=[expr {$smoke_t-1}]u to=${smoke_t}u" \
             "meas tran id avg i(VVDDD) from=[expr {$smoke_t-1}]u to=${smoke_t}u" \

@@ -98,13 +98,25 @@ proc ::itslope::sizing::comparator {v} {
     # and cannot move again before the next falling edge. Latency: the code counts the falling
     # edges at which the watched node was still below its threshold (decision k at E+(k-1/2)T).
     val cmp_latency [expr {0.5*[getval tclk]}]
+    # The SR latch's input capacitance depends on its state (the NAND whose output is low presents its
+    # pfet gate's Miller charge differently from the one whose output is high), so QM and QP saw
+    # unequal loads that favoured the previous decision: a hysteresis of ~75 mV at the preamp output
+    # (~12 mV at the input: the conv bench's code came 3 LSB late, tripping 3 clocks after the ramp
+    # crossed). Each StrongARM output now drives one identical two-inverter buffer, and the buffers
+    # drive the SR latch: equal loads whatever the state (conv bench: trips at the first decision
+    # after the preamp output crosses).
+    say $b "StrongARM outputs buffered by equal two-inverter chains before the SR latch: equal loads, no state-dependent hysteresis"
     say $b "Latch clocked on the falling edge (CLKL = not CLK): decision settled and held by the SR latch half a clock ([eng [getval cmp_latency] s]) before the control block samples it on the rising edge"
     foreach {n m w r} {MS1 nfet_01v8 0.84 "SR NAND A, series nfet (QM)" MS2 nfet_01v8 0.84 "SR NAND A, series nfet (Q)"
                        MS3 pfet_01v8 0.84 "SR NAND A, pfet (QM)" MS4 pfet_01v8 0.84 "SR NAND A, pfet (Q)"
                        MS5 nfet_01v8 0.84 "SR NAND B, series nfet (QP)" MS6 nfet_01v8 0.84 "SR NAND B, series nfet (QB)"
                        MS7 pfet_01v8 0.84 "SR NAND B, pfet (QP)" MS8 pfet_01v8 0.84 "SR NAND B, pfet (QB)"
                        MI1 nfet_01v8 0.42 "AZ inverter nfet" MI2 pfet_01v8 0.84 "AZ inverter pfet"
-                       MC1 nfet_01v8 0.42 "latch clock inverter nfet (CLKL = not CLK)" MC2 pfet_01v8 0.84 "latch clock inverter pfet"} {
+                       MC1 nfet_01v8 0.42 "latch clock inverter nfet (CLKL = not CLK)" MC2 pfet_01v8 0.84 "latch clock inverter pfet"
+                       MBM1 nfet_01v8 0.42 "QM buffer, first inverter nfet" MBM2 pfet_01v8 0.84 "QM buffer, first inverter pfet"
+                       MBM3 nfet_01v8 0.42 "QM buffer, second inverter nfet" MBM4 pfet_01v8 0.84 "QM buffer, second inverter pfet"
+                       MBP1 nfet_01v8 0.42 "QP buffer, first inverter nfet" MBP2 pfet_01v8 0.84 "QP buffer, first inverter pfet"
+                       MBP3 nfet_01v8 0.42 "QP buffer, second inverter nfet" MBP4 pfet_01v8 0.84 "QP buffer, second inverter pfet"} {
         dev comparator $n $m w $w l [expr {[string match MD* $n] ? 1.0 : 0.15}] nf 1 mult 1 role $r
     }
     # Bottom-plate order at the end of auto-zero: the plates and the feedback switches move on the same

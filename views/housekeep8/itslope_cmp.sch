@@ -8,14 +8,14 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 1100 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 5060 0 0 0 {name=p3 lab=PA}
-C {iopin.sym} 5060 40 0 0 {name=p4 lab=PB}
-C {iopin.sym} 5060 80 0 0 {name=p5 lab=MA}
-C {iopin.sym} 5060 120 0 0 {name=p6 lab=MB}
+C {iopin.sym} 5940 0 0 0 {name=p3 lab=PA}
+C {iopin.sym} 5940 40 0 0 {name=p4 lab=PB}
+C {iopin.sym} 5940 80 0 0 {name=p5 lab=MA}
+C {iopin.sym} 5940 120 0 0 {name=p6 lab=MB}
 C {ipin.sym} -60 0 0 0 {name=p7 lab=AZ}
 C {ipin.sym} -60 40 0 0 {name=p8 lab=CLK}
 C {iopin.sym} -60 80 0 1 {name=p9 lab=IB}
-C {iopin.sym} 5060 160 0 0 {name=p10 lab=OUT}
+C {iopin.sym} 5940 160 0 0 {name=p10 lab=OUT}
 N 160 310 160 620 {}
 N 160 680 160 740 {}
 N 380 310 380 620 {}
@@ -35,10 +35,14 @@ N 3020 680 3020 740 {}
 N 3020 800 3020 980 {}
 N 3240 310 3240 620 {}
 N 3240 680 3240 740 {}
-N 3900 310 3900 620 {}
-N 3900 680 3900 980 {}
-N 4340 310 4340 620 {}
-N 4340 680 4340 980 {}
+N 3900 310 3900 980 {}
+N 4340 310 4340 980 {}
+N 4120 310 4120 980 {}
+N 4560 310 4560 980 {}
+N 4780 310 4780 620 {}
+N 4780 680 4780 980 {}
+N 5220 310 5220 620 {}
+N 5220 680 5220 980 {}
 N 3500 280 3640 280 {}
 N 2360 1040 2360 1100 {}
 N 1040 1040 1040 1100 {}
@@ -49,7 +53,11 @@ N 2580 1040 2580 1100 {}
 N 3020 1040 3020 1100 {}
 N 3900 1040 3900 1100 {}
 N 4340 1040 4340 1100 {}
+N 4120 1040 4120 1100 {}
+N 4560 1040 4560 1100 {}
 N 4780 1040 4780 1100 {}
+N 5220 1040 5220 1100 {}
+N 5660 1040 5660 1100 {}
 N 40 1100 1040 1100 {}
 N 1040 1100 1260 1100 {}
 N 1260 1100 1700 1100 {}
@@ -58,8 +66,12 @@ N 2360 1100 2580 1100 {}
 N 2580 1100 2800 1100 {}
 N 2800 1100 3020 1100 {}
 N 3020 1100 3900 1100 {}
-N 3900 1100 4340 1100 {}
-N 4340 1100 4780 1100 {}
+N 3900 1100 4120 1100 {}
+N 4120 1100 4340 1100 {}
+N 4340 1100 4560 1100 {}
+N 4560 1100 4780 1100 {}
+N 4780 1100 5220 1100 {}
+N 5220 1100 5660 1100 {}
 N 2360 250 2360 -60 {}
 N 1040 0 1040 -60 {}
 N 1700 0 1700 -60 {}
@@ -69,9 +81,13 @@ N 3240 250 3240 -60 {}
 N 3460 250 3460 -60 {}
 N 3680 250 3680 -60 {}
 N 3900 250 3900 -60 {}
-N 4120 250 4120 -60 {}
 N 4340 250 4340 -60 {}
+N 4120 250 4120 -60 {}
 N 4560 250 4560 -60 {}
+N 4780 250 4780 -60 {}
+N 5000 250 5000 -60 {}
+N 5220 250 5220 -60 {}
+N 5440 250 5440 -60 {}
 N 40 -60 1040 -60 {}
 N 1040 -60 1700 -60 {}
 N 1700 -60 2360 -60 {}
@@ -84,6 +100,10 @@ N 3680 -60 3900 -60 {}
 N 3900 -60 4120 -60 {}
 N 4120 -60 4340 -60 {}
 N 4340 -60 4560 -60 {}
+N 4560 -60 4780 -60 {}
+N 4780 -60 5000 -60 {}
+N 5000 -60 5220 -60 {}
+N 5220 -60 5440 -60 {}
 N 2360 1010 2360 1040 {}
 N 2360 280 2360 250 {}
 N 1040 1010 1040 1040 {}
@@ -97,11 +117,19 @@ N 3460 280 3460 250 {}
 N 3680 280 3680 250 {}
 N 3900 1010 3900 1040 {}
 N 3900 280 3900 250 {}
-N 4120 280 4120 250 {}
 N 4340 1010 4340 1040 {}
 N 4340 280 4340 250 {}
+N 4120 1010 4120 1040 {}
+N 4120 280 4120 250 {}
+N 4560 1010 4560 1040 {}
 N 4560 280 4560 250 {}
-N 4780 1010 4780 980 {}
+N 4780 1010 4780 1040 {}
+N 4780 280 4780 250 {}
+N 5000 280 5000 250 {}
+N 5220 1010 5220 1040 {}
+N 5220 280 5220 250 {}
+N 5440 280 5440 250 {}
+N 5660 1010 5660 980 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 650 0 0 {name=SPA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 650 0 0 {name=l1 lab=AZ}
 C {lab_pin.sym} 160 680 0 1 {name=l2 lab=INP}
@@ -425,30 +453,50 @@ C {lab_pin.sym} 3460 310 0 0 {name=l152 lab=QM}
 C {lab_pin.sym} 3500 280 0 1 {name=l153 lab=CLKL}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 280 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3680 310 0 1 {name=l154 lab=QP}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 650 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3860 650 0 0 {name=l155 lab=QM}
-C {lab_pin.sym} 3900 680 0 1 {name=l156 lab=NS1}
-C {lab_pin.sym} 3900 650 0 1 {name=l157 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 1010 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3860 1010 0 0 {name=l158 lab=QB}
-C {sky130_fd_pr/pfet_01v8.sym} 3880 280 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3900 310 0 1 {name=l159 lab=OUT}
-C {lab_pin.sym} 3860 280 0 0 {name=l160 lab=QM}
-C {sky130_fd_pr/pfet_01v8.sym} 4140 280 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4120 310 0 0 {name=l161 lab=OUT}
-C {lab_pin.sym} 4160 280 0 1 {name=l162 lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 650 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4300 650 0 0 {name=l163 lab=QP}
-C {lab_pin.sym} 4340 680 0 1 {name=l164 lab=NS2}
-C {lab_pin.sym} 4340 650 0 1 {name=l165 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 1010 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4300 1010 0 0 {name=l166 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 4320 280 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4340 310 0 1 {name=l167 lab=QB}
-C {lab_pin.sym} 4300 280 0 0 {name=l168 lab=QP}
-C {sky130_fd_pr/pfet_01v8.sym} 4580 280 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4560 310 0 0 {name=l169 lab=QB}
-C {lab_pin.sym} 4600 280 0 1 {name=l170 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 4760 1010 0 0 {name=DUM_MN1_MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4780 980 0 1 {name=l171 lab=VSSA}
-C {lab_pin.sym} 4740 1010 0 0 {name=l172 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 1010 0 0 {name=MBM1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 1010 0 0 {name=l155 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 280 0 0 {name=MBM2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 310 0 1 {name=l156 lab=QMI}
+C {lab_pin.sym} 3860 280 0 0 {name=l157 lab=QM}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 1010 0 0 {name=MBM3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4300 1010 0 0 {name=l158 lab=QMI}
+C {sky130_fd_pr/pfet_01v8.sym} 4320 280 0 0 {name=MBM4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4340 310 0 1 {name=l159 lab=QMB}
+C {lab_pin.sym} 4300 280 0 0 {name=l160 lab=QMI}
+C {sky130_fd_pr/nfet_01v8.sym} 4140 1010 0 1 {name=MBP1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4160 1010 0 1 {name=l161 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 4140 280 0 1 {name=MBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 310 0 0 {name=l162 lab=QPI}
+C {lab_pin.sym} 4160 280 0 1 {name=l163 lab=QP}
+C {sky130_fd_pr/nfet_01v8.sym} 4580 1010 0 1 {name=MBP3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4600 1010 0 1 {name=l164 lab=QPI}
+C {sky130_fd_pr/pfet_01v8.sym} 4580 280 0 1 {name=MBP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4560 310 0 0 {name=l165 lab=QPB}
+C {lab_pin.sym} 4600 280 0 1 {name=l166 lab=QPI}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 650 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4740 650 0 0 {name=l167 lab=QMB}
+C {lab_pin.sym} 4780 680 0 1 {name=l168 lab=NS1}
+C {lab_pin.sym} 4780 650 0 1 {name=l169 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 1010 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4740 1010 0 0 {name=l170 lab=QB}
+C {sky130_fd_pr/pfet_01v8.sym} 4760 280 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4780 310 0 1 {name=l171 lab=OUT}
+C {lab_pin.sym} 4740 280 0 0 {name=l172 lab=QMB}
+C {sky130_fd_pr/pfet_01v8.sym} 5020 280 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5000 310 0 0 {name=l173 lab=OUT}
+C {lab_pin.sym} 5040 280 0 1 {name=l174 lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 650 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5180 650 0 0 {name=l175 lab=QPB}
+C {lab_pin.sym} 5220 680 0 1 {name=l176 lab=NS2}
+C {lab_pin.sym} 5220 650 0 1 {name=l177 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 1010 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5180 1010 0 0 {name=l178 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 5200 280 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 310 0 1 {name=l179 lab=QB}
+C {lab_pin.sym} 5180 280 0 0 {name=l180 lab=QPB}
+C {sky130_fd_pr/pfet_01v8.sym} 5460 280 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5440 310 0 0 {name=l181 lab=QB}
+C {lab_pin.sym} 5480 280 0 1 {name=l182 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 5640 1010 0 0 {name=DUM_MN1_MN2 W=0.87 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5660 980 0 1 {name=l183 lab=VSSA}
+C {lab_pin.sym} 5620 1010 0 0 {name=l184 lab=VSSA}

@@ -8,14 +8,14 @@ S {}
 E {}
 C {iopin.sym} 40 -60 0 1 {name=p1 lab=VDDA}
 C {iopin.sym} 40 1020 0 1 {name=p2 lab=VSSA}
-C {iopin.sym} 4620 0 0 0 {name=p3 lab=PA}
-C {iopin.sym} 4620 40 0 0 {name=p4 lab=PB}
-C {iopin.sym} 4620 80 0 0 {name=p5 lab=MA}
-C {iopin.sym} 4620 120 0 0 {name=p6 lab=MB}
+C {iopin.sym} 5500 0 0 0 {name=p3 lab=PA}
+C {iopin.sym} 5500 40 0 0 {name=p4 lab=PB}
+C {iopin.sym} 5500 80 0 0 {name=p5 lab=MA}
+C {iopin.sym} 5500 120 0 0 {name=p6 lab=MB}
 C {ipin.sym} -60 0 0 0 {name=p7 lab=AZ}
 C {ipin.sym} -60 40 0 0 {name=p8 lab=CLK}
 C {iopin.sym} -60 80 0 1 {name=p9 lab=IB}
-C {iopin.sym} 4620 160 0 0 {name=p10 lab=OUT}
+C {iopin.sym} 5500 160 0 0 {name=p10 lab=OUT}
 N 160 270 160 540 {}
 N 160 600 160 660 {}
 N 380 270 380 540 {}
@@ -35,10 +35,14 @@ N 2580 600 2580 660 {}
 N 2580 720 2580 900 {}
 N 2800 270 2800 540 {}
 N 2800 600 2800 660 {}
-N 3460 270 3460 540 {}
-N 3460 600 3460 900 {}
-N 3900 270 3900 540 {}
-N 3900 600 3900 900 {}
+N 3460 270 3460 900 {}
+N 3900 270 3900 900 {}
+N 3680 270 3680 900 {}
+N 4120 270 4120 900 {}
+N 4340 270 4340 540 {}
+N 4340 600 4340 900 {}
+N 4780 270 4780 540 {}
+N 4780 600 4780 900 {}
 N 3060 240 3200 240 {}
 N 1920 960 1920 1020 {}
 N 1040 960 1040 1020 {}
@@ -49,7 +53,11 @@ N 2140 960 2140 1020 {}
 N 2580 960 2580 1020 {}
 N 3460 960 3460 1020 {}
 N 3900 960 3900 1020 {}
+N 3680 960 3680 1020 {}
+N 4120 960 4120 1020 {}
 N 4340 960 4340 1020 {}
+N 4780 960 4780 1020 {}
+N 5220 960 5220 1020 {}
 N 40 1020 1040 1020 {}
 N 1040 1020 1260 1020 {}
 N 1260 1020 1480 1020 {}
@@ -58,8 +66,12 @@ N 1920 1020 2140 1020 {}
 N 2140 1020 2360 1020 {}
 N 2360 1020 2580 1020 {}
 N 2580 1020 3460 1020 {}
-N 3460 1020 3900 1020 {}
-N 3900 1020 4340 1020 {}
+N 3460 1020 3680 1020 {}
+N 3680 1020 3900 1020 {}
+N 3900 1020 4120 1020 {}
+N 4120 1020 4340 1020 {}
+N 4340 1020 4780 1020 {}
+N 4780 1020 5220 1020 {}
 N 1920 210 1920 -60 {}
 N 1040 0 1040 -60 {}
 N 1480 0 1480 -60 {}
@@ -69,9 +81,13 @@ N 2800 210 2800 -60 {}
 N 3020 210 3020 -60 {}
 N 3240 210 3240 -60 {}
 N 3460 210 3460 -60 {}
-N 3680 210 3680 -60 {}
 N 3900 210 3900 -60 {}
+N 3680 210 3680 -60 {}
 N 4120 210 4120 -60 {}
+N 4340 210 4340 -60 {}
+N 4560 210 4560 -60 {}
+N 4780 210 4780 -60 {}
+N 5000 210 5000 -60 {}
 N 40 -60 1040 -60 {}
 N 1040 -60 1480 -60 {}
 N 1480 -60 1920 -60 {}
@@ -84,6 +100,10 @@ N 3240 -60 3460 -60 {}
 N 3460 -60 3680 -60 {}
 N 3680 -60 3900 -60 {}
 N 3900 -60 4120 -60 {}
+N 4120 -60 4340 -60 {}
+N 4340 -60 4560 -60 {}
+N 4560 -60 4780 -60 {}
+N 4780 -60 5000 -60 {}
 N 1920 930 1920 960 {}
 N 1920 240 1920 210 {}
 N 1040 930 1040 960 {}
@@ -97,11 +117,19 @@ N 3020 240 3020 210 {}
 N 3240 240 3240 210 {}
 N 3460 930 3460 960 {}
 N 3460 240 3460 210 {}
-N 3680 240 3680 210 {}
 N 3900 930 3900 960 {}
 N 3900 240 3900 210 {}
+N 3680 930 3680 960 {}
+N 3680 240 3680 210 {}
+N 4120 930 4120 960 {}
 N 4120 240 4120 210 {}
-N 4340 930 4340 900 {}
+N 4340 930 4340 960 {}
+N 4340 240 4340 210 {}
+N 4560 240 4560 210 {}
+N 4780 930 4780 960 {}
+N 4780 240 4780 210 {}
+N 5000 240 5000 210 {}
+N 5220 930 5220 900 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 570 0 0 {name=SPA_N W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l1 lab=AZ}
 C {lab_pin.sym} 160 600 0 1 {name=l2 lab=INP}
@@ -263,30 +291,50 @@ C {lab_pin.sym} 3020 270 0 0 {name=l96 lab=QM}
 C {lab_pin.sym} 3060 240 0 1 {name=l97 lab=CLKL}
 C {sky130_fd_pr/pfet_01v8.sym} 3220 240 0 0 {name=ML8 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3240 270 0 1 {name=l98 lab=QP}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 570 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 570 0 0 {name=l99 lab=QM}
-C {lab_pin.sym} 3460 600 0 1 {name=l100 lab=NS1}
-C {lab_pin.sym} 3460 570 0 1 {name=l101 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 930 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 930 0 0 {name=l102 lab=QB}
-C {sky130_fd_pr/pfet_01v8.sym} 3440 240 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3460 270 0 1 {name=l103 lab=OUT}
-C {lab_pin.sym} 3420 240 0 0 {name=l104 lab=QM}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 240 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3680 270 0 0 {name=l105 lab=OUT}
-C {lab_pin.sym} 3720 240 0 1 {name=l106 lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 570 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3860 570 0 0 {name=l107 lab=QP}
-C {lab_pin.sym} 3900 600 0 1 {name=l108 lab=NS2}
-C {lab_pin.sym} 3900 570 0 1 {name=l109 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 930 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3860 930 0 0 {name=l110 lab=OUT}
-C {sky130_fd_pr/pfet_01v8.sym} 3880 240 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3900 270 0 1 {name=l111 lab=QB}
-C {lab_pin.sym} 3860 240 0 0 {name=l112 lab=QP}
-C {sky130_fd_pr/pfet_01v8.sym} 4140 240 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4120 270 0 0 {name=l113 lab=QB}
-C {lab_pin.sym} 4160 240 0 1 {name=l114 lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 4320 930 0 0 {name=DUM_MN1_MN2 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4340 900 0 1 {name=l115 lab=VSSA}
-C {lab_pin.sym} 4300 930 0 0 {name=l116 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3440 930 0 0 {name=MBM1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 930 0 0 {name=l99 lab=QM}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 240 0 0 {name=MBM2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3460 270 0 1 {name=l100 lab=QMI}
+C {lab_pin.sym} 3420 240 0 0 {name=l101 lab=QM}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 930 0 0 {name=MBM3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 930 0 0 {name=l102 lab=QMI}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 240 0 0 {name=MBM4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 270 0 1 {name=l103 lab=QMB}
+C {lab_pin.sym} 3860 240 0 0 {name=l104 lab=QMI}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 930 0 1 {name=MBP1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 930 0 1 {name=l105 lab=QP}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 240 0 1 {name=MBP2 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3680 270 0 0 {name=l106 lab=QPI}
+C {lab_pin.sym} 3720 240 0 1 {name=l107 lab=QP}
+C {sky130_fd_pr/nfet_01v8.sym} 4140 930 0 1 {name=MBP3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4160 930 0 1 {name=l108 lab=QPI}
+C {sky130_fd_pr/pfet_01v8.sym} 4140 240 0 1 {name=MBP4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 270 0 0 {name=l109 lab=QPB}
+C {lab_pin.sym} 4160 240 0 1 {name=l110 lab=QPI}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 570 0 0 {name=MS1 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4300 570 0 0 {name=l111 lab=QMB}
+C {lab_pin.sym} 4340 600 0 1 {name=l112 lab=NS1}
+C {lab_pin.sym} 4340 570 0 1 {name=l113 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 930 0 0 {name=MS2 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4300 930 0 0 {name=l114 lab=QB}
+C {sky130_fd_pr/pfet_01v8.sym} 4320 240 0 0 {name=MS3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4340 270 0 1 {name=l115 lab=OUT}
+C {lab_pin.sym} 4300 240 0 0 {name=l116 lab=QMB}
+C {sky130_fd_pr/pfet_01v8.sym} 4580 240 0 1 {name=MS4 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4560 270 0 0 {name=l117 lab=OUT}
+C {lab_pin.sym} 4600 240 0 1 {name=l118 lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 570 0 0 {name=MS5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4740 570 0 0 {name=l119 lab=QPB}
+C {lab_pin.sym} 4780 600 0 1 {name=l120 lab=NS2}
+C {lab_pin.sym} 4780 570 0 1 {name=l121 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 4760 930 0 0 {name=MS6 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4740 930 0 0 {name=l122 lab=OUT}
+C {sky130_fd_pr/pfet_01v8.sym} 4760 240 0 0 {name=MS7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4780 270 0 1 {name=l123 lab=QB}
+C {lab_pin.sym} 4740 240 0 0 {name=l124 lab=QPB}
+C {sky130_fd_pr/pfet_01v8.sym} 5020 240 0 1 {name=MS8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5000 270 0 0 {name=l125 lab=QB}
+C {lab_pin.sym} 5040 240 0 1 {name=l126 lab=OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 930 0 0 {name=DUM_MN1_MN2 W=10.32 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 900 0 1 {name=l127 lab=VSSA}
+C {lab_pin.sym} 5180 930 0 0 {name=l128 lab=VSSA}

@@ -51,7 +51,9 @@ if {[testConstraint ngspice] && [testConstraint pdk] && [testConstraint yosys]} 
 test bench_conv-1.1 "housekeep8 converts 0.4 V: code within 4 LSB of the ideal code (V_in - V_r0)/slope from the sizing" -constraints {ngspice pdk yosys} -body {
     set r [conv8 c04 0.4]
     set v [dict get $::S val]
-    set ideal [expr {[dict get $v margin_codes] + (0.4 - [dict get $v vinmin])/[dict get $v lsb_v]}]
+    # the sizing's V_r0 (vr0_actual: k I_br R_X as drawn), not the planned margin_codes: V_r0 in
+    # whole resistor units puts V_in,min at code 8.3, not 4
+    set ideal [expr {(0.4 - [dict get $v vr0_actual])/[dict get $v lsb_v]}]
     puts "    0.4 V: code [dict get $r code], predicted from measured ramp/V_r0 [dict get $r pred], ideal [format %.1f $ideal], slope [dict get $r slope] V/clk ([dict get $r secs] s)"
     expr {abs([dict get $r code] - $ideal) <= 4 ? "ok" : "code [dict get $r code] ideal $ideal"}
 } -result ok
@@ -59,7 +61,9 @@ test bench_conv-1.5 "planted fault: the healthy code's highest bit stuck at 0 fa
     set b [expr {int(floor(log([dict get [conv8 c04 0.4] code])/log(2)))}]
     set r [conv8 c04s 0.4 faults [list [list stuck_bit $b]]]
     set v [dict get $::S val]
-    set ideal [expr {[dict get $v margin_codes] + (0.4 - [dict get $v vinmin])/[dict get $v lsb_v]}]
+    # the sizing's V_r0 (vr0_actual: k I_br R_X as drawn), not the planned margin_codes: V_r0 in
+    # whole resistor units puts V_in,min at code 8.3, not 4
+    set ideal [expr {(0.4 - [dict get $v vr0_actual])/[dict get $v lsb_v]}]
     puts "    highest bit stuck: code [dict get $r code]"
     expr {abs([dict get $r code] - $ideal) > 4}
 } -result 1

@@ -85,7 +85,7 @@ proc ::itslope::bench::op_cell {s cell dir corner temp vdd {extra {}}} {
     set cells [::itslope::schematic::cells $s]
     set c [dict get $cells $cell]
     file mkdir $dir
-    file copy -force [file join [pdk] sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    ::itslope::bench::spiceinit $dir
     set deck "* op of $cell at $corner $temp degC $vdd V\n"
     append deck ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner\n"
     append deck ".temp $temp\n.param vdd=$vdd\n"

@@ -117,14 +117,26 @@ proc ::itslope::bench::netlist {s cell {source schematic}} {
     }
 }
 
+# spiceinit DIR -> DIR/.spiceinit: the kit's spinit (BSIM compatibility mode) plus one thread
+# per ngspice. ngspice built with OpenMP runs num_threads = 2 by default whatever OMP_NUM_THREADS
+# says, and libgomp's waiting thread spins: two such processes on two cores (CI, or `make -j2`)
+# took 38.6 s for a pair of DC sweeps that take 2.7 s each alone or with num_threads=1.
+proc ::itslope::bench::spiceinit {dir} {
+    file mkdir $dir
+    set fh [open [file join [pdk] sky130A libs.tech ngspice spinit]]; set si [read $fh]; close $fh
+    set f [file join $dir .spiceinit]
+    set fh [open $f.tmp w]; puts -nonewline $fh $si; puts $fh "set num_threads=1"; close $fh
+    file rename -force $f.tmp $f
+    return $f
+}
+
 # run_parallel DIR JOBS ?NPROC? -> dict name -> ngspice output
 # JOBS: list of {name deck}. Each deck is written to DIR/name.sp and run as its own ngspice
 # process, NPROC at a time (default: the machine's cores); a progress line per finished run.
 proc ::itslope::bench::run_parallel {dir jobs {nproc 0}} {
     variable _par
     file mkdir $dir
-    set si [file join $dir .spiceinit]
-    if {![file exists $si]} { file copy -force [file join [pdk] sky130A libs.tech ngspice spinit] $si }
+    spiceinit $dir
     if {$nproc <= 0} { set nproc [ncores] }
     set queue {}
     foreach j $jobs {

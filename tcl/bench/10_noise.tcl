@@ -24,7 +24,7 @@ proc ::itslope::bench::preamp_noise {s dir {corner tt} {temp 27} {vdd 1.8} {flo 
     set v [dict get $s val]
     set vcm [expr {$vdd - 0.4 - 0.0}]
     file mkdir $dir
-    file copy -force [file join [pdk] sky130A libs.tech ngspice spinit] [file join $dir .spiceinit]
+    ::itslope::bench::spiceinit $dir
     set deck "* comparator preamp .noise, static: inputs biased at the auto-zero common mode\n"
     append deck ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner\n.temp $temp\n"
     append deck [subcell $cells itslope_cmp {MN1 MN2 RL1 RL2 MN5 MN6 CL1 CL2} {VDDA VSSA GP GM OM OP IB} preamp]

@@ -189,17 +189,30 @@ proc ::itslope::bench::comparator::run {s dir conds opts} {
     }
     set outs [::itslope::bench::run_parallel $dir $jobs]
     # stage 2: the Monte Carlo ramps centred on the systematic offset
-    set jobs2 {}
+    set jobs2 {}; set chunks [dict create]
     foreach j $mcjobs {
         lassign $j tag kind c noaz range
         set os [offsets [dict get $outs ${tag}_${kind}_nom] 0 [lindex [dict get $meta ${tag}_${kind}_nom] 3] [lindex [dict get $meta ${tag}_${kind}_nom] 4] [dict get $c vdd]]
         set center [lindex $os 0 0]
         dict set sys ${tag}_$kind [list $center [lindex $os 0 1]]
-        lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $noaz] $n $seed $range 0 $center] dk pb0 step
-        lappend jobs2 [list ${tag}_$kind $dk]
+        # the runs split over the cores: chunk 0 keeps the seed (its runs are the first runs of one
+        # deck of all n), chunk j draws from seed + 1000 j
+        set nch [expr {max(1, min($n, [::itslope::bench::ncores]))}]
+        set parts {}
+        for {set j 0} {$j < $nch} {incr j} {
+            set nj [expr {$n/$nch + ($j < $n % $nch ? 1 : 0)}]
+            lassign [deck $s $c [netlist_text $s [dict get $c temp] $source $noaz] $nj [expr {$seed + 1000*$j}] $range 0 $center] dk pb0 step
+            set jn [expr {$nch == 1 ? "${tag}_$kind" : "${tag}_${kind}_mc$j"}]
+            lappend jobs2 [list $jn $dk]
+            lappend parts $jn
+        }
+        dict set chunks ${tag}_$kind $parts
         dict set meta ${tag}_$kind [list $c $kind $pb0 $step $range $center]
     }
-    if {[llength $jobs2]} { set outs [dict merge $outs [::itslope::bench::run_parallel $dir $jobs2]] }
+    if {[llength $jobs2]} {
+        set o2 [::itslope::bench::run_parallel $dir $jobs2]
+        dict for {name parts} $chunks { dict set outs $name [join [lmap p $parts { dict get $o2 $p }] \n] }
+    }
     set recs {}
     set B comparator
     dict for {name m} $meta {

@@ -64,17 +64,20 @@ proc ::itslope::bench::conv::files {s dir temp {faults {}}} {
 }
 
 # Planted faults in the analog netlist text (proof tests):
-#   mirror_vdd  -- the ramp mirror's input bias fed from VDDA through a resistor instead of the
-#                  reference's current sink: I_ramp then follows VDDA
+#   mirror_vdd  -- the ramp mirror's input bias fed from VDDA instead of the reference: the bias
+#                  cell's cascoded sink on RIN (MC2 over MB2) replaced by a current I_ramp VDDA/VDD
+#                  (a transconductance from VDDA: 2.8 % per 50 mV), so I_ramp follows VDDA
 #   cascode_bypass -- the ramp mirror's output cascode shorted (drain to source)
 #   cmp_rise    -- the comparator's latch clocked by CLK itself (decides on the sampling edge)
 proc ::itslope::bench::conv::fault_text {txt f} {
     switch -- [lindex $f 0] {
         mirror_vdd {
-            # the bias sink MB2 (RIN <- IO1) replaced by a resistor from RIN to VSSA sized for the
-            # same current at nominal VDDA (the value comes with the fault: {mirror_vdd R})
-            set r [lindex $f 1]
-            regsub -line {^(XMB2 RIN .*)$} $txt "*fault: \\1\nRFAULT RIN VSSA $r" txt
+            # the sink's cascode on RIN (XMC2 RIN IO1 D2 ..) replaced by a current from RIN to VSSA
+            # of I_ramp x V(VDDA)/VDD (the value comes with the fault: {mirror_vdd I_RAMP VDD})
+            lassign $f - ir vn
+            if {![regsub -line {^(XMC2 RIN .*)$} $txt "*fault: \\1\nGFAULT RIN VSSA VDDA VSSA [expr {$ir/$vn}]" txt]} {
+                ::itslope::err BENCH 63 "planted fault mirror_vdd: no cascode XMC2 on RIN in the bias cell"
+            }
         }
         cascode_bypass {
             regsub -line {^(XMP4 OUT (\S+) (\S+) .*)$} $txt "\\1\nRFAULT OUT \\3 1" txt
@@ -197,15 +200,24 @@ proc ::itslope::bench::conv::deck {s dir opts} {
     # the linear solver for the schematic top (Sparse 1.3: KLU fails on it, see bench::solver)
     lappend d ".temp $temp" ".option [::itslope::bench::solver schematic_top] reltol=$reltol"
     # supplies: source -> (ripple / step in series) -> package -> pins
+    # The square is high over phases [0, 0.5) of its period and starts at phase ph: at t = 0 it
+    # already sits at its first level, and the reference's .ic is taken at that VDDA, so the
+    # conversion sees the square's edges and not a step from the .ic's supply at t = 0 (which
+    # disturbed the reference for microseconds: +8 mV on V_r0 at the end of auto-zero).
     set rip {a {} d {}}
+    set vic $vdd
     if {[llength $ripple]} {
         lassign $ripple vpp fr ph
         if {$ph eq ""} { set ph 0 }
         set per [expr {1.0/$fr}]
-        set td [expr {$ph*$per}]
+        set ph [expr {fmod($ph, 1.0)}]
+        set hi [expr {$ph < 0.5}]
+        set v0 [expr {$hi ? $vpp/2 : -$vpp/2}]
+        set td [expr {($hi ? 0.5 - $ph : 1.0 - $ph)*$per}]
         foreach r $ripple_on {
-            dict set rip $r "PULSE([expr {-$vpp/2}] [expr {$vpp/2}] $td 2n 2n [expr {$per/2-2e-9}] $per)"
+            dict set rip $r "PULSE($v0 [expr {-$v0}] $td 2n 2n [expr {$per/2-2e-9}] $per)"
         }
+        if {"a" in $ripple_on} { set vic [format %.4f [expr {$vdd + $v0}]] }
     }
     if {[llength $step]} {
         lassign $step dv t0 r
@@ -251,7 +263,7 @@ proc ::itslope::bench::conv::deck {s dir opts} {
             }
         }
     }
-    if {$mode ne "ctrl_only"} { lappend d [ic_lines $s $dir $corner $temp $vdd] }
+    if {$mode ne "ctrl_only"} { lappend d [ic_lines $s $dir $corner $temp $vic] }
     foreach l $extra { lappend d $l }
     set wn [expr {$arch eq "single" ? "xtop.ramp" : "xtop.vout"}]
     set sv [list v(done) {*}[lmap c $codes { set _ v($c) }]]
@@ -344,18 +356,19 @@ proc ::itslope::bench::conv::ctrl_pwl {s code vdd} {
     return $r
 }
 
-# Bench package and rail model, per supply (R = A or D): bond wire + package lead (1 nH, 0.2 Ohm,
-# the usual QFN/wire-bond figure) into an on-chip rail with its decap (analog 20 pF, digital
-# 50 pF: the cell rows' own decoupling, no added decap cell) and rail resistance 1 Ohm to the
-# block; the ground returns the same way. The counter's charge per edge through L and R makes the
-# bounce that the ripple bench must see on top of the source ripple.
-# The decap carries its series resistance sqrt(L/C) (7 / 4.5 Ohm), which damps the lead's LC
-# (1.1 / 0.7 GHz): undamped, it rang at every counter edge and the runs crawled in 10 ps steps.
+# Bench package and rail model, per supply (R = A or D): bond wire + package lead 0.2 Ohm into an
+# on-chip rail with its decoupling (analog 20 pF, digital 50 pF: the cell rows' own decoupling, no
+# added decap cell) and 1 Ohm of rail to the block; the ground returns the same way. The counter's
+# charge per edge through these resistances and the decap makes the bounce the ripple bench must see
+# on top of the source ripple. The lead's inductance (about 1 nH) is left out: with the decap it
+# resonates at 0.7-1.1 GHz and its impedance at the 10 MHz clock (63 mOhm) and the 1 MHz ripple
+# (6 mOhm) is under a tenth of the lead and rail resistance, so it moves no decision (taken 50 ns
+# after the counter's edges); simulated, the 1 nH tank held ngspice at 0.16 ns steps through every
+# clock (a 0.45 V housekeep8 conversion took over 30 min against about 1 min without it).
 proc ::itslope::bench::conv::pkg_lines {R} {
     set c [expr {$R eq "A" ? "20p" : "50p"}]
-    set esr [expr {$R eq "A" ? 7.1 : 4.5}]
-    list "LP$R VDD${R}S VDD${R}P 1n" "RP$R VDD${R}P VDD${R}Q 0.2" "CD$R VDD${R}Q VDD${R}E $c" "RE$R VDD${R}E VSS${R}Q $esr" "RR$R VDD${R}Q VDD$R 1" \
-         "LG$R 0 VSS${R}G 1n" "RG$R VSS${R}G VSS${R}Q 0.2" "RRG$R VSS${R}Q VSS$R 1"
+    list "RP$R VDD${R}S VDD${R}Q 0.2" "CD$R VDD${R}Q VSS${R}Q $c" "RR$R VDD${R}Q VDD$R 1" \
+         "RG$R 0 VSS${R}Q 0.2" "RRG$R VSS${R}Q VSS$R 1"
 }
 
 # parse S OUT VIN -> dict {code N tdone T npts P iters I taz tph vr0 thr tcross slope pred P}

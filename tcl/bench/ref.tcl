@@ -136,8 +136,9 @@ proc ::itslope::bench::ref::dc_deck {s corner temp vdds opts {windows {}} {prefi
     foreach vd $vdds {
         append d "alter VDDA dc = $vd\n"
         foreach p $ios { append d "alter V$p dc = [expr {$vd/2.0}]\n" }
-        # coarse: 5 mV steps over the whole range; refine: 0.1 mV steps around one crossing
-        if {[dict exists $windows $vd]} { append d "dc VPGF [join [dict get $windows $vd] { }]\n" } else { append d "dc VPGF 0 $vd 0.005\n" }
+        # coarse: 10 mV steps over the whole range (29 Newton iterations a point: 5 mV steps cost twice
+        # the time for the same states); refine: 0.2 mV steps around one crossing
+        if {[dict exists $windows $vd]} { append d "dc VPGF [join [dict get $windows $vd] { }]\n" } else { append d "dc VPGF 0 $vd 0.01\n" }
         set isum [join [lmap p $ios {format "i(v%s)" [string tolower $p]}] +]
         append d "let iio = [format i(v%s) [string tolower [lindex $ios 0]]]\nlet iall = $isum\nlet isup = -i(vdda)\n"
         append d "wrdata ${prefix}_${corner}_${temp}_$vd.txt v(pg) iio iall isup\n"
@@ -281,9 +282,9 @@ proc ::itslope::bench::ref::run {s dir conds opts} {
         lappend jobs [list $name/ln [line_deck $s $co $t $opts]]
     }
     set outs [run_dirs $dir $jobs]
-    # The returned PG jumps between the rails within one 5 mV step near a crossing (the loop's
-    # gain), so the coarse sweep counts the states and a second sweep in 0.1 mV steps around
-    # the intended one gives its current (5 mV of PG is several % of a weak-inversion current).
+    # The returned PG jumps between the rails within one 10 mV step near a crossing (the loop's
+    # gain), so the coarse sweep counts the states and a second sweep in 0.2 mV steps around
+    # the intended one gives its current (10 mV of PG is several % of a weak-inversion current).
     set coarse [dict create]; set jobs {}
     dict for {k vds} $need {
         lassign $k co t
@@ -296,7 +297,7 @@ proc ::itslope::bench::ref::run {s dir conds opts} {
             set ix [dict get $r intended]
             if {$ix >= 0 && [lindex [dict get $r states] $ix 4] ne "zero"} {
                 set x0 [lindex [dict get $r states] $ix 0]
-                dict set win $vd [list [format %.6f [expr {max(0.0, $x0 - 0.006)}]] [format %.6f [expr {min($vd, $x0 + 0.006)}]] 1e-4]
+                dict set win $vd [list [format %.6f [expr {max(0.0, $x0 - 0.011)}]] [format %.6f [expr {min($vd, $x0 + 0.011)}]] 2e-4]
             }
         }
         if {[dict size $win]} { lappend jobs [list fine_${co}_$t [dc_deck $s $co $t [dict keys $win] $opts $win fine]] }
@@ -400,7 +401,7 @@ proc ::itslope::bench::ref::run_dirs {dir jobs} {
         lassign $j n d
         set sd [file join $dir [file dirname $n]]
         file mkdir $sd
-        file copy -force [file join [::itslope::bench::pdk] sky130A libs.tech ngspice spinit] [file join $sd .spiceinit]
+        ::itslope::bench::spiceinit $sd
         # ngspice resolves wrdata relative to its cwd: write the deck into the subdir and point a
         # tiny deck in DIR at it with .include is not enough (cwd stays DIR); use absolute names.
         set d [string map [list "wrdata tr.txt" "wrdata [file join $sd tr.txt]"] $d]

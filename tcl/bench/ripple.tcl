@@ -1,7 +1,7 @@
 # ripple.tcl -- code shift under a 50 mV p-p 1 MHz square ripple on VDDA, then on VDDD, with the
 # control block at transistor level and running (it is the aggressor), both supplies through the
-# bench's package and rail model (conv::pkg_lines: 1 nH + 0.2 Ohm lead, 20 pF / 50 pF of on-chip
-# rail capacitance, 1 Ohm of rail): the counter's edge currents through that impedance make real
+# bench's package and rail model (conv::pkg_lines: 0.2 Ohm lead, 20 pF / 50 pF of on-chip rail
+# capacitance, 1 Ohm of rail; why no lead inductance: see there): the counter's edge currents through that impedance make real
 # bounce on VDDD/VSSD on top of the source's square. The shift is |code - quiet code| of the same
 # conversion without ripple (same package model), across inputs of 0.3..1.3 V and several ripple
 # phases; the worst is the record held against the `ripple` row. No AC PSRR stands in for it.
@@ -11,7 +11,13 @@ namespace eval ::itslope::bench::ripple {}
 
 # shift_runs S DIR COND VINS CASES ?OPTS? -> list of {vin case code quiet shift}
 # CASES: list of {name optsdict}; every conversion runs in parallel (run_parallel).
+# shift_jobs / shift_parse are its two halves, for a caller that runs several sets in one batch.
 proc ::itslope::bench::shift_runs {s dir cond vins cases {opts {}}} {
+    lassign [shift_jobs $s $dir $cond $vins $cases $opts] cd jobs
+    shift_parse $s $cd $vins $cases [::itslope::bench::run_parallel $cd $jobs]
+}
+# shift_jobs ... -> {DECKDIR JOBS}: the quiet and the disturbed conversion decks
+proc ::itslope::bench::shift_jobs {s dir cond vins cases {opts {}}} {
     dict with cond {}
     set cd [file join $dir $corner/$temp/$vdd]
     ::itslope::bench::conv::ic_lines $s $cd $corner $temp $vdd
@@ -25,7 +31,10 @@ proc ::itslope::bench::shift_runs {s dir cond vins cases {opts {}}} {
             lappend jobs [list ${cn}_$vn [::itslope::bench::conv::deck $s $cd [dict merge $base [dict create vin $vin] $co]]]
         }
     }
-    set res [::itslope::bench::run_parallel $cd $jobs]
+    list $cd $jobs
+}
+# shift_parse S DECKDIR VINS CASES RES -> list of {vin case code quiet shift} (RES: name -> output)
+proc ::itslope::bench::shift_parse {s cd vins cases res} {
     set out {}
     foreach vin $vins {
         set vn [string map {. p} $vin]

@@ -161,9 +161,14 @@ proc ::itslope::layout::pex_write {pex ports file} {
 # Power-up of the schematic top (SCHREF: xschem's netlist of the top after
 # the kit's cells, the LVS reference) and of the extracted one at tt, 27 C, 1.8 V
 # (supplies ramped 0 -> 1.8 V in 200 ns from every node at 0 V; the reference comes up through its start-up circuit), VIN =
-# 0.5 V, clock low, reset held: the average supply currents over the last
+# 0.5 V, clock held high (the comparator's latch in precharge), reset held: the average supply currents over the last
 # microsecond must agree within smoke_tol (+ smoke_floor). A plain .op is not
-# used: the DC solver may land the bootstrap reference in another state. Returns dict {sch {IA ID} ext {IA ID} ok 0/1 secs S}.
+# used: the DC solver may land the bootstrap reference in another state. The clock
+# is held high because with it low the StrongARM latch evaluates two equal inputs
+# (the preamp is off, its gates at 0 V): a metastable balance that a simulator may
+# hold for microseconds with the latch's buffers at mid-rail (48 uA of shoot-through
+# in the schematic, none in the extracted netlist whose parasitics tip it), which
+# is a property of the bench's symmetry, not of the layout. Returns dict {sch {IA ID} ext {IA ID} ok 0/1 secs S}.
 proc ::itslope::layout::smoke {s ext dir schref {schres {}}} {
     variable smoke_tol; variable smoke_floor; variable smoke_t
     set t0 [clock milliseconds]
@@ -177,7 +182,8 @@ proc ::itslope::layout::smoke {s ext dir schref {schres {}}} {
             VDDA - VDDD { lappend src "V$p $p 0 PWL(0 0 200n 1.8)" }
             VSSA - VSSD { lappend src "V$p $p 0 0" }
             VIN { lappend src "VVIN VIN 0 0.5" }
-            CLK - rst_n - start { lappend src "V$p $p 0 0" }
+            CLK { lappend src "V$p $p 0 PWL(0 0 200n 1.8)" }
+            rst_n - start { lappend src "V$p $p 0 0" }
         }
     }
     set jobs {}

@@ -44,7 +44,7 @@ proc ::itslope::schematic::cell_ref {s C} {
     set nout [expr {$arch eq "dual" ? 4 : 3}]
     set ports {VDDA VSSA PG}
     for {set k 1} {$k <= $nout} {incr k} {
-        lappend I {*}[_dev $s ref MPC [list IO$k PG VDDA VDDA] sat MPC$k]
+        lappend I {*}[_dev $s ref [expr {[dict exists $s dev ref MPC$k] ? "MPC$k" : "MPC"}] [list IO$k PG VDDA VDDA] sat MPC$k]
         lappend ports IO$k
     }
     dict set C itslope_ref [dict create ports $ports insts $I]

@@ -36,6 +36,15 @@ proc ::itslope::sizing::unit_area {dev sig nin nout {L 4}} {
     expr {pow([T $dev gmid_wi tt 27 $L]*[T $dev avt tt_mm 27 1]/$sig, 2)/2.0*(1.0/$nin + 1.0/$nout)}
 }
 
+# _keyless A B -> 1 if the number list A sorts before B (lexicographic; ties keep B)
+proc ::itslope::sizing::_keyless {a b} {
+    foreach x $a y $b {
+        if {$x < $y - 1e-12} { return 1 }
+        if {$x > $y + 1e-12} { return 0 }
+    }
+    return 0
+}
+
 proc ::itslope::sizing::bias {v} {
     set b "Bias distribution (reference copies -> consumers)"
     set arch [dict get $v arch]
@@ -76,34 +85,66 @@ proc ::itslope::sizing::bias {v} {
         say $b "I_ramp = I_br/$k = [eng [expr {$ibr/$k}] A] (target [eng [getval iout] A], [format %+.2f [expr {100*$err}]] %: a gain error, untrimmed)"
         say $b "Divider units nfet W/L [fmt $wu]/[fmt $Lb] from Pelgrom for sigma <= [expr {100*$sig_t}] % (g_m/I [fmt $gmid_n] /V, A_VT [eng [T nfet_01v8 avt tt_mm 27 1] V]um): sigma(I_ramp/I_br) = [format %.2f [expr {100*$sig_div}]] %; cascodes W/L [fmt $wc]/1 (fig. 5.13): MB2's drain equals MB1's, so the ratio does not move with the ramp mirror's input voltage (VDD - V_SG)"
         say $b "Divider input IO1 sits at V_GS,MB1 + V_GS,MC1 (about 1.0-1.2 V), near the reference's own drain V_BE + I R_s: the pfet copy sees MP1's V_DS"
-        # V_r0 = I_br R_X from IO2. I_br is flat over temperature (single slope), so V_r0 moves
-        # with the resistor's TC: V_r0(T) = V_r0(25) (1 + tc1 dT + tc2 dT^2). The codes of
-        # V_in,min and V_in,max: c(V) = (V - V_r0) / LSB. Room: 2^N - 1 - (V_span / LSB) codes.
-        # n is chosen to centre the drift in that room at nominal gain.
+        # V_r0 = k I_br R_X from IO2 (k copies of the reference's unit on one output, R_X = n
+        # units). I_br is flat over temperature (single slope), so V_r0 moves with the resistor's
+        # TC: V_r0(T) = V_r0(25) (1 + tc1 dT + tc2 dT^2). The codes of V_in,min and V_in,max:
+        # c(V) = (V - V_r0) / LSB. Room: 2^N - 1 - (V_span / LSB) codes. The product k n is
+        # chosen to centre the drift in that room at nominal gain.
+        # Source impedance: auto-zero samples V_r0 through R_X onto C_az, whose far side is the
+        # preamp output, resistor-loaded from VDDA: a supply edge moves it by dV with
+        # tau_o = R_L (C_L + C_az), a current C_az dV/tau_o into V_r0's node and an error
+        # R_X C_az dV/tau_o at the sampling instant (R_X C_az << tau_o). With R_X = 436 kOhm
+        # (k = 1) a 50 mV edge 0.45 us before the end of auto-zero left +4 to +6 mV (the ripple
+        # bench: 2 LSB); so R_X is bounded to half an LSB for the ripple row's 50 mV:
+        #   R_X <= LSB tau_o / (2 C_az dV),  k <= 8 (current), the margin within 0.25 code of the best.
         set lsb [getval lsb_v]; set full [expr {1 << [dict get $v bits]}]
         set lo [getval vinmin]; set hi [getval vinmax]
-        set best {}; set bm -1e9
-        for {set n 1} {$n <= 40} {incr n} {
+        set taue [expr {[getval cmp_rl]*([getval cmp_cl] + [getval cmp_caz])}]
+        set dvr 0.05
+        set rmax [expr {$lsb*$taue/(2.0*[getval cmp_caz]*$dvr)}]
+        set marg {}
+        for {set p 1} {$p <= 40} {incr p} {
             set m 1e9
             foreach t [list [getval tmin] 27 [getval tmax]] {
                 set f [expr {1.0 + $tc1*($t-25) + $tc2*($t-25)**2}]
-                set vr [expr {$ibr*$n*$ru*$f}]
+                set vr [expr {$ibr*$p*$ru*$f}]
                 set m [expr {min($m, ($lo - $vr)/$lsb - 0.5, ($full - 0.5) - ($hi - $vr)/$lsb)}]
             }
-            if {$m > $bm} { set bm $m; set best $n }
+            dict set marg $p $m
         }
-        set n $best
-        dev bias RX res_xhigh_po_0p35 l [getval ru_l] mult 1 series $n role "V_r0 = I_br R_X"
-        val vr0_actual [expr {$ibr*$n*$ru}]
+        set bm [tcl::mathfunc::max {*}[dict values $marg]]
+        set best {}
+        foreach k {1 2 3 4 5 6 7 8} {
+            for {set n 1} {$n <= 40} {incr n} {
+                set p [expr {$k*$n}]
+                if {$p > 40 || [dict get $marg $p] < $bm - 0.25} continue
+                set r [expr {$n*$ru}]
+                # prefer: within the bound, then the fewest copies; else the lowest R_X
+                set key [expr {$r <= $rmax ? [list 0 $k $r] : [list 1 $r $k]}]
+                if {$best eq {} || [_keyless $key [lindex $best 0]]} { set best [list $key $k $n] }
+            }
+        }
+        lassign $best - k n
+        set bm [dict get $marg [expr {$k*$n}]]
+        dev bias RX res_xhigh_po_0p35 l [getval ru_l] mult 1 series $n role "V_r0 = $k I_br R_X"
+        set mpc [dict get $::itslope::sizing::S dev ref MPC]
+        dict set mpc mult [expr {$k*[dict get $mpc mult]}]
+        dict set mpc role "copy IO2: $k units of I_br into R_X (V_r0)"
+        dict set ::itslope::sizing::S dev ref MPC2 $mpc
+        val vr0_copies $k
+        val vr0_rx [expr {$n*$ru}]
+        val vr0_kick [expr {$n*$ru*[getval cmp_caz]*$dvr/$taue}]
+        val vr0_actual [expr {$k*$ibr*$n*$ru}]
         val vr0 [getval vr0_actual]
         set txt {}
         foreach t [list [getval tmin] 27 [getval tmax]] {
             set f [expr {1.0 + $tc1*($t-25) + $tc2*($t-25)**2}]
-            set vr [expr {$ibr*$n*$ru*$f}]
+            set vr [expr {$k*$ibr*$n*$ru*$f}]
             lappend txt "[expr {int($t)}] degC: V_r0 [fmt $vr] V, codes [format %.1f [expr {($lo-$vr)/$lsb}]] .. [format %.1f [expr {($hi-$vr)/$lsb}]]"
         }
         val vr0_margin $bm
-        say $b "V_r0 = I_br x $n units = [fmt [getval vr0_actual]] V at 27 degC; I_br is flat, so V_r0 follows the resistor TC (model card, applied): [join $txt {; }]"
+        say $b "V_r0 = $k x I_br x $n units = [fmt [getval vr0_actual]] V at 27 degC; I_br is flat, so V_r0 follows the resistor TC (model card, applied): [join $txt {; }]"
+        say $b "V_r0 source impedance: R_X = [eng [getval vr0_rx] Ohm] (bound LSB tau_o/(2 C_az 50 mV) = [eng $rmax Ohm], tau_o = R_L (C_L + C_az) = [eng $taue s]): a 50 mV supply edge during auto-zero leaves R_X C_az dV/tau_o = [eng [getval vr0_kick] V] = [format %.2f [expr {[getval vr0_kick]/$lsb}]] LSB on the sampled V_r0; IO2 carries $k copies ([eng [expr {$k*$ibr}] A])"
         if {$bm < 0} {
             say $b "  The [expr {$full - int(round(([getval vinmax]-[getval vinmin])/$lsb))}] codes left beside the [format %.0f [expr {1.0/$lsb}]] codes/V span cannot hold V_r0's TC drift ([format %.1f [expr {-$bm}]] codes short at the worst temperature, before any gain error): V_in,min or V_in,max clips at a temperature extreme. What fixes it: a V_r0 with the resistor's TC cancelled (a PTAT term from the reference) or more code room -- recorded by the gain bench"
         } else {

@@ -236,7 +236,7 @@ proc ::itslope::sizing::totals {v} {
     set bits [dict get $v bits]
     # Analog current: reference (2 branches + start-up + copies), mirror, OTA, comparator.
     set iref_core [expr {2*[getval ref_ibranch]}]
-    set copies [expr {[getval ref_ibranch]*($arch eq "dual" ? 4 : 3)}]
+    set copies [expr {[getval ref_ibranch]*($arch eq "dual" ? 4 : 2 + [getval vr0_copies])}]
     set imirror [expr {2*[getval iout]}]
     set itot [expr {$iref_core + $copies + $imirror + [getval cmp_istatic] + 0.2e-6}]
     if {$arch eq "dual"} { set itot [expr {$itot + [getval ota_itotal] + 2*[getval ioff]}] }
@@ -288,9 +288,9 @@ proc ::itslope::sizing::totals {v} {
         # conductance seen from VDDA (the ramp node is referred to VSSA, the mirror to VDDA).
         set dv 0.025
         set di [expr {[getval ref_line]*$dv + $dv/([getval iout]*[getval mirror_ro])}]
-        set shift [expr {$di*[getval codes_fs]}]
+        set shift [expr {$di*[getval codes_fs] + [getval vr0_kick]/[getval lsb_v]}]
         val ripple_di $di
-        say $b "Ripple (quasi-static, +/-25 mV): dI/I = S_line dV + dV/(I r_o) = [format %.3g [expr {100*$di}]] % -> [fmt $shift] LSB at full scale"
+        say $b "Ripple: dI/I = S_line dV + dV/(I r_o) = [format %.3g [expr {100*$di}]] % (quasi-static, +/-25 mV) -> [fmt [expr {$di*[getval codes_fs]}]] LSB at full scale, plus a 50 mV edge during auto-zero on the sampled V_r0 (bias) [fmt [expr {[getval vr0_kick]/[getval lsb_v]}]] LSB -> [fmt $shift] LSB"
         set fault [expr {$dv/(1.4*[::itslope::eq::ut 27])*[getval codes_fs]}]
         say $b "Planted fault, mirror bias from VDD: dI/I = dV/(n U_T) (weak inversion) -> [fmt $fault] LSB: fails the row"
         predict ripple $shift LSB "50 mV p-p square, 1 MHz, counter running" "quasi-static worst case"

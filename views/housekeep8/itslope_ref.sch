@@ -18,25 +18,25 @@ N 160 640 160 1170 {}
 N 820 60 820 120 {}
 N 820 300 820 360 {}
 N 820 860 820 1170 {}
+N 3240 60 3240 180 {}
+N 3240 240 3240 1170 {}
 N 3460 60 3460 180 {}
-N 3460 240 3460 1170 {}
-N 3680 60 3680 180 {}
 N 1480 60 1480 180 {}
 N 1480 240 1480 1080 {}
 N 2140 60 2140 120 {}
 N 2140 300 2140 1170 {}
-N 4120 60 4120 1170 {}
-N 3500 30 3640 30 {}
+N 3900 60 3900 1170 {}
+N 3280 30 3420 30 {}
 N 2620 30 2760 30 {}
 N 160 1230 160 1540 {}
 N 820 1230 820 1540 {}
 N 380 1480 380 1540 {}
 N 1040 1480 1040 1540 {}
+N 3240 1230 3240 1540 {}
 N 3460 1230 3460 1540 {}
-N 3680 1230 3680 1540 {}
 N 1480 1320 1480 1540 {}
 N 2140 1230 2140 1540 {}
-N 4120 1230 4120 1540 {}
+N 3900 1230 3900 1540 {}
 N 1920 1230 1920 1540 {}
 N 4340 1230 4340 1540 {}
 N 40 1540 160 1540 {}
@@ -46,22 +46,22 @@ N 820 1540 1040 1540 {}
 N 1040 1540 1480 1540 {}
 N 1480 1540 1920 1540 {}
 N 1920 1540 2140 1540 {}
-N 2140 1540 3460 1540 {}
-N 3460 1540 3680 1540 {}
-N 3680 1540 4120 1540 {}
-N 4120 1540 4340 1540 {}
+N 2140 1540 3240 1540 {}
+N 3240 1540 3460 1540 {}
+N 3460 1540 3900 1540 {}
+N 3900 1540 4340 1540 {}
 N 160 0 160 -60 {}
 N 820 0 820 -60 {}
+N 3240 0 3240 -60 {}
 N 3460 0 3460 -60 {}
-N 3680 0 3680 -60 {}
 N 1480 0 1480 -60 {}
 N 2140 0 2140 -60 {}
-N 4120 0 4120 -60 {}
 N 3900 0 3900 -60 {}
+N 3680 0 3680 -60 {}
 N 2580 0 2580 -60 {}
-N 2800 0 2800 -60 {}
 N 3020 0 3020 -60 {}
-N 3240 0 3240 -60 {}
+N 2800 0 2800 -60 {}
+N 4120 0 4120 -60 {}
 N 40 -60 160 -60 {}
 N 160 -60 820 -60 {}
 N 820 -60 1480 -60 {}
@@ -76,19 +76,19 @@ N 3680 -60 3900 -60 {}
 N 3900 -60 4120 -60 {}
 N 160 30 160 0 {}
 N 820 30 820 0 {}
+N 3240 30 3240 0 {}
 N 3460 30 3460 0 {}
-N 3680 30 3680 0 {}
-N 3460 1200 3460 1230 {}
+N 3240 1200 3240 1230 {}
 N 1480 30 1480 0 {}
 N 2140 30 2140 0 {}
 N 2140 1200 2140 1230 {}
-N 4120 30 4120 0 {}
-N 4120 1200 4120 1230 {}
+N 3900 30 3900 0 {}
+N 3900 1200 3900 1230 {}
 N 1920 1200 1920 1230 {}
 N 2580 30 2580 0 {}
-N 2800 30 2800 0 {}
 N 3020 30 3020 0 {}
-N 3240 30 3240 0 {}
+N 2800 30 2800 0 {}
+N 4120 30 4120 0 {}
 N 4340 1200 4340 1170 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 30 0 0 {name=MP1 W=2.88 L=4.0 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 160 60 0 1 {name=l1 lab=A1}
@@ -277,23 +277,23 @@ N 1120 1250 1120 1310 {}
 N 1120 1310 1120 1370 {}
 N 1120 1370 1120 1430 {}
 C {lab_pin.sym} 1040 920 0 1 {name=l70 lab=B}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 210 0 0 {name=MA1 W=1.0 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 210 0 0 {name=l71 lab=A1}
-C {lab_pin.sym} 3460 240 0 1 {name=l72 lab=T}
-C {lab_pin.sym} 3460 210 0 1 {name=l73 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 210 0 1 {name=MA2 W=1.0 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 210 0 1 {name=l74 lab=B1}
-C {lab_pin.sym} 3680 240 0 0 {name=l75 lab=T}
-C {lab_pin.sym} 3680 210 0 0 {name=l76 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 30 0 1 {name=MA3 W=8.0 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3460 60 0 0 {name=l77 lab=AD}
-C {lab_pin.sym} 3500 30 0 1 {name=l78 lab=AD}
-C {sky130_fd_pr/pfet_01v8.sym} 3660 30 0 0 {name=MA4 W=8.0 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3680 60 0 1 {name=l79 lab=O1}
-C {sky130_fd_pr/nfet_01v8.sym} 3440 1200 0 0 {name=MA5 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 1200 0 0 {name=l80 lab=NB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3680 1200 0 0 {name=CC W=19.0 L=19.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 3680 1170 0 1 {name=l81 lab=O1}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 210 0 0 {name=MA1 W=1.0 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3200 210 0 0 {name=l71 lab=A1}
+C {lab_pin.sym} 3240 240 0 1 {name=l72 lab=T}
+C {lab_pin.sym} 3240 210 0 1 {name=l73 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 210 0 1 {name=MA2 W=1.0 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3500 210 0 1 {name=l74 lab=B1}
+C {lab_pin.sym} 3460 240 0 0 {name=l75 lab=T}
+C {lab_pin.sym} 3460 210 0 0 {name=l76 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 30 0 1 {name=MA3 W=8.0 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3240 60 0 0 {name=l77 lab=AD}
+C {lab_pin.sym} 3280 30 0 1 {name=l78 lab=AD}
+C {sky130_fd_pr/pfet_01v8.sym} 3440 30 0 0 {name=MA4 W=8.0 L=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3460 60 0 1 {name=l79 lab=O1}
+C {sky130_fd_pr/nfet_01v8.sym} 3220 1200 0 0 {name=MA5 W=0.42 L=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3200 1200 0 0 {name=l80 lab=NB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 1200 0 0 {name=CC W=19.0 L=19.0 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 3460 1170 0 1 {name=l81 lab=O1}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 210 0 0 {name=MO W=2.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1440 210 0 0 {name=l82 lab=O1}
 C {lab_pin.sym} 1480 240 0 1 {name=l83 lab=OS}
@@ -326,29 +326,29 @@ N 2120 210 2120 270 {}
 C {lab_pin.sym} 2140 300 0 1 {name=l96 lab=NB}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 1200 0 0 {name=MNB W=0.42 L=2.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 1200 0 0 {name=l97 lab=NB}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 30 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4120 60 0 1 {name=l98 lab=X}
-C {lab_pin.sym} 4080 30 0 0 {name=l99 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 1200 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4080 1200 0 0 {name=l100 lab=A1}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 30 0 0 {name=MPS W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3900 60 0 1 {name=l98 lab=X}
+C {lab_pin.sym} 3860 30 0 0 {name=l99 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 1200 0 0 {name=MNS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3860 1200 0 0 {name=l100 lab=A1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1200 0 0 {name=MNS1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1170 0 1 {name=l101 lab=PG}
 C {lab_pin.sym} 1880 1200 0 0 {name=l102 lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 30 0 0 {name=MNS3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3860 30 0 0 {name=l103 lab=X}
-C {lab_pin.sym} 3900 60 0 1 {name=l104 lab=O1}
-C {lab_pin.sym} 3900 30 0 1 {name=l105 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 30 0 0 {name=MNS3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3640 30 0 0 {name=l103 lab=X}
+C {lab_pin.sym} 3680 60 0 1 {name=l104 lab=O1}
+C {lab_pin.sym} 3680 30 0 1 {name=l105 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 30 0 1 {name=MPC1 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 60 0 0 {name=l106 lab=IO1}
 C {lab_pin.sym} 2620 30 0 1 {name=l107 lab=PG}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 30 0 0 {name=MPC2 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2800 60 0 1 {name=l108 lab=IO2}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 30 0 0 {name=MPC3 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 60 0 1 {name=l109 lab=IO3}
-C {lab_pin.sym} 2980 30 0 0 {name=l110 lab=PG}
-C {sky130_fd_pr/pfet_01v8.sym} 3260 30 0 1 {name=DUM_MP1_MP2 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3240 60 0 0 {name=l111 lab=VDDA}
-C {lab_pin.sym} 3280 30 0 1 {name=l112 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 30 0 0 {name=MPC2 W=2.88 L=4.0 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 60 0 1 {name=l108 lab=IO2}
+C {lab_pin.sym} 2980 30 0 0 {name=l109 lab=PG}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 30 0 0 {name=MPC3 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2800 60 0 1 {name=l110 lab=IO3}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 30 0 0 {name=DUM_MP1_MP2 W=2.88 L=4.0 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 60 0 1 {name=l111 lab=VDDA}
+C {lab_pin.sym} 4080 30 0 0 {name=l112 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 4320 1200 0 0 {name=DUM_MA1_MA2 W=1 L=4.0 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4340 1170 0 1 {name=l113 lab=VSSA}
 C {lab_pin.sym} 4300 1200 0 0 {name=l114 lab=VSSA}

@@ -277,10 +277,10 @@ test schematic-5.2 "housekeep8 -cint 3p: exactly the cells whose data changed di
     ::schtest::samecells housekeep8 housekeep8_cint3p $v $ch $cc
 } -result {same {}}
 
-test schematic-5.3 "housekeep8 -fclk 5meg: the comparator (auto-zero and latch sizing) and the bias divider change, and only they differ from the views (the auto-zero length in clocks stays 7: the top keeps its control block)" -constraints xs -body {
+test schematic-5.3 "housekeep8 -fclk 5meg: the comparator (auto-zero and latch sizing), the bias divider and the reference's V_r0 copies (their bound follows the preamp's R_L C) change, and only they differ from the views (the auto-zero length in clocks stays 7: the top keeps its control block)" -constraints xs -body {
     lassign [::schtest::changed housekeep8 -arch single -bits 8 -mirror lvcascode -fclk 5meg] v ch cc
-    list [llength $cc] {*}[::schtest::samecells housekeep8 housekeep8_fclk5 $v $ch $cc]
-} -result {2 same {}}
+    list [lsort $cc] {*}[::schtest::samecells housekeep8 housekeep8_fclk5 $v $ch $cc]
+} -result {{itslope_bias.sch itslope_cmp.sch itslope_ref.sch} same {}}
 
 # --- 7: the control block as sky130_fd_sc_hd instances (11_ctrl_sch.tcl) ---
 test schematic-7.1 "control block: a real .sch; xschem's netlist has every Yosys cell, the top netlist holds them" -constraints {xs yosys} -body {

@@ -87,7 +87,9 @@ proc ::itslope::bench::op_cell {s cell dir corner temp vdd {extra {}}} {
     file mkdir $dir
     ::itslope::bench::spiceinit $dir
     set deck "* op of $cell at $corner $temp degC $vdd V\n"
-    append deck ".lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice] $corner\n"
+    # the trimmed library section (fast_lib_line: itslope's devices only, loads in 0.07 s
+    # instead of 3-5 s; the same models: tests/bench_comparator.test)
+    append deck "[fast_lib_line $corner]\n"
     append deck ".temp $temp\n.param vdd=$vdd\n"
     foreach other [dict keys $cells] { if {$other ne "itslope_top"} { append deck [::itslope::schematic::spice $cells $other] } }
     append deck "X1 [join [dict get $c ports] { }] $cell\n"

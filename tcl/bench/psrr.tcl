@@ -43,6 +43,8 @@ proc ::itslope::bench::psrr::db {x} { expr {$x > 1e-10 ? -20.0*log10($x) : 200.0
 proc ::itslope::bench::psrr::run {s dir conds opts} {
     # opts -phases: a subset of {az int deint} (the planted-fault tests run one phase)
     set phs [expr {[dict exists $opts -phases] ? [dict get $opts -phases] : {az int deint}}]
+    # no integrator OTA in a single-slope converter (loopgain::conds gives no condition there)
+    if {![llength $conds]} { return {} }
     set outs [::itslope::bench::loopgain::outputs $s $dir $conds $opts]
     set recs {}
     set pred [dict get $s val ota_psrr_worst]

@@ -7,6 +7,8 @@ namespace eval ::itslope::bench {}
 # keeps the output in DIR/NAME.log. The one place the benches run ngspice.
 proc ::itslope::bench::run_deck {dir name deck} {
     set fh [open [file join $dir $name.sp] w]; puts $fh $deck; close $fh
+    # the kit's spinit and one thread (01_driver.tcl, spiceinit), as for every parallel batch
+    spiceinit $dir
     set old [pwd]; cd $dir
     catch {exec ngspice -b $name.sp 2>@1} out
     cd $old

@@ -16,7 +16,7 @@ proc ::itslope::bench::area::run {s dir conds opts} {
     set t [::itslope::layout::top_run [dict get $s variant] [file join $dir layout]]
     set c [dict create corner - temp - vdd -]
     list [::itslope::bench::record area area [expr {[dict get $t analog_um2]*1e-6}] mm² $c -row area -source layout \
-              -note "analog cells and their routing channel (layout/30_top.tcl), [dict get $t dir]"] \
+              -note "analog cells and their routing channel (layout/30_top.tcl; the layout in the bench's directory)"] \
          [::itslope::bench::record area area_digital [expr {[dict get $t digital_um2]*1e-6}] mm² $c -source layout \
               -note "control block inside its guard ring"] \
          [::itslope::bench::record area area_total [expr {[dict get $t total_um2]*1e-6}] mm² $c -source layout \

@@ -117,6 +117,16 @@ tests accept the failure only while it is listed.
   the kit's transistor-level cell netlists (`tcl/digital/`); a 10 MHz transistor-level test at
   three corners checks the count and the phase timing.
 
+## Where the release variants stand (make check, short form, schematic netlists, 2026-12-16)
+- housekeep8: DNL 0.007 LSB, INL 0.36 LSB, i_analog 10.7 uA, ripple 1 LSB, start-up 5.9 us, area
+  0.0333 mm2 pass; gain +42.1 % at hh/-40/1.62 unmet (and 1.3 V clips above code 255: 8 codes of room
+  cannot hold the untrimmed gain error). datasheets/housekeep8.md.
+- meter10: i_analog 44.8 uA passes; DNL/INL, ripple (10 LSB), gain, PSRR, start-up and area are
+  unmet. Its transfer is not monotonic (0.31 V -> 151, 0.45 V -> 34, 0.8 V -> 404): V_x, a 1.2 MOhm
+  node, is pushed 0.2 V by the comparator during auto-zero and is still settling when integration
+  starts (spec/unmet.tsv, row dnl). datasheets/meter10.md.
+spec/unmet.tsv holds every figure not met with its measured value, cause and fix.
+
 ## Design decisions the sizing writes out
 - meter10: `-rint 200k -cint 4p` cannot hold a 2^10-clock integrate phase at 10 MHz (it would
   swing 132 V). Sizing keeps the user's values, integrates for N1 = 6 clocks and de-integrates with

@@ -55,7 +55,7 @@ Not yet met (spec/unmet.tsv):
 - startup: 30.6 us at ff/125 degC/1.98 V, 1 ms VDDA ramp against 20 us; ref bench short form (make check V=meter10, 2026-12-16): 30.6 us after a 1 ms ramp at ff/125 degC/1.98 V (41.0 us in an earlier run), counted from VDDA = 1.62 V while the supply still ramps to 1.98 V for 182 us: the copy current tracks VDDA (line sensitivity 3.5 %/V of the ref bench, 1.2 % over 0.36 V), so it enters the 1 % band of the final value only near the end of the ramp; every ramp that ends at its level settles in <= 6.2 us; fix: lower the line sensitivity (cascode the output copies / MPD) or count the 1 % band against the DC state at the instantaneous supply
 - op:itslope_ref:ss: MA5 (amplifier tail) V_DS 0.096 V, V_DSAT 0.125 V: linear at ss/125 degC/1.62 V against saturation; as housekeep8: the reference amplifier's tail leaves saturation at 125 degC / 1.62 V (hand-analysis tail margin too optimistic by about 0.05 V); fix: issue 8: as housekeep8
 - ref_i_total: 11.2 uA at short form, 1.98 V against 8 uA (tests/cases/bench_ref/limits.tcl: a sixth of the 50 uA row); The reference core with its four output copies draws 11.2 uA at 1.98 V (bench_ref); the whole analog core still meets i_analog (31.8 uA worst, current bench, before the reference merge); fix: issue 8: compare the copies and the amplifier current with the sizing (ref_icore + copies) and trim the amplifier tail or the copy count
-- dnl: DNL -1.000 LSB (missing codes 16..64 and 892..1007) at tt/27C/1.8V (linearity bench, one full-range conversion) against |x| <= 0.5 LSB; meter10 does not convert monotonically over its range (whole converter at transistor level, tt/27/1.8, 2026-12-16): 0.31 V -> 151, 0.45 V -> 34, 0.65 V -> 243, 0.8 V -> 404 (each equal to the code predicted from that run's measured de-integration ramp and threshold, so the counter and comparator read the analog correctly); the de-integration slope measured at 0.31 V (-5.64 mV/clock) is 2.5x the one at 0.8 V (-2.26 mV/clock), and codes 0.45..0.8 V give 1045 codes/V with V_in,min near code -120 (design: 992 codes/V, code 25.8). The linearity bench (one full-range conversion, V_in above the range) finds 165 missing codes (16..64, 892..1007); where codes occur DNL is within -0.03/+0.44 LSB. Measured at 0.31 V (node voltages of the same deck): V_x (IO2, the OTA's reference and the comparator's M plates, 1.2 MOhm to VSSA with its 1.5 pF filter) is 1.033 V before auto-zero, is pushed to 1.229 V during auto-zero/reset while the integrator output slews 0.69 -> 1.23 V (the copy current into it stays 0.846 uA: about 1 uA is coupled in through the comparator, whose P plate rides V_out and whose preamp halves share a tail, so the M side's plate drives C_az into IO2), and falls to 0.96 V once integration starts: the comparator samples its threshold at the disturbed V_x and the integrator integrates against a V_x that is still settling (tau = R_X C = 1.8 us, three times the 0.6 us integrate phase). The same class of fault as housekeep8's V_r0 before its fix, larger here because V_out swings 0.5 V at reset; fix: V_x low-impedance against the comparator's and the switches' charge (a buffered or resistor-divider V_x of a few kOhm, or a V_x for the comparator separate from the OTA's), then conversions at 0.31, 0.8 and 1.29 V and the linearity bench; N1 long enough that V_x settles (issue 8 items 3-5, issue 9)
+- dnl: DNL -1.000 LSB (missing codes 16..64 and 892..1007) at tt/27C/1.8V (linearity bench, one full-range conversion) against |x| <= 0.5 LSB; meter10 does not convert monotonically over its range (whole converter at transistor level, tt/27/1.8, 2026-12-16): 0.31 V -> 151, 0.45 V -> 34, 0.65 V -> 243, 0.8 V -> 404, 1.29 V -> 866 (the sizing: 1008) (each equal to the code predicted from that run's measured de-integration ramp and threshold, so the counter and comparator read the analog correctly); the de-integration slope measured at 0.31 V (-5.64 mV/clock) is 2.5x the one at 0.8 V (-2.26 mV/clock), and codes 0.45..0.8 V give 1045 codes/V with V_in,min near code -120 (design: 992 codes/V, code 25.8). The linearity bench (one full-range conversion, V_in above the range) finds 165 missing codes (16..64, 892..1007); where codes occur DNL is within -0.03/+0.44 LSB. Measured at 0.31 V (node voltages of the same deck): V_x (IO2, the OTA's reference and the comparator's M plates, 1.2 MOhm to VSSA with its 1.5 pF filter) is 1.033 V before auto-zero, is pushed to 1.229 V during auto-zero/reset while the integrator output slews 0.69 -> 1.23 V (the copy current into it stays 0.846 uA: about 1 uA is coupled in through the comparator, whose P plate rides V_out and whose preamp halves share a tail, so the M side's plate drives C_az into IO2), and falls to 0.96 V once integration starts: the comparator samples its threshold at the disturbed V_x and the integrator integrates against a V_x that is still settling (tau = R_X C = 1.8 us, three times the 0.6 us integrate phase). The same class of fault as housekeep8's V_r0 before its fix, larger here because V_out swings 0.5 V at reset; fix: V_x low-impedance against the comparator's and the switches' charge (a buffered or resistor-divider V_x of a few kOhm, or a V_x for the comparator separate from the OTA's), then conversions at 0.31, 0.8 and 1.29 V and the linearity bench; N1 long enough that V_x settles (issue 8 items 3-5, issue 9)
 - inl_meter10: 222 LSB (end-point; best-fit 168 LSB) at tt/27C/1.8V (linearity bench, one full-range conversion) against |x| <= 1 LSB; as dnl: the end points of the end-point fit are taken where 165 codes are missing, so the number measures the missing ranges, not the de-integration ramp; fix: as dnl
 - ripple: 10 LSB at tt/27C/1.8V, vin 0.65 V, 50 mV p-p 1 MHz square on VDDA at phase 0.5 against 1 LSB; ripple bench short form (make check V=meter10, 2026-12-16): quiet codes 34 (0.45 V) and 243 (0.65 V); VDDA ripple at phase 0: 41 and 252 (+7, +9), phase 0.5: 35 and 233 (+1, -10); VDDD ripple at phase 0.5: 41 (+7) at 0.45 V. Both rails move the code by several LSB, so the mechanism is not (only) the reference: with N1 = 6 clocks the integrate phase is 0.6 us, shorter than the ripple period, and a supply edge inside it or at the integrator reset shifts the integrated charge by a share of the whole 992-code span; the control block drives the integrator switches from VDDD. Mechanism not yet measured node by node (the converter does not convert monotonically either: row dnl); fix: first the transfer (row dnl); then the integrate phase long against the ripple period (N1 a multiple of 1 us of clock, the classic dual slope rejects a ripple whose period divides the integrate time) and the switch drive levels from VDDA, measured by this bench
 

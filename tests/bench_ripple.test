@@ -3,9 +3,9 @@
 # 1 MHz square ripple on VDDA and on VDDD and under a 50 mV supply step at mid-conversion, both
 # supplies through the bench's package and rail model (tcl/bench/ripple.tcl, step.tcl); and the
 # brief's planted fault: the ramp mirror's bias fed from VDD instead of the reference.
-# CI form (seven conversions, two at a time): housekeep8 at tt/27/1.8 at one input, its quiet
+# CI form (six conversions, two at a time): housekeep8 at tt/27/1.8 at one input, its quiet
 # conversion, the ripple on VDDA at phase 0.5 (the worst of the phases: its edge comes 0.45 us
-# before auto-zero ends) and on VDDD at phase 0, the steps on VDDA and VDDD at mid-conversion;
+# before auto-zero ends) and on VDDD at phase 0, the step on VDDA at mid-conversion;
 # the fault at a higher input (its own quiet conversion and a VDDA step as the ramp starts).
 # `itslope bench housekeep8 -bench ripple -full` runs the full form (five inputs, four phases,
 # three conditions).
@@ -27,8 +27,10 @@ set ::tf [expr {[::itslope::bench::conv::tedge $::S [expr {2 + [dict get $v az_c
 # All conversions at once (two at a time), then the tests read the shifts.
 if {[testConstraint ngspice] && [testConstraint pdk] && [testConstraint yosys]} {
     set t0 [clock seconds]
+    # (the VDDD step runs in the step bench of `make check` and in the full form: with it CI ran
+    # seven conversions on two cores, an odd one alone at the end)
     set cases [list [list ra0p5 [dict create ripple {0.05 1e6 0.5} ripple_on a]] [list rd0 [dict create ripple {0.05 1e6 0} ripple_on d]] \
-                    [list sa [dict create step [list 0.05 $::t0 a]]] [list sd [dict create step [list 0.05 $::t0 d]]]]
+                    [list sa [dict create step [list 0.05 $::t0 a]]]]
     # one batch: the fault's two (longer) conversions first, then the healthy five
     set sets [list F fault $::vin_f [list [list sa0 [dict create step [list 0.05 $::tf a]]]] [dict create faults [list $::fault]] \
                    H healthy $::vin_r $cases {}]
@@ -68,10 +70,10 @@ test bench_ripple-1.1 "housekeep8 tt/27/1.8: 50 mV p-p 1 MHz square ripple on VD
     }
     list [expr {[llength $::R] == 2}] $ok $w
 } -match glob -result {1 1 *}
-test bench_ripple-1.2 "housekeep8 tt/27/1.8: +50 mV step at mid-conversion on VDDA, then VDDD: code shift within the ripple row's 1 LSB" -constraints {ngspice pdk yosys} -body {
+test bench_ripple-1.2 "housekeep8 tt/27/1.8: +50 mV step at mid-conversion on VDDA: code shift within the ripple row's 1 LSB" -constraints {ngspice pdk yosys} -body {
     show step $::T
     set w [worst $::T]
-    list [expr {[llength $::T] == 2}] [expr {$w <= $::lim}] $w
+    list [expr {[llength $::T] == 1}] [expr {$w <= $::lim}] $w
 } -match glob -result {1 1 *}
 # The planted fault of the brief: the ramp current then follows VDDA (2.8 % per 50 mV). A square
 # ripple of 1 MHz averages out over a conversion of several of its periods (what is left is the

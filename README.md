@@ -105,6 +105,9 @@ cores (CI, or any parallel batch) slowed each other 14x: a pair of the ref bench
 44 s on two cores (see the CI time below).
 **CI time** (`taskset -c 0,1 bash .ci/run` on a clean clone, 2026-12-16, with the other six cores of
 the machine busy with `make check V=meter10`): 420 passed, 0 failed, 35 min 43 s wall, 59 min 29 s CPU.
+A second run of the same code later that evening took 45 min 1 s (76 min CPU: the host had slowed
+down, the same DC deck took 4.4 s instead of 2.7 s); bench_ripple then took 975 s for seven
+conversions and now runs six (the VDDD step moved to `make check`'s step bench).
 Per file (s): bench_ripple 696, bench_conv 433, bench_ref 212, bench_comparator 200, digital 164,
 signoff 147, bench_bias 84, layout_cells 70, cells_op 46, bench_current 35, schematic 22, the other
 17 files under 10 each. The whole-converter decks (ripple, conv) are 1.6-1.8 s per clock of
@@ -245,10 +248,12 @@ five housekeep8 conversions of the short form gave the same codes (46 46 44 46 4
 The square starts at its first level and the reference's `.ic` is taken at that VDDA: a square that
 began from the 1.8 V state at t = 0 disturbed the reference for microseconds (+8 mV on V_r0 at the
 end of auto-zero, 3 LSB), which is the bench's start, not a ripple.
-CI (tests/bench_ripple.test, housekeep8 tt/27/1.8, seven conversions): at 0.45 V (quiet code 48) the
+CI (tests/bench_ripple.test, housekeep8 tt/27/1.8, six conversions): at 0.45 V (quiet code 48) the
 ripple on VDDA at phase 0.5 (its +50 mV edge 0.45 us before auto-zero ends) and on VDDD at
-phase 0, and the +50 mV steps at mid-conversion on each rail. Measured: VDDA ripple 47 (shift 1),
-VDDD ripple 48, steps 48 and 48 (shift 0): the 1 LSB row is met at this condition.
+phase 0, and the +50 mV VDDA step at mid-conversion. Measured: VDDA ripple 47 (shift 1), VDDD
+ripple 48, step 48 (shift 0): the 1 LSB row is met at this condition. `make check V=housekeep8`
+runs the short forms of both benches: ripple over 0.45 and 0.65 V, phases 0 and 0.5, both rails,
+worst 1 LSB; steps at mid-conversion (0.8 V): VDDA 139 against 139, VDDD 140 against 139.
 **V_r0 and the supply edge.** Auto-zero samples V_r0 through R_X onto C_az, whose far side is the
 preamp output, resistor-loaded from VDDA: a supply edge moves it with tau_o = R_L (C_L + C_az) =
 0.53 us and drives C_az dV/tau_o into V_r0's node. With R_X = 436 kOhm (one copy of I_br into six

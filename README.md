@@ -244,7 +244,7 @@ the ground returns the same way), a 50 mV p-p 1 MHz square on VDDA, then on VDDD
 The lead's 1 nH is left out on purpose: with the decap it resonates at 0.7-1.1 GHz, its impedance at
 the clock (63 mOhm) and the ripple (6 mOhm) is a tenth of the resistances, and it held ngspice at
 0.16 ns steps (23 800 time points for a 0.45 V conversion instead of 2 860); with and without it the
-five housekeep8 conversions of the short form gave the same codes (46 46 44 46 46).
+five housekeep8 conversions of the short form gave the same codes (46 46 44 46 46, measured before the V_r0 redesign and the ripple start fix).
 The square starts at its first level and the reference's `.ic` is taken at that VDDA: a square that
 began from the 1.8 V state at t = 0 disturbed the reference for microseconds (+8 mV on V_r0 at the
 end of auto-zero, 3 LSB), which is the bench's start, not a ripple.
